@@ -1,0 +1,225 @@
+.. ------------------------------------------------------------------------
+.. design_review.rst    review findings and the runs that close them
+.. ------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Review
+========
+
+The plan of the CDS cell was reviewed once, before any cell was drawn, by
+reviewers who had no part in it. They checked it against the requirements and
+the locked limits of the specification. The figures below come from their
+schematic probes and are not sign-off figures.
+
+No cell of the CDS block is built yet. Only the primitives ``mirror_ncas``,
+``switch_dummy`` and ``guard_ring`` are being drawn. Every finding is therefore
+open, and none of the findings has been closed by a run of this project yet.
+The state of each finding names the step of the plan that will close it.
+
+2 Findings of the design review
+===============================
+
+The findings are listed in the table below. A finding closed on the schematic
+in "CDS cell schematic (five corners)" is closed by a named run of its rows at
+the five corners, and is judged again by the same rows in "CDS cell layout
+(after extraction)". Every row is judged at the five corners.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 14 8 26 26 16 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Change to the design
+     - Covered by
+     - State
+   * - 2.1 Droop bench reads a starved mirror
+     - serious
+     - With one read control and memory 1 written to 0 A, the idle mirror
+       leaked 0.13 uA to 0.34 uA into ``out``. A healthy cell read -1.35 % to
+       -1.67 % of droop against the 0.5 % limit.
+     - Each memory has its own read control (``r1``, ``r2``). With ``r1`` low
+       the mirror adds no current to ``out``, and the droop bench reads
+       memory 2 alone with ``r2``.
+     - ``droop``, and a schematic droop run with memory 1 at 0 A and at
+       40 uA whose figures must agree within 0.05 %.
+     - Open. Closes in "CDS cell hold".
+   * - 2.2 Shorted cascode caught at one corner only
+     - serious
+     - With memory 2's cascode shorted, the droop at ``out`` = 1.2 V moved by
+       -0.57 % at ss_cold only. At 1.4 V it moved by +0.79 % to +1.14 % at
+       every corner (healthy -0.05 % to +0.13 %).
+     - The droop row is judged at ``vout`` = 1.0 V, 1.2 V and 1.4 V. The
+       added points only tighten the locked row.
+     - ``cascode_short`` (must fail ``droop``), and ``droop`` at the three
+       output voltages.
+     - Open. Closes in "CDS cell hold".
+   * - 2.3 Halved memory width not caught by the residual
+     - serious
+     - The cascode holds the memory drain within 1.5 mV to 5.3 mV, so the
+       halved memory still calibrates itself. The worst-corner residual moved
+       from -26 nA to +42 nA (healthy) to -104 nA to +20 nA (halved), inside
+       200 nA.
+     - None, because the design is never weakened to catch a fault. The
+       argument that the fault is caught was dropped. The fault is planted as
+       written, and if it survives extraction it is a listed miss in
+       signoff/pending with both figures.
+     - ``memory_w_halved`` (must fail ``residual``), or its pending row with
+       the healthy and faulty residuals of a named run.
+     - Open. Closes in "CDS cell hold".
+   * - 2.4 Break-before-make park switching lets the pixel node fly
+     - serious
+     - In the 10 ns gaps between the park and write switches the 20 uA pixel
+       current had no path. The pixel node rose to 2.16 V to 2.40 V, above the
+       supply, and disturbed the start of every write.
+     - The switching is make-before-break. The input switch closes before the
+       park switch opens. At the end of a write the sample switch opens, then
+       the park switch closes, then the input switch opens. The input and
+       sample switches are separate devices. The ``in`` voltage must stay
+       between 0.3 V and 1.6 V on every write bench.
+     - Own rows ``vin_min`` and ``vin_max``.
+     - Open. Closes in "CDS cell schematic (five corners)".
+   * - 3.1 The mirror cannot start within the read at ss_cold
+     - serious
+     - The gate node, held at ``vdd``, must fall to about 0.46 V on the
+       follower sink. With a fixed ``vbn`` the sink drops from 2.5 uA at
+       ff_hot to 0.66 uA at ss_cold, and the node took 2.16 us to settle
+       against a 1 us read.
+     - Between reads the gate node is held at ``vpb`` and the mirror input
+       and output are switched off. The sink is biased from a replica on a
+       reference current. Start-up (gate capacitance times swing over the
+       ss_cold sink current) is budgeted at 300 ns.
+     - Own row ``read_settle``, run from the state the hold leaves, and
+       ``write_settle`` read through the settled mirror.
+     - Open. Closes in "CDS cell schematic (five corners)".
+   * - 3.2 Read settling set against a final value near zero
+     - serious
+     - With equal samples the final value is the residual (tens of nA), so a
+       0.5 % band is below 0.2 nA, under the simulator's resolution. The row
+       would fail on any design or flip on numerical noise.
+     - Read settling is measured with ``r1`` alone, where ``out`` carries
+       about 20 uA and 0.5 % is about 100 nA. The limit is 700 ns.
+     - Own row ``read_settle``.
+     - Open. Closes in "CDS cell schematic (five corners)".
+   * - 3.3 Residual not judged at the ends of the output compliance
+     - serious
+     - The uncascoded mirror output (W = 20 um, L = 2 um) moved the residual
+       by +138 nA to +169 nA at 1.4 V and by about -65 nA at 1.0 V. With the
+       memories' +42 nA that reaches about +211 nA.
+     - The residual and step rows are judged at ``vout`` = 1.0 V, 1.2 V and
+       1.4 V, which only tightens them. The mirror length is chosen from the
+       output slope.
+     - ``residual`` and ``step`` at the three output voltages.
+     - Open. Closes in "CDS cell schematic (five corners)".
+   * - 3.4 The own fault cascode1_short is not caught by the residual
+     - serious
+     - With memory 1's cascode shorted, its drain moves from 0.99 V to 1.08 V
+       at write to 1.12 V to 1.26 V at read. The current rises by only 20 nA
+       to 115 nA, inside 200 nA, so the fault entry would fail in CI.
+     - The memory drains are labelled (``drain1``, ``drain2``). An own row
+       limits each drain's shift between the end of its write and the end of
+       its read to 20 mV. The residual is still printed.
+     - ``cascode1_short`` (must fail ``drain_shift``), and own row
+       ``drain_shift``.
+     - Open. Closed by the ``cascode1_short`` fault in "matching and
+       stability".
+   * - 3.5 Writing into an empty memory dips the pixel node below 0.3 V
+     - serious
+     - With ``previous_ua`` = 0 the pixel node (about 80 fF) shares its charge
+       with the empty storage node and dips to 0.22 V to 0.23 V for about
+       2 ns. No switch timing avoids it, so ``vin_min`` would fail by
+       construction.
+     - None to the circuit. The empty-memory case is judged by its own row
+       with the same 0.3 V limit and listed as a miss while it fails.
+       ``vin_min`` stays in force for every other case.
+     - Own rows ``vin_min`` and ``vin_min_empty``, and ``write_settle`` at
+       ``previous_ua`` = 0.
+     - Open. Closes in "CDS cell schematic (five corners)".
+   * - 4.1 The mirror loop oscillates at the size the mismatch budget asks for
+     - serious
+     - The loop crosses over near 4 Grad/s, far above the gate pole at about
+       70 Mrad/s. Phase margin was 8 to 10 degrees at W = 10 um, L = 2 um and
+       -5 to 0 degrees at 40 um2, where the read still oscillated after 2 us.
+       More follower current would need 40 uA to 100 uA.
+     - A gate-capacitor array of about 2 pF compensates the mirror input node
+       (1.5 pF gave 40 degrees, 3 pF gave 54 degrees), sized by the loop row
+       at ss_cold. Its 240 um2 puts the stretch area row out of reach unless
+       a denser capacitor is found.
+     - Own row ``loop`` (at least 45 degrees), compared once with a
+       loop-break simulation on the schematic.
+     - Open. Closes in "matching and stability".
+   * - 4.2 The read does not settle at ss_cold with the gate held at vdd
+     - serious
+     - With the compensation in place and ``vbn`` fixed at 0.7 V, the sink
+       drew 0.50 uA at ss_cold. The mirror delivered 21.30 uA against a final
+       19.60 uA in the residual window and settled only after 1.16 us.
+     - As for finding 3.1. A start-up current into the gate node (about
+       14 uA for 50 ns) is kept as a fallback if the hold alone misses the
+       start-up budget.
+     - Own row ``read_settle`` at ss_cold, from the state the hold leaves.
+     - Open. Closes in "matching and stability".
+   * - 4.3 The mirror alone uses up the residual limit at the top of the
+       compliance
+     - serious
+     - The PMOS needs 1.30 V to 1.57 V of source-gate voltage, not the
+       planned 1.0 V to 1.27 V, so the output device is near triode at
+       1.4 V. The mirror error there was -151 nA to -943 nA over the sizes
+       tried, before the memories' share and about 49 nA of leakage drift at
+       ff_hot.
+     - The mirror is sized against the residual and step rows at the three
+       output voltages. If no size closes the gap, the mirror input is held
+       at the level of ``out``. The compliance is not narrowed, because that
+       would weaken the design.
+     - ``residual`` and ``step`` at ``vout`` = 1.0 V, 1.2 V and 1.4 V.
+     - Open. Closes in "CDS cell layout (after extraction)".
+   * - 4.4 Checked and found within budget
+     - none
+     - Write settling takes about 6 ns with 300 fF. The ff_hot droop is a
+       +0.29 % hold step against -0.19 % of leakage. The mismatch is about
+       530 nA at 3 sigma, and the supply 40 uA plus at most 2 uA of sink.
+       CI time was only estimated (15 to 35 minutes).
+     - None needed. CI time remains to be measured.
+     - ``write_settle``, ``droop``, ``residual_mc`` and ``supply_current``,
+       and the duration that CI prints.
+     - Open. ``residual_mc`` closes in "matching and stability", the other
+       rows in "CDS cell layout (after extraction)".
+
+3 Cases of the second review
+============================
+
+A second review read the plan and the specification again later and simulated
+nothing. Its cases are listed in the table below.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 14 30 28 16 12
+
+   * - Case
+     - Failing case
+     - Change to the design
+     - Covered by
+     - State
+   * - 1 The idle mirror conducts from vdd into vpb and starts each read far
+       from its operating point
+     - While ``r1`` is low the PMOS gates are held at ``vpb`` (about 0.4 V),
+       so the input PMOS is on. Memory 1 is disconnected, so the mirror input
+       node rises to 1.8 V. The follower, with its gate at 1.8 V and its
+       source at ``vpb``, conducts from ``vdd`` through the hold switch into
+       ``vpb``. The replica absorbs only 20 uA, so ``vpb`` is pulled up by
+       several hundred millivolts. The idle cell draws up to 20 uA, which
+       passes the 45 uA supply row, so that row cannot catch it. At the next
+       read the gate node must fall about 0.5 V, which takes about 1 us
+       against the 300 ns start-up budget.
+     - A rule for the cell's schematic, which is not built yet. While ``r1``
+       is low the input PMOS drain and the follower drain are also
+       disconnected, and the input node is held at a replica of its operating
+       voltage. An own row ``idle_current`` (current into ``vdd`` and into
+       ``vpb`` while no read is under way, leakage only) is added to the CDS
+       cell's configuration when its benches exist.
+     - Own row ``idle_current`` and the ``read_settle`` row.
+     - Not built yet. Listed in signoff/pending as the row
+       ``cds_cell:spec:idle_current``.

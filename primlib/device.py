@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------------
+# device.py    finger rows of nfet_01v8 and pfet_01v8
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from . import rules
+from .layout import Layout
+
+HALF = rules.CONTACT // 2
+
+
+@dataclass
+class Row:
+    """A diffusion strip with gate fingers, in its own coordinates.
+
+    The strip runs from y = 0 to y = width. Diffusion nets go down to buses
+    below the row, the top gate net up to a bus above it.
+    """
+    kind: str
+    width: int
+    length: int
+    diffusions: list
+    gates: list
+    top: str = None
+    bottom: str = None
+    tie: str = None
+    layout: Layout = None
+    columns: list = field(default_factory=list)
+    centres: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
+
+    @property
+    def fingers(self):
+        return len(self.gates)
+
+
+def _half(length):
+    return (length // 2) // rules.GRID * rules.GRID
+
+
+def _tied(row):
+    """End dummies: gate indices tied at each end, with the column each joins."""
+    left = []
+    for i in range(row.fingers):
+        if row.gates[i] != row.tie or row.diffusions[i] != row.tie:
+            break
+        left.append(i)
+    right = []
+    for i in reversed(range(len(left), row.fingers)):
+        if row.gates[i] != row.tie or row.diffusions[i + 1] != row.tie:
+            break
+        right.insert(0, i)
+    groups = []
+    if left:
+        groups.append((left, 0))
+    if right:
+        groups.append((right, row.fingers))
+    return groups
+
+
+def draw_row(row, buses):
+    """Draw a row; buses maps each net the row needs to its bus centre y."""
+    if len(row.diffusions) != row.fingers + 1:
+        raise ValueError("a row needs one more diffusion net than gates")
+    device = rules.DEVICE[row.kind]
+    w, length = row.width, row.length
+    sd = rules.sd_width(length)
+    out = Layout("row")
+    row.layout = out
+
+    # columns and gates
+    x = rules.CONTACT_DIFF_END + HALF
+    gate_left = []
+    for i in range(row.fingers):
+        row.columns.append(x)
+        gate_left.append(x + sd // 2)
+        row.centres.append(x + sd // 2 + _half(length))
+        x += sd + length
+    row.columns.append(x)
+    right = x + HALF + rules.CONTACT_DIFF_END
+    out.add(device["diff"], 0, 0, right, w)
+
+    top_bar = w + rules.BAR_GAP
+    bar_top = top_bar + rules.BAR
+    pc_low = top_bar + rules.PC_POLY_END
+    pc_high = pc_low + rules.CONTACT
+
+    # poly fingers
+    tied = _tied(row)
+    dummies = {i for group, _ in tied for i in group}
+    for i, left in enumerate(gate_left):
+        net = row.gates[i]
+        if net not in (row.top, row.bottom) and i not in dummies:
+            raise ValueError(f"gate net {net} has no bar")
+        low = -bar_top if (net == row.bottom and i not in dummies) else -rules.POLY_ENDCAP
+        high = bar_top if (net == row.top or i in dummies) else w + rules.POLY_ENDCAP
+        out.add("poly", left, low, left + length, high)
+
+    # diffusion contacts
+    for x in row.columns:
+        out.add(device["contact"], x - HALF, rules.CONTACT_DIFF_END, x + HALF, w - rules.CONTACT_DIFF_END)
+        out.add("li", x - HALF, rules.CONTACT_DIFF_END - rules.LI_END, x + HALF, w - rules.CONTACT_DIFF_END + rules.LI_END)
+        out.mcon(x - HALF, rules.CONTACT_DIFF_END, x + HALF, w - rules.CONTACT_DIFF_END)
+
+    # end dummies, one bar a side joined to the outer column
+    for group, column in tied:
+        pc_left = row.centres[group[0]] - HALF
+        pc_right = row.centres[group[-1]] + HALF
+        bar_left = min(gate_left[group[0]], pc_left - rules.PC_POLY)
+        bar_right = max(gate_left[group[-1]] + length, pc_right + rules.PC_POLY)
+        out.add("poly", bar_left, top_bar, bar_right, bar_top)
+        out.add("pc", pc_left, pc_low, pc_right, pc_high)
+        x = row.columns[column]
+        out.add("li", min(x - HALF, pc_left), top_bar, max(x + HALF, pc_right), bar_top)
+        out.add("li", x - HALF, 0, x + HALF, bar_top)
+
+    # gate bars
+    for net, flip in ((row.top, False), (row.bottom, True)):
+        if net is None:
+            continue
+        chosen = [i for i, g in enumerate(row.gates) if g == net and i not in dummies]
+        if not chosen:
+            raise ValueError(f"gate net {net} has no finger")
+        pc_left = row.centres[chosen[0]] - HALF
+        pc_right = row.centres[chosen[-1]] + HALF
+        bar_left = min(gate_left[chosen[0]], pc_left - rules.PC_POLY)
+        bar_right = max(gate_left[chosen[-1]] + length, pc_right + rules.PC_POLY)
+        low, high = (-bar_top, -top_bar) if flip else (top_bar, bar_top)
+        c_low, c_high = (-pc_high, -pc_low) if flip else (pc_low, pc_high)
+        out.add("poly", bar_left, low, bar_right, high)
+        out.add("pc", pc_left, c_low, pc_right, c_high)
+        out.add("li", pc_left, low, pc_right, high)
+        if not flip:
+            stub = row.centres[chosen[len(chosen) // 2]]
+            out.mcon(stub - HALF, c_low, stub + HALF, c_high)
+            _riser(out, row, net, stub, c_high, buses)
+        else:
+            stub = row.columns[-1] + rules.VIA1 + rules.M1_SPACE
+            out.add("li", pc_right, low, stub + HALF, high)
+            out.mcon(stub - HALF, c_low, stub + HALF, c_high)
+            _riser(out, row, net, stub, c_low, buses)
+
+    # diffusion risers down to their buses
+    for x, net in zip(row.columns, row.diffusions):
+        _riser(out, row, net, x, 0, buses)
+    return row
+
+
+def _riser(out, row, net, x, start, buses):
+    """Metal 1 from a contact at height start to the net's bus, and its via."""
+    if net not in buses:
+        raise ValueError(f"net {net} has no bus")
+    y = buses[net]
+    half = rules.VIA1 // 2
+    m1 = rules.MCON_M1 + HALF
+    if y < start:
+        out.add("m1", x - m1, y - half - rules.VIA1_END, x + m1, start)
+    else:
+        out.add("m1", x - m1, start, x + m1, y + half + rules.VIA1_END)
+    out.via1(x, y)
+    row.vias.append((net, x, y))
+
+
+def bar_height(width):
+    """Height of the top gate bar's upper edge above the strip's bottom."""
+    return width + rules.BAR_GAP + rules.BAR

@@ -1,0 +1,23 @@
+# ----------------------------------------------------------------------------
+# netlist.py    SPICE rendering from the Jinja2 templates
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+
+
+def environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+def render(primitive, name, values):
+    """Netlist of one cell from its raw parameter values in um."""
+    template = environment().get_template(f"{primitive}.spice.j2")
+    return template.render(name=name, **values)

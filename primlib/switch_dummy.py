@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------------
+# switch_dummy.py    switch with half-size charge-cancel dummy
+# ----------------------------------------------------------------------------
+
+from . import params, rules
+from .assemble import draw_buses, place_rows, wrap
+from .device import Row
+from .layout import Layout
+
+SCHEMA = [
+    params.Choice("type", ("n", "p", "cmos")),
+    params.Length("w", 0.84, 10, kit_low=0.84, step=2 * rules.GRID),
+    params.Length("l", 0.15, 2, kit_low=0.15),
+]
+
+# A cmos switch draws its pfet at twice W to balance the on-resistance.
+P_RATIO = 2
+
+GROUP_GAP = 500
+
+
+def check(cell, values):
+    return params.check(cell, SCHEMA, values)
+
+
+def ports(p):
+    supplies = {"n": ["vss"], "p": ["vdd"], "cmos": ["vdd", "vss"]}[p["type"]]
+    return ["a", "b", "on", "on_b", *supplies]
+
+
+def halves(p):
+    """Each half: kind, switch width, and the gate nets of switch and dummy."""
+    n = ("n", p["w"], "on", "on_b")
+    if p["type"] == "n":
+        return [n]
+    if p["type"] == "p":
+        return [("p", p["w"], "on_b", "on")]
+    return [n, ("p", P_RATIO * p["w"], "on_b", "on")]
+
+
+def rows(p):
+    made = []
+    for kind, width, gate, dummy_gate in halves(p):
+        switch = Row(kind, width, p["l"], ["a", "b"], [gate], top=gate)
+        dummy = Row(kind, width // 2, p["l"], ["b", "b"], [dummy_gate], top=dummy_gate)
+        made.append((kind, switch, dummy))
+    return made
+
+
+def _width(row):
+    sd = rules.sd_width(row.length)
+    return row.fingers * (row.length + sd) + 2 * (rules.CONTACT_DIFF_END + rules.CONTACT // 2)
+
+
+def core(cell, p):
+    out = Layout(cell)
+    pitch = rules.BUS_PITCH
+    first = -(rules.BAR_GAP + rules.BAR + 330)
+    made = rows(p)
+    tallest = max(switch.width for _, switch, _ in made)
+    low = {"a": first, "b": first - pitch}
+    high = {"on": tallest + rules.BAR_GAP + rules.BAR + 330}
+    high["on_b"] = high["on"] + pitch
+
+    # islands left to right, one guard-ring group per half
+    x = 0
+    island_gap = 2 * rules.VIA1 + 2 * rules.M1_SPACE
+    ring_gap = 2 * (rules.CLEAR + 410) + rules.NWELL_NTAP + GROUP_GAP
+    groups = []
+    for kind, switch, dummy in made:
+        start = x
+        placements = []
+        for row in (switch, dummy):
+            buses = {net: y for net, y in {**low, **high}.items() if net in row.diffusions or net in row.gates}
+            placements.append((row, x, 0, False, buses))
+            x += _width(row) + island_gap
+        group = Layout(cell)
+        place_rows(group, placements)
+        out.rects.extend(group.rects)
+        groups.append(("ptap" if kind == "n" else "ntap", group.bbox()))
+        x = x - island_gap + ring_gap
+
+    x0, _, x1, _ = out.bbox()
+    drawn = draw_buses(out, {**low, **high}, x0, x1)
+    info = {"rows": [r for _, s, d in made for r in (s, d)], "groups": groups}
+    return out, drawn, info
+
+
+def layout(cell, p):
+    body, drawn, info = core(cell, p)
+    ports = {net: ("m2", rect) for net, rect in drawn.items()}
+    out = wrap(body, cell, info["groups"], ports, [])
+    return out, info
