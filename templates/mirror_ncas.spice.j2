@@ -3,7 +3,7 @@
 {#- ------------------------------------------------------------------------ -#}
 {%- set finger_mem = w_mem / fingers %}
 {%- set finger_cas = w_cas / fingers %}
-{%- set nfet = "sky130_fd_pr__nfet_01v8" %}
+{%- set nfet = "sky130_fd_pr__nfet_01v8" -%}
 * {{ name }}: mirror_ncas w_mem={{ w_mem }} l_mem={{ l_mem }} w_cas={{ w_cas }} l_cas={{ l_cas }} fingers={{ fingers }} dummies={{ dummies }} gates={{ gates }}
 .subckt {{ name }} casc1 casc2 drain1 drain2 {{ "gate1 gate2" if gates == "split" else "gate" }} vcasc vss
 {%- for k in (1, 2) %}

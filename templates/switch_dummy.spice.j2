@@ -3,7 +3,7 @@
 {#- ------------------------------------------------------------------------ -#}
 {%- set nfet = "sky130_fd_pr__nfet_01v8" %}
 {%- set pfet = "sky130_fd_pr__pfet_01v8" %}
-{%- set wp = 2 * w if type == "cmos" else w %}
+{%- set wp = 2 * w if type == "cmos" else w -%}
 * {{ name }}: switch_dummy type={{ type }} w={{ w }} l={{ l }}
 .subckt {{ name }} a b on on_b{{ " vdd" if type in ("p", "cmos") else "" }}{{ " vss" if type in ("n", "cmos") else "" }}
 {%- if type in ("n", "cmos") %}

@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile    set-up, cell builds, tests and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CELLS   := cells/cds_cell.toml
+CONFIG  := signoff/cds_cell.toml
+DEPENDS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
+
+.PHONY: all setup cells signoff test check clean
+
+all: setup cells signoff
+
+# ============================================================================
+# Set-up
+# ============================================================================
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(DEPENDS)
+
+# ============================================================================
+# Cells and sign-off
+# ============================================================================
+
+cells:
+	$(PYTHON) -m primlib.build $(CELLS)
+
+signoff: cells
+	signoff run $(CONFIG)
+
+# ============================================================================
+# Tests
+# ============================================================================
+
+test:
+	$(PYTHON) -m pytest
+
+check: setup
+	$(MAKE) test
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

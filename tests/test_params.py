@@ -1,0 +1,183 @@
+# ----------------------------------------------------------------------------
+# test_params.py    parameter limits, missing and garbled values, kit names
+# ----------------------------------------------------------------------------
+
+import copy
+import math
+from pathlib import Path
+
+import pytest
+from conftest import CASES, ROOT
+
+from primlib import PRIMITIVES, build, params
+from primlib.params import Choice, Count, Length, ParameterError
+
+GOOD = {
+    "mirror_ncas": {"w_mem": 3, "l_mem": 4, "w_cas": 4, "l_cas": 0.5, "fingers": 2, "dummies": 1, "gates": "split"},
+    "switch_dummy": {"type": "cmos", "w": 1, "l": 0.15},
+    "guard_ring": {"ring": "ptap", "inner_w": 30, "inner_h": 12, "width": 0.41},
+}
+
+
+def past_limits(spec):
+    """Values one step outside each end of a parameter's range."""
+    if isinstance(spec, Length):
+        step = spec.step / 1000
+        return [round(spec.low - step, 4), round(spec.high + step, 4)]
+    if isinstance(spec, Count):
+        return [spec.low - 1, spec.high + 1]
+    return ["bogus"]
+
+
+def cases():
+    return [pytest.param(primitive, spec.name, value, id=f"{primitive}-{spec.name}-{value}")
+            for primitive, module in PRIMITIVES.items()
+            for spec in module.SCHEMA
+            for value in past_limits(spec)]
+
+
+def refuse(primitive, values, parameter):
+    with pytest.raises(ParameterError) as caught:
+        PRIMITIVES[primitive].check("cell_under_test", values)
+    message = str(caught.value)
+    assert "cell_under_test" in message and parameter in message and "allowed" in message
+    return message
+
+
+@pytest.mark.parametrize("primitive", list(GOOD))
+def test_good_values_pass(primitive):
+    PRIMITIVES[primitive].check("cell_under_test", GOOD[primitive])
+
+
+@pytest.mark.parametrize("primitive,parameter,value", cases())
+def test_just_past_each_limit(primitive, parameter, value):
+    values = dict(GOOD[primitive], **{parameter: value})
+    refuse(primitive, values, parameter)
+
+
+@pytest.mark.parametrize("primitive,changes", [
+    ("mirror_ncas", {"l_mem": 0.15}), ("mirror_ncas", {"l_mem": 20}),
+    ("mirror_ncas", {"fingers": 1}), ("mirror_ncas", {"fingers": 8, "w_mem": 4, "w_cas": 4}),
+    ("mirror_ncas", {"w_mem": 40, "w_cas": 0.42, "fingers": 1}),
+    ("switch_dummy", {"w": 0.84}), ("switch_dummy", {"w": 10}),
+    ("guard_ring", {"width": 0.29}), ("guard_ring", {"width": 2}),
+    ("guard_ring", {"inner_w": 4, "inner_h": 5}), ("guard_ring", {"inner_w": 200, "inner_h": 200}),
+])
+def test_limits_themselves_pass(primitive, changes):
+    PRIMITIVES[primitive].check("cell_under_test", dict(GOOD[primitive], **changes))
+
+
+@pytest.mark.parametrize("primitive", list(GOOD))
+def test_missing_value(primitive):
+    for name in GOOD[primitive]:
+        values = dict(GOOD[primitive])
+        del values[name]
+        message = refuse(primitive, values, name)
+        assert "missing" in message
+
+
+@pytest.mark.parametrize("garbage", ["3um", True, math.nan, math.inf, [1], None])
+@pytest.mark.parametrize("primitive", list(GOOD))
+def test_garbled_value(primitive, garbage):
+    for spec in PRIMITIVES[primitive].SCHEMA:
+        values = dict(GOOD[primitive], **{spec.name: garbage})
+        refuse(primitive, values, spec.name)
+
+
+def test_unknown_parameter():
+    refuse("switch_dummy", dict(GOOD["switch_dummy"], width=1), "width")
+
+
+def test_below_kit_minimum_is_named():
+    message = refuse("mirror_ncas", dict(GOOD["mirror_ncas"], l_mem=0.145), "l_mem")
+    assert "kit's minimum" in message
+
+
+def test_off_grid():
+    message = refuse("mirror_ncas", dict(GOOD["mirror_ncas"], l_cas=0.5025), "l_cas")
+    assert "grid" in message
+    message = refuse("switch_dummy", dict(GOOD["switch_dummy"], w=1.005), "w")
+    assert "grid" in message
+
+
+def test_fingers_below_kit_width():
+    message = refuse("mirror_ncas", dict(GOOD["mirror_ncas"], w_mem=0.8, fingers=2), "w_mem")
+    assert "kit's minimum" in message
+
+
+def test_fingers_off_grid():
+    refuse("mirror_ncas", dict(GOOD["mirror_ncas"], w_cas=4.005, fingers=2), "w_cas")
+
+
+def test_unknown_kit():
+    with pytest.raises(ParameterError, match="nokit"):
+        params.check_kit("cell_under_test", "nokit")
+    params.check_kit("cell_under_test", "sky130A")
+
+
+# ============================================================================
+# nothing is written for a refused cell list
+# ============================================================================
+
+def write_list(path, kit, primitive, values):
+    lines = [f'kit = "{kit}"', "", "[[cell]]", 'name = "cell_under_test"', f'primitive = "{primitive}"', "[cell.params]"]
+    for key, value in values.items():
+        lines.append(f"{key} = " + (f'"{value}"' if isinstance(value, str) else repr(value)))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def assert_refused(tmp_path, listing):
+    out = tmp_path / "out"
+    assert build.main([str(listing), "--out", str(out)]) == 2
+    assert not out.exists() or not any(out.rglob("*"))
+
+
+@pytest.mark.parametrize("primitive,parameter,value", cases())
+def test_build_writes_nothing_past_a_limit(tmp_path, primitive, parameter, value):
+    listing = tmp_path / "cells.toml"
+    write_list(listing, "sky130A", primitive, dict(GOOD[primitive], **{parameter: value}))
+    assert_refused(tmp_path, listing)
+
+
+def test_build_refuses_nokit(tmp_path):
+    listing = tmp_path / "cells.toml"
+    write_list(listing, "nokit", "guard_ring", GOOD["guard_ring"])
+    assert_refused(tmp_path, listing)
+
+
+def test_build_refuses_missing_value(tmp_path):
+    listing = tmp_path / "cells.toml"
+    values = dict(GOOD["mirror_ncas"])
+    del values["gates"]
+    write_list(listing, "sky130A", "mirror_ncas", values)
+    assert_refused(tmp_path, listing)
+
+
+def test_build_refuses_unknown_primitive(tmp_path):
+    listing = tmp_path / "cells.toml"
+    write_list(listing, "sky130A", "current_mirror", GOOD["mirror_ncas"])
+    assert_refused(tmp_path, listing)
+
+
+def test_build_refuses_garbled_file(tmp_path):
+    assert_refused(tmp_path, CASES / "garbled.toml")
+
+
+def test_build_refuses_missing_file(tmp_path):
+    assert_refused(tmp_path, tmp_path / "no_such_list.toml")
+
+
+def test_one_bad_cell_stops_the_whole_list(tmp_path):
+    assert_refused(tmp_path, CASES / "instance_bad_second.toml")
+
+
+# ============================================================================
+# a good list builds
+# ============================================================================
+
+def test_build_writes_every_view(tmp_path):
+    out = tmp_path / "out"
+    assert build.main([str(ROOT / "cells" / "cds_cell.toml"), "--out", str(out)]) == 0
+    for name in ("mirror_ncas_cds", "switch_dummy_cds", "guard_ring_cds_n", "guard_ring_cds_p"):
+        assert (out / "gds" / f"{name}.gds").stat().st_size > 1000
+        assert (out / "spice" / f"{name}.spice").read_text().startswith("* " + name)

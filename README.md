@@ -1,0 +1,79 @@
+<!-- ----------------------------------------------------------------------- -->
+<!-- README.md    argpixel-primlib overview and commands                      -->
+<!-- ----------------------------------------------------------------------- -->
+
+# argpixel-primlib
+
+argpixel-primlib is a library of parameterised sky130A layout primitives for
+the readout front ends of monolithic pixel sensors, and of the blocks built
+from them. Every cell is generated from Python. One parameter set gives a
+Magic 8.3 Tcl script that draws the layout from diffusion, poly, contacts,
+local interconnect and metal, and, through separate code, a SPICE netlist
+rendered from a Jinja2 template. No kit macro or device PCell is used.
+
+The first release is the dual current-memory CDS cell of the PhotoFET pixel.
+The second is the 4-bit double-ramp column ADC.
+
+## 1 Commands
+
+Two commands do all the set-up on a fresh machine, from the root of a clone.
+
+| Command | What it does |
+|---|---|
+| `make` | installs the Python packages, builds every cell into `build/` and runs `signoff run signoff/cds_cell.toml` |
+| `make check` | installs the Python packages, runs the pytest tests and the sign-off run, exactly as CI does (`.ci/run`) |
+
+`make cells` builds the layouts and netlists alone, and `make test` runs the
+tests alone.
+
+## 2 Sign-off
+
+Sign-off is the `signoff` command installed on the machine, a tool that the
+project needs and does not contain. The project configures it in
+`signoff/cds_cell.toml`, which includes the locked specification
+`signoff/cds_cell.limits.toml`. Only a run whose last line is `SIGNOFF PASS`
+is signed off. While any item is open the run ends in `SIGNOFF OPEN`, and each
+open item is a row of `signoff/pending` with its reason, which CI prints.
+
+## 3 Tools
+
+The tools below must be on the machine. The Python packages are listed in
+`pyproject.toml` and installed by both commands.
+
+| Tool | Use |
+|---|---|
+| Python 3.11 with jinja2, numpy and pytest | generator, templates, tests |
+| Magic 8.3 | draws each cell from the generated Tcl and writes GDS |
+| `signoff` | DRC, LVS, extraction and the specification table |
+| ngspice 45, netgen, KLayout | run by `signoff` |
+| sky130A under `$PDK_ROOT` | rules, Magic technology and device models |
+
+## 4 Cells
+
+The primitives built so far are listed below. Each is signed off on its own
+inside its guard ring, so its bulk is tapped. A guard ring is signed off
+around one minimum device whose bulk only the ring taps, so LVS shows that
+the ring works as a tap.
+
+| Primitive | Parameters | Instance for the CDS cell |
+|---|---|---|
+| `mirror_ncas` | `w_mem`, `l_mem`, `w_cas`, `l_cas`, `fingers`, `dummies`, `gates` (`common` or `split`) | `mirror_ncas_cds`: memories W = 3 um, L = 4 um, cascodes W = 4 um, L = 0.5 um, 2 fingers, 1 dummy each end, split gates |
+| `switch_dummy` | `type` (`n`, `p` or `cmos`), `w`, `l` | `switch_dummy_cds`: cmos, W = 1 um, L = 0.15 um |
+| `guard_ring` | `ring` (`ptap` or `ntap`), `inner_w`, `inner_h`, `width` | `guard_ring_cds_n` and `guard_ring_cds_p` |
+
+The interdigitated pair, the storage array and the CDS cell itself are not
+built yet. Every item not built or not met is a row of `signoff/pending`.
+
+## 5 Repository
+
+| Path | Contents |
+|---|---|
+| `primlib/` | rules, Tcl writer, device rows, one module per primitive, build entry point |
+| `templates/` | Jinja2 SPICE templates, one per primitive |
+| `cells/` | parameter sets of the cells that are built |
+| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `doc/` | the design review table |
+| `tests/` | pytest tests, `cases/` for inputs written here, `fixtures/` for files taken from elsewhere, `faults/` for fault patches |
+
+Built files go to `build/`. GDS, extracted netlists and waveforms are never
+committed.
