@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CELLS   := cells/cds_cell.toml
 CONFIG  := signoff/cds_cell.toml
-DEPENDS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
+DEPENDS := $(shell $(PYTHON) -c "import shlex, tomllib; print(' '.join(shlex.quote(d) for d in tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
 .PHONY: all setup cells signoff test check clean
 
@@ -16,7 +16,7 @@ all: setup cells signoff
 # ============================================================================
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(DEPENDS)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore $(DEPENDS)
 
 # ============================================================================
 # Cells and sign-off
