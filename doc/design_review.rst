@@ -15,8 +15,9 @@ the locked limits of the specification. The figures below come from their
 schematic probes and are not sign-off figures.
 
 No cell of the CDS block is built yet. Only the primitives ``mirror_ncas``,
-``switch_dummy`` and ``guard_ring`` are being drawn. Every finding is therefore
-open, and none of the findings has been closed by a run of this project yet.
+``switch_dummy`` and ``guard_ring`` are drawn, and they carry none of the
+rows below. Every finding is therefore open, and none of the findings has been
+closed by a run of this project yet.
 The state of each finding names the step of the plan that will close it.
 
 2 Findings of the design review
@@ -192,7 +193,8 @@ the five corners, and is judged again by the same rows in "CDS cell layout
 ============================
 
 A second review read the plan and the specification again later and simulated
-nothing. Its cases are listed in the table below.
+nothing. Its case was followed through the plan by reasoning, and it holds for
+the plan as written. It is listed in the table below.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -217,9 +219,10 @@ nothing. Its cases are listed in the table below.
      - A rule for the cell's schematic, which is not built yet. While ``r1``
        is low the input PMOS drain and the follower drain are also
        disconnected, and the input node is held at a replica of its operating
-       voltage. An own row ``idle_current`` (current into ``vdd`` and into
-       ``vpb`` while no read is under way, leakage only) is added to the CDS
-       cell's configuration when its benches exist.
-     - Own row ``idle_current`` and the ``read_settle`` row.
-     - Not built yet. Listed in signoff/pending as the row
-       ``cds_cell:spec:idle_current``.
+       voltage. Two own rows are in the CDS cell's configuration:
+       ``idle_vdd`` (current into ``vdd`` with no write or read under way, at
+       most 0.1 uA) and ``idle_vpb`` (current into ``vpb`` while ``r1`` is
+       low, within 0.1 uA).
+     - Own rows ``idle_vdd`` and ``idle_vpb``, and the ``read_settle`` row.
+     - Not built yet. Listed in signoff/pending as
+       ``cds_cell:spec:idle_vdd`` and ``cds_cell:spec:idle_vpb``.
