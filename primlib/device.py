@@ -86,6 +86,10 @@ def draw_row(row, buses):
     pc_low = top_bar + rules.PC_POLY_END
     pc_high = pc_low + rules.CONTACT
 
+    # the bottom bar mirrors the top one about the strip's lower edge
+    bottom_bar = (-rules.BAR_GAP - rules.BAR, -rules.BAR_GAP)
+    bottom_pc = (-rules.BAR_GAP - rules.PC_POLY_END - rules.CONTACT, -rules.BAR_GAP - rules.PC_POLY_END)
+
     # poly fingers
     tied = _tied(row)
     dummies = {i for group, _ in tied for i in group}
@@ -93,7 +97,7 @@ def draw_row(row, buses):
         net = row.gates[i]
         if net not in (row.top, row.bottom) and i not in dummies:
             raise ValueError(f"gate net {net} has no bar")
-        low = -bar_top if (net == row.bottom and i not in dummies) else -rules.POLY_ENDCAP
+        low = bottom_bar[0] if (net == row.bottom and i not in dummies) else -rules.POLY_ENDCAP
         high = bar_top if (net == row.top or i in dummies) else w + rules.POLY_ENDCAP
         out.add("poly", left, low, left + length, high)
 
@@ -126,8 +130,8 @@ def draw_row(row, buses):
         pc_right = row.centres[chosen[-1]] + HALF
         bar_left = min(gate_left[chosen[0]], pc_left - rules.PC_POLY)
         bar_right = max(gate_left[chosen[-1]] + length, pc_right + rules.PC_POLY)
-        low, high = (-bar_top, -top_bar) if flip else (top_bar, bar_top)
-        c_low, c_high = (-pc_high, -pc_low) if flip else (pc_low, pc_high)
+        low, high = bottom_bar if flip else (top_bar, bar_top)
+        c_low, c_high = bottom_pc if flip else (pc_low, pc_high)
         out.add("poly", bar_left, low, bar_right, high)
         out.add("pc", pc_left, c_low, pc_right, c_high)
         out.add("li", pc_left, low, pc_right, high)

@@ -21,7 +21,12 @@ SAMPLE = {"ptap": "n", "ntap": "p"}
 
 
 def check(cell, values):
-    return params.check(cell, SCHEMA, values)
+    p = params.check(cell, SCHEMA, values)
+    short = "inner_w" if p["inner_w"] <= p["inner_h"] else "inner_h"
+    if p[short] > params.MAX_RING_SIDE:
+        params.fail(cell, short, p[short] / 1000, "leaves the middle of the ring over 15 um from a tap",
+                    f"the shorter of inner_w and inner_h at most {params.MAX_RING_SIDE / 1000:g} um")
+    return p
 
 
 def ports(p):

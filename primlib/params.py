@@ -102,12 +102,22 @@ def to_nm(cell, spec, value):
     return int(round(nm))
 
 
+# Taps are only in the guard rings, so every diffusion must stay within
+# 15 um of one (LU.2, LU.3). Finger width and the ring's short side are
+# bounded for that.
+MAX_FINGER = 10000
+MAX_RING_SIDE = 28000
+
+
 def finger_width(cell, name, total, fingers):
     """Width of one finger in nm; it must land on the grid and meet the kit."""
     if total % (fingers * rules.GRID):
         fail(cell, name, total / 1000, f"does not split into {fingers} fingers on the {rules.GRID} nm grid",
              f"a multiple of {fingers * rules.GRID / 1000:g} um")
     width = total // fingers
+    if width > MAX_FINGER:
+        fail(cell, name, total / 1000, f"gives fingers wider than the generator's {MAX_FINGER / 1000:g} um",
+             f"at most {fingers * MAX_FINGER / 1000:g} um for {fingers} fingers")
     if width < rules.MIN_W:
         fail(cell, name, total / 1000, f"gives fingers below the kit's minimum width of {rules.MIN_W / 1000:g} um",
              f"at least {fingers * rules.MIN_W / 1000:g} um for {fingers} fingers")

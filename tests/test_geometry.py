@@ -59,6 +59,11 @@ def test_mirror_outline(case):
     assert strip[2] - strip[0] == 2 * 145 + fingers * (nm(p["l_mem"]) + sd(p["l_mem"]))
     assert strip[3] - strip[1] == nm(p["w_mem"] / p["fingers"])
 
+    # gate bars: 0.13 um endcap, 0.21 um space, 0.33 um bar on each side used
+    poly = extent(memory.layout, {"poly"})
+    assert poly[1] == (-670 if p["gates"] == "split" else -130)
+    assert poly[3] == strip[3] + 670
+
     # the p+ ring is the outline, and every device sits 0.3 um inside it
     outline = layout.bbox()
     assert extent(layout, {"psd"}) == outline

@@ -58,10 +58,11 @@ def test_just_past_each_limit(primitive, parameter, value):
 @pytest.mark.parametrize("primitive,changes", [
     ("mirror_ncas", {"l_mem": 0.15}), ("mirror_ncas", {"l_mem": 20}),
     ("mirror_ncas", {"fingers": 1}), ("mirror_ncas", {"fingers": 8, "w_mem": 4, "w_cas": 4}),
-    ("mirror_ncas", {"w_mem": 40, "w_cas": 0.42, "fingers": 1}),
+    ("mirror_ncas", {"w_mem": 40, "w_cas": 40, "fingers": 4}),
+    ("mirror_ncas", {"w_mem": 0.42, "w_cas": 0.42, "fingers": 1}),
     ("switch_dummy", {"w": 0.84}), ("switch_dummy", {"w": 10}),
     ("guard_ring", {"width": 0.29}), ("guard_ring", {"width": 2}),
-    ("guard_ring", {"inner_w": 4, "inner_h": 5}), ("guard_ring", {"inner_w": 200, "inner_h": 200}),
+    ("guard_ring", {"inner_w": 4, "inner_h": 5}), ("guard_ring", {"inner_w": 200, "inner_h": 28}),
 ])
 def test_limits_themselves_pass(primitive, changes):
     PRIMITIVES[primitive].check("cell_under_test", dict(GOOD[primitive], **changes))
@@ -105,6 +106,26 @@ def test_fingers_below_kit_width():
     assert "kit's minimum" in message
 
 
+def test_fingers_too_wide():
+    message = refuse("mirror_ncas", dict(GOOD["mirror_ncas"], w_mem=10.005, fingers=1, w_cas=4), "w_mem")
+    assert "wider" in message
+    refuse("mirror_ncas", dict(GOOD["mirror_ncas"], w_cas=20.01, fingers=2), "w_cas")
+    PRIMITIVES["mirror_ncas"].check("cell_under_test", dict(GOOD["mirror_ncas"], w_mem=10, w_cas=10, fingers=1))
+
+
+@pytest.mark.parametrize("inner_w,inner_h,named", [(28.005, 200, "inner_w"), (200, 28.005, "inner_h"),
+                                                   (28.005, 28.01, "inner_w"), (28.01, 28.005, "inner_h")])
+def test_ring_short_side(inner_w, inner_h, named):
+    values = dict(GOOD["guard_ring"], inner_w=inner_w, inner_h=inner_h)
+    message = refuse("guard_ring", values, named)
+    assert "15 um" in message
+
+
+@pytest.mark.parametrize("inner_w,inner_h", [(28, 200), (200, 28)])
+def test_ring_short_side_at_limit(inner_w, inner_h):
+    PRIMITIVES["guard_ring"].check("cell_under_test", dict(GOOD["guard_ring"], inner_w=inner_w, inner_h=inner_h))
+
+
 def test_fingers_off_grid():
     refuse("mirror_ncas", dict(GOOD["mirror_ncas"], w_cas=4.005, fingers=2), "w_cas")
 
@@ -142,6 +163,12 @@ def test_build_writes_nothing_past_a_limit(tmp_path, primitive, parameter, value
 def test_build_refuses_nokit(tmp_path):
     listing = tmp_path / "cells.toml"
     write_list(listing, "nokit", "guard_ring", GOOD["guard_ring"])
+    assert_refused(tmp_path, listing)
+
+
+def test_build_refuses_garbled_value(tmp_path):
+    listing = tmp_path / "cells.toml"
+    write_list(listing, "sky130A", "switch_dummy", dict(GOOD["switch_dummy"], w="1um"))
     assert_refused(tmp_path, listing)
 
 

@@ -37,3 +37,7 @@ params = { ring = "ptap", inner_w = 30, inner_h = 12, width = 0.41 }
 [[guard_ring]]
 name   = "ring_n_small"
 params = { ring = "ntap", inner_w = 4, inner_h = 5, width = 0.29 }
+
+[[mirror_ncas]]
+name   = "mirror_split_tall"
+params = { w_mem = 10, l_mem = 20, w_cas = 10, l_cas = 4, fingers = 1, dummies = 2, gates = "split" }
