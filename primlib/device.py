@@ -166,6 +166,17 @@ def _riser(out, row, net, x, start, buses):
     row.vias.append((net, x, y))
 
 
-def bar_height(width):
-    """Height of the top gate bar's upper edge above the strip's bottom."""
-    return width + rules.BAR_GAP + rules.BAR
+def row_width(row):
+    """Length of a row's diffusion strip."""
+    sd = rules.sd_width(row.length)
+    return row.fingers * (row.length + sd) + 2 * (rules.CONTACT_DIFF_END + HALF)
+
+
+def bus_below(index):
+    """Centre of the index-th bus under a strip, counted downwards."""
+    return -(rules.BAR_GAP + rules.BAR + rules.BUS_CLEAR) - index * rules.BUS_PITCH
+
+
+def bus_above(width, index=0):
+    """Centre of the index-th bus over a strip of the given width."""
+    return width + rules.BAR_GAP + rules.BAR + rules.BUS_CLEAR + index * rules.BUS_PITCH

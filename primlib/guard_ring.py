@@ -4,7 +4,7 @@
 
 from . import params, rules
 from .assemble import draw_buses, place_rows
-from .device import Row
+from .device import Row, bus_above, bus_below
 from .layout import Layout
 from .ring import draw_ring
 
@@ -45,9 +45,7 @@ def sample(cell, p):
     out = Layout(cell)
     row = Row(SAMPLE[p["ring"]], rules.MIN_W, rules.MIN_L, ["probe_drain", "probe_source"], ["probe_gate"],
               top="probe_gate")
-    first = -(rules.BAR_GAP + rules.BAR + 330)
-    buses = {"probe_drain": first, "probe_source": first - rules.BUS_PITCH,
-             "probe_gate": rules.MIN_W + rules.BAR_GAP + rules.BAR + 330}
+    buses = {"probe_drain": bus_below(0), "probe_source": bus_below(1), "probe_gate": bus_above(rules.MIN_W)}
     place_rows(out, [(row, 0, 0, False, buses)])
     x0, y0, x1, y1 = out.bbox()
     left, right = x0 - rules.M2_SPACE, x1 + rules.M2_SPACE

@@ -4,7 +4,7 @@
 
 from . import params, rules
 from .assemble import draw_buses, place_rows, strap, wrap
-from .device import Row
+from .device import Row, bus_above, bus_below, row_width
 from .layout import Layout
 
 SCHEMA = [
@@ -70,33 +70,26 @@ def cascode_row(p, device):
     return Row("n", p["finger_cas"], p["l_cas"], diffusions, ["vcasc"] * fingers, top="vcasc")
 
 
-def _width(row):
-    sd = rules.sd_width(row.length)
-    return row.fingers * (row.length + sd) + 2 * (rules.CONTACT_DIFF_END + rules.CONTACT // 2)
-
-
 def core(cell, p):
     out = Layout(cell)
-    pitch = rules.BUS_PITCH
-    first = -(rules.BAR_GAP + rules.BAR + 330)
 
     # bus plan, top to bottom
     memory = memory_row(p)
     split = p["gates"] == "split"
     upper = ["vss", "gate2", "drain1", "drain2"] if split else ["vss", "drain1", "drain2"]
     lower = ["drain1", "drain2", "casc1", "casc2"]
-    y_upper = {net: first - i * pitch for i, net in enumerate(upper)}
-    y_lower = {net: first - (len(upper) + i) * pitch - pitch for i, net in enumerate(lower)}
+    y_upper = {net: bus_below(i) for i, net in enumerate(upper)}
+    y_lower = {net: bus_below(len(upper) + 1 + i) for i, net in enumerate(lower)}
     top_gate = memory.top
-    y_top = p["finger_mem"] + rules.BAR_GAP + rules.BAR + 330
+    y_top = bus_above(p["finger_mem"])
 
     # cascode islands, flipped below the lower buses
     cascodes = [cascode_row(p, 1), cascode_row(p, 2)]
-    y_cas = y_lower["casc2"] + first
-    y_vcasc = y_cas - p["finger_cas"] + first
+    y_cas = y_lower["casc2"] + bus_below(0)
+    y_vcasc = y_cas - bus_above(p["finger_cas"])
 
-    island = _width(cascodes[0])
-    memory_width = _width(memory)
+    island = row_width(cascodes[0])
+    memory_width = row_width(memory)
     gap = 2 * rules.VIA1 + 2 * rules.M1_SPACE
     span = 2 * island + gap
     x_cas = (memory_width - span) // 2 // rules.GRID * rules.GRID

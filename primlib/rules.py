@@ -85,6 +85,7 @@ BAR = CONTACT + 2 * PC_POLY_END
 BAR_GAP = POLY_ENDCAP + POLY_SPACE
 BUS = VIA1
 BUS_PITCH = VIA1 + M2_SPACE + 2 * VIA1_END
+BUS_CLEAR = 330             # from a gate bar to the first bus centre
 CLEAR = 300                 # between a device group and its guard ring
 
 

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 from . import params, rules
-from .assemble import draw_buses, place_rows, wrap
-from .device import Row
+from .assemble import RING_WIDTH, draw_buses, place_rows, wrap
+from .device import Row, bus_above, bus_below, row_width
 from .layout import Layout
 
 SCHEMA = [
@@ -47,25 +47,17 @@ def rows(p):
     return made
 
 
-def _width(row):
-    sd = rules.sd_width(row.length)
-    return row.fingers * (row.length + sd) + 2 * (rules.CONTACT_DIFF_END + rules.CONTACT // 2)
-
-
 def core(cell, p):
     out = Layout(cell)
-    pitch = rules.BUS_PITCH
-    first = -(rules.BAR_GAP + rules.BAR + 330)
     made = rows(p)
     tallest = max(switch.width for _, switch, _ in made)
-    low = {"a": first, "b": first - pitch}
-    high = {"on": tallest + rules.BAR_GAP + rules.BAR + 330}
-    high["on_b"] = high["on"] + pitch
+    low = {"a": bus_below(0), "b": bus_below(1)}
+    high = {"on": bus_above(tallest), "on_b": bus_above(tallest, 1)}
 
     # islands left to right, one guard-ring group per half
     x = 0
     island_gap = 2 * rules.VIA1 + 2 * rules.M1_SPACE
-    ring_gap = 2 * (rules.CLEAR + 410) + rules.NWELL_NTAP + GROUP_GAP
+    ring_gap = 2 * (rules.CLEAR + RING_WIDTH) + rules.NWELL_NTAP + GROUP_GAP
     groups = []
     for kind, switch, dummy in made:
         start = x
@@ -73,7 +65,7 @@ def core(cell, p):
         for row in (switch, dummy):
             buses = {net: y for net, y in {**low, **high}.items() if net in row.diffusions or net in row.gates}
             placements.append((row, x, 0, False, buses))
-            x += _width(row) + island_gap
+            x += row_width(row) + island_gap
         group = Layout(cell)
         place_rows(group, placements)
         out.rects.extend(group.rects)
