@@ -73,7 +73,7 @@ built yet. Every item not built or not met is a row of `signoff/pending`.
 | `cells/` | parameter sets of the cells that are built |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/` | the design review table |
-| `tests/` | pytest tests, `cases/` for inputs written here, `fixtures/` for files taken from elsewhere, `faults/` for fault patches |
+| `tests/` | pytest tests, with the inputs written here in `tests/cases/` |
 
 Built files go to `build/`. GDS, extracted netlists and waveforms are never
 committed.
