@@ -16,7 +16,6 @@ def place_rows(out, placements):
         local = {net: (dy - y if flip else y - dy) for net, y in buses.items()}
         draw_row(row, local)
         out.place(row.layout, dx, dy, flip)
-        row.vias = [(net, x + dx, (dy - y if flip else y + dy)) for net, x, y in row.vias]
 
 
 def draw_buses(out, buses, left, right):
@@ -51,6 +50,7 @@ def wrap(core, name, groups, ports, ties):
         strip = draw_ring(out, kind, inner, RING_WIDTH)
         rings[kind] = (inner, strip)
 
+    # the ring's contact line runs down the middle of its width
     for bus, kind in ties:
         inner, _ = rings[kind]
         x = inner[0] - RING_WIDTH // 2

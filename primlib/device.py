@@ -28,7 +28,6 @@ class Row:
     layout: Layout = None
     columns: list = field(default_factory=list)
     centres: list = field(default_factory=list)
-    vias: list = field(default_factory=list)
 
     @property
     def fingers(self):
@@ -107,14 +106,20 @@ def draw_row(row, buses):
         out.add("li", x - HALF, rules.CONTACT_DIFF_END - rules.LI_END, x + HALF, w - rules.CONTACT_DIFF_END + rules.LI_END)
         out.mcon(x - HALF, rules.CONTACT_DIFF_END, x + HALF, w - rules.CONTACT_DIFF_END)
 
+    def bar(indices, low, high, c_low, c_high):
+        """Poly bar over a run of gates with its contact strip; returns the strip's ends."""
+        pc_left = row.centres[indices[0]] - HALF
+        pc_right = row.centres[indices[-1]] + HALF
+        bar_left = min(gate_left[indices[0]], pc_left - rules.PC_POLY)
+        bar_right = max(gate_left[indices[-1]] + length, pc_right + rules.PC_POLY)
+        out.add("poly", bar_left, low, bar_right, high)
+        out.add("pc", pc_left, c_low, pc_right, c_high)
+        out.add("li", pc_left, low, pc_right, high)
+        return pc_left, pc_right
+
     # end dummies, one bar a side joined to the outer column
     for group, column in tied:
-        pc_left = row.centres[group[0]] - HALF
-        pc_right = row.centres[group[-1]] + HALF
-        bar_left = min(gate_left[group[0]], pc_left - rules.PC_POLY)
-        bar_right = max(gate_left[group[-1]] + length, pc_right + rules.PC_POLY)
-        out.add("poly", bar_left, top_bar, bar_right, bar_top)
-        out.add("pc", pc_left, pc_low, pc_right, pc_high)
+        pc_left, pc_right = bar(group, top_bar, bar_top, pc_low, pc_high)
         x = row.columns[column]
         out.add("li", min(x - HALF, pc_left), top_bar, max(x + HALF, pc_right), bar_top)
         out.add("li", x - HALF, 0, x + HALF, bar_top)
@@ -126,32 +131,26 @@ def draw_row(row, buses):
         chosen = [i for i, g in enumerate(row.gates) if g == net and i not in dummies]
         if not chosen:
             raise ValueError(f"gate net {net} has no finger")
-        pc_left = row.centres[chosen[0]] - HALF
-        pc_right = row.centres[chosen[-1]] + HALF
-        bar_left = min(gate_left[chosen[0]], pc_left - rules.PC_POLY)
-        bar_right = max(gate_left[chosen[-1]] + length, pc_right + rules.PC_POLY)
         low, high = bottom_bar if flip else (top_bar, bar_top)
         c_low, c_high = bottom_pc if flip else (pc_low, pc_high)
-        out.add("poly", bar_left, low, bar_right, high)
-        out.add("pc", pc_left, c_low, pc_right, c_high)
-        out.add("li", pc_left, low, pc_right, high)
+        _, pc_right = bar(chosen, low, high, c_low, c_high)
         if not flip:
             stub = row.centres[chosen[len(chosen) // 2]]
             out.mcon(stub - HALF, c_low, stub + HALF, c_high)
-            _riser(out, row, net, stub, c_high, buses)
+            _riser(out, net, stub, c_high, buses)
         else:
             stub = row.columns[-1] + rules.VIA1 + rules.M1_SPACE
             out.add("li", pc_right, low, stub + HALF, high)
             out.mcon(stub - HALF, c_low, stub + HALF, c_high)
-            _riser(out, row, net, stub, c_low, buses)
+            _riser(out, net, stub, c_low, buses)
 
     # diffusion risers down to their buses
     for x, net in zip(row.columns, row.diffusions):
-        _riser(out, row, net, x, 0, buses)
+        _riser(out, net, x, 0, buses)
     return row
 
 
-def _riser(out, row, net, x, start, buses):
+def _riser(out, net, x, start, buses):
     """Metal 1 from a contact at height start to the net's bus, and its via."""
     if net not in buses:
         raise ValueError(f"net {net} has no bus")
@@ -163,7 +162,6 @@ def _riser(out, row, net, x, start, buses):
     else:
         out.add("m1", x - m1, start, x + m1, y + half + rules.VIA1_END)
     out.via1(x, y)
-    row.vias.append((net, x, y))
 
 
 def row_width(row):

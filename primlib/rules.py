@@ -89,9 +89,14 @@ BUS_CLEAR = 330             # from a gate bar to the first bus centre
 CLEAR = 300                 # between a device group and its guard ring
 
 
-def snap(value):
-    """Round a length in nm up to the manufacturing grid."""
-    return -(-value // GRID) * GRID
+# ============================================================================
+# Rules the fixed pitches meet
+# ============================================================================
+
+assert CONTACT_DIFF_END + CONTACT + CONTACT_GATE >= DIFF_OVERHANG
+assert BAR_GAP + PC_POLY_END >= PC_DIFF
+assert CLEAR >= max(DIFF_SPACE, LI_SPACE, M1_SPACE)
+assert CLEAR >= NWELL_PDIFF
 
 
 def sd_width(length):

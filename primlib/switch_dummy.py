@@ -18,6 +18,10 @@ P_RATIO = 2
 
 GROUP_GAP = 500
 
+# the p+ ring of the n half faces the n-well of the p half across the gap
+assert GROUP_GAP >= rules.NWELL_PTAP
+assert GROUP_GAP + RING_WIDTH + rules.CLEAR >= rules.NWELL_NDIFF
+
 
 def check(cell, values):
     return params.check(cell, SCHEMA, values)
