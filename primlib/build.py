@@ -30,6 +30,8 @@ def load(path):
         raise BuildError(f"{path}: no [[cell]] entries")
     checked = []
     for entry in cells:
+        if not isinstance(entry, dict):
+            raise BuildError(f"{path}: a [[cell]] entry is not a table")
         name = entry.get("name")
         if not isinstance(name, str) or not name.isidentifier():
             raise BuildError(f"{path}: a cell has no usable name ({name!r})")
@@ -59,11 +61,13 @@ def magic(script, work):
     rc = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     if not rc.is_file():
         raise BuildError(f"no Magic start-up file for sky130A under {pdk_root}")
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-        cwd=work, capture_output=True, text=True, timeout=600,
-    )
-    return result
+    try:
+        return subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+            cwd=work, capture_output=True, text=True, timeout=600,
+        )
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BuildError(f"Magic did not run on {script}: {error}") from error
 
 
 def build(path, out):

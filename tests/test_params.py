@@ -208,3 +208,16 @@ def test_build_writes_every_view(tmp_path):
     for name in ("mirror_ncas_cds", "switch_dummy_cds", "guard_ring_cds_n", "guard_ring_cds_p"):
         assert (out / "gds" / f"{name}.gds").stat().st_size > 1000
         assert (out / "spice" / f"{name}.spice").read_text().startswith("* " + name)
+
+
+def test_build_refuses_entry_that_is_not_a_table(tmp_path):
+    listing = tmp_path / "cells.toml"
+    listing.write_text('kit = "sky130A"\ncell = [1, 2]\n')
+    assert_refused(tmp_path, listing)
+
+
+def test_build_fails_without_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_kit_here"))
+    out = tmp_path / "out"
+    assert build.main([str(ROOT / "cells" / "cds_cell.toml"), "--out", str(out)]) == 2
+    assert not any((out / "gds").glob("*.gds"))
