@@ -93,10 +93,16 @@ CLEAR = 300                 # between a device group and its guard ring
 # Rules the fixed pitches meet
 # ============================================================================
 
-assert CONTACT_DIFF_END + CONTACT + CONTACT_GATE >= DIFF_OVERHANG
-assert BAR_GAP + PC_POLY_END >= PC_DIFF
-assert CLEAR >= max(DIFF_SPACE, LI_SPACE, M1_SPACE)
-assert CLEAR >= NWELL_PDIFF
+def require(held, rule):
+    """Stop at import when a fixed pitch breaks a rule; unlike assert, -O keeps it."""
+    if not held:
+        raise RuntimeError(f"generator pitch breaks the rule: {rule}")
+
+
+require(CONTACT_DIFF_END + CONTACT + CONTACT_GATE >= DIFF_OVERHANG, "diffusion overhang of a gate")
+require(BAR_GAP + PC_POLY_END >= PC_DIFF, "poly contact to diffusion")
+require(CLEAR >= max(DIFF_SPACE, LI_SPACE, M1_SPACE), "device group to its ring")
+require(CLEAR >= NWELL_PDIFF, "n-well enclosure of p diffusion")
 
 
 def sd_width(length):

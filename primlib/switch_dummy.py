@@ -19,8 +19,8 @@ P_RATIO = 2
 GROUP_GAP = 500
 
 # the p+ ring of the n half faces the n-well of the p half across the gap
-assert GROUP_GAP >= rules.NWELL_PTAP
-assert GROUP_GAP + RING_WIDTH + rules.CLEAR >= rules.NWELL_NDIFF
+rules.require(GROUP_GAP >= rules.NWELL_PTAP, "p+ ring to n-well")
+rules.require(GROUP_GAP + RING_WIDTH + rules.CLEAR >= rules.NWELL_NDIFF, "n diffusion to n-well")
 
 
 def check(cell, values):
@@ -64,7 +64,6 @@ def core(cell, p):
     ring_gap = 2 * (rules.CLEAR + RING_WIDTH) + rules.NWELL_NTAP + GROUP_GAP
     groups = []
     for kind, switch, dummy in made:
-        start = x
         placements = []
         for row in (switch, dummy):
             buses = {net: y for net, y in {**low, **high}.items() if net in row.diffusions or net in row.gates}

@@ -2,15 +2,13 @@
 # test_params.py    parameter limits, missing and garbled values, kit names
 # ----------------------------------------------------------------------------
 
-import copy
 import math
-from pathlib import Path
 
 import pytest
 from conftest import CASES, ROOT
 
 from primlib import PRIMITIVES, build, params
-from primlib.params import Choice, Count, Length, ParameterError
+from primlib.params import Count, Length, ParameterError
 
 GOOD = {
     "mirror_ncas": {"w_mem": 3, "l_mem": 4, "w_cas": 4, "l_cas": 0.5, "fingers": 2, "dummies": 1, "gates": "split"},
@@ -160,29 +158,19 @@ def test_build_writes_nothing_past_a_limit(tmp_path, primitive, parameter, value
     assert_refused(tmp_path, listing)
 
 
-def test_build_refuses_nokit(tmp_path):
+def without(values, name):
+    return {key: value for key, value in values.items() if key != name}
+
+
+@pytest.mark.parametrize("kit,primitive,values", [
+    pytest.param("nokit", "guard_ring", GOOD["guard_ring"], id="nokit"),
+    pytest.param("sky130A", "switch_dummy", dict(GOOD["switch_dummy"], w="1um"), id="garbled-value"),
+    pytest.param("sky130A", "mirror_ncas", without(GOOD["mirror_ncas"], "gates"), id="missing-value"),
+    pytest.param("sky130A", "current_mirror", GOOD["mirror_ncas"], id="unknown-primitive"),
+])
+def test_build_refuses_list(tmp_path, kit, primitive, values):
     listing = tmp_path / "cells.toml"
-    write_list(listing, "nokit", "guard_ring", GOOD["guard_ring"])
-    assert_refused(tmp_path, listing)
-
-
-def test_build_refuses_garbled_value(tmp_path):
-    listing = tmp_path / "cells.toml"
-    write_list(listing, "sky130A", "switch_dummy", dict(GOOD["switch_dummy"], w="1um"))
-    assert_refused(tmp_path, listing)
-
-
-def test_build_refuses_missing_value(tmp_path):
-    listing = tmp_path / "cells.toml"
-    values = dict(GOOD["mirror_ncas"])
-    del values["gates"]
-    write_list(listing, "sky130A", "mirror_ncas", values)
-    assert_refused(tmp_path, listing)
-
-
-def test_build_refuses_unknown_primitive(tmp_path):
-    listing = tmp_path / "cells.toml"
-    write_list(listing, "sky130A", "current_mirror", GOOD["mirror_ncas"])
+    write_list(listing, kit, primitive, values)
     assert_refused(tmp_path, listing)
 
 
