@@ -2,10 +2,12 @@
 # __init__.py    argpixel-primlib layout primitives for sky130A
 # ----------------------------------------------------------------------------
 
-from . import guard_ring, mirror_ncas, switch_dummy
+from . import guard_ring, mirror_ncas, pair_inter, storage_array, switch_dummy
 
 PRIMITIVES = {
     "mirror_ncas": mirror_ncas,
     "switch_dummy": switch_dummy,
     "guard_ring": guard_ring,
+    "pair_inter": pair_inter,
+    "storage_array": storage_array,
 }

@@ -15,7 +15,8 @@ class Row:
     """A diffusion strip with gate fingers, in its own coordinates.
 
     The strip runs from y = 0 to y = width. Diffusion nets go down to buses
-    below the row, the top gate net up to a bus above it.
+    below the row, the top gate net up to a bus above it, and end dummies
+    whose outer diffusion is not on the tie net up to the tie net's bus.
     """
     kind: str
     width: int
@@ -39,15 +40,15 @@ def _half(length):
 
 
 def _tied(row):
-    """End dummies: gate indices tied at each end, with the column each joins."""
+    """End dummies: gate indices tied at each end, with the outer column of each."""
     left = []
     for i in range(row.fingers):
-        if row.gates[i] != row.tie or row.diffusions[i] != row.tie:
+        if row.gates[i] != row.tie:
             break
         left.append(i)
     right = []
     for i in reversed(range(len(left), row.fingers)):
-        if row.gates[i] != row.tie or row.diffusions[i + 1] != row.tie:
+        if row.gates[i] != row.tie:
             break
         right.insert(0, i)
     groups = []
@@ -117,12 +118,18 @@ def draw_row(row, buses):
         out.add("li", pc_left, low, pc_right, high)
         return pc_left, pc_right
 
-    # end dummies, one bar a side joined to the outer column
+    # end dummies, one bar a side
     for group, column in tied:
         pc_left, pc_right = bar(group, top_bar, bar_top, pc_low, pc_high)
         x = row.columns[column]
-        out.add("li", min(x - HALF, pc_left), top_bar, max(x + HALF, pc_right), bar_top)
-        out.add("li", x - HALF, 0, x + HALF, bar_top)
+        if row.diffusions[column] == row.tie:
+            out.add("li", min(x - HALF, pc_left), top_bar, max(x + HALF, pc_right), bar_top)
+            out.add("li", x - HALF, 0, x + HALF, bar_top)
+        else:
+            # an outer diffusion on another net: the bar rises to the tie bus
+            stub = row.centres[group[0] if column == 0 else group[-1]]
+            out.mcon(stub - HALF, pc_low, stub + HALF, pc_high)
+            _riser(out, row.tie, stub, pc_high, buses)
 
     # gate bars
     for net, flip in ((row.top, False), (row.bottom, True)):

@@ -30,3 +30,23 @@ def extent(layout, layers):
     chosen = [r for r in layout.rects if r.layer in layers]
     return (min(r.x0 for r in chosen), min(r.y0 for r in chosen),
             max(r.x1 for r in chosen), max(r.y1 for r in chosen))
+
+
+def ring_inside(layout, tap):
+    """Inner edge of the tap ring drawn on the given layer."""
+    rects = [r for r in layout.rects if r.layer == tap]
+    x0, y0, x1, y1 = extent(layout, {tap})
+    return (min(r.x1 for r in rects if r.x0 == x0), min(r.y1 for r in rects if r.y0 == y0),
+            max(r.x0 for r in rects if r.x1 == x1), max(r.y0 for r in rects if r.y1 == y1))
+
+
+def tap_reach(layout, tap):
+    """Farthest distance in nm from any diffusion point to its tap ring."""
+    x0, y0, x1, y1 = ring_inside(layout, tap)
+
+    def reach(low, high, a, b):
+        middle = min(max((a + b) / 2, low), high)
+        return min(middle - a, b - middle)
+
+    return max(min(reach(r.x0, r.x1, x0, x1), reach(r.y0, r.y1, y0, y1))
+               for r in layout.rects if r.layer in DIFFUSION)

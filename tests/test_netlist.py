@@ -7,7 +7,7 @@ from collections import Counter
 import pytest
 from conftest import load_case
 
-from primlib import netlist
+from primlib import PRIMITIVES, netlist
 
 VARIANTS = load_case("variants.toml")
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -91,6 +91,66 @@ def test_ring_netlist(case):
     _, terminals, model, w, length = devices[0]
     assert terminals[3] == body and model == (NFET if body == "vss" else PFET)
     assert (w, length) == (0.42, 0.15)
+
+
+def drawn_devices(primitive, case):
+    """Each drawn finger as its gate net and the pair of its diffusion nets."""
+    module = PRIMITIVES[primitive]
+    _, info = module.layout(case["name"], module.check(case["name"], case["params"]))
+    return Counter((gate, frozenset(row.diffusions[i:i + 2]))
+                   for row in info["rows"] for i, gate in enumerate(row.gates))
+
+
+def rendered_devices(devices):
+    return Counter((gate, frozenset((drain, source))) for _, (drain, gate, source, _), *_ in devices)
+
+
+@pytest.mark.parametrize("case", VARIANTS["pair_inter"], ids=lambda c: c["name"])
+def test_pair_netlist(case):
+    p = case["params"]
+    ports, devices = parse(netlist.render("pair_inter", case["name"], p))
+    split = p["gates"] == "split"
+    body = "vss" if p["type"] == "n" else "vdd"
+    assert ports == ["drain_a", "drain_b", *(["gate_a", "gate_b"] if split else ["gate"]), "source", body]
+
+    f, d = p["fingers"], p["dummies"]
+    model = NFET if p["type"] == "n" else PFET
+    assert sizes(devices) == Counter({(model, round(p["w"] / f, 4), p["l"]): 2 * f + 2 * d})
+
+    # the inner dummies share the end diffusions of the finger sequence
+    if f % 2:
+        ends = ("drain_a", "drain_b")
+    elif p["pattern"] == "ABBA" and f % 4:
+        ends = ("drain_a", "drain_a")
+    else:
+        ends = ("source", "source")
+    for name, (drain, gate, source, bulk), *_ in devices:
+        assert bulk == body
+        if name.startswith("xpair_"):
+            k = name[6]
+            assert (drain, gate, source) == (f"drain_{k}", f"gate_{k}" if split else "gate", "source")
+        else:
+            end, j = int(name[6]), int(name[8:])
+            assert (drain, gate, source) == (ends[end] if j == d - 1 else "source", body, "source")
+
+
+@pytest.mark.parametrize("case", VARIANTS["pair_inter"], ids=lambda c: c["name"])
+def test_pair_netlist_matches_drawn_row(case):
+    _, devices = parse(netlist.render("pair_inter", case["name"], case["params"]))
+    assert rendered_devices(devices) == drawn_devices("pair_inter", case)
+
+
+@pytest.mark.parametrize("case", VARIANTS["storage_array"], ids=lambda c: c["name"])
+def test_storage_netlist(case):
+    p = case["params"]
+    ports, devices = parse(netlist.render("storage_array", case["name"], p))
+    pin = p["plate"] == "pin"
+    assert ports == (["gate", "plate", "vss"] if pin else ["gate", "vss"])
+    assert sizes(devices) == Counter({(NFET, p["w"], p["l"]): p["rows"] * p["columns"]})
+    plate = "plate" if pin else "vss"
+    for _, terminals, *_ in devices:
+        assert terminals == (plate, "gate", plate, "vss")
+    assert rendered_devices(devices) == drawn_devices("storage_array", case)
 
 
 def test_missing_value_stops_rendering():

@@ -14,6 +14,8 @@ GOOD = {
     "mirror_ncas": {"w_mem": 3, "l_mem": 4, "w_cas": 4, "l_cas": 0.5, "fingers": 2, "dummies": 1, "gates": "split"},
     "switch_dummy": {"type": "cmos", "w": 1, "l": 0.15},
     "guard_ring": {"ring": "ptap", "inner_w": 30, "inner_h": 12, "width": 0.41},
+    "pair_inter": {"type": "p", "w": 20, "l": 4, "fingers": 4, "pattern": "ABBA", "dummies": 1, "gates": "common"},
+    "storage_array": {"w": 2, "l": 2, "rows": 2, "columns": 3, "plate": "vss"},
 }
 
 
@@ -61,6 +63,14 @@ def test_just_past_each_limit(primitive, parameter, value):
     ("switch_dummy", {"w": 0.84}), ("switch_dummy", {"w": 10}),
     ("guard_ring", {"width": 0.29}), ("guard_ring", {"width": 2}),
     ("guard_ring", {"inner_w": 4, "inner_h": 5}), ("guard_ring", {"inner_w": 200, "inner_h": 28}),
+    ("pair_inter", {"w": 0.42, "fingers": 1}), ("pair_inter", {"w": 80, "fingers": 8}),
+    ("pair_inter", {"w": 10, "fingers": 1}), ("pair_inter", {"l": 0.15}), ("pair_inter", {"l": 20}),
+    ("pair_inter", {"dummies": 0}), ("pair_inter", {"dummies": 2}),
+    ("storage_array", {"w": 0.42}), ("storage_array", {"w": 10}),
+    ("storage_array", {"l": 0.15}), ("storage_array", {"l": 20}),
+    ("storage_array", {"rows": 1, "columns": 1}), ("storage_array", {"rows": 8}), ("storage_array", {"columns": 16}),
+    ("storage_array", {"w": 5, "l": 4, "rows": 3, "columns": 16}),
+    ("storage_array", {"w": 5, "l": 4, "rows": 8, "columns": 6}),
 ])
 def test_limits_themselves_pass(primitive, changes):
     PRIMITIVES[primitive].check("cell_under_test", dict(GOOD[primitive], **changes))
@@ -126,6 +136,42 @@ def test_ring_short_side_at_limit(inner_w, inner_h):
 
 def test_fingers_off_grid():
     refuse("mirror_ncas", dict(GOOD["mirror_ncas"], w_cas=4.005, fingers=2), "w_cas")
+    refuse("pair_inter", dict(GOOD["pair_inter"], w=20.01, fingers=4), "w")
+
+
+def test_pair_fingers_width():
+    message = refuse("pair_inter", dict(GOOD["pair_inter"], w=40.02, fingers=4), "w")
+    assert "wider" in message and "40 um for 4 fingers" in message
+    message = refuse("pair_inter", dict(GOOD["pair_inter"], w=10.005, fingers=1), "w")
+    assert "wider" in message
+    message = refuse("pair_inter", dict(GOOD["pair_inter"], w=1.6, fingers=4), "w")
+    assert "kit's minimum" in message
+
+
+def test_pair_below_kit_minimum_is_named():
+    assert "kit's minimum" in refuse("pair_inter", dict(GOOD["pair_inter"], l=0.145), "l")
+    assert "kit's minimum" in refuse("storage_array", dict(GOOD["storage_array"], w=0.415), "w")
+
+
+# The storage array at w = 5 um, l = 4 um is 28.92 um tall inside its ring
+# at 4 rows and 27.68 um wide at 6 columns, 31.96 um at 7.
+
+@pytest.mark.parametrize("rows,columns,named,allowed", [
+    (4, 7, "rows", "at most 3 rows at w = 5 um"),
+    (8, 7, "columns", "at most 6 columns at l = 4 um"),
+    (5, 16, "rows", "at most 3 rows at w = 5 um"),
+    (5, 7, "columns", "at most 6 columns at l = 4 um"),
+])
+def test_storage_short_side(rows, columns, named, allowed):
+    values = dict(GOOD["storage_array"], w=5, l=4, rows=rows, columns=columns)
+    message = refuse("storage_array", values, named)
+    assert "15 um" in message and message.endswith(allowed)
+
+
+@pytest.mark.parametrize("rows,columns", [(3, 7), (4, 6)])
+def test_storage_short_side_at_limit(rows, columns):
+    values = dict(GOOD["storage_array"], w=5, l=4, rows=rows, columns=columns)
+    PRIMITIVES["storage_array"].check("cell_under_test", values)
 
 
 def test_unknown_kit():
@@ -193,7 +239,8 @@ def test_one_bad_cell_stops_the_whole_list(tmp_path):
 def test_build_writes_every_view(tmp_path):
     out = tmp_path / "out"
     assert build.main([str(ROOT / "cells" / "cds_cell.toml"), "--out", str(out)]) == 0
-    for name in ("mirror_ncas_cds", "switch_dummy_cds", "guard_ring_cds_n", "guard_ring_cds_p"):
+    for name in ("mirror_ncas_cds", "switch_dummy_cds", "guard_ring_cds_n", "guard_ring_cds_p",
+                 "pair_inter_cds", "storage_array_cds", "storage_array_comp"):
         assert (out / "gds" / f"{name}.gds").stat().st_size > 1000
         assert (out / "spice" / f"{name}.spice").read_text().startswith("* " + name)
 
