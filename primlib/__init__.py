@@ -2,7 +2,7 @@
 # __init__.py    argpixel-primlib layout primitives for sky130A
 # ----------------------------------------------------------------------------
 
-from . import guard_ring, mirror_ncas, pair_inter, storage_array, switch_dummy
+from . import cds_cell, guard_ring, mirror_ncas, pair_inter, storage_array, switch_dummy
 
 PRIMITIVES = {
     "mirror_ncas": mirror_ncas,
@@ -10,4 +10,8 @@ PRIMITIVES = {
     "guard_ring": guard_ring,
     "pair_inter": pair_inter,
     "storage_array": storage_array,
+}
+
+BLOCKS = {
+    "cds_cell": cds_cell,
 }

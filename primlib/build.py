@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import PRIMITIVES, netlist, params
+from . import BLOCKS, PRIMITIVES, netlist, params
 from .layout import tcl
 
 
@@ -41,7 +41,31 @@ def load(path):
             raise BuildError(f"{name}: unknown primitive {primitive!r}; known: {', '.join(PRIMITIVES)}")
         values = entry.get("params")
         checked.append((name, primitive, values, PRIMITIVES[primitive].check(name, values)))
-    return checked
+    return checked, load_blocks(path, listing, checked)
+
+
+def load_blocks(path, listing, checked):
+    """Blocks of a cell list, each built from instances listed as cells."""
+    entries = listing.get("block", [])
+    if not isinstance(entries, list):
+        raise BuildError(f"{path}: block must be a list of [[block]] tables")
+    instances = {name: (primitive, values) for name, primitive, values, _ in checked}
+    blocks = []
+    for entry in entries:
+        if not isinstance(entry, dict):
+            raise BuildError(f"{path}: a [[block]] entry is not a table")
+        name = entry.get("name")
+        if not isinstance(name, str) or not name.isidentifier() or name in instances:
+            raise BuildError(f"{path}: a block has no usable name ({name!r})")
+        kind = entry.get("block")
+        if kind not in BLOCKS:
+            raise BuildError(f"{name}: unknown block {kind!r}; known: {', '.join(BLOCKS)}")
+        bias = entry.get("bias")
+        if bias is not None and (not isinstance(bias, str) or not bias.isidentifier()):
+            raise BuildError(f"{name}: bias must name the bench's bias cell ({bias!r})")
+        sizes = BLOCKS[kind].check(name, entry, instances)
+        blocks.append((name, kind, entry["cells"], sizes, bias))
+    return blocks
 
 
 def render(checked):
@@ -51,6 +75,21 @@ def render(checked):
         layout, _ = PRIMITIVES[primitive].layout(name, p)
         spice = netlist.render(primitive, name, values)
         made.append((name, layout, spice))
+    return made
+
+
+def render_blocks(checked, blocks):
+    """SPICE of every block and its bench bias, each with the subcircuits it uses."""
+    spice = {name: netlist.render(primitive, name, values) for name, primitive, values, _ in checked}
+    made = []
+    for name, kind, cells, sizes, bias in blocks:
+        used = list(dict.fromkeys(cells.values()))
+        parts = [spice[cell] for cell in used]
+        made.append((name, "\n".join([netlist.render_block(kind, name, cells, sizes), *parts])))
+        if bias:
+            module = BLOCKS[kind]
+            parts = [spice[cells[role]] for role in module.BIAS_USES]
+            made.append((bias, "\n".join([netlist.render_block(module.BIAS, bias, cells, sizes), *parts])))
     return made
 
 
@@ -71,8 +110,9 @@ def magic(script, work):
 
 
 def build(path, out):
-    checked = load(path)
+    checked, blocks = load(path)
     made = render(checked)
+    block_spice = render_blocks(checked, blocks)
     out = Path(out).resolve()
     for sub in ("tcl", "mag", "gds", "spice"):
         (out / sub).mkdir(parents=True, exist_ok=True)
@@ -89,6 +129,11 @@ def build(path, out):
         if result.returncode != 0 or not gds.is_file():
             raise BuildError(f"{name}: Magic did not write {gds} (see {script.with_suffix('.magic.log')})")
         print(f"built {name}")
+
+    # blocks have a schematic only until their layout is drawn
+    for name, spice in block_spice:
+        (out / "spice" / f"{name}.spice").write_text(spice)
+        print(f"built {name} (schematic)")
 
 
 def main(argv=None):

@@ -21,3 +21,9 @@ def render(primitive, name, values):
     """Netlist of one cell from its raw parameter values in um."""
     template = environment().get_template(f"{primitive}.spice.j2")
     return template.render(name=name, **values)
+
+
+def render_block(template, name, cells, sizes):
+    """Netlist of a block from its roles and its own sizes in nm."""
+    values = {key: value / 1000 if isinstance(value, int) else value for key, value in sizes.items()}
+    return environment().get_template(f"{template}.spice.j2").render(name=name, cells=cells, **values)
