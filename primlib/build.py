@@ -81,15 +81,15 @@ def render(checked):
 def render_blocks(checked, blocks):
     """SPICE of every block and its bench bias, each with the subcircuits it uses."""
     spice = {name: netlist.render(primitive, name, values) for name, primitive, values, _ in checked}
+    values = {name: given for name, _, given, _ in checked}
     made = []
     for name, kind, cells, sizes, bias in blocks:
         used = list(dict.fromkeys(cells.values()))
         parts = [spice[cell] for cell in used]
         made.append((name, "\n".join([netlist.render_block(kind, name, cells, sizes), *parts])))
         if bias:
-            module = BLOCKS[kind]
-            parts = [spice[cells[role]] for role in module.BIAS_USES]
-            made.append((bias, "\n".join([netlist.render_block(module.BIAS, bias, cells, sizes), *parts])))
+            roles = {role: values[cell] for role, cell in cells.items()}
+            made.append((bias, netlist.render_block(BLOCKS[kind].BIAS, bias, cells, sizes, roles)))
     return made
 
 

@@ -15,7 +15,6 @@ ROLES = {
 
 # the benches' column bias, rendered with the same sizes
 BIAS = "cds_bias"
-BIAS_USES = ["mirror"]
 
 SCHEMA = [
     params.Length("w_load", 0.42, 10, kit_low=0.42),

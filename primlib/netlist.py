@@ -23,7 +23,11 @@ def render(primitive, name, values):
     return template.render(name=name, **values)
 
 
-def render_block(template, name, cells, sizes):
-    """Netlist of a block from its roles and its own sizes in nm."""
+def render_block(template, name, cells, sizes, roles=None):
+    """Netlist of a block from its roles and its own sizes in nm.
+
+    roles maps each role to the parameters of its instance, in um.
+    """
     values = {key: value / 1000 if isinstance(value, int) else value for key, value in sizes.items()}
-    return environment().get_template(f"{template}.spice.j2").render(name=name, cells=cells, **values)
+    return environment().get_template(f"{template}.spice.j2").render(name=name, cells=cells, roles=roles or {},
+                                                                     **values)

@@ -1,0 +1,171 @@
+# ----------------------------------------------------------------------------
+# test_measure.py    read settling from bench waveforms
+# ----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from primlib import measure
+from primlib.measure import MeasureError, settle_time
+
+STEP = 1e-9
+START = 14.5e-6
+END = 15.5e-6
+FINAL = 20e-6
+
+
+def samples(shape):
+    """Times from START to END at 1 ns and the values shape gives for each offset."""
+    count = int(round((END - START) / STEP))
+    times = [START + k * STEP for k in range(count + 1)]
+    return times, [shape(t - START) for t in times]
+
+
+def write_run(folder, times, values, window=(START, END)):
+    (folder / "read_settle.txt").write_text("".join(f" {t:.8e} {v:.8e} \n" for t, v in zip(times, values)))
+    (folder / "read_window.txt").write_text(f"{window[0]:.6E} {window[1]:.6E}\n")
+
+
+# ============================================================================
+# settling against a hand calculation
+# ============================================================================
+
+def test_exponential_matches_hand_calculation():
+    tau = 40e-9
+    times, values = samples(lambda t: FINAL * (1 - math.exp(-t / tau)))
+    settle, final = settle_time(times, values, START, END)
+
+    # the band is 0.5 % of the final value, reached at tau * ln(200)
+    assert final == pytest.approx(FINAL, rel=1e-6)
+    assert settle == pytest.approx(tau * math.log(200), abs=1.5e-9)
+
+
+def test_negative_final_value():
+    tau = 25e-9
+    times, values = samples(lambda t: -FINAL * (1 - math.exp(-t / tau)))
+    settle, final = settle_time(times, values, START, END)
+    assert final < 0
+    assert settle == pytest.approx(tau * math.log(200), abs=1.5e-9)
+
+
+# ============================================================================
+# the band edge
+# ============================================================================
+
+@pytest.mark.parametrize("excess,expected", [(0.0051, 300e-9), (0.0049, 0.0)])
+def test_single_sample_either_side_of_the_band(excess, expected):
+    times, values = samples(lambda t: FINAL * (1 + excess) if abs(t - 300e-9) < STEP / 2 else FINAL)
+    settle, _ = settle_time(times, values, START, END)
+    assert settle == pytest.approx(expected, abs=1e-12)
+
+
+# ============================================================================
+# the last excursion wins, above or below
+# ============================================================================
+
+@pytest.mark.parametrize("early,late", [(+1, -1), (-1, +1)])
+def test_last_excursion_in_either_direction(early, late):
+    def shape(t):
+        if abs(t - 250e-9) < STEP / 2:
+            return FINAL * (1 + early * 0.01)
+        if abs(t - 400e-9) < STEP / 2:
+            return FINAL * (1 + late * 0.01)
+        return FINAL
+    times, values = samples(shape)
+    settle, _ = settle_time(times, values, START, END)
+    assert settle == pytest.approx(400e-9, abs=1e-12)
+
+
+def test_ringing_to_the_end_is_never_settled():
+    times, values = samples(lambda t: FINAL * (1 + 0.02 * math.sin(2 * math.pi * t / 37e-9)))
+    settle, _ = settle_time(times, values, START, END)
+    assert settle > END - START - 37e-9
+
+
+def test_outside_the_band_at_the_end_gives_the_whole_window():
+    times, values = samples(lambda t: FINAL * (1.02 if t > 999.5e-9 else 1.0))
+    settle, _ = settle_time(times, values, START, END)
+    assert settle == pytest.approx(END - START)
+
+
+def test_samples_outside_the_window_are_ignored():
+    times, values = samples(lambda t: FINAL)
+    times = [START - 50e-9] + times + [END + 50e-9]
+    values = [0.0] + values + [0.0]
+    settle, _ = settle_time(times, values, START, END)
+    assert settle == 0.0
+
+
+# ============================================================================
+# inputs that must fail
+# ============================================================================
+
+def test_zero_final_value_fails():
+    times, values = samples(lambda t: 0.0)
+    with pytest.raises(MeasureError, match="zero"):
+        settle_time(times, values, START, END)
+
+
+def test_short_window_fails():
+    times, values = samples(lambda t: FINAL)
+    with pytest.raises(MeasureError, match="100 ns"):
+        settle_time(times, values, START, START + 50e-9)
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_settle(tmp_path)
+    (tmp_path / "read_window.txt").write_text(f"{START} {END}\n")
+    with pytest.raises(MeasureError, match="read_settle.txt"):
+        measure.read_settle(tmp_path)
+
+
+@pytest.mark.parametrize("text,message", [
+    (" 1.0e-06 2.0e-05 \n 1.1e-06 nan2 \n", "could not convert"),
+    (" 1.0e-06 2.0e-05 3.0 \n", "expected 2 numbers"),
+    ("\n\n", "no data"),
+])
+def test_garbled_waveform_fails(tmp_path, text, message):
+    (tmp_path / "read_window.txt").write_text(f"{START} {END}\n")
+    (tmp_path / "read_settle.txt").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.read_settle(tmp_path)
+
+
+def test_garbled_window_fails(tmp_path):
+    times, values = samples(lambda t: FINAL)
+    write_run(tmp_path, times, values)
+    (tmp_path / "read_window.txt").write_text(f"{START} {END}\n{START} {END}\n")
+    with pytest.raises(MeasureError, match="one line"):
+        measure.read_settle(tmp_path)
+
+
+# ============================================================================
+# command line, as the bench's post step runs it
+# ============================================================================
+
+def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
+    tau = 40e-9
+    times, values = samples(lambda t: FINAL * (1 - math.exp(-t / tau)))
+    write_run(tmp_path, times, values)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["read_settle"]) == 0
+    name, equals, number = capsys.readouterr().out.split()
+    assert (name, equals) == ("read_settle_ns", "=")
+    assert float(number) == pytest.approx(1e9 * tau * math.log(200), abs=1.5)
+
+
+def test_main_fails_without_a_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["read_settle"]) == 2
+
+
+def test_main_fails_on_a_missing_waveform(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["read_settle"]) == 1
+
+
+def test_main_refuses_an_unknown_figure(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["write_settle"]) == 2
