@@ -7,7 +7,7 @@ CELLS   := cells/cds_cell.toml
 CONFIG  := signoff/cds_cell.toml
 DEPENDS := $(shell $(PYTHON) -c "import shlex, tomllib; print(' '.join(shlex.quote(d) for d in tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
-.PHONY: all setup cells signoff test check clean
+.PHONY: all setup cells signoff report test check clean
 
 all: setup cells signoff
 
@@ -27,6 +27,10 @@ cells:
 
 signoff: cells
 	signoff run $(CONFIG)
+
+# reads the last sign-off run in build/signoff
+report:
+	$(PYTHON) -m primlib.report $(CONFIG) cds_cell_schematic.rst.j2 --out doc/cds_cell_schematic.rst
 
 # ============================================================================
 # Tests

@@ -14,11 +14,13 @@ reviewers who had no part in it. They checked it against the requirements and
 the locked limits of the specification. The figures below come from their
 schematic probes and are not sign-off figures.
 
-No cell of the CDS block is built yet. Only the primitives ``mirror_ncas``,
-``switch_dummy`` and ``guard_ring`` are drawn, and they carry none of the
-rows below. Every finding is therefore open, and none of the findings has been
-closed by a run of this project yet.
-The state of each finding names the step of the plan that will close it.
+The CDS cell exists as a schematic built from the five primitives, and its
+supply, residual, write-settle, read-settle, drain-shift, pixel-node and idle
+rows have been run on it at the five corners. Those runs are reported in
+doc/cds_cell_schematic.rst, which names the run. A finding closed on the
+schematic is judged again by the same rows after extraction, once the cell is
+laid out. The state of each other finding names the step of the plan that
+will close it.
 
 2 Findings of the design review
 ===============================
@@ -83,7 +85,8 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        sample switches are separate devices. The ``in`` voltage must stay
        between 0.3 V and 1.6 V on every write bench.
      - Own rows ``vin_min`` and ``vin_max``.
-     - Open. Closes in "CDS cell schematic (five corners)".
+     - Closed on the schematic. The pixel node stayed between 0.557 V
+       (ff_hot) and 1.286 V (ss_cold) over the frame.
    * - 3.1 The mirror cannot start within the read at ss_cold
      - serious
      - The gate node, held at ``vdd``, must fall to about 0.46 V on the
@@ -96,7 +99,10 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        ss_cold sink current) is budgeted at 300 ns.
      - Own row ``read_settle``, run from the state the hold leaves, and
        ``write_settle`` read through the settled mirror.
-     - Open. Closes in "CDS cell schematic (five corners)".
+     - Closed on the schematic. With the gate held at ``vpb``, a sink of
+       3 uA from its replica and 3.7 pF of compensation, the read of
+       memory 1 settled within 236 ns at worst (ss_cold). The write-settle
+       error was at most 0.013 %.
    * - 3.2 Read settling set against a final value near zero
      - serious
      - With equal samples the final value is the residual (tens of nA), so a
@@ -105,7 +111,9 @@ the five corners, and is judged again by the same rows in "CDS cell layout
      - Read settling is measured with ``r1`` alone, where ``out`` carries
        about 20 uA and 0.5 % is about 100 nA. The limit is 700 ns.
      - Own row ``read_settle``.
-     - Open. Closes in "CDS cell schematic (five corners)".
+     - Closed on the schematic. The row is measured from the rising edge
+       of ``r1`` with ``r1`` alone, against a band of 0.5 % of the
+       mirrored 20 uA.
    * - 3.3 Residual not judged at the ends of the output compliance
      - serious
      - The uncascoded mirror output (W = 20 um, L = 2 um) moved the residual
@@ -115,7 +123,10 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        1.4 V, which only tightens them. The mirror length is chosen from the
        output slope.
      - ``residual`` and ``step`` at the three output voltages.
-     - Open. Closes in "CDS cell schematic (five corners)".
+     - Closed on the schematic for ``residual``. With the mirror at
+       W = 40 um, L = 4 um per side the residual lay between -126 nA
+       (ss_hot, 1.0 V) and +153 nA (ff_hot, 1.4 V). ``step`` has no bench
+       yet.
    * - 3.4 The own fault cascode1_short is not caught by the residual
      - serious
      - With memory 1's cascode shorted, its drain moves from 0.99 V to 1.08 V
@@ -139,7 +150,11 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        ``vin_min`` stays in force for every other case.
      - Own rows ``vin_min`` and ``vin_min_empty``, and ``write_settle`` at
        ``previous_ua`` = 0.
-     - Open. Closes in "CDS cell schematic (five corners)".
+     - Closed on the schematic. The write into an empty memory dipped the
+       pixel node to 0.418 V at worst (ff_hot), above 0.3 V, so
+       ``vin_min_empty`` is met and is not a listed miss. A run at tt with
+       a 0.05 ns step gave 0.486 V against 0.486 V, so the bench's step
+       resolves the dip.
    * - 4.1 The mirror loop oscillates at the size the mismatch budget asks for
      - serious
      - The loop crosses over near 4 Grad/s, far above the gate pole at about
@@ -194,7 +209,8 @@ the five corners, and is judged again by the same rows in "CDS cell layout
 
 A second review read the plan and the specification again later and simulated
 nothing. Its case was followed through the plan by reasoning, and it holds for
-the plan as written. It is listed in the table below.
+the plan as written. It is listed in the table below, with the run of the
+cell's schematic that closes it.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -224,5 +240,9 @@ the plan as written. It is listed in the table below.
        most 0.1 uA) and ``idle_vpb`` (current into ``vpb`` while ``r1`` is
        low, within 0.1 uA).
      - Own rows ``idle_vdd`` and ``idle_vpb``, and the ``read_settle`` row.
-     - Not built yet. Listed in signoff/pending as
-       ``cds_cell:spec:idle_vdd`` and ``cds_cell:spec:idle_vpb``.
+     - Closed on the schematic. The input PMOS drain, the mirror output,
+       the follower drain and the sink are switched off while ``r1`` is low.
+       The input node keeps the previous read's voltage on its compensation
+       array instead of a replica, because the cell has no pin for one. The
+       idle cell drew at most 0.020 uA from ``vdd`` and 0.011 uA from
+       ``vpb`` (ff_hot).

@@ -1,0 +1,174 @@
+# ----------------------------------------------------------------------------
+# report.py    result tables from a signoff run's figures
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import json
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .netlist import environment
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    about: str = ""
+    unit: str = ""
+    low: float = None
+    high: float = None
+    stretch: bool = False
+    points: dict = field(default_factory=dict)
+    signed: float = None
+    status: str = ""
+
+    def margin(self, value):
+        """Distance from value to the nearer limit, negative when outside."""
+        gaps = []
+        if self.low is not None:
+            gaps.append(value - self.low)
+        if self.high is not None:
+            gaps.append(self.high - value)
+        if not gaps:
+            raise ReportError(f"row {self.name} has no limit")
+        return min(gaps)
+
+    def worst(self):
+        """The value with the least margin, and its point."""
+        if not self.points:
+            return None
+        return min(((value, point) for point, values in self.points.items() for value in values),
+                   key=lambda item: self.margin(item[0]))
+
+
+def load_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{path}: {error}") from error
+
+
+def rows_of(config, root):
+    """Spec rows of a configuration and the limits file it includes, in order."""
+    top = load_toml(config)
+    included = load_toml(Path(root) / top["include"]) if "include" in top else {}
+    rows = []
+    for entry in included.get("spec", []) + top.get("spec", []):
+        rows.append(Row(entry["name"], entry["figure"], entry.get("about", ""), entry.get("unit", ""),
+                        entry.get("min"), entry.get("max"), entry.get("stretch", False)))
+    if not rows:
+        raise ReportError(f"{config}: no [[spec]] rows")
+    return rows
+
+
+def read_values(path, rows, netlist):
+    """Values of one netlist kind from values.csv, by row and point."""
+    by_name = {row.name: row for row in rows}
+    try:
+        with open(path, newline="") as handle:
+            table = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error}") from error
+    wanted = {"row", "where", "value", "unit", "netlist"}
+    if not table or set(table[0]) != wanted:
+        raise ReportError(f"{path}: expected the columns {', '.join(sorted(wanted))}")
+    for number, line in enumerate(table, start=2):
+        if line["netlist"] != netlist:
+            continue
+        row = by_name.get(line["row"])
+        if row is None:
+            raise ReportError(f"{path}:{number}: row {line['row']} is not in the configuration")
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError) as error:
+            raise ReportError(f"{path}:{number}: {error}") from error
+        row.points.setdefault(line["where"], []).append(value)
+
+
+def read_report(path, rows, netlist):
+    """The figure and status signoff gave each row."""
+    try:
+        report = json.loads(Path(path).read_text())
+        spec = report["checks"]["spec"]
+        items = {item["name"]: item for item in spec["items"]}
+        figures = spec["figures"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"{path}: no spec check in the report ({error})") from error
+    suffix = "/schematic" if netlist == "schematic" else ""
+    for row in rows:
+        item = items.get(row.name + suffix) or items.get(row.name)
+        row.status = item["text"] if item else "not run"
+        figure = figures.get(f"spec.{row.name}.schematic" if suffix else f"spec.{row.name}")
+        row.signed = figure["value"] if figure else None
+        worst = row.worst()
+        if worst and row.signed is not None and abs(worst[0] - row.signed) > 1e-3 * max(1.0, abs(row.signed)):
+            raise ReportError(f"row {row.name}: values.csv gives {worst[0]:g} as the worst, "
+                              f"the report {row.signed:g}")
+    return report
+
+
+def limit_text(row):
+    parts = []
+    if row.low is not None:
+        parts.append(f"at least {row.low:g}")
+    if row.high is not None:
+        parts.append(f"at most {row.high:g}")
+    return ", ".join(parts) + (f" {row.unit}" if row.unit else "")
+
+
+def render(rows, template, run):
+    for row in rows:
+        worst = row.worst()
+        row.summary = None
+        if worst:
+            value, point = worst
+            row.summary = {"value": value, "point": point, "margin": row.margin(value)}
+        row.limit = limit_text(row)
+    return environment().get_template(template).render(rows=rows, run=run)
+
+
+def commit(root):
+    try:
+        result = subprocess.run(["git", "-C", str(root), "describe", "--always", "--dirty"],
+                                capture_output=True, text=True, timeout=30, check=True)
+    except (OSError, subprocess.SubprocessError) as error:
+        raise ReportError(f"git could not name the commit: {error}") from error
+    return result.stdout.strip()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m primlib.report")
+    parser.add_argument("config", help="signoff configuration, such as signoff/cds_cell.toml")
+    parser.add_argument("template", help="report template in templates/, such as cds_cell_schematic.rst.j2")
+    parser.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"))
+    parser.add_argument("--run", default=None, help="run folder; default build/signoff/NAME")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    root = Path.cwd()
+    folder = Path(args.run) if args.run else root / "build" / "signoff" / Path(args.config).stem
+    try:
+        rows = rows_of(args.config, root)
+        read_values(folder / "spec" / "values.csv", rows, args.netlist)
+        report = read_report(folder / "report.json", rows, args.netlist)
+        run = {"command": f"signoff run {args.config}", "commit": commit(root), "version": report.get("version"),
+               "verdict": report.get("verdict"), "netlist": args.netlist}
+        text = render(rows, args.template, run)
+    except ReportError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

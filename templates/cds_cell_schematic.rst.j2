@@ -1,0 +1,121 @@
+.. ------------------------------------------------------------------------
+.. cds_cell_schematic.rst    CDS cell rows on the schematic, five corners
+.. ------------------------------------------------------------------------
+.. Written by python3 -m primlib.report from templates/cds_cell_schematic.rst.j2
+.. and the run named in section 2; not edited.
+
+==========================
+CDS cell on the schematic
+==========================
+
+1 Design
+========
+
+The cell stores the pixel current in two cascoded NMOS memories, one
+integration time apart, and delivers their difference at ``out``. Memory 1 is
+read through a PMOS mirror whose input is lifted by an NMOS source follower, so
+the memory's cascode keeps its drain near the write voltage. Between reads the
+mirror gate is held at ``vpb``, and the mirror's input and output, the follower
+drain and the follower sink are switched off, so the idle cell draws leakage
+only. The mirror input node keeps the voltage of the previous read on its
+compensation array.
+
+The sizes below are those of the run in section 2.
+
+.. list-table:: Main sizes
+   :header-rows: 1
+
+   * - Element
+     - Size
+   * - memories
+     - W = 3 um, L = 4 um, 2 fingers, one matched row with the cascodes
+   * - cascodes
+     - W = 4 um, L = 0.5 um, gate at ``vcasc`` = 1.45 V
+   * - storage on each memory gate
+     - 6 units of W = 2 um, L = 2 um, about 185 fF
+   * - switches
+     - CMOS, nfet W = 1 um, pfet W = 2 um, L = 0.15 um, half-size dummies on side b
+   * - difference mirror
+     - pfet, W = 40 um, L = 4 um per side in 4 fingers, ABBA, one dummy each end
+   * - follower and sink
+     - nfet W = 4 um, L = 0.5 um, and nfet W = 1 um, L = 2 um biased from ``vbn``
+   * - loop compensation
+     - 12 units of W = 10 um, L = 4 um, about 3.7 pF on the mirror input
+
+2 Run
+=====
+
+The figures come from ``{{ run.command }}`` at commit ``{{ run.commit }}``
+(signoff {{ run.version }}, verdict {{ run.verdict }}). The cell has no layout
+yet, so each row is held on the {{ run.netlist }} item ``ROW/schematic`` at the
+five locked corners (tt at 27 C, ss and ff at -20 C and 85 C, all at 1.8 V).
+The benches drive the cell from ideal row drivers with 2 ns edges, a 20 uA
+pixel current source on its own supply, an ideal ``vcasc`` and ``out``, and a
+column bias whose ``vbn`` and ``vpb`` come from transistor replicas fed by
+reference currents (3 uA for the sink, twice the 20 uA pedestal for the
+mirror). Each bench starts from a shortened previous frame that writes and
+reads both memories, so the frame starts from the state a hold leaves.
+
+3 Results
+=========
+
+The table below gives the worst figure of each row over its corners and
+points, and its margin to the limit. A negative margin is a miss.
+
+.. list-table:: Rows on the schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+{%- for row in rows %}
+   * - ``{{ row.name }}``{{ " (stretch)" if row.stretch else "" }}
+     - {{ row.limit }}
+{%- if row.summary %}
+     - {{ "%.4g" % row.summary.value }} {{ row.unit }}
+     - {{ row.summary.point }}
+     - {{ "%.4g" % row.summary.margin }} {{ row.unit }}
+{%- else %}
+     - not measured
+     - 
+     - 
+{%- endif %}
+{%- endfor %}
+
+{% for row in rows if row.summary %}
+{%- set title = "3." ~ loop.index ~ " " ~ row.name %}
+{{ title }}
+{{ "-" * (title | length) }}
+
+{{ row.about[0] | upper }}{{ row.about[1:] }}. Each point is listed with
+the least and greatest value printed there.
+
+.. list-table:: {{ row.name }} ({{ row.figure }}, {{ row.unit or "count" }})
+   :header-rows: 1
+
+   * - Point
+     - Least
+     - Greatest
+{%- for point, values in row.points.items() %}
+   * - {{ point }}
+     - {{ "%.4g" % (values | min) }}
+     - {{ "%.4g" % (values | max) }}
+{%- endfor %}
+
+{% endfor %}
+4 Rows not measured
+===================
+
+The rows below have no bench yet. Each is listed in signoff/pending.
+
+.. list-table:: Rows without a figure
+   :header-rows: 1
+
+   * - Row
+     - State in the run
+{%- for row in rows if not row.summary %}
+   * - ``{{ row.name }}``
+     - {{ row.status }}
+{%- endfor %}

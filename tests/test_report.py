@@ -1,0 +1,153 @@
+# ----------------------------------------------------------------------------
+# test_report.py    result tables from a signoff run's figures
+# ----------------------------------------------------------------------------
+
+import json
+import shutil
+
+import pytest
+from conftest import CASES, ROOT
+
+from primlib import report
+from primlib.report import ReportError, Row
+
+RUN = CASES / "report"
+CONFIG = "tests/cases/report/config.toml"
+
+
+def loaded(netlist="schematic"):
+    rows = report.rows_of(ROOT / CONFIG, ROOT)
+    report.read_values(RUN / "values.csv", rows, netlist)
+    return {row.name: row for row in rows}
+
+
+def copy_run(tmp_path):
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    shutil.copy(RUN / "values.csv", folder / "spec" / "values.csv")
+    shutil.copy(RUN / "report.json", folder / "report.json")
+    return folder
+
+
+# ============================================================================
+# rows, values and the worst of each
+# ============================================================================
+
+def test_rows_of_the_limits_file_come_first():
+    rows = report.rows_of(ROOT / CONFIG, ROOT)
+    assert [row.name for row in rows] == ["supply", "residual", "step", "vin_min"]
+    assert (rows[1].low, rows[1].high, rows[3].low, rows[3].high) == (-200, 200, 0.3, None)
+
+
+def test_values_are_kept_by_point_and_netlist():
+    rows = loaded()
+    assert rows["supply"].points == {"tt": [0.004, 42.9], "ss_hot": [43.1, -0.01]}
+    assert rows["step"].points == {}
+    assert loaded("extracted")["supply"].points == {"tt": [47.0]}
+
+
+def test_worst_of_a_lone_maximum():
+    assert loaded()["supply"].worst() == (43.1, "ss_hot")
+
+
+def test_worst_of_a_lone_minimum():
+    row = loaded()["vin_min"]
+    assert row.worst() == (0.557, "ff_hot")
+    assert row.margin(0.557) == pytest.approx(0.257)
+
+
+@pytest.mark.parametrize("first,second,expected", [(-190.0, 150.0, -190.0), (190.0, -150.0, 190.0),
+                                                   (150.0, -190.0, -190.0), (-150.0, 190.0, 190.0)])
+def test_worst_of_a_window_in_either_order(first, second, expected):
+    row = Row("residual", "cds.residual_na", low=-200, high=200, points={"a": [first], "b": [second]})
+    assert row.worst()[0] == expected
+    assert row.margin(expected) == pytest.approx(10.0)
+
+
+def test_margin_just_past_a_limit_is_negative():
+    row = Row("residual", "cds.residual_na", low=-200, high=200)
+    assert row.margin(200.5) == pytest.approx(-0.5)
+    assert row.margin(-200.5) == pytest.approx(-0.5)
+
+
+def test_row_without_a_limit_fails():
+    with pytest.raises(ReportError, match="no limit"):
+        Row("area", "cds_cell.area_um2").margin(1.0)
+
+
+# ============================================================================
+# the report's figures must agree with values.csv
+# ============================================================================
+
+def test_report_agrees():
+    rows = list(loaded().values())
+    report.read_report(RUN / "report.json", rows, "schematic")
+    by_name = {row.name: row for row in rows}
+    assert by_name["supply"].signed == 43.1
+    assert by_name["step"].status == "there is no [[bench]] named step yet"
+
+
+def test_report_that_disagrees_fails(tmp_path):
+    data = json.loads((RUN / "report.json").read_text())
+    data["checks"]["spec"]["figures"]["spec.residual.schematic"]["value"] = -125.6
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ReportError, match="residual"):
+        report.read_report(path, list(loaded().values()), "schematic")
+
+
+def test_report_without_a_spec_check_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {}}))
+    with pytest.raises(ReportError, match="no spec check"):
+        report.read_report(path, list(loaded().values()), "schematic")
+
+
+# ============================================================================
+# inputs that must fail
+# ============================================================================
+
+@pytest.mark.parametrize("text,message", [
+    ("row,where,value,unit,netlist\nsupply,tt,4x2,uA,schematic\n", "could not convert"),
+    ("row,where,value\nsupply,tt,42\n", "columns"),
+    ("row,where,value,unit,netlist\nbias,tt,1,uA,schematic\n", "not in the configuration"),
+    ("", "columns"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(ReportError, match=message):
+        report.read_values(path, report.rows_of(ROOT / CONFIG, ROOT), "schematic")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(ReportError, match="cannot read"):
+        report.read_values(tmp_path / "values.csv", report.rows_of(ROOT / CONFIG, ROOT), "schematic")
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(ReportError):
+        report.rows_of(tmp_path / "nothing.toml", ROOT)
+
+
+# ============================================================================
+# the written report
+# ============================================================================
+
+def test_main_writes_the_tables(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "report.rst"
+    assert report.main([CONFIG, "cds_cell_schematic.rst.j2", "--run", str(copy_run(tmp_path)),
+                        "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "``supply``" in text and "43.1 uA" in text and "ss_hot" in text
+    assert "``step``" in text and "there is no [[bench]] named step yet" in text
+    assert "1.9 uA" in text
+
+
+def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "report.rst"
+    assert report.main([CONFIG, "cds_cell_schematic.rst.j2", "--run", str(tmp_path / "none"),
+                        "--out", str(out)]) == 1
+    assert not out.exists()

@@ -24,7 +24,8 @@ Two commands do all the set-up on a fresh machine, from the root of a clone.
 | `make check` | installs the Python packages, runs the pytest tests and the sign-off run, exactly as CI does (`.ci/run`) |
 
 `make cells` builds the layouts and netlists alone, and `make test` runs the
-tests alone.
+tests alone. After a sign-off run, `make report` writes the CDS cell's
+schematic report (doc/cds_cell_schematic.rst) from that run's figures.
 
 ## 2 Sign-off
 
@@ -60,19 +61,39 @@ the ring works as a tap.
 | `mirror_ncas` | `w_mem`, `l_mem`, `w_cas`, `l_cas`, `fingers`, `dummies`, `gates` (`common` or `split`) | `mirror_ncas_cds`: memories W = 3 um, L = 4 um, cascodes W = 4 um, L = 0.5 um, 2 fingers, 1 dummy each end, split gates |
 | `switch_dummy` | `type` (`n`, `p` or `cmos`), `w`, `l` | `switch_dummy_cds`: cmos, W = 1 um, L = 0.15 um |
 | `guard_ring` | `ring` (`ptap` or `ntap`), `inner_w`, `inner_h`, `width` | `guard_ring_cds_n` and `guard_ring_cds_p` |
+| `pair_inter` | `type` (`n` or `p`), `w`, `l`, `fingers`, `pattern` (`ABBA` or `ABAB`), `dummies`, `gates` | `pair_inter_cds`: the PMOS difference mirror, W = 40 um, L = 4 um per side in 4 fingers, ABBA, common gate |
+| `storage_array` | `w`, `l`, `rows`, `columns`, `plate` (`vss` or `pin`) | `storage_array_cds`: 2 x 3 units of W = 2 um, L = 2 um on each memory gate; `storage_array_comp`: 2 x 6 units of W = 10 um, L = 4 um on the mirror input |
 
-The interdigitated pair, the storage array and the CDS cell itself are not
-built yet. Every item not built or not met is a row of `signoff/pending`.
+The CDS cell (`cds_cell`) is built as a schematic from these instances by the
+template `templates/cds_cell.spice.j2`, with the sizes of its own devices in
+the `[[block]]` entry of `cells/cds_cell.toml`. The same entry renders
+`cds_bias`, the column bias that the benches use (replicas behind `vbn` and
+`vpb`). The cell's layout, its array and every item not built or not met are
+rows of `signoff/pending`.
 
-## 5 Repository
+## 5 Benches
+
+The benches are plain ngspice decks in `benches/`, run by `signoff` at the five
+locked corners. They share `timing.inc` (the row timing of the frame,
+make-before-break with 2 ns edges, behind a shortened previous frame) and
+`column.inc` (the pixel current source, the column bias and the supplies).
+
+| Bench | Figures |
+|---|---|
+| `cds` | `idd_ua` (one per phase of the frame), `residual_na`, `drain_shift_mv` (one per memory), `idle_vdd_ua`, `idle_vpb_ua`, and `read_settle_ns` from a second run with memory 1 read alone, computed by `python3 -m primlib.measure read_settle` |
+| `settle` | `error_pct` of each memory, a 200 ns write against a 2 us write, at `previous_ua` = 0 and 40 |
+| `write` | `vin_min_v`, `vin_max_v` and `vin_min_empty_v`, the pixel node range over the frame |
+
+## 6 Repository
 
 | Path | Contents |
 |---|---|
-| `primlib/` | rules, Tcl writer, device rows, one module per primitive, build entry point |
-| `templates/` | Jinja2 SPICE templates, one per primitive |
+| `primlib/` | rules, Tcl writer, device rows, one module per primitive and per block, build entry point, the read-settle measurement and the report writer |
+| `templates/` | Jinja2 SPICE templates, one per primitive and block, and the report templates |
+| `benches/` | ngspice decks of the CDS cell and their shared includes |
 | `cells/` | parameter sets of the cells that are built |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the CDS cell's schematic report |
 | `tests/` | pytest tests, with the inputs written here in `tests/cases/` |
 
 Built files go to `build/`. GDS, extracted netlists and waveforms are never
