@@ -25,7 +25,9 @@ setup:
 cells:
 	$(PYTHON) -m primlib.build $(CELLS)
 
+# the report names the commit that the run started from
 signoff: cells
+	git describe --always --dirty > build/signoff_commit.txt 2>/dev/null || echo unknown > build/signoff_commit.txt
 	signoff run $(CONFIG)
 
 # reads the last sign-off run in build/signoff

@@ -5,7 +5,6 @@
 import argparse
 import csv
 import json
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -137,13 +136,15 @@ def render(rows, template, run):
     return environment().get_template(template).render(rows=rows, run=run)
 
 
-def commit(root):
+def commit(path):
+    """The commit that make signoff recorded when the run started."""
     try:
-        result = subprocess.run(["git", "-C", str(root), "describe", "--always", "--dirty"],
-                                capture_output=True, text=True, timeout=30, check=True)
-    except (OSError, subprocess.SubprocessError) as error:
-        raise ReportError(f"git could not name the commit: {error}") from error
-    return result.stdout.strip()
+        text = Path(path).read_text().strip()
+    except OSError as error:
+        raise ReportError(f"no record of the run's commit: {error}") from error
+    if not text or len(text.split()) != 1:
+        raise ReportError(f"{path}: expected one commit name")
+    return text
 
 
 def main(argv=None):
@@ -152,6 +153,7 @@ def main(argv=None):
     parser.add_argument("template", help="report template in templates/, such as cds_cell_schematic.rst.j2")
     parser.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"))
     parser.add_argument("--run", default=None, help="run folder; default build/signoff/NAME")
+    parser.add_argument("--commit", default="build/signoff_commit.txt", help="file naming the run's commit")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     root = Path.cwd()
@@ -160,7 +162,7 @@ def main(argv=None):
         rows = rows_of(args.config, root)
         read_values(folder / "spec" / "values.csv", rows, args.netlist)
         report = read_report(folder / "report.json", rows, args.netlist)
-        run = {"command": f"signoff run {args.config}", "commit": commit(root), "version": report.get("version"),
+        run = {"command": f"signoff run {args.config}", "commit": commit(args.commit), "version": report.get("version"),
                "verdict": report.get("verdict"), "netlist": args.netlist}
         text = render(rows, args.template, run)
     except ReportError as error:

@@ -105,7 +105,29 @@ the least and greatest value printed there.
 {%- endfor %}
 
 {% endfor %}
-4 Rows not measured
+4 Probes outside CI
+===================
+
+Two probes were run once with ``signoff sim signoff/cds_cell.toml BENCH
+--schematic`` on copies of the benches, to show that the benches resolve what
+they measure. They are not part of CI, and their figures are listed below.
+
+.. list-table:: Probes of the benches
+   :header-rows: 1
+
+   * - Probe
+     - Change to the bench
+     - Figure
+   * - write settling resolves an unsettled write
+     - ``settle`` with a 10 ns write in place of 200 ns, at tt
+     - ``error_pct`` -3.95 % and -3.94 % from an empty memory, -2.30 % from
+       40 uA, against at most 0.005 % with the 200 ns write
+   * - the time step resolves the pixel node dip
+     - ``write`` with a 0.05 ns maximum step, at tt and ff_hot
+     - ``vin_min_empty_v`` 0.486 V at tt and 0.417 V at ff_hot, against
+       0.486 V and 0.418 V with the bench's own step
+
+5 Rows not measured
 ===================
 
 The rows below have no bench yet. Each is listed in signoff/pending.

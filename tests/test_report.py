@@ -26,6 +26,7 @@ def copy_run(tmp_path):
     (folder / "spec").mkdir(parents=True)
     shutil.copy(RUN / "values.csv", folder / "spec" / "values.csv")
     shutil.copy(RUN / "report.json", folder / "report.json")
+    (folder / "commit.txt").write_text("abc1234\n")
     return folder
 
 
@@ -137,9 +138,11 @@ def test_missing_configuration_fails(tmp_path):
 def test_main_writes_the_tables(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     out = tmp_path / "report.rst"
-    assert report.main([CONFIG, "cds_cell_schematic.rst.j2", "--run", str(copy_run(tmp_path)),
-                        "--out", str(out)]) == 0
+    folder = copy_run(tmp_path)
+    assert report.main([CONFIG, "cds_cell_schematic.rst.j2", "--run", str(folder),
+                        "--commit", str(folder / "commit.txt"), "--out", str(out)]) == 0
     text = out.read_text()
+    assert "``abc1234``" in text
     assert "``supply``" in text and "43.1 uA" in text and "ss_hot" in text
     assert "``step``" in text and "there is no [[bench]] named step yet" in text
     assert "1.9 uA" in text
@@ -149,5 +152,18 @@ def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     out = tmp_path / "report.rst"
     assert report.main([CONFIG, "cds_cell_schematic.rst.j2", "--run", str(tmp_path / "none"),
+                        "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("text", [None, "", "abc1234 def5678\n"])
+def test_main_fails_without_one_commit(tmp_path, monkeypatch, text):
+    monkeypatch.chdir(ROOT)
+    folder = copy_run(tmp_path)
+    commit = tmp_path / "named.txt"
+    if text is not None:
+        commit.write_text(text)
+    out = tmp_path / "report.rst"
+    assert report.main([CONFIG, "cds_cell_schematic.rst.j2", "--run", str(folder), "--commit", str(commit),
                         "--out", str(out)]) == 1
     assert not out.exists()
