@@ -32,7 +32,7 @@ signoff: cells
 
 # reads the last sign-off run in build/signoff
 report:
-	$(PYTHON) -m primlib.report $(CONFIG) cds_cell_schematic.rst.j2 --out doc/cds_cell_schematic.rst
+	$(PYTHON) -m primlib.report $(CONFIG) cds_cell_results.rst.j2 --out doc/cds_cell_results.rst
 
 # ============================================================================
 # Tests

@@ -26,9 +26,13 @@ class Row:
     low: float = None
     high: float = None
     stretch: bool = False
-    points: dict = field(default_factory=dict)
+    runs: dict = field(default_factory=dict)
     signed: float = None
     status: str = ""
+
+    def points(self, netlist):
+        """Values by point for one netlist kind."""
+        return self.runs.get(netlist, {})
 
     def margin(self, value):
         """Distance from value to the nearer limit, negative when outside."""
@@ -41,11 +45,12 @@ class Row:
             raise ReportError(f"row {self.name} has no limit")
         return min(gaps)
 
-    def worst(self):
+    def worst(self, netlist):
         """The value with the least margin, and its point."""
-        if not self.points:
+        points = self.points(netlist)
+        if not points:
             return None
-        return min(((value, point) for point, values in self.points.items() for value in values),
+        return min(((value, point) for point, values in points.items() for value in values),
                    key=lambda item: self.margin(item[0]))
 
 
@@ -70,8 +75,8 @@ def rows_of(config, root):
     return rows
 
 
-def read_values(path, rows, netlist):
-    """Values of one netlist kind from values.csv, by row and point."""
+def read_values(path, rows, netlist=None):
+    """Values from values.csv, by netlist kind, row and point; netlist keeps one kind only."""
     by_name = {row.name: row for row in rows}
     try:
         with open(path, newline="") as handle:
@@ -82,7 +87,7 @@ def read_values(path, rows, netlist):
     if not table or set(table[0]) != wanted:
         raise ReportError(f"{path}: expected the columns {', '.join(sorted(wanted))}")
     for number, line in enumerate(table, start=2):
-        if line["netlist"] != netlist:
+        if netlist is not None and line["netlist"] != netlist:
             continue
         row = by_name.get(line["row"])
         if row is None:
@@ -91,7 +96,7 @@ def read_values(path, rows, netlist):
             value = float(line["value"])
         except (TypeError, ValueError) as error:
             raise ReportError(f"{path}:{number}: {error}") from error
-        row.points.setdefault(line["where"], []).append(value)
+        row.runs.setdefault(line["netlist"], {}).setdefault(line["where"], []).append(value)
 
 
 def read_report(path, rows, netlist):
@@ -109,7 +114,7 @@ def read_report(path, rows, netlist):
         row.status = item["text"] if item else "not run"
         figure = figures.get(f"spec.{row.name}.schematic" if suffix else f"spec.{row.name}")
         row.signed = figure["value"] if figure else None
-        worst = row.worst()
+        worst = row.worst(netlist)
         if worst and row.signed is not None and abs(worst[0] - row.signed) > 1e-3 * max(1.0, abs(row.signed)):
             raise ReportError(f"row {row.name}: values.csv gives {worst[0]:g} as the worst, "
                               f"the report {row.signed:g}")
@@ -125,15 +130,17 @@ def limit_text(row):
     return ", ".join(parts) + (f" {row.unit}" if row.unit else "")
 
 
-def render(rows, template, run):
+def render(rows, template, run, netlists, causes=None):
     for row in rows:
-        worst = row.worst()
-        row.summary = None
-        if worst:
-            value, point = worst
-            row.summary = {"value": value, "point": point, "margin": row.margin(value)}
+        row.summaries = {}
+        for netlist in netlists:
+            worst = row.worst(netlist)
+            if worst:
+                value, point = worst
+                row.summaries[netlist] = {"value": value, "point": point, "margin": row.margin(value)}
+        row.summary = row.summaries.get(netlists[0])
         row.limit = limit_text(row)
-    return environment().get_template(template).render(rows=rows, run=run)
+    return environment().get_template(template).render(rows=rows, run=run, netlists=netlists, causes=causes or {})
 
 
 def commit(path):
@@ -150,10 +157,12 @@ def commit(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m primlib.report")
     parser.add_argument("config", help="signoff configuration, such as signoff/cds_cell.toml")
-    parser.add_argument("template", help="report template in templates/, such as cds_cell_schematic.rst.j2")
+    parser.add_argument("template", help="report template in templates/, such as cds_cell_results.rst.j2")
     parser.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"))
     parser.add_argument("--run", default=None, help="run folder; default build/signoff/NAME")
     parser.add_argument("--commit", default="build/signoff_commit.txt", help="file naming the run's commit")
+    parser.add_argument("--also", action="append", default=[],
+                        help="folder of another run (such as a signoff sim) whose values.csv is read too")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     root = Path.cwd()
@@ -162,9 +171,14 @@ def main(argv=None):
         rows = rows_of(args.config, root)
         read_values(folder / "spec" / "values.csv", rows, args.netlist)
         report = read_report(folder / "report.json", rows, args.netlist)
+        others = []
+        for other in args.also:
+            read_values(Path(other) / "spec" / "values.csv", rows, "schematic")
+            others.append(Path(other).name)
         run = {"command": f"signoff run {args.config}", "commit": commit(args.commit), "version": report.get("version"),
-               "verdict": report.get("verdict"), "netlist": args.netlist}
-        text = render(rows, args.template, run)
+               "verdict": report.get("verdict"), "netlist": args.netlist, "others": others}
+        netlists = [args.netlist] + (["schematic"] if args.also and args.netlist != "schematic" else [])
+        text = render(rows, args.template, run, netlists)
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -42,26 +42,35 @@ def test_rows_of_the_limits_file_come_first():
 
 def test_values_are_kept_by_point_and_netlist():
     rows = loaded()
-    assert rows["supply"].points == {"tt": [0.004, 42.9], "ss_hot": [43.1, -0.01]}
-    assert rows["step"].points == {}
-    assert loaded("extracted")["supply"].points == {"tt": [47.0]}
+    assert rows["supply"].points("schematic") == {"tt": [0.004, 42.9], "ss_hot": [43.1, -0.01]}
+    assert rows["supply"].points("extracted") == {}
+    assert rows["step"].points("schematic") == {}
+    assert loaded("extracted")["supply"].points("extracted") == {"tt": [47.0]}
+
+
+def test_every_netlist_is_kept_when_none_is_named():
+    rows = report.rows_of(ROOT / CONFIG, ROOT)
+    report.read_values(RUN / "values.csv", rows)
+    supply = {row.name: row for row in rows}["supply"]
+    assert supply.worst("schematic") == (43.1, "ss_hot")
+    assert supply.worst("extracted") == (47.0, "tt")
 
 
 def test_worst_of_a_lone_maximum():
-    assert loaded()["supply"].worst() == (43.1, "ss_hot")
+    assert loaded()["supply"].worst("schematic") == (43.1, "ss_hot")
 
 
 def test_worst_of_a_lone_minimum():
     row = loaded()["vin_min"]
-    assert row.worst() == (0.557, "ff_hot")
+    assert row.worst("schematic") == (0.557, "ff_hot")
     assert row.margin(0.557) == pytest.approx(0.257)
 
 
 @pytest.mark.parametrize("first,second,expected", [(-190.0, 150.0, -190.0), (190.0, -150.0, 190.0),
                                                    (150.0, -190.0, -190.0), (-150.0, 190.0, 190.0)])
 def test_worst_of_a_window_in_either_order(first, second, expected):
-    row = Row("residual", "cds.residual_na", low=-200, high=200, points={"a": [first], "b": [second]})
-    assert row.worst()[0] == expected
+    row = Row("residual", "cds.residual_na", low=-200, high=200, runs={"schematic": {"a": [first], "b": [second]}})
+    assert row.worst("schematic")[0] == expected
     assert row.margin(expected) == pytest.approx(10.0)
 
 
@@ -139,7 +148,7 @@ def test_main_writes_the_tables(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     out = tmp_path / "report.rst"
     folder = copy_run(tmp_path)
-    assert report.main([CONFIG, "cds_cell_schematic.rst.j2", "--run", str(folder),
+    assert report.main([CONFIG, "cds_cell_results.rst.j2", "--run", str(folder),
                         "--commit", str(folder / "commit.txt"), "--out", str(out)]) == 0
     text = out.read_text()
     assert "``abc1234``" in text
@@ -151,7 +160,7 @@ def test_main_writes_the_tables(tmp_path, monkeypatch):
 def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     out = tmp_path / "report.rst"
-    assert report.main([CONFIG, "cds_cell_schematic.rst.j2", "--run", str(tmp_path / "none"),
+    assert report.main([CONFIG, "cds_cell_results.rst.j2", "--run", str(tmp_path / "none"),
                         "--out", str(out)]) == 1
     assert not out.exists()
 
@@ -164,6 +173,6 @@ def test_main_fails_without_one_commit(tmp_path, monkeypatch, text):
     if text is not None:
         commit.write_text(text)
     out = tmp_path / "report.rst"
-    assert report.main([CONFIG, "cds_cell_schematic.rst.j2", "--run", str(folder), "--commit", str(commit),
+    assert report.main([CONFIG, "cds_cell_results.rst.j2", "--run", str(folder), "--commit", str(commit),
                         "--out", str(out)]) == 1
     assert not out.exists()

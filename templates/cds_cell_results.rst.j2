@@ -1,12 +1,12 @@
 .. ------------------------------------------------------------------------
-.. cds_cell_schematic.rst    CDS cell rows on the schematic, five corners
+.. cds_cell_results.rst    CDS cell rows, schematic and extracted
 .. ------------------------------------------------------------------------
-.. Written by python3 -m primlib.report from templates/cds_cell_schematic.rst.j2
+.. Written by python3 -m primlib.report from templates/cds_cell_results.rst.j2
 .. and the run named in section 2; not edited.
 
-==========================
-CDS cell on the schematic
-==========================
+=================
+CDS cell results
+=================
 
 1 Design
 ========
@@ -20,7 +20,7 @@ drain and the follower sink are switched off, so the idle cell draws leakage
 only. The mirror input node keeps the voltage of the previous read on its
 compensation array.
 
-The sizes below are those of the run in section 2.
+The sizes below are those of the runs in section 2.
 
 .. list-table:: Main sizes
    :header-rows: 1
@@ -42,66 +42,103 @@ The sizes below are those of the run in section 2.
    * - loop compensation
      - 12 units of W = 10 um, L = 4 um, about 3.7 pF on the mirror input
 
-2 Run
-=====
+2 Runs
+======
 
-The figures come from ``{{ run.command }}`` at commit ``{{ run.commit }}``
-(signoff {{ run.version }}, verdict {{ run.verdict }}). The cell has no layout
-yet, so each row is held on the {{ run.netlist }} item ``ROW/schematic`` at the
-five locked corners (tt at 27 C, ss and ff at -20 C and 85 C, all at 1.8 V).
-The benches drive the cell from ideal row drivers with 2 ns edges, a 20 uA
-pixel current source on its own supply, an ideal ``vcasc`` and ``out``, and a
-column bias whose ``vbn`` and ``vpb`` come from transistor replicas fed by
-reference currents (3 uA for the sink, twice the 20 uA pedestal for the
-mirror). Each bench starts from a shortened previous frame that writes and
-reads both memories, so the frame starts from the state a hold leaves.
+The figures after extraction come from ``{{ run.command }}`` at commit
+``{{ run.commit }}`` (signoff {{ run.version }}, verdict {{ run.verdict }}),
+on the {{ run.netlist }} netlists at the five locked corners (tt at 27 C, ss
+and ff at -20 C and 85 C, all at 1.8 V).
+{%- if run.others %} The schematic figures come from ``signoff sim
+signoff/cds_cell.toml BENCH --schematic`` on the same commit, one run per
+bench ({{ run.others | join(", ") }}).{% endif %} The benches drive the cell
+from ideal row drivers with 2 ns edges, a 20 uA pixel current source on its
+own supply, an ideal ``vcasc`` and ``out``, and a column bias whose ``vbn``
+and ``vpb`` come from transistor replicas fed by reference currents (3 uA for
+the sink, twice the 20 uA pedestal for the mirror). Each bench starts from a
+shortened previous frame that writes and reads both memories, so the frame
+starts from the state a hold leaves.
 
 3 Results
 =========
 
 The table below gives the worst figure of each row over its corners and
-points, and its margin to the limit. A negative margin is a miss.
+points, on each netlist, and the margin to the limit of the worst figure
+after extraction. A negative margin is a miss.
 
-.. list-table:: Rows on the schematic
+.. list-table:: Rows of the specification
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst
-     - Where
+{%- for netlist in netlists %}
+     - Worst, {{ netlist }}
+{%- endfor %}
      - Margin
 {%- for row in rows %}
    * - ``{{ row.name }}``{{ " (stretch)" if row.stretch else "" }}
      - {{ row.limit }}
-{%- if row.summary %}
-     - {{ "%.4g" % row.summary.value }} {{ row.unit }}
-     - {{ row.summary.point }}
-     - {{ "%.4g" % row.summary.margin }} {{ row.unit }}
+{%- for netlist in netlists %}
+{%- set summary = row.summaries.get(netlist) %}
+{%- if summary %}
+     - {{ "%.4g" % summary.value }} {{ row.unit }} at {{ summary.point }}
 {%- else %}
      - not measured
-     - 
-     - 
 {%- endif %}
 {%- endfor %}
+{%- if row.summary %}
+     - {{ "%.4g" % row.summary.margin }} {{ row.unit }}
+{%- else %}
+     -
+{%- endif %}
+{%- endfor %}
+{%- if causes %}
 
-{% for row in rows if row.summary %}
+The rows below moved by more than a quarter of their margin between the
+schematic and the extracted netlist.
+
+.. list-table:: Rows that moved
+   :header-rows: 1
+
+   * - Row
+     - Cause
+{%- for name, cause in causes.items() %}
+   * - ``{{ name }}``
+     - {{ cause }}
+{%- endfor %}
+{%- endif %}
+
+{% for row in rows if row.summaries %}
 {%- set title = "3." ~ loop.index ~ " " ~ row.name %}
 {{ title }}
 {{ "-" * (title | length) }}
 
 {{ row.about[0] | upper }}{{ row.about[1:] }}. Each point is listed with
-the least and greatest value printed there.
+the least and greatest value printed there, in {{ row.unit or "counts" }}.
 
-.. list-table:: {{ row.name }} ({{ row.figure }}, {{ row.unit or "count" }})
+.. list-table:: {{ row.name }} ({{ row.figure }})
    :header-rows: 1
 
    * - Point
-     - Least
-     - Greatest
-{%- for point, values in row.points.items() %}
+{%- for netlist in netlists %}
+     - {{ netlist | capitalize }}
+{%- endfor %}
+{%- set points = [] %}
+{%- for netlist in netlists %}
+{%- for point in row.points(netlist) %}
+{%- if point not in points %}{% set _ = points.append(point) %}{% endif %}
+{%- endfor %}
+{%- endfor %}
+{%- for point in points %}
    * - {{ point }}
-     - {{ "%.4g" % (values | min) }}
-     - {{ "%.4g" % (values | max) }}
+{%- for netlist in netlists %}
+{%- set values = row.points(netlist).get(point) %}
+{%- if values %}
+     - {{ "%.4g" % (values | min) }}{% if values | length > 1 %} to {{ "%.4g" % (values | max) }}{% endif %}
+{%- else %}
+     - none
+{%- endif %}
+{%- endfor %}
 {%- endfor %}
 
 {% endfor %}
@@ -130,14 +167,14 @@ they measure. They are not part of CI, and their figures are listed below.
 5 Rows not measured
 ===================
 
-The rows below have no bench yet. Each is listed in signoff/pending.
+The rows below have no figure in the run. Each is listed in signoff/pending.
 
 .. list-table:: Rows without a figure
    :header-rows: 1
 
    * - Row
      - State in the run
-{%- for row in rows if not row.summary %}
+{%- for row in rows if not row.summaries %}
    * - ``{{ row.name }}``
      - {{ row.status }}
 {%- endfor %}

@@ -25,7 +25,7 @@ Two commands do all the set-up on a fresh machine, from the root of a clone.
 
 `make cells` builds the layouts and netlists alone, and `make test` runs the
 tests alone. After a sign-off run, `make report` writes the CDS cell's
-schematic report (doc/cds_cell_schematic.rst) from that run's figures.
+schematic report (doc/cds_cell_results.rst) from that run's figures.
 
 ## 2 Sign-off
 
