@@ -50,7 +50,13 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        memory 2 alone with ``r2``.
      - ``droop``, and a schematic droop run with memory 1 at 0 A and at
        40 uA whose figures must agree within 0.05 %.
-     - Open. Closes in "CDS cell hold".
+     - Closed on the schematic by tests/test_review_runs.py, which runs the
+       droop bench through ``signoff sim --schematic`` at ``vout`` = 1.2 V.
+       Memory 1 at 0 A and at 40 uA gave 0.0659 % and 0.0658 % (tt),
+       -0.0456 % and -0.0448 % (ss_cold), 0.1512 % and 0.1485 % (ss_hot),
+       -0.0064 % and -0.0065 % (ff_cold), -0.0189 % and -0.0035 %
+       (ff_hot), so the largest difference is 0.015 %. The ``droop`` row
+       after extraction remains.
    * - 2.2 Shorted cascode caught at one corner only
      - serious
      - With memory 2's cascode shorted, the droop at ``out`` = 1.2 V moved by
