@@ -9,6 +9,8 @@
 .param iprev     = 20u
 .param istep     = 0
 .param t_step    = 6.5u
+.param istep2    = 0
+.param t_step2   = 14.5u
 .param vout      = 1.2
 
 * supplies; the pixel and the bias generator have their own
@@ -25,7 +27,8 @@ vcs vcasc 0 {vcasc}
 
 * pixel: previous frame's current, then the pedestal with its step
 ipixel pixel_sup in pwl(0 {iprev} {t0-10n} {iprev} {t0} {ipix}
-+ {t0+t_step} {ipix} {t0+t_step+2n} {ipix+istep})
++ {t0+t_step} {ipix} {t0+t_step+2n} {ipix+istep}
++ {t0+t_step2} {ipix+istep} {t0+t_step2+2n} {ipix+istep+istep2})
 
 * column holds out
 vout out 0 {vout}

@@ -27,6 +27,12 @@
 .param en_r1   = 1
 .param en_r2   = 1
 
+* probe window: w1 closes and park opens during a read, so a pixel current
+* step reaches the mirror input; off unless a bench sets en_probe
+.param t_probe   = 14.5u
+.param probe_len = 0.5u
+.param en_probe  = 0
+
 * ============================================================================
 * Previous frame
 * ============================================================================
@@ -51,16 +57,20 @@
 .param f_w2  = {t0+t_w2}
 .param f_r1  = {t0+t_r1}
 .param f_r2  = {t0+t_r2}
+.param a_pr  = {en_probe*vdd}
+.param f_pr  = {t0+t_probe}
 
 vpark park 0 pwl(0 {vdd}
 + {q_w1} {vdd} {q_w1+tr} {vdd-a_pre} {q_w1+q_write+10n} {vdd-a_pre} {q_w1+q_write+10n+tr} {vdd}
 + {q_w2} {vdd} {q_w2+tr} {vdd-a_pre} {q_w2+q_write+10n} {vdd-a_pre} {q_w2+q_write+10n+tr} {vdd}
 + {f_w1} {vdd} {f_w1+tr} {vdd-a_w1} {f_w1+t_write+10n} {vdd-a_w1} {f_w1+t_write+10n+tr} {vdd}
-+ {f_w2} {vdd} {f_w2+tr} {vdd-a_w2} {f_w2+t_write+10n} {vdd-a_w2} {f_w2+t_write+10n+tr} {vdd})
++ {f_w2} {vdd} {f_w2+tr} {vdd-a_w2} {f_w2+t_write+10n} {vdd-a_w2} {f_w2+t_write+10n+tr} {vdd}
++ {f_pr} {vdd} {f_pr+tr} {vdd-a_pr} {f_pr+probe_len-10n} {vdd-a_pr} {f_pr+probe_len-10n+tr} {vdd})
 
 vw1 w1 0 pwl(0 0
 + {q_w1-10n} 0 {q_w1-10n+tr} {a_pre} {q_w1+q_write+20n} {a_pre} {q_w1+q_write+20n+tr} 0
-+ {f_w1-10n} 0 {f_w1-10n+tr} {a_w1} {f_w1+t_write+20n} {a_w1} {f_w1+t_write+20n+tr} 0)
++ {f_w1-10n} 0 {f_w1-10n+tr} {a_w1} {f_w1+t_write+20n} {a_w1} {f_w1+t_write+20n+tr} 0
++ {f_pr-10n} 0 {f_pr-10n+tr} {a_pr} {f_pr+probe_len} {a_pr} {f_pr+probe_len+tr} 0)
 vs1 s1 0 pwl(0 0
 + {q_w1-10n} 0 {q_w1-10n+tr} {a_pre} {q_w1+q_write} {a_pre} {q_w1+q_write+tr} 0
 + {f_w1-10n} 0 {f_w1-10n+tr} {a_w1} {f_w1+t_write} {a_w1} {f_w1+t_write+tr} 0)

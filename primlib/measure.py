@@ -2,6 +2,7 @@
 # measure.py    figures computed from bench waveforms after a run
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -60,6 +61,51 @@ def settle_time(times, values, start, end):
     return last_out - start, final
 
 
+def phase_margin(overshoot):
+    """Phase margin in degrees of a two-pole loop whose closed-loop step overshoots so.
+
+    The damping follows from the overshoot, and the margin from the damping.
+    A step with no overshoot has a damping of at least 1, and the margin of
+    that damping is returned as a lower bound.
+    """
+    if overshoot < 0 or overshoot >= 1:
+        raise MeasureError(f"overshoot {overshoot:g} is outside 0 to 1")
+    if overshoot == 0:
+        damping = 1.0
+    else:
+        log = math.log(overshoot)
+        damping = -log / math.sqrt(math.pi ** 2 + log ** 2)
+    return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
+
+
+def step_overshoot(times, values, start, end):
+    """Overshoot of a step at start, as a fraction of the step, settled by end."""
+    before = [v for t, v in zip(times, values) if start - FINAL_WINDOW <= t < start]
+    after = [(t, v) for t, v in zip(times, values) if start <= t <= end]
+    tail = [v for t, v in after if t >= end - FINAL_WINDOW]
+    if len(before) < 2 or len(tail) < 2:
+        raise MeasureError(f"fewer than 100 ns of samples before {start:g} s or before {end:g} s")
+    baseline = sum(before) / len(before)
+    final = sum(tail) / len(tail)
+    step = final - baseline
+    if step == 0:
+        raise MeasureError("the step did not move the output")
+    peak = max((v - final) / step for _, v in after)
+    return max(0.0, peak), step
+
+
+def loop_margin(folder):
+    """Phase margin from the deck's loop_step.txt and loop_window.txt."""
+    folder = Path(folder)
+    window = read_columns(folder / "loop_window.txt", 2)
+    if len(window) != 1:
+        raise MeasureError(f"{folder / 'loop_window.txt'}: expected one line")
+    start, end = window[0]
+    rows = read_columns(folder / "loop_step.txt", 2)
+    overshoot, _ = step_overshoot([r[0] for r in rows], [r[1] for r in rows], start, end)
+    return phase_margin(overshoot)
+
+
 def read_settle(folder):
     """Read settling of memory 1, from the deck's read_settle.txt and read_window.txt."""
     folder = Path(folder)
@@ -72,21 +118,28 @@ def read_settle(folder):
     return settle
 
 
+FIGURES = {
+    "read_settle": ("read_settle_ns", lambda folder: read_settle(folder) * 1e9),
+    "loop": ("phase_margin_deg", loop_margin),
+}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv != ["read_settle"]:
-        print("usage: python3 -m primlib.measure read_settle", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in FIGURES:
+        print(f"usage: python3 -m primlib.measure {{{'|'.join(FIGURES)}}}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("error: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    name, compute = FIGURES[argv[0]]
     try:
-        settle = read_settle(folder)
+        value = compute(folder)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"read_settle_ns = {settle * 1e9:.6g}")
+    print(f"{name} = {value:.6g}")
     return 0
 
 

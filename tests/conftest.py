@@ -2,6 +2,8 @@
 # conftest.py    shared fixtures of the primitive tests
 # ----------------------------------------------------------------------------
 
+import shutil
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -11,6 +13,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
+
+from primlib import report  # noqa: E402  (needs ROOT on the path)
 
 
 def load_case(name):
@@ -24,3 +28,38 @@ def instances():
     with open(ROOT / "cells" / "cds_cell.toml", "rb") as handle:
         listing = tomllib.load(handle)
     return {entry["name"]: entry for entry in listing["cell"]}
+
+
+# ============================================================================
+# runs of the benches on a built copy of the project
+# ============================================================================
+
+COPIED = ["benches", "cells", "primlib", "signoff", "templates", "pyproject.toml"]
+
+
+@pytest.fixture(scope="session")
+def project(tmp_path_factory):
+    """A copy of the project with its cells built, so runs here touch nothing else."""
+    copy = tmp_path_factory.mktemp("project")
+    for name in COPIED:
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy(source, copy / name)
+    built = subprocess.run([sys.executable, "-m", "primlib.build", "cells/cds_cell.toml"], cwd=copy,
+                           capture_output=True, text=True, timeout=900)
+    assert built.returncode == 0, built.stderr
+    return copy
+
+
+def simulate(project, bench, *at):
+    """Run one bench on the schematic at every corner; values by point."""
+    command = ["signoff", "sim", "signoff/cds_cell.toml", bench, "--schematic"]
+    for item in at:
+        command += ["--at", item]
+    done = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=1800)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = report.rows_of(project / "signoff" / "cds_cell.toml", project)
+    report.read_values(project / "build" / "signoff" / f"cds_cell.sim.{bench}" / "spec" / "values.csv", rows)
+    return done.stdout, rows

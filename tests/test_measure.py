@@ -169,3 +169,81 @@ def test_main_fails_on_a_missing_waveform(tmp_path, monkeypatch):
 def test_main_refuses_an_unknown_figure(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["write_settle"]) == 2
+    assert measure.main([]) == 2
+
+
+# ============================================================================
+# loop phase margin from a closed-loop step
+# ============================================================================
+
+def second_order(damping, natural, size):
+    """Step response of a two-pole closed loop starting at START + 100 ns."""
+    at = START + 100e-9
+    root = math.sqrt(1 - damping ** 2)
+
+    def value(t):
+        if t < at:
+            return FINAL
+        x = natural * (t - at)
+        decay = math.exp(-damping * x)
+        return FINAL + size * (1 - decay * (math.cos(root * x) + damping / root * math.sin(root * x)))
+    return at, value
+
+
+@pytest.mark.parametrize("damping,margin", [(0.5, 51.83), (0.3, 33.27), (0.7, 65.16)])
+def test_phase_margin_matches_hand_calculation(damping, margin):
+    overshoot = math.exp(-damping * math.pi / math.sqrt(1 - damping ** 2))
+    assert measure.phase_margin(overshoot) == pytest.approx(margin, abs=0.01)
+
+
+@pytest.mark.parametrize("size", [0.5e-6, -0.5e-6])
+def test_overshoot_of_a_step_in_either_direction(size):
+    at, shape = second_order(0.5, 2 * math.pi * 10e6, size)
+    times = [START + k * STEP for k in range(1001)]
+    values = [shape(t) for t in times]
+    overshoot, step = measure.step_overshoot(times, values, at, END)
+    assert step == pytest.approx(size, rel=1e-3)
+    assert overshoot == pytest.approx(math.exp(-0.5 * math.pi / math.sqrt(0.75)), abs=2e-3)
+
+
+def test_overdamped_step_gives_the_bound():
+    times = [START + k * STEP for k in range(1001)]
+    at = START + 100e-9
+    values = [FINAL + (0.5e-6 * (1 - math.exp(-(t - at) / 30e-9)) if t >= at else 0) for t in times]
+    overshoot, _ = measure.step_overshoot(times, values, at, END)
+    assert overshoot < 1e-9
+    assert measure.phase_margin(overshoot) == pytest.approx(76.35, abs=0.2)
+    assert measure.phase_margin(0.0) == pytest.approx(76.35, abs=0.01)
+
+
+@pytest.mark.parametrize("overshoot", [-0.01, 1.0, 1.5])
+def test_overshoot_outside_the_range_fails(overshoot):
+    with pytest.raises(MeasureError, match="outside"):
+        measure.phase_margin(overshoot)
+
+
+def test_flat_output_fails():
+    times = [START + k * STEP for k in range(1001)]
+    with pytest.raises(MeasureError, match="did not move"):
+        measure.step_overshoot(times, [FINAL] * len(times), START + 200e-9, END)
+
+
+def test_loop_files_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.loop_margin(tmp_path)
+    (tmp_path / "loop_window.txt").write_text(f"{START} {END}\n")
+    (tmp_path / "loop_step.txt").write_text(" 1.0e-06 x \n")
+    with pytest.raises(MeasureError, match="could not convert"):
+        measure.loop_margin(tmp_path)
+
+
+def test_main_prints_the_loop_margin(tmp_path, monkeypatch, capsys):
+    at, shape = second_order(0.5, 2 * math.pi * 10e6, 0.5e-6)
+    times = [START + k * STEP for k in range(1001)]
+    (tmp_path / "loop_step.txt").write_text("".join(f" {t:.8e} {shape(t):.8e}\n" for t in times))
+    (tmp_path / "loop_window.txt").write_text(f"{at:.8e} {END:.8e}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["loop"]) == 0
+    name, equals, number = capsys.readouterr().out.split()
+    assert (name, equals) == ("phase_margin_deg", "=")
+    assert float(number) == pytest.approx(51.83, abs=0.3)

@@ -2,47 +2,11 @@
 # test_review_runs.py    design review findings closed by bench runs
 # ----------------------------------------------------------------------------
 
-import shutil
-import subprocess
-import sys
 from collections import defaultdict
 
-import pytest
-from conftest import ROOT
+from conftest import simulate
 
-from primlib import report
-
-COPIED = ["benches", "cells", "primlib", "signoff", "templates", "pyproject.toml"]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-
-
-@pytest.fixture(scope="module")
-def project(tmp_path_factory):
-    """A copy of the project with its cells built, so runs here touch nothing else."""
-    copy = tmp_path_factory.mktemp("project")
-    for name in COPIED:
-        source = ROOT / name
-        if source.is_dir():
-            shutil.copytree(source, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy(source, copy / name)
-    built = subprocess.run([sys.executable, "-m", "primlib.build", "cells/cds_cell.toml"], cwd=copy,
-                           capture_output=True, text=True, timeout=900)
-    assert built.returncode == 0, built.stderr
-    return copy
-
-
-def simulate(project, bench, *at):
-    """Run one bench on the schematic at every corner; values by point."""
-    command = ["signoff", "sim", "signoff/cds_cell.toml", bench, "--schematic"]
-    for item in at:
-        command += ["--at", item]
-    done = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=1800)
-    assert done.returncode == 0, done.stdout + done.stderr
-    rows = report.rows_of(project / "signoff" / "cds_cell.toml", project)
-    report.read_values(project / "build" / "signoff" / f"cds_cell.sim.{bench}" / "spec" / "values.csv", rows)
-    return done.stdout, rows
-
 
 def by_setting(points, name):
     """Values keyed by corner and by the setting of one parameter."""
