@@ -9,6 +9,8 @@ from .ring import draw_ring
 
 RING_WIDTH = 410
 
+NET = {"ptap": "vss", "ntap": "vdd"}
+
 
 def place_rows(out, placements):
     """Draw rows; each placement is (row, dx, dy, flip, buses in cell y)."""
@@ -49,6 +51,7 @@ def wrap(core, name, groups, ports, ties):
         inner = (box[0] - rules.CLEAR, box[1] - rules.CLEAR, box[2] + rules.CLEAR, box[3] + rules.CLEAR)
         strip = draw_ring(out, kind, inner, RING_WIDTH)
         rings[kind] = (inner, strip)
+        out.rings.append((NET[kind], kind, inner))
 
     # the ring's contact line runs down the middle of its width
     for bus, kind in ties:
@@ -61,5 +64,5 @@ def wrap(core, name, groups, ports, ties):
     for net, (layer, rect) in ports.items():
         out.port(net, layer, *rect)
     for kind, (inner, strip) in rings.items():
-        out.port({"ptap": "vss", "ntap": "vdd"}[kind], "m1", *strip)
+        out.port(NET[kind], "m1", *strip)
     return out

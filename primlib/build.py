@@ -10,6 +10,7 @@ import tomllib
 from pathlib import Path
 
 from . import BLOCKS, PRIMITIVES, netlist, params
+from .channel import RouteError
 from .layout import tcl
 
 
@@ -93,6 +94,21 @@ def render_blocks(checked, blocks):
     return made
 
 
+def draw_blocks(checked, blocks, made):
+    """Layout of every block, drawn from its instances' layouts."""
+    drawn = {name: layout for name, layout, _ in made}
+    kinds = {name: (PRIMITIVES[primitive], p) for name, primitive, _, p in checked}
+    layouts = []
+    for name, kind, cells, sizes, _ in blocks:
+        parts = {role: (*kinds[cell], drawn[cell]) for role, cell in cells.items()}
+        try:
+            layout, _ = BLOCKS[kind].layout(name, sizes, parts)
+        except RouteError as error:
+            raise BuildError(f"{name}: {error}") from error
+        layouts.append((name, layout))
+    return layouts
+
+
 def magic(script, work):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -109,28 +125,36 @@ def magic(script, work):
         raise BuildError(f"Magic did not run on {script}: {error}") from error
 
 
+def write_layout(name, layout, out):
+    """Tcl, .mag and GDS of one cell; stops unless Magic writes the GDS."""
+    gds = out / "gds" / f"{name}.gds"
+    if gds.exists():
+        gds.unlink()
+    script = out / "tcl" / f"{name}.tcl"
+    script.write_text(tcl(layout, gds, out / "mag"))
+    result = magic(script, out / "mag")
+    (out / "tcl" / f"{name}.magic.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not gds.is_file():
+        raise BuildError(f"{name}: Magic did not write {gds} (see {script.with_suffix('.magic.log')})")
+
+
 def build(path, out):
     checked, blocks = load(path)
     made = render(checked)
     block_spice = render_blocks(checked, blocks)
+    block_layouts = draw_blocks(checked, blocks, made)
     out = Path(out).resolve()
     for sub in ("tcl", "mag", "gds", "spice"):
         (out / sub).mkdir(parents=True, exist_ok=True)
 
     for name, layout, spice in made:
-        gds = out / "gds" / f"{name}.gds"
-        if gds.exists():
-            gds.unlink()
-        script = out / "tcl" / f"{name}.tcl"
-        script.write_text(tcl(layout, gds, out / "mag"))
         (out / "spice" / f"{name}.spice").write_text(spice)
-        result = magic(script, out / "mag")
-        (out / "tcl" / f"{name}.magic.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not gds.is_file():
-            raise BuildError(f"{name}: Magic did not write {gds} (see {script.with_suffix('.magic.log')})")
+        write_layout(name, layout, out)
         print(f"built {name}")
 
-    # blocks have a schematic only until their layout is drawn
+    for name, layout in block_layouts:
+        write_layout(name, layout, out)
+        print(f"built {name} (layout)")
     for name, spice in block_spice:
         (out / "spice" / f"{name}.spice").write_text(spice)
         print(f"built {name} (schematic)")

@@ -36,6 +36,8 @@ class Layout:
     name: str
     rects: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    rings: list = field(default_factory=list)
 
     def add(self, layer, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
@@ -45,11 +47,25 @@ class Layout:
                 raise ValueError(f"{self.name}: {layer} edge {value} nm is off the {rules.GRID} nm grid")
         self.rects.append(Rect(rules.LAYER[layer], x0, y0, x1, y1))
 
-    def via1(self, x, y):
+    def via1(self, x, y, along="y"):
+        """Magic's via1; its metal 1 runs on along y, or with its metal 2 along x."""
         half = rules.VIA1 // 2
-        self.add("m1", x - half, y - half - rules.VIA1_END, x + half, y + half + rules.VIA1_END)
-        self.add("m2", x - half - rules.VIA1_END, y - half, x + half + rules.VIA1_END, y + half)
+        end = half + rules.VIA1_END
+        if along == "y":
+            self.add("m1", x - half, y - end, x + half, y + end)
+        else:
+            self.add("m1", x - end, y - half, x + end, y + half)
+        self.add("m2", x - end, y - half, x + end, y + half)
         self.add("via1", x - half, y - half, x + half, y + half)
+
+    def via2(self, x, y):
+        """Magic's via2 with its metal 2 run on along x and metal 3 round it."""
+        half = rules.VIA2 // 2
+        m2 = half + rules.VIA2_M2_END
+        m3 = half + rules.VIA2_M3
+        self.add("m2", x - m2, y - half, x + m2, y + half)
+        self.add("m3", x - m3, y - m3, x + m3, y + m3)
+        self.add("via2", x - half, y - half, x + half, y + half)
 
     def mcon(self, x0, y0, x1, y1):
         """An mcon strip with its local interconnect and metal 1 around it."""
@@ -62,6 +78,10 @@ class Layout:
 
     def port(self, name, layer, x0, y0, x1, y1):
         self.ports.append(Port(name, rules.LAYER[layer], x0, y0, x1, y1))
+
+    def label(self, name, layer, x0, y0, x1, y1):
+        """A net name that is not a port, for probes and for reading LVS."""
+        self.labels.append(Port(name, rules.LAYER[layer], x0, y0, x1, y1))
 
     def place(self, other, dx=0, dy=0, flip=False):
         """Copy another layout's rectangles in, moved and optionally flipped in y."""
@@ -80,8 +100,8 @@ class Layout:
 
 # Contacts go down last: painting a wire layer over a contact in Magic
 # replaces the contact on that plane.
-ORDER = ["nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "li", "m1", "m2",
-         "ndc", "pdc", "psc", "nsc", "pc", "mcon", "via1"]
+ORDER = ["nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "li", "m1", "m2", "m3",
+         "ndc", "pdc", "psc", "nsc", "pc", "mcon", "via1", "via2"]
 
 
 def um(value):
@@ -110,6 +130,13 @@ def tcl(layout, gds_path, mag_dir):
             f"box {um(p.x0)} {um(p.y0)} {um(p.x1)} {um(p.y1)}",
             f"label {p.name} c {p.layer}",
             f"port make {index}",
+        ]
+
+    # plain labels after the ports, so that no port make picks one up
+    for p in layout.labels:
+        lines += [
+            f"box {um(p.x0)} {um(p.y0)} {um(p.x1)} {um(p.y1)}",
+            f"label {p.name} c {p.layer}",
         ]
 
     lines += [

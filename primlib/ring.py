@@ -38,11 +38,9 @@ def draw_ring(out, kind, box, width):
     ]
     for line in lines:
         out.add("li", *line)
-    m1 = rules.MCON_M1
-    out.add("m1", left - m1, low - m1, right + m1, low + c + m1)
-    out.add("m1", left - m1, high - c - m1, right + m1, high + m1)
-    out.add("m1", left - m1, low + c + m1, left + c + m1, high - c - m1)
-    out.add("m1", right - c - m1, low + c + m1, right + m1, high - c - m1)
+    m1 = strips(box, width)
+    for side in ("bottom", "top", "left", "right"):
+        out.add("m1", *m1[side])
 
     # cuts on the straight runs, clear of the corners
     end = rules.TAP_CONTACT_END
@@ -62,7 +60,22 @@ def draw_ring(out, kind, box, width):
         well = rules.NWELL_NTAP
         out.add("nwell", x0 - w - well, y0 - w - well, x1 + w + well, y1 + w + well)
 
-    return (left - m1, low - m1, right + m1, low + c + m1)
+    return m1["bottom"]
+
+
+def strips(box, width):
+    """The ring's four metal 1 strips, on the middle of its width."""
+    x0, y0, x1, y1 = box
+    inset = ((width - rules.CONTACT) // 2) // rules.GRID * rules.GRID
+    left, right = x0 - width + inset, x1 + width - inset
+    low, high = y0 - width + inset, y1 + width - inset
+    c, m1 = rules.CONTACT, rules.MCON_M1
+    return {
+        "bottom": (left - m1, low - m1, right + m1, low + c + m1),
+        "top":    (left - m1, high - c - m1, right + m1, high + m1),
+        "left":   (left - m1, low + c + m1, left + c + m1, high - c - m1),
+        "right":  (right - c - m1, low + c + m1, right + m1, high - c - m1),
+    }
 
 
 def outer(box, kind, width):

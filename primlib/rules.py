@@ -30,6 +30,8 @@ LAYER = {
     "m1":      "m1",
     "via1":    "via1",
     "m2":      "m2",
+    "via2":    "via2",
+    "m3":      "m3",
     "nwell":   "nwell",
 }
 
@@ -66,12 +68,19 @@ M1_SPACE = 140              # met1.2
 VIA1 = 260                  # via.1a with both enclosures, as Magic draws it
 VIA1_END = 30               # via.5a and met2.5 beyond Magic's via1
 M2_SPACE = 140              # met2.2
+VIA2 = 280                  # via2.1a with via2.4 round it, as Magic draws it
+VIA2_M2_END = 45            # via2.4a beyond Magic's via2, along the track
+VIA2_M3 = 25                # met3.4 beyond Magic's via2
+M3_WIDTH = 300              # met3.1
+M3_SPACE = 300              # met3.2
+M3_AREA = 240000            # met3.6, in nm2
 TAP_CONTACT_END = 120       # licon.7
 DIFF_SPACE = 270            # diff/tap.3
 NWELL_PDIFF = 180           # diff/tap.8
 NWELL_NTAP = 180            # diff/tap.10
 NWELL_NDIFF = 340           # diff/tap.9
 NWELL_PTAP = 130            # diff/tap.11
+NWELL_SPACE = 1270          # nwell.2a
 
 # ============================================================================
 # Generator pitches
