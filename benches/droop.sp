@@ -12,7 +12,8 @@ droop: current that memory 2 alone delivers after 10 us of hold
 .param i_first = 20u
 .param ipix    = {i_first}
 .param istep   = {ipedestal - i_first}
-.param t_r2    = {t_w2 + t_write + 10u}
+.param t_hold  = 10u
+.param t_r2    = {t_w2 + t_write + t_hold}
 .param en_r1   = 0
 
 .csparam t_re   = {t0+t_r2+t_read2}

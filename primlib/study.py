@@ -1,0 +1,206 @@
+# ----------------------------------------------------------------------------
+# study.py    mismatch share by group, and storage sizing
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+# The kit's nfet_01v8 and pfet_01v8 subcircuits use mult only in their
+# threshold mismatch term, so mult = 1e12 on an instance removes its
+# mismatch and leaves its current alone. The study uses this on copies of
+# the netlists only.
+QUIET = "mult=1e12"
+DEVICE = re.compile(r"^(x\S+ .* sky130_fd_pr__[np]fet_01v8 .*)$", re.M)
+
+GROUPS = {
+    "mirror":   ["pair_inter_cds"],
+    "memories": ["mirror_ncas_cds", "storage_array_cds"],
+    "switches": ["switch_dummy_cds"],
+}
+COPIED = ["benches", "cells", "primlib", "signoff", "templates", "pyproject.toml"]
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def subcircuit_spans(text):
+    """Name and character span of every subcircuit of a netlist."""
+    spans = {}
+    for match in re.finditer(r"^\.subckt (\S+).*?^\.ends\b[^\n]*$", text, re.M | re.S):
+        spans[match.group(1)] = match.span()
+    return spans
+
+
+def quiet_except(text, keep):
+    """The netlist with every kit transistor outside the subcircuits in keep made mismatch-free."""
+    spans = subcircuit_spans(text)
+    missing = [name for name in keep if name not in spans]
+    if missing:
+        raise StudyError(f"no subcircuit {', '.join(missing)} in the netlist")
+    kept = [spans[name] for name in keep]
+
+    def replace(match):
+        if any(start <= match.start() < end for start, end in kept):
+            return match.group(1)
+        return f"{match.group(1)} {QUIET}"
+    return DEVICE.sub(replace, text)
+
+
+def spread(path):
+    """Mean and sigma of the residual from the mean +- 3 sigma that values.csv holds."""
+    try:
+        with open(path, newline="") as handle:
+            values = [float(line["value"]) for line in csv.DictReader(handle) if line["row"] == "residual_mc"]
+    except (OSError, KeyError, ValueError) as error:
+        raise StudyError(f"{path}: {error}") from error
+    if len(values) != 2:
+        raise StudyError(f"{path}: expected the two bounds of residual_mc, found {len(values)} values")
+    low, high = sorted(values)
+    return (low + high) / 2, (high - low) / 6
+
+
+def shares(sigmas):
+    """Each group's variance as a share of the variance with every group on."""
+    whole = sigmas["all"] ** 2
+    if whole <= 0:
+        raise StudyError("the residual has no spread with every group on")
+    return {name: sigma ** 2 / whole for name, sigma in sigmas.items() if name != "all"}
+
+
+def run_variant(copy, keep):
+    """Residual spread at tt, vout 1.2 V, with mismatch only in the subcircuits of keep."""
+    netlist = copy / "build" / "spice" / "cds_cell.spice"
+    original = netlist.read_text()
+    if keep is not None:
+        netlist.write_text(quiet_except(original, keep))
+    bias = copy / "build" / "spice" / "cds_bias.spice"
+    bias_text = bias.read_text()
+    if keep is not None:
+        bias.write_text(DEVICE.sub(lambda match: f"{match.group(1)} {QUIET}", bias_text))
+    try:
+        done = subprocess.run(["signoff", "sim", "signoff/cds_cell.toml", "cds", "--schematic", "--corner", "tt",
+                               "--at", "vout=1.2", "--samples", "40"], cwd=copy, capture_output=True, text=True,
+                              timeout=3600)
+        if done.returncode != 0:
+            raise StudyError(f"signoff sim failed: {done.stdout[-1000:]}{done.stderr[-1000:]}")
+        return spread(copy / "build" / "signoff" / "cds_cell.sim.cds" / "spec" / "values.csv")
+    finally:
+        netlist.write_text(original)
+        bias.write_text(bias_text)
+
+
+def copy_project(root, folder):
+    for name in COPIED:
+        source = root / name
+        if source.is_dir():
+            shutil.copytree(source, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy(source, folder / name)
+
+
+def build(copy):
+    built = subprocess.run([sys.executable, "-m", "primlib.build", "cells/cds_cell.toml"], cwd=copy,
+                           capture_output=True, text=True, timeout=900)
+    if built.returncode != 0:
+        raise StudyError(f"build failed: {built.stderr[-1000:]}")
+
+
+def simulate(copy, bench, *options):
+    done = subprocess.run(["signoff", "sim", "signoff/cds_cell.toml", bench, "--schematic", *options], cwd=copy,
+                          capture_output=True, text=True, timeout=3600)
+    if done.returncode != 0:
+        raise StudyError(f"signoff sim {bench} failed: {done.stdout[-1000:]}{done.stderr[-1000:]}")
+    return copy / "build" / "signoff" / f"cds_cell.sim.{bench}" / "spec" / "values.csv"
+
+
+def worst(path, row):
+    """The value of a row with the largest magnitude, and its point."""
+    try:
+        with open(path, newline="") as handle:
+            found = [(float(line["value"]), line["where"]) for line in csv.DictReader(handle) if line["row"] == row]
+    except (OSError, KeyError, ValueError) as error:
+        raise StudyError(f"{path}: {error}") from error
+    if not found:
+        raise StudyError(f"{path}: no value of {row}")
+    return max(found, key=lambda item: abs(item[0]))
+
+
+def with_storage(listing, rows, columns):
+    """A cell list whose storage_array_cds has the given rows and columns."""
+    pattern = re.compile(r'(name\s*=\s*"storage_array_cds"\s*\nprimitive\s*=\s*"storage_array"\s*\n'
+                         r'params\s*=\s*\{[^}]*?)rows = \d+, columns = \d+')
+    changed, count = pattern.subn(lambda match: f"{match.group(1)}rows = {rows}, columns = {columns}", listing)
+    if count != 1:
+        raise StudyError("the cell list has no storage_array_cds entry with rows and columns")
+    return changed
+
+
+def mismatch(copy):
+    build(copy)
+    results = {"all": run_variant(copy, None)}
+    for name, keep in GROUPS.items():
+        results[name] = run_variant(copy, keep)
+    split = shares({name: sigma for name, (_, sigma) in results.items()})
+    header = ["group", "mean_na", "sigma_na", "variance_share"]
+    return header, [[name, f"{mean:.4g}", f"{sigma:.4g}", f"{split.get(name, 1.0):.3f}"]
+                    for name, (mean, sigma) in results.items()]
+
+
+def storage(copy, sizes):
+    listing = copy / "cells" / "cds_cell.toml"
+    original = listing.read_text()
+    table = []
+    try:
+        for rows, columns in sizes:
+            listing.write_text(with_storage(original, rows, columns))
+            build(copy)
+            step = worst(simulate(copy, "droop", "--at", "t_hold=0.2u"), "droop")
+            droop = worst(simulate(copy, "droop"), "droop")
+            settle = worst(simulate(copy, "settle"), "write_settle")
+            table.append([f"{rows} x {columns}", f"{step[0]:.3g}", step[1], f"{droop[0]:.3g}", droop[1],
+                          f"{settle[0]:.3g}", settle[1]])
+    finally:
+        listing.write_text(original)
+    header = ["storage", "hold_step_pct", "where", "droop_pct", "where", "settle_pct", "where"]
+    return header, table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m primlib.study")
+    parser.add_argument("study", choices=("mismatch", "storage"))
+    parser.add_argument("--size", action="append", default=[], help="storage rows x columns, such as 2x3")
+    parser.add_argument("--out", required=True, help="CSV of the study's figures")
+    args = parser.parse_args(argv)
+    try:
+        sizes = [tuple(int(n) for n in size.split("x")) for size in args.size]
+    except ValueError:
+        print(f"error: sizes are given as ROWSxCOLUMNS, not {args.size}", file=sys.stderr)
+        return 2
+    if args.study == "storage" and (not sizes or any(len(size) != 2 for size in sizes)):
+        print("error: the storage study needs one or more --size ROWSxCOLUMNS", file=sys.stderr)
+        return 2
+    with tempfile.TemporaryDirectory() as folder:
+        copy = Path(folder)
+        copy_project(Path.cwd(), copy)
+        try:
+            header, table = mismatch(copy) if args.study == "mismatch" else storage(copy, sizes)
+        except StudyError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+    with open(args.out, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(table)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

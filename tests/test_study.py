@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------------
+# test_study.py    mismatch share by device group
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from primlib import study
+from primlib.study import StudyError
+
+NETLIST = """* cell
+.subckt top a b vss
+xkeep a b keep_me
+xother a b other
+xlocal a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends top
+
+.subckt keep_me a b
+xk a b a b sky130_fd_pr__pfet_01v8 w=2 l=2
+.ends keep_me
+
+.subckt other a b
+xo a b a b sky130_fd_pr__nfet_01v8 w=3 l=3
+.ends other
+"""
+
+
+def test_only_the_kept_subcircuit_keeps_its_mismatch():
+    quiet = study.quiet_except(NETLIST, ["keep_me"]).splitlines()
+    assert "xk a b a b sky130_fd_pr__pfet_01v8 w=2 l=2" in quiet
+    assert "xo a b a b sky130_fd_pr__nfet_01v8 w=3 l=3 mult=1e12" in quiet
+    assert "xlocal a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 mult=1e12" in quiet
+    assert "xkeep a b keep_me" in quiet and "xother a b other" in quiet
+
+
+def test_unknown_group_fails():
+    with pytest.raises(StudyError, match="no subcircuit"):
+        study.quiet_except(NETLIST, ["pair_inter_cds"])
+
+
+def write_values(path, values):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f'residual_mc,"tt, 3sigma of 40 samples",{value},nA,schematic' for value in values]
+    lines.append("residual,tt,12,nA,schematic")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("values", [(-360.0, 300.0), (300.0, -360.0)])
+def test_spread_from_the_bounds_in_either_order(tmp_path, values):
+    write_values(tmp_path / "values.csv", values)
+    mean, sigma = study.spread(tmp_path / "values.csv")
+    assert mean == pytest.approx(-30.0)
+    assert sigma == pytest.approx(110.0)
+
+
+@pytest.mark.parametrize("values", [(), (1.0,), (1.0, 2.0, 3.0)])
+def test_spread_needs_both_bounds(tmp_path, values):
+    write_values(tmp_path / "values.csv", values)
+    with pytest.raises(StudyError, match="two bounds"):
+        study.spread(tmp_path / "values.csv")
+
+
+def test_spread_of_a_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(StudyError):
+        study.spread(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text('row,where,value\nresidual_mc,tt,abc\nresidual_mc,tt,1\n')
+    with pytest.raises(StudyError):
+        study.spread(tmp_path / "values.csv")
+
+
+def test_shares_against_hand_calculation():
+    split = study.shares({"all": 100.0, "mirror": 80.0, "memories": 60.0})
+    assert split == pytest.approx({"mirror": 0.64, "memories": 0.36})
+
+
+def test_shares_without_spread_fail():
+    with pytest.raises(StudyError, match="no spread"):
+        study.shares({"all": 0.0, "mirror": 1.0})
+
+
+# ============================================================================
+# storage sizing
+# ============================================================================
+
+def test_storage_size_is_set_in_the_cell_list():
+    from conftest import ROOT
+    listing = (ROOT / "cells" / "cds_cell.toml").read_text()
+    changed = study.with_storage(listing, 4, 5)
+    lines = [line for line in changed.splitlines() if "rows =" in line]
+    assert 'params    = { w = 2, l = 2, rows = 4, columns = 5, plate = "vss" }' in lines
+    assert sum("rows = 4, columns = 5" in line for line in lines) == 1
+
+
+def test_storage_size_without_the_entry_fails():
+    with pytest.raises(StudyError, match="storage_array_cds"):
+        study.with_storage('name = "storage_array_comp"\nprimitive = "storage_array"\n'
+                           'params = { w = 2, l = 2, rows = 2, columns = 3, plate = "vss" }\n', 1, 1)
+
+
+@pytest.mark.parametrize("values,expected", [((0.2, -0.3), (-0.3, "b")), ((-0.2, 0.3), (0.3, "b")),
+                                             ((0.3, -0.2), (0.3, "a")), ((-0.3, 0.2), (-0.3, "a"))])
+def test_worst_by_magnitude_in_either_order(tmp_path, values, expected):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    f"droop,a,{values[0]},%,schematic\ndroop,b,{values[1]},%,schematic\n")
+    assert study.worst(path, "droop") == expected
+
+
+def test_worst_of_a_missing_row_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nresidual,a,1,nA,schematic\n")
+    with pytest.raises(StudyError, match="no value of droop"):
+        study.worst(path, "droop")
