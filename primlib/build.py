@@ -94,15 +94,19 @@ def render_blocks(checked, blocks):
     return made
 
 
-def draw_blocks(checked, blocks, made):
-    """Layout of every block, drawn from its instances' layouts."""
+def block_parts(checked, made, cells):
+    """Each role of a block: its instance's primitive module, parameters and layout."""
     drawn = {name: layout for name, layout, _ in made}
     kinds = {name: (PRIMITIVES[primitive], p) for name, primitive, _, p in checked}
+    return {role: (*kinds[cell], drawn[cell]) for role, cell in cells.items()}
+
+
+def draw_blocks(checked, blocks, made):
+    """Layout of every block, drawn from its instances' layouts."""
     layouts = []
     for name, kind, cells, sizes, _ in blocks:
-        parts = {role: (*kinds[cell], drawn[cell]) for role, cell in cells.items()}
         try:
-            layout, _ = BLOCKS[kind].layout(name, sizes, parts)
+            layout, _ = BLOCKS[kind].layout(name, sizes, block_parts(checked, made, cells))
         except RouteError as error:
             raise BuildError(f"{name}: {error}") from error
         layouts.append((name, layout))
