@@ -13,7 +13,8 @@ droop: current that memory 2 alone delivers after 10 us of hold
 .param ipix    = {i_first}
 .param istep   = {ipedestal - i_first}
 .param t_hold  = 10u
-.param t_r2    = {t_w2 + t_write + t_hold}
+.param held_for = {t_hold}
+.param t_r2    = {t_w2 + t_write + held_for}
 .param en_r1   = 0
 
 .csparam t_re   = {t0+t_r2+t_read2}
