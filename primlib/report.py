@@ -121,6 +121,22 @@ def read_report(path, rows, netlist):
     return report
 
 
+def read_study(path):
+    """A study's CSV: its note line, header and rows."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error}") from error
+    notes = [line[1:].strip() for line in lines if line.startswith("#")]
+    table = list(csv.reader(line for line in lines if line and not line.startswith("#")))
+    if len(notes) != 1 or len(table) < 2:
+        raise ReportError(f"{path}: expected one note line, a header and at least one row")
+    width = len(table[0])
+    if any(len(row) != width for row in table):
+        raise ReportError(f"{path}: rows of unequal length")
+    return {"note": notes[0], "header": table[0], "rows": table[1:]}
+
+
 def limit_text(row):
     parts = []
     if row.low is not None:
@@ -130,7 +146,7 @@ def limit_text(row):
     return ", ".join(parts) + (f" {row.unit}" if row.unit else "")
 
 
-def render(rows, template, run, netlists, causes=None):
+def render(rows, template, run, netlists, causes=None, studies=None):
     for row in rows:
         row.summaries = {}
         for netlist in netlists:
@@ -140,7 +156,8 @@ def render(rows, template, run, netlists, causes=None):
                 row.summaries[netlist] = {"value": value, "point": point, "margin": row.margin(value)}
         row.summary = row.summaries.get(netlists[0])
         row.limit = limit_text(row)
-    return environment().get_template(template).render(rows=rows, run=run, netlists=netlists, causes=causes or {})
+    return environment().get_template(template).render(rows=rows, run=run, netlists=netlists, causes=causes or {},
+                                                             studies=studies or {})
 
 
 def commit(path):
@@ -161,6 +178,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"))
     parser.add_argument("--run", default=None, help="run folder; default build/signoff/NAME")
     parser.add_argument("--commit", default="build/signoff_commit.txt", help="file naming the run's commit")
+    parser.add_argument("--study", action="append", default=[], help="NAME=PATH of a study's CSV")
     parser.add_argument("--also", action="append", default=[],
                         help="folder of another run (such as a signoff sim) whose values.csv is read too")
     parser.add_argument("--out", required=True)
@@ -178,7 +196,13 @@ def main(argv=None):
         run = {"command": f"signoff run {args.config}", "commit": commit(args.commit), "version": report.get("version"),
                "verdict": report.get("verdict"), "netlist": args.netlist, "others": others}
         netlists = [args.netlist] + (["schematic"] if args.also and args.netlist != "schematic" else [])
-        text = render(rows, args.template, run, netlists)
+        studies = {}
+        for item in args.study:
+            name, _, path = item.partition("=")
+            if not name or not path:
+                raise ReportError(f"--study takes NAME=PATH, not {item!r}")
+            studies[name] = read_study(path)
+        text = render(rows, args.template, run, netlists, studies=studies)
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -142,7 +142,60 @@ the least and greatest value printed there, in {{ row.unit or "counts" }}.
 {%- endfor %}
 
 {% endfor %}
-4 Probes outside CI
+4 Studies
+=========
+
+The studies below were run outside CI with ``python3 -m primlib.study`` on a
+copy of the project, on the schematic. Each table is copied from the study's
+CSV in doc/studies/, whose note line names the commit and the runs.
+{%- if "mismatch" in studies %}
+
+4.1 Mismatch by device group
+----------------------------
+
+The residual's spread was measured with the mismatch of every transistor, and
+again with the mismatch of one group of devices only. The mismatch of the
+other devices is removed by giving the kit's transistors mult = 1e12, because
+the kit uses mult only in its threshold mismatch term. The memories calibrate
+themselves, so their own mismatch hardly reaches the output, and the mirror
+carries almost all of the variance. The CSV was {{ studies.mismatch.note }}.
+
+.. list-table:: Residual spread by group
+   :header-rows: 1
+
+{% for cell in studies.mismatch.header %}
+   {{ "* -" if loop.first else "  -" }} {{ cell }}
+{%- endfor %}
+{%- for line in studies.mismatch.rows %}
+{%- for cell in line %}
+   {{ "* -" if loop.first else "  -" }} {{ cell }}
+{%- endfor %}
+{%- endfor %}
+{%- endif %}
+{%- if "storage" in studies %}
+
+4.2 Storage sizing
+------------------
+
+The storage array on each memory gate was varied, with the figures of the
+droop bench after a 0.2 us hold (the hold step), after the 10 us hold of the
+row, and of the settle bench, each at its worst corner and point. The CSV was
+{{ studies.storage.note }}.
+
+.. list-table:: Storage sizes tried
+   :header-rows: 1
+
+{% for cell in studies.storage.header %}
+   {{ "* -" if loop.first else "  -" }} {{ cell }}
+{%- endfor %}
+{%- for line in studies.storage.rows %}
+{%- for cell in line %}
+   {{ "* -" if loop.first else "  -" }} {{ cell }}
+{%- endfor %}
+{%- endfor %}
+{%- endif %}
+
+5 Probes outside CI
 ===================
 
 Two probes were run once with ``signoff sim signoff/cds_cell.toml BENCH
@@ -164,7 +217,7 @@ they measure. They are not part of CI, and their figures are listed below.
      - ``vin_min_empty_v`` 0.486 V at tt and 0.417 V at ff_hot, against
        0.486 V and 0.418 V with the bench's own step
 
-5 Rows not measured
+6 Rows not measured
 ===================
 
 The rows below have no figure in the run. Each is listed in signoff/pending.

@@ -176,3 +176,32 @@ def test_main_fails_without_one_commit(tmp_path, monkeypatch, text):
     assert report.main([CONFIG, "cds_cell_results.rst.j2", "--run", str(folder), "--commit", str(commit),
                         "--out", str(out)]) == 1
     assert not out.exists()
+
+
+# ============================================================================
+# studies
+# ============================================================================
+
+def test_study_is_read_with_its_note(tmp_path):
+    path = tmp_path / "study.csv"
+    path.write_text("# written by a test\ngroup,sigma_na\nmirror,108\nmemories,0.9\n")
+    study = report.read_study(path)
+    assert study == {"note": "written by a test", "header": ["group", "sigma_na"],
+                     "rows": [["mirror", "108"], ["memories", "0.9"]]}
+
+
+@pytest.mark.parametrize("text,message", [
+    ("group,sigma_na\nmirror,108\n", "one note line"),
+    ("# note\ngroup,sigma_na\n", "one note line"),
+    ("# note\ngroup,sigma_na\nmirror,108,7\n", "unequal"),
+])
+def test_garbled_study_fails(tmp_path, text, message):
+    path = tmp_path / "study.csv"
+    path.write_text(text)
+    with pytest.raises(ReportError, match=message):
+        report.read_study(path)
+
+
+def test_missing_study_fails(tmp_path):
+    with pytest.raises(ReportError, match="cannot read"):
+        report.read_study(tmp_path / "none.csv")
