@@ -261,6 +261,18 @@ def _ring_pin(net, inner, placed):
                ("ring", placed, (y0 + y1) // 2))
 
 
+def facing(placed):
+    """x spans of the storage buses of an instance with no metal 2 between them and the channel."""
+    m2 = [r for r in placed.layout.rects if r.layer == rules.LAYER["m2"]]
+    spans = []
+    for p in placed.layout.ports:
+        if placed.ports.get(p.name) not in STORAGE or p.layer != rules.LAYER["m2"]:
+            continue
+        if not any(r.y0 >= p.y1 and r.x0 < p.x1 and r.x1 > p.x0 for r in m2):
+            spans.append((p.x0 + placed.dx, p.x1 + placed.dx))
+    return spans
+
+
 def pins_of(placed):
     found = []
     for port, net in placed.ports.items():
@@ -321,7 +333,9 @@ def layout(cell, sizes, parts):
 
     # channel
     pins = [pin for name in LOWER + UPPER for pin in pins_of(placed[name])]
-    channel = route(pins, left, right, SPANNING, STORAGE, "vss")
+    edges = {"bottom": [span for name in LOWER for span in facing(placed[name])],
+             "top": [span for name in UPPER for span in facing(placed[name])]}
+    channel = route(pins, left, right, SPANNING, STORAGE, "vss", edges)
     bottom = ROW_CLEAR
     top = bottom + channel.heights * TRACK_PITCH - rules.M2_SPACE
     for name in UPPER:

@@ -206,20 +206,22 @@ def _span(stubs):
     return min(xs) - TRACK_END, max(xs) + TRACK_END
 
 
-def _shields(rows, shield, left, right):
-    """Shield tracks on the height above each storage height, reaching past every storage track next to it."""
-    made = []
-    for index, row in enumerate(rows):
-        next_to = row["tracks"] + (rows[index + 1]["tracks"] if index + 1 < len(rows) else [])
-        merged = []
-        for x0, x1 in sorted((t.x0 - GATE_MARGIN, t.x1 + GATE_MARGIN) for t in next_to):
-            if merged and x0 <= merged[-1][1] + rules.M2_SPACE:
-                merged[-1] = (merged[-1][0], max(merged[-1][1], x1))
-            else:
-                merged.append((x0, x1))
-        made.append([Track(shield, f"{shield}_shield{index}_{k}", "shield", max(x0, left), min(x1, right))
-                     for k, (x0, x1) in enumerate(merged)])
-    return made
+def _merged(spans):
+    merged = []
+    for x0, x1 in sorted(spans):
+        if merged and x0 <= merged[-1][1] + rules.M2_SPACE:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], x1))
+        else:
+            merged.append((x0, x1))
+    return merged
+
+
+def _shield_height(spans, shield, name, left, right):
+    """Shield tracks reaching a margin past each storage span given."""
+    merged = _merged((x0 - GATE_MARGIN, x1 + GATE_MARGIN) for x0, x1 in spans)
+    tracks = [Track(shield, f"{shield}_{name}_{k}", "shield", max(x0, left), min(x1, right))
+              for k, (x0, x1) in enumerate(merged)]
+    return {"used": [(t.x0, t.x1) for t in tracks], "tracks": tracks, "kind": "shield"}
 
 
 def _shield_stub(track, pins, taken):
@@ -237,13 +239,16 @@ def _shield_stub(track, pins, taken):
     raise RouteError(f"no {track.net} pin has room for a stub on the shield at {low} to {high}")
 
 
-def route(pins, left, right, spanning, storage, shield):
+def route(pins, left, right, spanning, storage, shield, edges=None):
     """Stubs and tracks for the pins of one channel.
 
     spanning: nets whose track runs from left to right, bottom to top, the
     shield net last, so that it shields the storage tracks from below;
-    storage: nets that get a shield track on both sides.
+    storage: nets that get a shield track on both sides; edges: spans of
+    storage buses in the rows that face the channel's bottom and top
+    edges, which get a shield track on the edge's height.
     """
+    edges = edges or {}
     by_net = {}
     for pin in pins:
         by_net.setdefault(pin.net, []).append(pin)
@@ -263,13 +268,24 @@ def route(pins, left, right, spanning, storage, shield):
         stubs += [Stub(p, net, x) for p, x in zip(group, wanted)]
     place_stubs(stubs, first=storage)
 
-    # storage tracks, a shield height over each storage height
+    # storage tracks, a shield height over each storage height, and the
+    # edges' shields
     gates = [Track(net, net, "gate", *_span([s for s in stubs if s.segment == net])) for net in storage]
     rows = _pack(gates, [], 2 * GATE_MARGIN)
-    shields = _shields(rows, shield, left, right)
+    band = []
+    for index, row in enumerate(rows):
+        next_to = row["tracks"] + (rows[index + 1]["tracks"] if index + 1 < len(rows) else [])
+        spans = [(t.x0, t.x1) for t in next_to]
+        if index + 1 == len(rows):
+            spans += edges.get("top", [])
+        band.append({"used": [(t.x0, t.x1) for t in row["tracks"]], "tracks": row["tracks"], "kind": "gate"})
+        band.append(_shield_height(spans, shield, f"shield{index}", left, right))
+    if edges.get("top") and not rows:
+        band.append(_shield_height(edges["top"], shield, "top", left, right))
+    bottom = [_shield_height(edges["bottom"], shield, "bottom", left, right)] if edges.get("bottom") else []
     taken = [s.x for s in stubs]
-    for group in shields:
-        for track in group:
+    for height in bottom + band:
+        for track in (t for t in height["tracks"] if t.role == "shield"):
             stub = _shield_stub(track, by_net[shield], taken)
             stubs.append(stub)
             taken.append(stub.x)
@@ -283,15 +299,13 @@ def route(pins, left, right, spanning, storage, shield):
         if len(mine) < 2:
             raise RouteError(f"net {net} has one pin only")
         signals.append(Track(net, net, "signal", *_span(mine)))
-    band = []
-    for row, group in zip(rows, shields):
-        band.append({"used": [(t.x0, t.x1) for t in row["tracks"]], "tracks": row["tracks"], "kind": "gate"})
-        band.append({"used": [(t.x0, t.x1) for t in group], "tracks": group, "kind": "shield"})
-    heights = _pack(signals, [h for h in band if h["kind"] == "shield"], rules.M2_SPACE)
+    heights = _pack(signals, bottom + [h for h in band if h["kind"] == "shield"], rules.M2_SPACE)
 
-    # heights, bottom to top: signals, spanning nets, storage and shields
+    # heights, bottom to top: the bottom edge, signals, spanning nets,
+    # storage and shields
     lower = [h for h in heights if h["kind"] == "signal"]
-    ordered = lower + [{"tracks": [Track(net, net, "signal", left, right)]} for net in spanning] + band
+    spans = [{"tracks": [Track(net, net, "signal", left, right)]} for net in spanning]
+    ordered = bottom + lower + spans + band
     tracks = []
     for index, height in enumerate(ordered):
         for track in height["tracks"]:

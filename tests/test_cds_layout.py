@@ -126,6 +126,23 @@ def test_storage_tracks_have_a_shield_on_each_side(block):
                 assert other.x0 >= gate.x1 + GATE_MARGIN or other.x1 <= gate.x0 - GATE_MARGIN
 
 
+def test_storage_buses_facing_the_channel_are_shielded(block):
+    _, info, _ = block
+    tracks = info["channel"].tracks
+    top = max(t.height for t in tracks)
+    spans = {0: [], top: []}
+    for name in cds_cell.LOWER:
+        spans[0] += cds_cell.facing(info["placed"][name])
+    for name in cds_cell.UPPER:
+        spans[top] += cds_cell.facing(info["placed"][name])
+    assert spans[0], "the memories' top gate bus faces the channel"
+    for height, found in spans.items():
+        for x0, x1 in found:
+            over = [t for t in tracks if t.height == height and t.x0 < x1 + GATE_MARGIN and t.x1 > x0 - GATE_MARGIN]
+            assert over and all(t.net == "vss" for t in over)
+            assert any(t.x0 <= x0 and t.x1 >= x1 for t in over)
+
+
 def test_storage_tracks_are_short(block):
     _, info, _ = block
     store = info["placed"]["xstore1"].layout.bbox()
