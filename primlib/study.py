@@ -116,7 +116,10 @@ def build(copy):
 def simulate(copy, bench, *options):
     done = subprocess.run(["signoff", "sim", "signoff/cds_cell.toml", bench, "--schematic", *options], cwd=copy,
                           capture_output=True, text=True, timeout=3600)
-    if done.returncode != 0:
+
+    # a size that misses a row is a result here; a run without a value is not
+    missed = done.returncode != 0 and "missed on the schematic" in done.stdout
+    if (done.returncode != 0 and not missed) or "not measured" in done.stdout:
         raise StudyError(f"signoff sim {bench} failed: {done.stdout[-1000:]}{done.stderr[-1000:]}")
     return copy / "build" / "signoff" / f"cds_cell.sim.{bench}" / "spec" / "values.csv"
 
