@@ -122,6 +122,10 @@ ROW_CLEAR = rules.M2_SPACE
 # against the ring's sides inside.
 RING_VIA = (rules.VIA1 - rules.CONTACT - 2 * rules.MCON_M1) // 2
 
+# the shortest stub runs from a ring on the row's edge to the nearest track
+rules.require(STUB * (RING_WIDTH // 2 - RING_VIA + ROW_CLEAR + TRACK // 2 + STUB) >= rules.M3_AREA,
+              "metal 3 area of the shortest stub")
+
 
 # ============================================================================
 # Own devices
