@@ -76,7 +76,9 @@ def core(cell, p):
     # bus plan, top to bottom
     memory = memory_row(p)
     split = p["gates"] == "split"
-    upper = ["vss", "gate2", "drain1", "drain2"] if split else ["vss", "drain1", "drain2"]
+    # vss sits between the gate2 bus and the drain buses, so a drain that
+    # moves between a write and a read does not couple into gate2
+    upper = ["gate2", "vss", "drain1", "drain2"] if split else ["vss", "drain1", "drain2"]
     lower = ["drain1", "drain2", "casc1", "casc2"]
     y_upper = {net: bus_below(i) for i, net in enumerate(upper)}
     y_lower = {net: bus_below(len(upper) + 1 + i) for i, net in enumerate(lower)}

@@ -55,7 +55,9 @@ def core(cell, p):
     out = Layout(cell)
     made = rows(p)
     tallest = max(switch.width for _, switch, _ in made)
-    low = {"a": bus_below(0), "b": bus_below(1)}
+    # a supply bus between a and b keeps a sample switch's two sides from
+    # coupling into the stored gate; it is tied to the half's ring
+    low = {"a": bus_below(0), "shield": bus_below(1), "b": bus_below(2)}
     high = {"on": bus_above(tallest), "on_b": bus_above(tallest, 1)}
 
     # islands left to right, one guard-ring group per half
@@ -83,6 +85,7 @@ def core(cell, p):
 
 def layout(cell, p):
     body, drawn, info = core(cell, p)
-    ports = {net: ("m2", rect) for net, rect in drawn.items()}
-    out = wrap(body, cell, info["groups"], ports, [])
+    ports = {net: ("m2", rect) for net, rect in drawn.items() if net != "shield"}
+    ring = "ntap" if p["type"] == "p" else "ptap"
+    out = wrap(body, cell, info["groups"], ports, [(drawn["shield"], ring)])
     return out, info
