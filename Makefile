@@ -5,9 +5,11 @@
 PYTHON  ?= python3
 CELLS   := cells/cds_cell.toml
 CONFIG  := signoff/cds_cell.toml
+BENCHES := cds settle write step droop loop
+STUDIES := $(foreach study,$(wildcard doc/studies/*.csv),--study $(basename $(notdir $(study)))=$(study))
 DEPENDS := $(shell $(PYTHON) -c "import shlex, tomllib; print(' '.join(shlex.quote(d) for d in tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
-.PHONY: all setup cells signoff report test check clean
+.PHONY: all setup cells signoff schematic report results test check clean
 
 all: setup cells signoff
 
@@ -30,9 +32,18 @@ signoff: cells
 	git describe --always --dirty > build/signoff_commit.txt 2>/dev/null || echo unknown > build/signoff_commit.txt
 	signoff run $(CONFIG)
 
-# reads the last sign-off run in build/signoff
+# every bench once more on the schematic, for the side-by-side report
+schematic: cells
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --schematic > build/sim_$$bench.txt || exit 1; done
+
+# reads the last sign-off run and the schematic runs in build/signoff
 report:
-	$(PYTHON) -m primlib.report $(CONFIG) cds_cell_results.rst.j2 --out doc/cds_cell_results.rst
+	$(PYTHON) -m primlib.report $(CONFIG) cds_cell_results.rst.j2 --netlist layout \
+	    $(foreach bench,$(BENCHES),--also build/signoff/cds_cell.sim.$(bench)) $(STUDIES) \
+	    --out doc/cds_cell_results.rst
+
+results: signoff schematic
+	$(MAKE) report
 
 # ============================================================================
 # Tests

@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import jinja2
+
 from .netlist import environment
 
 
@@ -156,8 +158,11 @@ def render(rows, template, run, netlists, causes=None, studies=None):
                 row.summaries[netlist] = {"value": value, "point": point, "margin": row.margin(value)}
         row.summary = row.summaries.get(netlists[0])
         row.limit = limit_text(row)
-    return environment().get_template(template).render(rows=rows, run=run, netlists=netlists, causes=causes or {},
-                                                             studies=studies or {})
+    try:
+        return environment().get_template(template).render(rows=rows, run=run, netlists=netlists,
+                                                            causes=causes or {}, studies=studies or {})
+    except jinja2.TemplateError as error:
+        raise ReportError(f"template {template}: {error}") from error
 
 
 def commit(path):
@@ -175,7 +180,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m primlib.report")
     parser.add_argument("config", help="signoff configuration, such as signoff/cds_cell.toml")
     parser.add_argument("template", help="report template in templates/, such as cds_cell_results.rst.j2")
-    parser.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"))
+    parser.add_argument("--netlist", default="schematic", choices=("schematic", "layout"))
     parser.add_argument("--run", default=None, help="run folder; default build/signoff/NAME")
     parser.add_argument("--commit", default="build/signoff_commit.txt", help="file naming the run's commit")
     parser.add_argument("--study", action="append", default=[], help="NAME=PATH of a study's CSV")

@@ -3,7 +3,7 @@
 .. ------------------------------------------------------------------------
 .. Written by python3 -m primlib.report from templates/cds_cell_results.rst.j2
 .. and the run named in section 2; not edited.
-
+{% set named = {"layout": "extracted", "schematic": "schematic"} %}
 =================
 CDS cell results
 =================
@@ -20,6 +20,15 @@ drain and the follower sink are switched off, so the idle cell draws leakage
 only. The mirror input node keeps the voltage of the previous read on its
 compensation array.
 
+The layout places every primitive whole, each in its own guard ring, in two
+rows that face a routing channel. Every net leaves its instance on a metal 3
+stub and runs along the channel on a metal 2 track. The controls, biases and
+supplies cross the whole cell, so cells abut in a row. The storage tracks
+have a vss track on each side, inside the memory row a vss bus separates the
+gate2 bus from the drain buses, and inside each switch a supply bus separates
+its two sides, because every femtofarad from a node that moves between a
+sample and its read into a storage gate shifts the stored current.
+
 The sizes below are those of the runs in section 2.
 
 .. list-table:: Main sizes
@@ -32,7 +41,7 @@ The sizes below are those of the runs in section 2.
    * - cascodes
      - W = 4 um, L = 0.5 um, gate at ``vcasc`` = 1.45 V
    * - storage on each memory gate
-     - 6 units of W = 2 um, L = 2 um, about 185 fF
+     - 16 units of W = 2 um, L = 2 um, about 500 fF
    * - switches
      - CMOS, nfet W = 1 um, pfet W = 2 um, L = 0.15 um, half-size dummies on side b
    * - difference mirror
@@ -45,10 +54,11 @@ The sizes below are those of the runs in section 2.
 2 Runs
 ======
 
-The figures after extraction come from ``{{ run.command }}`` at commit
+The {{ named[run.netlist] }} figures come from ``{{ run.command }}`` at commit
 ``{{ run.commit }}`` (signoff {{ run.version }}, verdict {{ run.verdict }}),
-on the {{ run.netlist }} netlists at the five locked corners (tt at 27 C, ss
-and ff at -20 C and 85 C, all at 1.8 V).
+at the five locked corners (tt at 27 C, ss and ff at -20 C and 85 C, all at
+1.8 V). After extraction the benches run on the netlist that Magic extracts
+from the cell's layout, with wiring capacitance.
 {%- if run.others %} The schematic figures come from ``signoff sim
 signoff/cds_cell.toml BENCH --schematic`` on the same commit, one run per
 bench ({{ run.others | join(", ") }}).{% endif %} The benches drive the cell
@@ -64,7 +74,7 @@ starts from the state a hold leaves.
 
 The table below gives the worst figure of each row over its corners and
 points, on each netlist, and the margin to the limit of the worst figure
-after extraction. A negative margin is a miss.
+of the first column. A negative margin is a miss.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -72,7 +82,7 @@ after extraction. A negative margin is a miss.
    * - Row
      - Limit
 {%- for netlist in netlists %}
-     - Worst, {{ netlist }}
+     - Worst, {{ named[netlist] }}
 {%- endfor %}
      - Margin
 {%- for row in rows %}
@@ -113,7 +123,7 @@ schematic and the extracted netlist.
 {{ title }}
 {{ "-" * (title | length) }}
 
-{{ row.about[0] | upper }}{{ row.about[1:] }}. Each point is listed with
+{% if row.about %}{{ row.about[0] | upper }}{{ row.about[1:] }}. {% endif %}Each point is listed with
 the least and greatest value printed there, in {{ row.unit or "counts" }}.
 
 .. list-table:: {{ row.name }} ({{ row.figure }})
@@ -121,7 +131,7 @@ the least and greatest value printed there, in {{ row.unit or "counts" }}.
 
    * - Point
 {%- for netlist in netlists %}
-     - {{ netlist | capitalize }}
+     - {{ named[netlist] | capitalize }}
 {%- endfor %}
 {%- set points = [] %}
 {%- for netlist in netlists %}

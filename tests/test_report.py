@@ -43,9 +43,9 @@ def test_rows_of_the_limits_file_come_first():
 def test_values_are_kept_by_point_and_netlist():
     rows = loaded()
     assert rows["supply"].points("schematic") == {"tt": [0.004, 42.9], "ss_hot": [43.1, -0.01]}
-    assert rows["supply"].points("extracted") == {}
+    assert rows["supply"].points("layout") == {}
     assert rows["step"].points("schematic") == {}
-    assert loaded("extracted")["supply"].points("extracted") == {"tt": [47.0]}
+    assert loaded("layout")["supply"].points("layout") == {"tt": [47.0]}
 
 
 def test_every_netlist_is_kept_when_none_is_named():
@@ -53,7 +53,7 @@ def test_every_netlist_is_kept_when_none_is_named():
     report.read_values(RUN / "values.csv", rows)
     supply = {row.name: row for row in rows}["supply"]
     assert supply.worst("schematic") == (43.1, "ss_hot")
-    assert supply.worst("extracted") == (47.0, "tt")
+    assert supply.worst("layout") == (47.0, "tt")
 
 
 def test_worst_of_a_lone_maximum():
