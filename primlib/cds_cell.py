@@ -310,6 +310,17 @@ def instances(sizes, parts):
     return layouts, nets, rows
 
 
+def _stub_ends(stub, drawn):
+    """y of a stub's via2 on its pin and on its track."""
+    kind, owner, local = stub.pin.handle
+    y_pin = owner.y(local)
+    rect = drawn[stub.segment]
+    y_track = (rect[1] + rect[3]) // 2
+    if kind == "ring":
+        y_pin += RING_VIA if y_track > y_pin else -RING_VIA
+    return y_pin, y_track
+
+
 def layout(cell, sizes, parts):
     """The block; parts maps each role to its primitive module, parameters and layout."""
     layouts, nets, rows = instances(sizes, parts)
@@ -358,16 +369,24 @@ def layout(cell, sizes, parts):
         drawn[track.segment] = rect
     half = STUB // 2
     for stub in channel.stubs:
-        kind, owner, local = stub.pin.handle
-        y_pin = owner.y(local)
-        rect = drawn[stub.segment]
-        y_track = (rect[1] + rect[3]) // 2
-        if kind == "ring":
-            y_pin += RING_VIA if y_track > y_pin else -RING_VIA
+        y_pin, y_track = _stub_ends(stub, drawn)
+        if stub.pin.handle[0] == "ring":
             out.via1(stub.x, y_pin, along="x")
         out.add("m3", stub.x - half, min(y_pin, y_track) - half, stub.x + half, max(y_pin, y_track) + half)
         out.via2(stub.x, y_pin)
         out.via2(stub.x, y_track)
+
+    # storage shields, from their vss track to the storage pin's end, with
+    # no via there
+    landed = set()
+    for shield in channel.shields:
+        y_far, _ = _stub_ends(shield.guards, drawn)
+        rect = drawn[shield.segment]
+        y_track = (rect[1] + rect[3]) // 2
+        out.add("m3", shield.x - half, min(y_far, y_track) - half, shield.x + half, max(y_far, y_track) + half)
+        if (shield.x, shield.segment) not in landed:
+            out.via2(shield.x, y_track)
+            landed.add((shield.x, shield.segment))
 
     # ports in the schematic's order, inner nets as plain labels
     for net in PORTS:

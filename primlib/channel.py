@@ -16,6 +16,13 @@ TRACK_END = rules.VIA2 // 2 + rules.VIA2_M2_END
 # and its shields reach this far past them
 GATE_MARGIN = 2 * TRACK_PITCH
 
+# A storage stub keeps every stub of another net three pitches off, which
+# leaves a pitch on each side for its vss shield and a pitch beyond that.
+# Two stubs of one storage net keep two pitches, so that they share the
+# shield between them.
+KEEP_OUT = 3 * STUB_PITCH
+SAME_STORAGE = 2 * STUB_PITCH
+
 rules.require(STUB >= rules.M3_WIDTH, "metal 3 stub width")
 
 
@@ -53,10 +60,30 @@ class Track:
 
 
 @dataclass
+class Shield:
+    """A metal 3 column of the shield net beside a storage stub, with a via2 on its track only."""
+    net: str
+    segment: str
+    x: int
+    guards: Stub
+    side: str
+
+
+@dataclass
+class Unshielded:
+    """A side of a storage stub left with its keep-out alone."""
+    stub: Stub
+    side: str
+    reason: str
+
+
+@dataclass
 class Channel:
     stubs: list
     tracks: list
     heights: int
+    shields: list = field(default_factory=list)
+    unshielded: list = field(default_factory=list)
 
 
 # ============================================================================
@@ -71,10 +98,22 @@ def _snap_down(x):
     return x // rules.GRID * rules.GRID
 
 
-def _allowed(pin, taken):
-    """Closed intervals of stub centres open to a pin, off its holes and a pitch from taken stubs."""
+def spacing(net, other, storage):
+    """Least distance between the centres of two stubs."""
+    if net == other:
+        return SAME_STORAGE if net in storage else STUB_PITCH
+    if net in storage or other in storage:
+        return KEEP_OUT
+    return STUB_PITCH
+
+
+def _allowed(pin, taken, storage):
+    """Closed intervals of stub centres open to a pin, off its holes and clear of taken (x, net) stubs."""
     pieces = [(_snap_up(pin.low), _snap_down(pin.high))]
-    holes = list(pin.avoid) + [(x - STUB_PITCH, x + STUB_PITCH) for x in taken]
+    holes = list(pin.avoid)
+    for x, net in taken:
+        clear = spacing(pin.net, net, storage)
+        holes.append((x - clear, x + clear))
     for c, d in holes:
         cut = []
         for a, b in pieces:
@@ -103,47 +142,50 @@ def _previous(pieces, x):
     return None
 
 
-def _one_by_one(stubs, taken, first):
+def _one_by_one(stubs, taken, first, storage):
     """Each stub at the free centre nearest its desired x; first segments, then narrow pins, go first."""
     taken = list(taken)
     for stub in sorted(stubs, key=lambda s: (s.segment not in first, s.pin.high - s.pin.low, s.desired)):
-        pieces = _allowed(stub.pin, taken)
+        pieces = _allowed(stub.pin, taken, storage)
         options = [x for x in (_next(pieces, stub.desired), _previous(pieces, stub.desired)) if x is not None]
         if not options:
             return False
         stub.x = min(options, key=lambda x: abs(x - stub.desired))
-        taken.append(stub.x)
+        taken.append((stub.x, stub.pin.net))
     return True
 
 
-def _earliest_deadline(stubs, spaces):
+def _earliest_deadline(stubs, spaces, storage):
     """Stubs packed from the left, at each place the one whose pin ends first."""
     remaining = list(stubs)
     order = []
-    x = min(s.pin.low for s in stubs)
+    start = min(s.pin.low for s in stubs)
     while remaining:
-        starts = {id(s): _next(spaces[id(s)], x) for s in remaining}
+        starts = {}
         for stub in remaining:
+            low = max([start] + [s.x + spacing(s.pin.net, stub.pin.net, storage) for s in order])
+            starts[id(stub)] = _next(spaces[id(stub)], low)
             if starts[id(stub)] is None:
-                raise RouteError(f"no room for a stub of {stub.segment} on {stub.pin.owner}")
+                raise RouteError(f"no room for a stub of {stub.segment} on {stub.pin.owner}"
+                                 f" between {stub.pin.low} and {stub.pin.high}")
         first = min(starts.values())
         stub = min((s for s in remaining if starts[id(s)] == first), key=lambda s: s.pin.high)
         stub.x = first
         order.append(stub)
         remaining.remove(stub)
-        x = first + STUB_PITCH
     return order
 
 
-def _relax(order, spaces):
+def _relax(order, spaces, storage):
     """Each stub moved towards its desired x between its neighbours, until none moves."""
     moved = True
     while moved:
         moved = False
         for i in list(range(len(order) - 1, -1, -1)) + list(range(len(order))):
             stub = order[i]
-            low = order[i - 1].x + STUB_PITCH if i else None
-            high = order[i + 1].x - STUB_PITCH if i + 1 < len(order) else None
+            net = stub.pin.net
+            low = max((s.x + spacing(s.pin.net, net, storage) for s in order[:i]), default=None)
+            high = min((s.x - spacing(net, s.pin.net, storage) for s in order[i + 1:]), default=None)
             target = stub.desired
             if low is not None:
                 target = max(target, low)
@@ -157,18 +199,32 @@ def _relax(order, spaces):
                 moved = True
 
 
-def place_stubs(stubs, taken=(), first=()):
+def _packed(stubs, taken, storage):
+    spaces = {id(s): _allowed(s.pin, taken, storage) for s in stubs}
+    _relax(_earliest_deadline(stubs, spaces, storage), spaces, storage)
+
+
+def place_stubs(stubs, taken=(), first=(), storage=()):
     """Stub centres near their desired x, every two at least a stub pitch apart.
 
-    Where pins of both rows crowd one place, taking the nearest free centre
-    one stub at a time can leave a later stub no room. Then all are packed
-    from the left by earliest pin end and drawn back towards their desired
-    x in that order.
+    taken: (x, net) of stubs already placed; storage: nets whose stubs keep
+    the others KEEP_OUT off. Where pins of both rows crowd one place,
+    taking the nearest free centre one stub at a time can leave a later
+    stub no room. Then the first segments keep their centres, and the rest
+    are packed from the left by earliest pin end and drawn back towards
+    their desired x in that order. If that fails too, all are packed so.
     """
-    if _one_by_one(stubs, taken, first):
+    if _one_by_one(stubs, taken, first, storage):
         return stubs
-    spaces = {id(s): _allowed(s.pin, taken) for s in stubs}
-    _relax(_earliest_deadline(stubs, spaces), spaces)
+    fixed = [s for s in stubs if s.segment in first]
+    rest = [s for s in stubs if s.segment not in first]
+    if fixed and rest and _one_by_one(fixed, taken, first, storage):
+        try:
+            _packed(rest, list(taken) + [(s.x, s.pin.net) for s in fixed], storage)
+            return stubs
+        except RouteError:
+            pass
+    _packed(stubs, taken, storage)
     return stubs
 
 
@@ -224,8 +280,12 @@ def _shield_height(spans, shield, name, left, right):
     return {"used": [(t.x0, t.x1) for t in tracks], "tracks": tracks, "kind": "shield"}
 
 
-def _shield_stub(track, pins, taken):
-    """A stub from the shield net's pin nearest the middle of a shield track."""
+def _shield_stub(track, pins, taken, storage):
+    """A stub from the shield net's pin nearest the middle of a shield track.
+
+    Where the keep-out of the storage stubs covers the whole track, the
+    track runs on to the nearest centre free on a pin of its net.
+    """
     middle = (track.x0 + track.x1) // 2
     low, high = track.x0 + TRACK_END, track.x1 - TRACK_END
     reach = [p for p in pins if p.low <= high and p.high >= low]
@@ -233,10 +293,61 @@ def _shield_stub(track, pins, taken):
     for pin in reach:
         inside = Pin(pin.net, max(pin.low, low), min(pin.high, high), pin.avoid, pin.owner, pin.handle)
         stub = Stub(inside, track.segment, min(max(middle, inside.low), inside.high))
-        if _one_by_one([stub], taken, ()):
+        if _one_by_one([stub], taken, (), storage):
             stub.pin = pin
             return stub
-    raise RouteError(f"no {track.net} pin has room for a stub on the shield at {low} to {high}")
+
+    # nearest free centre off the track's ends
+    outside = []
+    for pin in pins:
+        for a, b in _allowed(pin, taken, storage):
+            if b < low:
+                outside.append((low - b, b, pin))
+            elif a > high:
+                outside.append((a - high, a, pin))
+    if not outside:
+        raise RouteError(f"no {track.net} pin has room for a stub on the shield at {low} to {high}")
+    _, x, pin = min(outside, key=lambda option: option[:2])
+    track.x0 = min(track.x0, x - TRACK_END)
+    track.x1 = max(track.x1, x + TRACK_END)
+    stub = Stub(pin, track.segment, x)
+    stub.x = x
+    return stub
+
+
+def _shield_columns(stubs, tracks, storage, shield, left, right):
+    """A shield column a pitch to each side of every storage stub, or the side recorded without one.
+
+    A column lands on the nearest track of the shield net below the storage
+    track that covers it; the full-width spanning track lies directly below.
+    Two stubs of one storage net less than KEEP_OUT apart share one column
+    half-way between them, as their own two would come closer than a pitch.
+    """
+    gates = {t.net: t for t in tracks if t.role == "gate"}
+    lines = [t for t in tracks if t.net == shield]
+    guarded = [s for s in stubs if s.segment in storage]
+    shields, unshielded = [], []
+    for stub in guarded:
+        height = gates[stub.segment].height
+        for side, sign in (("left", -1), ("right", 1)):
+            x = stub.x + sign * STUB_PITCH
+            pair = [s for s in guarded if s.segment == stub.segment and 0 < sign * (s.x - stub.x) < KEEP_OUT]
+            if pair:
+                x = _snap_down((stub.x + pair[0].x) // 2)
+            if x - STUB // 2 < left or x + STUB // 2 > right:
+                unshielded.append(Unshielded(stub, side, "cell edge"))
+                continue
+            near = [s for s in stubs if abs(s.x - x) < STUB_PITCH]
+            if near:
+                unshielded.append(Unshielded(stub, side, f"stub of {near[0].segment} on {near[0].pin.owner}"))
+                continue
+            under = [t for t in lines if t.height < height and t.x0 + TRACK_END <= x <= t.x1 - TRACK_END]
+            if not under:
+                unshielded.append(Unshielded(stub, side, f"no {shield} track below"))
+                continue
+            track = max(under, key=lambda t: t.height)
+            shields.append(Shield(shield, track.segment, x, stub, side))
+    return shields, unshielded
 
 
 def route(pins, left, right, spanning, storage, shield, edges=None):
@@ -244,9 +355,10 @@ def route(pins, left, right, spanning, storage, shield, edges=None):
 
     spanning: nets whose track runs from left to right, bottom to top, the
     shield net last, so that it shields the storage tracks from below;
-    storage: nets that get a shield track on both sides; edges: spans of
-    storage buses in the rows that face the channel's bottom and top
-    edges, which get a shield track on the edge's height.
+    storage: nets that get a shield track on both sides, and a shield
+    column beside each stub; edges: spans of storage buses in the rows that
+    face the channel's bottom and top edges, which get a shield track on
+    the edge's height.
     """
     edges = edges or {}
     by_net = {}
@@ -266,7 +378,7 @@ def route(pins, left, right, spanning, storage, shield, edges=None):
         else:
             wanted = meeting_point(group)
         stubs += [Stub(p, net, x) for p, x in zip(group, wanted)]
-    place_stubs(stubs, first=storage)
+    place_stubs(stubs, first=storage, storage=storage)
 
     # storage tracks, a shield height over each storage height, and the
     # edges' shields
@@ -283,12 +395,13 @@ def route(pins, left, right, spanning, storage, shield, edges=None):
     if edges.get("top") and not rows:
         band.append(_shield_height(edges["top"], shield, "top", left, right))
     bottom = [_shield_height(edges["bottom"], shield, "bottom", left, right)] if edges.get("bottom") else []
-    taken = [s.x for s in stubs]
+    taken = [(s.x, s.pin.net) for s in stubs]
     for height in bottom + band:
         for track in (t for t in height["tracks"] if t.role == "shield"):
-            stub = _shield_stub(track, by_net[shield], taken)
+            stub = _shield_stub(track, by_net[shield], taken, storage)
             stubs.append(stub)
-            taken.append(stub.x)
+            taken.append((stub.x, stub.pin.net))
+        height["used"] = [(t.x0, t.x1) for t in height["tracks"]]
 
     # signal tracks by left edge, on their own heights or beside a shield
     signals = []
@@ -311,4 +424,7 @@ def route(pins, left, right, spanning, storage, shield, edges=None):
         for track in height["tracks"]:
             track.height = index
             tracks.append(track)
-    return Channel(stubs, tracks, len(ordered))
+
+    # shield columns beside the storage stubs
+    shields, unshielded = _shield_columns(stubs, tracks, storage, shield, left, right)
+    return Channel(stubs, tracks, len(ordered), shields, unshielded)

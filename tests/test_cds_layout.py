@@ -11,7 +11,8 @@ from conftest import ROOT
 from shapes import covered, gates
 
 from primlib import build, cds_cell
-from primlib.channel import GATE_MARGIN, STUB_PITCH, TRACK_PITCH, Pin, Stub, place_stubs
+from primlib.channel import (GATE_MARGIN, KEEP_OUT, SAME_STORAGE, STUB, STUB_PITCH, TRACK_PITCH, Pin, RouteError,
+                             Stub, place_stubs, route)
 from primlib.layout import tcl
 
 MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
@@ -184,7 +185,8 @@ def m3_bars(layout):
 def test_stubs_keep_metal3_spacing(block):
     layout, info, _ = block
     bars = m3_bars(layout)
-    assert len(bars) == len(info["channel"].stubs)
+    columns = {shield.x for shield in info["channel"].shields}
+    assert len(bars) == len(info["channel"].stubs) + len(columns)
     for i, a in enumerate(bars):
         for b in bars[i + 1:]:
             dx = max(b[0] - a[2], a[0] - b[2])
@@ -198,6 +200,106 @@ def test_crowded_stubs_still_find_room():
     xs = sorted(s.x for s in stubs)
     assert xs[0] >= 0 and xs[-1] <= 2 * STUB_PITCH
     assert all(b - a >= STUB_PITCH for a, b in zip(xs, xs[1:]))
+
+
+# ============================================================================
+# storage stubs: keep-out and shields
+# ============================================================================
+
+def test_storage_stubs_keep_other_stubs_off(block):
+    _, info, _ = block
+    stubs = info["channel"].stubs
+    storage = [s for s in stubs if s.segment in cds_cell.STORAGE]
+    assert sorted({s.segment for s in storage}) == ["gate1", "gate2"]
+    for stub in storage:
+        for other in stubs:
+            if other is stub:
+                continue
+            least = SAME_STORAGE if other.pin.net == stub.pin.net else KEEP_OUT
+            assert abs(other.x - stub.x) >= least, (stub.segment, stub.pin.owner, other.segment, other.pin.owner)
+
+
+def test_every_storage_stub_has_its_shields(block):
+    layout, info, _ = block
+    channel = info["channel"]
+    m3 = [r for r in layout.rects if r.layer == "m3"]
+    for stub in (s for s in channel.stubs if s.segment in cds_cell.STORAGE):
+        ends = [r for r in m3 if r.x0 == stub.x - STUB // 2 and r.x1 == stub.x + STUB // 2
+                and r.y1 - r.y0 > STUB]
+        assert len(ends) == 1
+        for side in ("left", "right"):
+            drawn = [s for s in channel.shields if s.guards is stub and s.side == side]
+            recorded = [u for u in channel.unshielded if u.stub is stub and u.side == side]
+            assert len(drawn) + len(recorded) == 1, (stub.segment, stub.pin.owner, side)
+            if recorded:
+                continue
+
+            # a pitch off, or half-way to a stub of its own net, from the
+            # vss track to the stub's far end
+            shield = drawn[0]
+            assert STUB_PITCH <= abs(shield.x - stub.x) < KEEP_OUT
+            assert (shield.x < stub.x) == (side == "left")
+            track = info["tracks"][shield.segment]
+            y = (track[1] + track[3]) // 2
+            far = max(ends[0].y0, ends[0].y1, key=lambda end: abs(end - y))
+            low, high = min(far, y - STUB // 2), max(far, y + STUB // 2)
+            assert any(r.x0 == shield.x - STUB // 2 and r.x1 == shield.x + STUB // 2
+                       and r.y0 <= low and r.y1 >= high for r in m3)
+
+
+def test_shields_touch_only_the_vss_track(block):
+    layout, info, _ = block
+    channel = info["channel"]
+    assert channel.shields
+    vias = [r for r in layout.rects if r.layer == "via2"]
+    for x in {shield.x for shield in channel.shields}:
+        segments = {s.segment for s in channel.shields if s.x == x}
+        assert len(segments) == 1
+        segment = segments.pop()
+        assert next(t for t in channel.tracks if t.segment == segment).net == "vss"
+        track = info["tracks"][segment]
+        bar = next(b for b in m3_bars(layout) if b[0] < x < b[2])
+        assert (bar[0], bar[2]) == (x - STUB // 2, x + STUB // 2)
+
+        # its one via2 sits on the track; no stub shares the column
+        on = [v for v in vias if v.x0 < bar[2] and v.x1 > bar[0] and v.y0 < bar[3] and v.y1 > bar[1]]
+        assert len(on) == 1
+        assert track[1] <= on[0].y0 and on[0].y1 <= track[3]
+        assert not any(abs(s.x - x) < STUB_PITCH for s in channel.stubs)
+
+
+def test_unshielded_side_at_the_cell_edge_is_recorded():
+    pins = [Pin("g", 0, 0, owner="xedge"), Pin("g", 6000, 6000, owner="xfar"), Pin("vss", 0, 20000, owner="xring")]
+    channel = route(pins, 0, 20000, ["vss"], ["g"], "vss")
+    edge = next(s for s in channel.stubs if s.pin.owner == "xedge")
+    assert [(u.stub, u.side, u.reason) for u in channel.unshielded] == [(edge, "left", "cell edge")]
+    assert {(s.guards.pin.owner, s.side) for s in channel.shields} == {("xedge", "right"), ("xfar", "left"),
+                                                                       ("xfar", "right")}
+    for vss in (s for s in channel.stubs if s.pin.net == "vss"):
+        assert min(abs(vss.x - s.x) for s in channel.stubs if s.segment == "g") >= KEEP_OUT
+
+
+def test_crowded_pins_keep_the_storage_keep_out():
+    # the storage stub wants the middle, where it would leave the others no room
+    pins = [Pin(net, 0, 2 * STUB_PITCH, owner="xrow") for net in ("a", "b", "c")]
+    pins.append(Pin("g", 0, 6 * STUB_PITCH, owner="xrow"))
+    stubs = [Stub(pin, pin.net, 3 * STUB_PITCH) for pin in pins]
+    place_stubs(stubs, first=["g"], storage=["g"])
+    gate = next(s for s in stubs if s.segment == "g")
+    for stub in stubs:
+        assert stub.pin.low <= stub.x <= stub.pin.high
+        if stub is not gate:
+            assert abs(stub.x - gate.x) >= KEEP_OUT
+    xs = sorted(s.x for s in stubs if s is not gate)
+    assert all(b - a >= STUB_PITCH for a, b in zip(xs, xs[1:]))
+
+
+def test_crowded_pins_without_room_raise_a_route_error():
+    pins = [Pin(net, 0, 2 * STUB_PITCH, owner="xrow") for net in ("a", "b", "c")]
+    pins.append(Pin("g", 0, 4 * STUB_PITCH, owner="xrow"))
+    stubs = [Stub(pin, pin.net, STUB_PITCH) for pin in pins]
+    with pytest.raises(RouteError, match=r"no room for a stub of \w+ on xrow between \d+ and \d+"):
+        place_stubs(stubs, first=["g"], storage=["g"])
 
 
 # ============================================================================
