@@ -24,8 +24,9 @@ Two commands do all the set-up on a fresh machine, from the root of a clone.
 | `make check` | installs the Python packages, runs the pytest tests and the sign-off run, exactly as CI does (`.ci/run`) |
 
 `make cells` builds the layouts and netlists alone, and `make test` runs the
-tests alone. After a sign-off run, `make report` writes the CDS cell's
-schematic report (doc/cds_cell_results.rst) from that run's figures.
+tests alone. `make results` signs off, runs every bench once more on the
+schematic and writes doc/cds_cell_results.rst; `make report` rewrites that
+file from the last runs.
 
 ## 2 Sign-off
 
@@ -64,12 +65,23 @@ the ring works as a tap.
 | `pair_inter` | `type` (`n` or `p`), `w`, `l`, `fingers`, `pattern` (`ABBA` or `ABAB`), `dummies`, `gates` | `pair_inter_cds`: the PMOS difference mirror, W = 40 um, L = 4 um per side in 4 fingers, ABBA, common gate |
 | `storage_array` | `w`, `l`, `rows`, `columns`, `plate` (`vss` or `pin`) | `storage_array_cds`: 2 x 3 units of W = 2 um, L = 2 um on each memory gate; `storage_array_comp`: 2 x 6 units of W = 10 um, L = 4 um on the mirror input |
 
-The CDS cell (`cds_cell`) is built as a schematic from these instances by the
-template `templates/cds_cell.spice.j2`, with the sizes of its own devices in
-the `[[block]]` entry of `cells/cds_cell.toml`. The same entry renders
-`cds_bias`, the column bias that the benches use (replicas behind `vbn` and
-`vpb`). The cell's layout, its array and every item not built or not met are
-rows of `signoff/pending`.
+The CDS cell (`cds_cell`) is built from these instances. Its schematic is
+rendered by the template `templates/cds_cell.spice.j2`, with the sizes of its
+own devices in the `[[block]]` entry of `cells/cds_cell.toml`, and its layout
+by `primlib/cds_cell.py`. The layout places every instance whole, in its own
+guard ring, in two rows that face a routing channel (`primlib/channel.py`):
+each net leaves its instance on a metal 3 stub and runs along the channel on a
+metal 2 track, and the storage nets are shielded by vss on both sides. The
+same `[[block]]` entry renders `cds_bias`, the column bias that the benches
+use (replicas behind `vbn` and `vpb`). The array `cds_array` and every item
+not built or not met are rows of `signoff/pending`.
+
+The cell's figures on the schematic and after extraction are in
+doc/cds_cell_results.rst, written by `make results` (a sign-off run, every
+bench once more on the schematic, then the report). The studies behind the
+mirror and storage sizes are run outside CI with `python3 -m primlib.study
+mismatch` and `python3 -m primlib.study storage --size ROWSxCOLUMNS`, and
+their tables are kept in doc/studies/.
 
 ## 5 Benches
 
