@@ -32,9 +32,14 @@ signoff: cells
 	git describe --always --dirty > build/signoff_commit.txt 2>/dev/null || echo unknown > build/signoff_commit.txt
 	signoff run $(CONFIG)
 
-# every bench once more on the schematic, for the side-by-side report
+# every bench once more on the schematic, for the side-by-side report; a
+# row missed there is a result, a run without a value is not
 schematic: cells
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --schematic > build/sim_$$bench.txt || exit 1; done
+	for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --schematic > build/sim_$$bench.txt; status=$$?; \
+	    if grep -q "not measured" build/sim_$$bench.txt; then exit 1; fi; \
+	    if [ $$status -ne 0 ] && ! grep -q "missed on the schematic" build/sim_$$bench.txt; then exit 1; fi; \
+	done
 
 # reads the last sign-off run and the schematic runs in build/signoff
 report:
