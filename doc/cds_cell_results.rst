@@ -20,6 +20,15 @@ drain and the follower sink are switched off, so the idle cell draws leakage
 only. The mirror input node keeps the voltage of the previous read on its
 compensation array.
 
+The layout places every primitive whole, each in its own guard ring, in two
+rows that face a routing channel. Every net leaves its instance on a metal 3
+stub and runs along the channel on a metal 2 track. The controls, biases and
+supplies cross the whole cell, so cells abut in a row. The storage tracks
+have a vss track on each side, inside the memory row a vss bus separates the
+gate2 bus from the drain buses, and inside each switch a supply bus separates
+its two sides, because every femtofarad from a node that moves between a
+sample and its read into a storage gate shifts the stored current.
+
 The sizes below are those of the runs in section 2.
 
 .. list-table:: Main sizes
@@ -32,7 +41,7 @@ The sizes below are those of the runs in section 2.
    * - cascodes
      - W = 4 um, L = 0.5 um, gate at ``vcasc`` = 1.45 V
    * - storage on each memory gate
-     - 6 units of W = 2 um, L = 2 um, about 185 fF
+     - 16 units of W = 2 um, L = 2 um, about 500 fF
    * - switches
      - CMOS, nfet W = 1 um, pfet W = 2 um, L = 0.15 um, half-size dummies on side b
    * - difference mirror
@@ -45,10 +54,13 @@ The sizes below are those of the runs in section 2.
 2 Runs
 ======
 
-The figures after extraction come from ``signoff run signoff/cds_cell.toml`` at commit
-``9b4a496`` (signoff 1.6c, verdict OPEN),
-on the schematic netlists at the five locked corners (tt at 27 C, ss
-and ff at -20 C and 85 C, all at 1.8 V). The benches drive the cell
+The extracted figures come from ``signoff run signoff/cds_cell.toml`` at commit
+``d7f78c7`` (signoff 1.6c, verdict OPEN),
+at the five locked corners (tt at 27 C, ss and ff at -20 C and 85 C, all at
+1.8 V). After extraction the benches run on the netlist that Magic extracts
+from the cell's layout, with wiring capacitance. The schematic figures come from ``signoff sim
+signoff/cds_cell.toml BENCH --schematic`` on the same commit, one run per
+bench (cds_cell.sim.cds, cds_cell.sim.settle, cds_cell.sim.write, cds_cell.sim.step, cds_cell.sim.droop, cds_cell.sim.loop). The benches drive the cell
 from ideal row drivers with 2 ns edges, a 20 uA pixel current source on its
 own supply, an ideal ``vcasc`` and ``out``, and a column bias whose ``vbn``
 and ``vpb`` come from transistor replicas fed by reference currents (3 uA for
@@ -61,79 +73,115 @@ starts from the state a hold leaves.
 
 The table below gives the worst figure of each row over its corners and
 points, on each netlist, and the margin to the limit of the worst figure
-after extraction. A negative margin is a miss.
+of the first column. A negative margin is a miss.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
 
    * - Row
      - Limit
+     - Worst, extracted
      - Worst, schematic
      - Margin
    * - ``supply_current``
      - at most 45 uA
-     - 43.11 uA at ss_hot
-     - 1.892 uA
+     - 43.16 uA at ss_hot
+     - 43.08 uA at ss_hot
+     - 1.839 uA
    * - ``write_settle``
      - at least -1, at most 1 %
-     - 0.01299 % at ff_hot previous_ua=0
-     - 0.987 %
+     - -0.004303 % at ss_hot previous_ua=40
+     - 0.004797 % at ff_hot previous_ua=40
+     - 0.9957 %
    * - ``residual``
      - at least -200, at most 200 nA
-     - 153 nA at ff_hot vout=1.4
-     - 47 nA
+     - -160.2 nA at ss_hot vout=1.0
+     - -125 nA at ss_hot vout=1.0
+     - 39.83 nA
    * - ``residual_mc``
      - at least -1000, at most 1000 nA
-     - -359.9 nA at tt, 3sigma of 40 samples
-     - 640.1 nA
+     - 308.8 nA at tt, 3sigma of 40 samples
+     - -355.2 nA at tt, 3sigma of 40 samples
+     - 691.2 nA
    * - ``step``
      - at least -5, at most 5 %
-     - not measured
-     -
+     - -0.9076 % at ss_hot step_ua=1 vout=1.0
+     - 0.3945 % at ff_hot step_ua=1 vout=1.4
+     - 4.092 %
    * - ``droop``
      - at least -0.5, at most 0.5 %
-     - not measured
-     -
+     - -0.3578 % at ss_cold vout=1.0
+     - 0.1024 % at ss_hot vout=1.4
+     - 0.1422 %
    * - ``pattern``
      - at least 0, at most 0
+     - not measured
      - not measured
      -
    * - ``area`` (stretch)
      - at most 400 um2
+     - 6846 um2 at the bounding box of cds_cell
      - not measured
-     -
+     - -6446 um2
    * - ``read_settle``
      - at most 700 ns
+     - 231 ns at ss_hot
      - 236 ns at ss_cold
-     - 464 ns
+     - 469 ns
    * - ``drain_shift``
      - at least -20, at most 20 mV
-     - 2.27 mV at ff_hot
-     - 17.73 mV
+     - 2.242 mV at ff_hot
+     - 2.247 mV at ff_hot
+     - 17.76 mV
    * - ``vin_min``
      - at least 0.3 V
-     - 0.5574 V at ff_hot
-     - 0.2574 V
+     - 0.6165 V at ff_hot
+     - 0.5563 V at ff_hot
+     - 0.3165 V
    * - ``vin_max``
      - at most 1.6 V
-     - 1.286 V at ss_cold
-     - 0.3144 V
+     - 1.324 V at ss_hot
+     - 1.281 V at ss_cold
+     - 0.2762 V
    * - ``vin_min_empty``
      - at least 0.3 V
-     - 0.4178 V at ff_hot
-     - 0.1178 V
+     - 0.3138 V at ff_hot
+     - 0.2757 V at ff_hot
+     - 0.0138 V
    * - ``loop``
      - at least 45 deg
-     - not measured
-     -
+     - 53 deg at ff_cold
+     - 52.85 deg at ss_cold
+     - 8.002 deg
    * - ``idle_vdd``
      - at most 0.1 uA
+     - 0.02016 uA at ff_hot
      - 0.0201 uA at ff_hot
-     - 0.0799 uA
+     - 0.07984 uA
    * - ``idle_vpb``
      - at least -0.1, at most 0.1 uA
+     - -0.01125 uA at ff_hot
      - -0.01127 uA at ff_hot
-     - 0.08873 uA
+     - 0.08875 uA
+
+The rows below moved by more than a quarter of their margin between the
+schematic and the extracted netlist.
+
+.. list-table:: Rows that moved
+   :header-rows: 1
+
+   * - Row
+     - Cause
+   * - ``residual``
+     - Charge from the cascode drains into the storage gates: after shielding, 1.07 fF from casc2 to gate2 and 1.22 fF from casc1 to gate1 remain, most of it inside the sample switch, against about 630 fF on each gate. Each drain moves from its write voltage to its read voltage (the mirror input or out), so the stored currents move with vout, in the same sense as the mirror's own output conductance.
+   * - ``residual_mc``
+     - The spread is the same on both netlists (sigma about 100 nA). The worst bound changed sign because the sample mean moved from -31 nA to +8 nA, about twice the scatter of a 40-sample mean (16 nA), likely because the extracted netlist orders its devices differently, so the fixed seeds draw other values for them.
+   * - ``step``
+     - A 1 uA step reads 9 nA short at 1.0 V after extraction, against 4 nA long on the schematic. The cause was not traced; the coupling into gate2 that moves the droop with vout is the likely one.
+   * - ``droop``
+     - The same coupling from casc2 into gate2: memory 2's drain moves from its write voltage to vout at the read, which shows as -0.36 % at 1.0 V and +0.18 % at 1.4 V.
+   * - ``vin_min_empty``
+     - The routed pixel node carries more wiring capacitance, so the charge it shares with an empty storage node dips it less. On the schematic the dip reaches 0.276 V at ff_hot, below 0.3 V; the row is judged after extraction, where it is 0.314 V, so its margin is thin.
 
 
 3.1 supply_current
@@ -146,17 +194,23 @@ the least and greatest value printed there, in uA.
    :header-rows: 1
 
    * - Point
+     - Extracted
      - Schematic
    * - tt
-     - -0.01399 to 43
+     - -0.02004 to 43.08
+     - -0.01441 to 42.98
    * - ss_cold
-     - -0.01364 to 42.91
+     - -0.01694 to 42.97
+     - -0.01397 to 42.92
    * - ss_hot
-     - -0.01392 to 43.11
+     - -0.02285 to 43.16
+     - -0.01433 to 43.08
    * - ff_cold
-     - -0.01372 to 42.94
+     - -0.01746 to 43.05
+     - -0.01394 to 42.94
    * - ff_hot
-     - 0.004938 to 42.93
+     - -0.005679 to 43.03
+     - 0.004564 to 42.94
 
 
 3.2 write_settle
@@ -169,27 +223,38 @@ the least and greatest value printed there, in %.
    :header-rows: 1
 
    * - Point
+     - Extracted
      - Schematic
    * - tt previous_ua=0
-     - -0.003847 to -0.0006987
+     - -0.003752 to -0.003382
+     - -9.996e-05 to 4.993e-05
    * - tt previous_ua=40
-     - -0.0003993 to 0.001349
+     - -0.003752 to -0.0032
+     - 0 to 0.0001997
    * - ss_cold previous_ua=0
-     - -9.998e-05 to 0.0002001
+     - -0.002856 to -0.002789
+     - -0.00015 to -5.001e-05
    * - ss_cold previous_ua=40
-     - -0.0003499 to 0.002751
+     - -0.002856 to -0.002655
+     - -0.0005501 to 0.0002999
    * - ss_hot previous_ua=0
-     - 0.0004478 to 0.0004992
+     - -0.004253 to -0.004171
+     - -0.0003984 to -0.0003497
    * - ss_hot previous_ua=40
-     - -0.0003981 to 0.004842
+     - -0.004303 to -0.004142
+     - 4.98e-05 to 0.0009493
    * - ff_cold previous_ua=0
-     - -0.00195 to 0.0002499
+     - -0.003 to -0.002736
+     - -0.00075 to 4.999e-05
    * - ff_cold previous_ua=40
-     - -0.00015 to 0.00015
+     - -0.00295 to -0.002752
+     - 0.0002999 to 0.0005
    * - ff_hot previous_ua=0
-     - 0.01023 to 0.01299
+     - -0.004152 to -0.002632
+     - -9.992e-05 to 0.00289
    * - ff_hot previous_ua=40
-     - -0.01283 to 0.01085
+     - -0.004102 to -0.003794
+     - 0.0001993 to 0.004797
 
 
 3.3 residual
@@ -202,37 +267,53 @@ the least and greatest value printed there, in nA.
    :header-rows: 1
 
    * - Point
+     - Extracted
      - Schematic
    * - tt vout=1.0
-     - -69.24
+     - -103.2
+     - -68.81
    * - tt vout=1.2
-     - -20.14
+     - -24.15
+     - -21.05
    * - tt vout=1.4
-     - 103.2
+     - 127.6
+     - 101.5
    * - ss_cold vout=1.0
-     - -43.61
+     - -70.73
+     - -43.15
    * - ss_cold vout=1.2
-     - -9.051
+     - -18.13
+     - -9.725
    * - ss_cold vout=1.4
-     - 105
+     - 152
+     - 102.9
    * - ss_hot vout=1.0
-     - -125.6
+     - -160.2
+     - -125
    * - ss_hot vout=1.2
-     - -60.3
+     - -71.52
+     - -61.76
    * - ss_hot vout=1.4
-     - 103.3
+     - 114.3
+     - 100.6
    * - ff_cold vout=1.0
-     - -45.41
+     - -76.63
+     - -45.07
    * - ff_cold vout=1.2
-     - -4.088
+     - -1.126
+     - -4.676
    * - ff_cold vout=1.4
-     - 97.41
+     - 134.7
+     - 96.26
    * - ff_hot vout=1.0
-     - -47.44
+     - -111.5
+     - -79.16
    * - ff_hot vout=1.2
-     - 10.31
+     - -32.35
+     - -22.33
    * - ff_hot vout=1.4
-     - 153
+     - 132.8
+     - 119.7
 
 
 3.4 residual_mc
@@ -245,12 +326,194 @@ the least and greatest value printed there, in nA.
    :header-rows: 1
 
    * - Point
+     - Extracted
      - Schematic
    * - tt, 3sigma of 40 samples
-     - -359.9 to 293.1
+     - -293.5 to 308.8
+     - -355.2 to 309.3
 
 
-3.5 read_settle
+3.5 step
+--------
+
+Error of the output change for a 1 uA signal step, residual subtracted, over the output compliance. Each point is listed with
+the least and greatest value printed there, in %.
+
+.. list-table:: step (step.error_pct)
+   :header-rows: 1
+
+   * - Point
+     - Extracted
+     - Schematic
+   * - tt step_ua=1 vout=1.0
+     - -0.5764
+     - 0.01267
+   * - tt step_ua=1 vout=1.2
+     - -0.4026
+     - 0.1479
+   * - tt step_ua=1 vout=1.4
+     - -0.2378
+     - 0.2183
+   * - tt step_ua=-1 vout=1.0
+     - -0.5516
+     - 0.00626
+   * - tt step_ua=-1 vout=1.2
+     - -0.3906
+     - 0.1189
+   * - tt step_ua=-1 vout=1.4
+     - -0.237
+     - 0.1773
+   * - ss_cold step_ua=1 vout=1.0
+     - -0.6229
+     - -0.1182
+   * - ss_cold step_ua=1 vout=1.2
+     - -0.6654
+     - -0.05228
+   * - ss_cold step_ua=1 vout=1.4
+     - -0.2627
+     - 0.0886
+   * - ss_cold step_ua=-1 vout=1.0
+     - -0.5948
+     - -0.09049
+   * - ss_cold step_ua=-1 vout=1.2
+     - -0.6863
+     - -0.03762
+   * - ss_cold step_ua=-1 vout=1.4
+     - -0.2565
+     - 0.08491
+   * - ss_hot step_ua=1 vout=1.0
+     - -0.9076
+     - -0.3403
+   * - ss_hot step_ua=1 vout=1.2
+     - -0.4721
+     - 0.08359
+   * - ss_hot step_ua=1 vout=1.4
+     - -0.2389
+     - 0.2662
+   * - ss_hot step_ua=-1 vout=1.0
+     - -0.795
+     - -0.1947
+   * - ss_hot step_ua=-1 vout=1.2
+     - -0.4394
+     - 0.1397
+   * - ss_hot step_ua=-1 vout=1.4
+     - -0.2344
+     - 0.2845
+   * - ff_cold step_ua=1 vout=1.0
+     - -0.478
+     - 0.03472
+   * - ff_cold step_ua=1 vout=1.2
+     - -0.3823
+     - 0.08792
+   * - ff_cold step_ua=1 vout=1.4
+     - -0.2187
+     - 0.1228
+   * - ff_cold step_ua=-1 vout=1.0
+     - -0.4652
+     - -0.00498
+   * - ff_cold step_ua=-1 vout=1.2
+     - -0.3668
+     - 0.0422
+   * - ff_cold step_ua=-1 vout=1.4
+     - -0.2079
+     - 0.07531
+   * - ff_hot step_ua=1 vout=1.0
+     - -0.5176
+     - 0.1722
+   * - ff_hot step_ua=1 vout=1.2
+     - -0.3512
+     - 0.2995
+   * - ff_hot step_ua=1 vout=1.4
+     - -0.2202
+     - 0.3945
+   * - ff_hot step_ua=-1 vout=1.0
+     - -0.4902
+     - 0.1654
+   * - ff_hot step_ua=-1 vout=1.2
+     - -0.343
+     - 0.2811
+   * - ff_hot step_ua=-1 vout=1.4
+     - -0.2235
+     - 0.3356
+
+
+3.6 droop
+---------
+
+Change of the current memory 2 alone delivers after 10 us of hold, against the current it held when its sample switch opened, at each end and the middle of the output compliance. Each point is listed with
+the least and greatest value printed there, in %.
+
+.. list-table:: droop (droop.droop_pct)
+   :header-rows: 1
+
+   * - Point
+     - Extracted
+     - Schematic
+   * - tt vout=1.0
+     - -0.26
+     - -0.0064
+   * - tt vout=1.2
+     - -0.0548
+     - 0.03035
+   * - tt vout=1.4
+     - 0.1215
+     - 0.0496
+   * - ss_cold vout=1.0
+     - -0.3578
+     - -0.0574
+   * - ss_cold vout=1.2
+     - -0.2265
+     - -0.02975
+   * - ss_cold vout=1.4
+     - 0.1188
+     - 0.0059
+   * - ss_hot vout=1.0
+     - -0.3011
+     - -0.01305
+   * - ss_hot vout=1.2
+     - -0.0849
+     - 0.066
+   * - ss_hot vout=1.4
+     - 0.0782
+     - 0.1024
+   * - ff_cold vout=1.0
+     - -0.2321
+     - -0.02355
+   * - ff_cold vout=1.2
+     - -0.02135
+     - -0.00195
+   * - ff_cold vout=1.4
+     - 0.1799
+     - 0.01185
+   * - ff_hot vout=1.0
+     - -0.3133
+     - -0.0681
+   * - ff_hot vout=1.2
+     - -0.1444
+     - -0.01965
+   * - ff_hot vout=1.4
+     - 0.01035
+     - 0.01065
+
+
+3.7 area
+--------
+
+Each point is listed with
+the least and greatest value printed there, in um2.
+
+.. list-table:: area (cds_cell.area_um2)
+   :header-rows: 1
+
+   * - Point
+     - Extracted
+     - Schematic
+   * - the bounding box of cds_cell
+     - 6846
+     - none
+
+
+3.8 read_settle
 ---------------
 
 Time after r1 rises, memory 1 read alone, until out stays within 0.5 % of its final value. Each point is listed with
@@ -260,20 +523,26 @@ the least and greatest value printed there, in ns.
    :header-rows: 1
 
    * - Point
+     - Extracted
      - Schematic
    * - tt
+     - 210
      - 200
    * - ss_cold
+     - 198
      - 236
    * - ss_hot
+     - 231
      - 221
    * - ff_cold
-     - 233
+     - 193
+     - 232
    * - ff_hot
+     - 226
      - 216
 
 
-3.6 drain_shift
+3.9 drain_shift
 ---------------
 
 Change of each memory drain between the end of its write and the end of its read. Each point is listed with
@@ -283,21 +552,27 @@ the least and greatest value printed there, in mV.
    :header-rows: 1
 
    * - Point
+     - Extracted
      - Schematic
    * - tt
-     - 0.4019 to 1.182
+     - 0.4189 to 1.185
+     - 0.4288 to 1.206
    * - ss_cold
-     - -1.9 to -0.3151
+     - -1.841 to -0.2849
+     - -1.907 to -0.3254
    * - ss_hot
-     - -0.2608 to 1.197
+     - -0.1364 to 1.278
+     - -0.1913 to 1.262
    * - ff_cold
-     - 0.9114 to 1.174
+     - 0.853 to 1.123
+     - 0.9103 to 1.171
    * - ff_hot
-     - 0.8625 to 2.27
+     - 0.9946 to 2.242
+     - 0.9623 to 2.247
 
 
-3.7 vin_min
------------
+3.10 vin_min
+------------
 
 Lowest pixel node voltage over the frame, writes into a memory that held current. Each point is listed with
 the least and greatest value printed there, in V.
@@ -306,21 +581,27 @@ the least and greatest value printed there, in V.
    :header-rows: 1
 
    * - Point
+     - Extracted
      - Schematic
    * - tt
-     - 0.5798
+     - 0.6515
+     - 0.5788
    * - ss_cold
-     - 0.612
+     - 0.6894
+     - 0.6108
    * - ss_hot
-     - 0.5908
+     - 0.6579
+     - 0.5895
    * - ff_cold
-     - 0.5827
+     - 0.6489
+     - 0.5814
    * - ff_hot
-     - 0.5574
+     - 0.6165
+     - 0.5563
 
 
-3.8 vin_max
------------
+3.11 vin_max
+------------
 
 Highest pixel node voltage over the frame. Each point is listed with
 the least and greatest value printed there, in V.
@@ -329,21 +610,27 @@ the least and greatest value printed there, in V.
    :header-rows: 1
 
    * - Point
+     - Extracted
      - Schematic
    * - tt
+     - 1.252 to 1.272
      - 1.182 to 1.182
    * - ss_cold
-     - 1.28 to 1.286
+     - 1.293 to 1.301
+     - 1.271 to 1.281
    * - ss_hot
-     - 1.221 to 1.222
+     - 1.29 to 1.324
+     - 1.222 to 1.222
    * - ff_cold
+     - 1.22 to 1.224
      - 1.153 to 1.153
    * - ff_hot
-     - 1.138 to 1.139
+     - 1.229 to 1.25
+     - 1.138 to 1.138
 
 
-3.9 vin_min_empty
------------------
+3.12 vin_min_empty
+------------------
 
 Lowest pixel node voltage for the write into an empty memory. Each point is listed with
 the least and greatest value printed there, in V.
@@ -352,20 +639,55 @@ the least and greatest value printed there, in V.
    :header-rows: 1
 
    * - Point
+     - Extracted
      - Schematic
    * - tt
-     - 0.4864
+     - 0.4113
+     - 0.3249
    * - ss_cold
-     - 0.5135
+     - 0.4368
+     - 0.3374
    * - ss_hot
-     - 0.4901
+     - 0.3745
+     - 0.3294
    * - ff_cold
-     - 0.4751
+     - 0.3969
+     - 0.3133
    * - ff_hot
-     - 0.4178
+     - 0.3138
+     - 0.2757
 
 
-3.10 idle_vdd
+3.13 loop
+---------
+
+Phase margin of the level-shifted mirror loop. Each point is listed with
+the least and greatest value printed there, in deg.
+
+.. list-table:: loop (loop.phase_margin_deg)
+   :header-rows: 1
+
+   * - Point
+     - Extracted
+     - Schematic
+   * - tt
+     - 53.56
+     - 53.46
+   * - ss_cold
+     - 53.66
+     - 52.85
+   * - ss_hot
+     - 53.94
+     - 53.94
+   * - ff_cold
+     - 53
+     - 52.86
+   * - ff_hot
+     - 54.04
+     - 54.04
+
+
+3.14 idle_vdd
 -------------
 
 Current into vdd while neither memory is written or read, leakage only. Each point is listed with
@@ -375,20 +697,26 @@ the least and greatest value printed there, in uA.
    :header-rows: 1
 
    * - Point
+     - Extracted
      - Schematic
    * - tt
-     - 0.000169
+     - 0.0001686
+     - 0.0001689
    * - ss_cold
-     - 5.093e-05
+     - 5.04e-05
+     - 5.079e-05
    * - ss_hot
-     - 0.000746
+     - 0.0007936
+     - 0.0007458
    * - ff_cold
-     - 9.419e-05
+     - 9.368e-05
+     - 9.406e-05
    * - ff_hot
+     - 0.02016
      - 0.0201
 
 
-3.11 idle_vpb
+3.15 idle_vpb
 -------------
 
 Current into vpb while r1 is low, leakage only. Each point is listed with
@@ -398,20 +726,140 @@ the least and greatest value printed there, in uA.
    :header-rows: 1
 
    * - Point
+     - Extracted
      - Schematic
    * - tt
+     - -6.266e-05
      - -7.899e-05
    * - ss_cold
+     - 2.343e-05
      - 8.537e-06
    * - ss_hot
+     - -0.0004038
      - -0.0004306
    * - ff_cold
+     - -1.296e-05
      - -2.598e-05
    * - ff_hot
+     - -0.01125
      - -0.01127
 
 
-4 Probes outside CI
+4 Studies
+=========
+
+The sizings below were tried after extraction for the droop and residual
+rows, each in a whole run of ``signoff run signoff/cds_cell.toml``. The first
+layout had 2 x 3 storage units per gate and no shields, the second added the
+vss bus between the gate2 and drain buses of the memory row, a supply bus
+between each switch's two sides and 4 x 4 storage units, and the third the
+keep-out and vss shields of the storage stubs in the channel.
+
+.. list-table:: Storage and shielding tried after extraction, worst corner
+   :header-rows: 1
+
+   * - Commit
+     - Storage per gate
+     - Residual
+     - Droop
+     - Write settle
+   * - db21f72
+     - 2 x 3 units, about 270 fF with the memory
+     - +840 nA (ff_cold, 1.4 V)
+     - -1.22 % (ss_cold, 1.0 V)
+     - -0.0033 % (ss_hot)
+   * - f50e94d
+     - 4 x 4 units, about 590 fF
+     - -233 nA (ss_hot, 1.0 V)
+     - -0.517 % (ss_cold, 1.0 V)
+     - -0.0055 % (ff_hot)
+   * - 0587229
+     - 4 x 4 units, shielded stubs
+     - -160 nA (ss_hot, 1.0 V)
+     - -0.358 % (ss_cold, 1.0 V)
+     - -0.0043 % (ss_hot)
+
+The studies below were run outside CI with ``python3 -m primlib.study`` on a
+copy of the project, on the schematic. Each table is copied from the study's
+CSV in doc/studies/, whose note line names the commit and the runs.
+
+4.1 Mismatch by device group
+----------------------------
+
+The residual's spread was measured with the mismatch of every transistor, and
+again with the mismatch of one group of devices only. The mismatch of the
+other devices is removed by giving the kit's transistors mult = 1e12, because
+the kit uses mult only in its threshold mismatch term. The memories calibrate
+themselves, so their own mismatch hardly reaches the output, and the mirror
+carries almost all of the variance. The CSV was written by python3 -m primlib.study mismatch at commit 89d05c6: cds bench, schematic, tt, vout 1.2 V, 40 samples per group.
+
+.. list-table:: Residual spread by group
+   :header-rows: 1
+
+
+   * - group
+     - mean_na
+     - sigma_na
+     - variance_share
+   * - all
+     - -33.4
+     - 108.8
+     - 1.000
+   * - mirror
+     - -32.57
+     - 108.1
+     - 0.986
+   * - memories
+     - -19.96
+     - 0.8519
+     - 0.000
+   * - switches
+     - -21.24
+     - 11.53
+     - 0.011
+
+4.2 Storage sizing
+------------------
+
+The storage array on each memory gate was varied, with the figures of the
+droop bench after a 0.2 us hold (the hold step), after the 10 us hold of the
+row, and of the settle bench, each at its worst corner and point. The CSV was
+written by python3 -m primlib.study storage --size 1x1 --size 2x3 --size 4x4 at commit 46d002d: droop with t_hold 0.2 us and 10 us, and settle, schematic, five corners.
+
+.. list-table:: Storage sizes tried
+   :header-rows: 1
+
+
+   * - storage
+     - hold_step_pct
+     - where
+     - droop_pct
+     - where
+     - settle_pct
+     - where
+   * - 1 x 1
+     - 0.611
+     - ff_hot t_hold=0.2u vout=1.4
+     - 0.46
+     - ss_hot vout=1.4
+     - -0.024
+     - ff_hot previous_ua=40
+   * - 2 x 3
+     - 0.253
+     - ff_hot t_hold=0.2u vout=1.4
+     - 0.188
+     - ss_hot vout=1.4
+     - 0.013
+     - ff_hot previous_ua=0
+   * - 4 x 4
+     - 0.117
+     - ff_hot t_hold=0.2u vout=1.4
+     - 0.102
+     - ss_hot vout=1.4
+     - 0.0048
+     - ff_hot previous_ua=40
+
+5 Probes outside CI
 ===================
 
 Two probes were run once with ``signoff sim signoff/cds_cell.toml BENCH
@@ -433,7 +881,7 @@ they measure. They are not part of CI, and their figures are listed below.
      - ``vin_min_empty_v`` 0.486 V at tt and 0.417 V at ff_hot, against
        0.486 V and 0.418 V with the bench's own step
 
-5 Rows not measured
+6 Rows not measured
 ===================
 
 The rows below have no figure in the run. Each is listed in signoff/pending.
@@ -443,13 +891,5 @@ The rows below have no figure in the run. Each is listed in signoff/pending.
 
    * - Row
      - State in the run
-   * - ``step``
-     - there is no [[bench]] named step yet
-   * - ``droop``
-     - there is no [[bench]] named droop yet
    * - ``pattern``
      - there is no [[bench]] named pattern yet
-   * - ``area``
-     - not run
-   * - ``loop``
-     - there is no [[bench]] named loop yet

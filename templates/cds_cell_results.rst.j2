@@ -4,6 +4,13 @@
 .. Written by python3 -m primlib.report from templates/cds_cell_results.rst.j2
 .. and the run named in section 2; not edited.
 {% set named = {"layout": "extracted", "schematic": "schematic"} %}
+{%- set causes = {
+  "residual": "Charge from the cascode drains into the storage gates: after shielding, 1.07 fF from casc2 to gate2 and 1.22 fF from casc1 to gate1 remain, most of it inside the sample switch, against about 630 fF on each gate. Each drain moves from its write voltage to its read voltage (the mirror input or out), so the stored currents move with vout, in the same sense as the mirror's own output conductance.",
+  "residual_mc": "The spread is the same on both netlists (sigma about 100 nA). The worst bound changed sign because the sample mean moved from -31 nA to +8 nA, about twice the scatter of a 40-sample mean (16 nA), likely because the extracted netlist orders its devices differently, so the fixed seeds draw other values for them.",
+  "step": "A 1 uA step reads 9 nA short at 1.0 V after extraction, against 4 nA long on the schematic. The cause was not traced; the coupling into gate2 that moves the droop with vout is the likely one.",
+  "droop": "The same coupling from casc2 into gate2: memory 2's drain moves from its write voltage to vout at the read, which shows as -0.36 % at 1.0 V and +0.18 % at 1.4 V.",
+  "vin_min_empty": "The routed pixel node carries more wiring capacitance, so the charge it shares with an empty storage node dips it less. On the schematic the dip reaches 0.276 V at ff_hot, below 0.3 V; the row is judged after extraction, where it is 0.314 V, so its margin is thin.",
+} %}
 =================
 CDS cell results
 =================
@@ -154,6 +161,37 @@ the least and greatest value printed there, in {{ row.unit or "counts" }}.
 {% endfor %}
 4 Studies
 =========
+
+The sizings below were tried after extraction for the droop and residual
+rows, each in a whole run of ``signoff run signoff/cds_cell.toml``. The first
+layout had 2 x 3 storage units per gate and no shields, the second added the
+vss bus between the gate2 and drain buses of the memory row, a supply bus
+between each switch's two sides and 4 x 4 storage units, and the third the
+keep-out and vss shields of the storage stubs in the channel.
+
+.. list-table:: Storage and shielding tried after extraction, worst corner
+   :header-rows: 1
+
+   * - Commit
+     - Storage per gate
+     - Residual
+     - Droop
+     - Write settle
+   * - db21f72
+     - 2 x 3 units, about 270 fF with the memory
+     - +840 nA (ff_cold, 1.4 V)
+     - -1.22 % (ss_cold, 1.0 V)
+     - -0.0033 % (ss_hot)
+   * - f50e94d
+     - 4 x 4 units, about 590 fF
+     - -233 nA (ss_hot, 1.0 V)
+     - -0.517 % (ss_cold, 1.0 V)
+     - -0.0055 % (ff_hot)
+   * - 0587229
+     - 4 x 4 units, shielded stubs
+     - -160 nA (ss_hot, 1.0 V)
+     - -0.358 % (ss_cold, 1.0 V)
+     - -0.0043 % (ss_hot)
 
 The studies below were run outside CI with ``python3 -m primlib.study`` on a
 copy of the project, on the schematic. Each table is copied from the study's
