@@ -14,13 +14,11 @@ reviewers who had no part in it. They checked it against the requirements and
 the locked limits of the specification. The figures below come from their
 schematic probes and are not sign-off figures.
 
-The CDS cell exists as a schematic built from the five primitives, and its
-supply, residual, write-settle, read-settle, drain-shift, pixel-node and idle
-rows have been run on it at the five corners. Those runs are reported in
-doc/cds_cell_schematic.rst, which names the run. A finding closed on the
-schematic is judged again by the same rows after extraction, once the cell is
-laid out. The state of each other finding names the step of the plan that
-will close it.
+The CDS cell is laid out whole from the five primitives, and every row of
+its specification except the array's pattern row is run on its extracted
+netlist at the five corners. Those runs, and the same benches on the
+schematic, are reported in doc/cds_cell_results.rst, which names the runs.
+Each state below names the run or the test that closes the finding.
 
 2 Findings of the design review
 ===============================
@@ -55,8 +53,8 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        Memory 1 at 0 A and at 40 uA gave 0.0659 % and 0.0658 % (tt),
        -0.0456 % and -0.0448 % (ss_cold), 0.1512 % and 0.1485 % (ss_hot),
        -0.0064 % and -0.0065 % (ff_cold), -0.0189 % and -0.0035 %
-       (ff_hot), so the largest difference is 0.015 %. The ``droop`` row
-       after extraction remains.
+       (ff_hot), so the largest difference is 0.015 %. After extraction the
+       ``droop`` row is met, -0.358 % to +0.180 % (run d7f78c7).
    * - 2.2 Shorted cascode caught at one corner only
      - serious
      - With memory 2's cascode shorted, the droop at ``out`` = 1.2 V moved by
@@ -66,7 +64,10 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        added points only tighten the locked row.
      - ``cascode_short`` (must fail ``droop``), and ``droop`` at the three
        output voltages.
-     - Open. Closes in "CDS cell hold".
+     - Closed after extraction. The ``cascode_short`` fault (memory 2's
+       cascode drain joined to its source in the schematic and the layout)
+       moved the droop to -1.41 % to +1.23 %, 11 of 15 points outside, on a
+       patched copy; signoff's faults check runs it in CI.
    * - 2.3 Halved memory width not caught by the residual
      - serious
      - The cascode holds the memory drain within 1.5 mV to 5.3 mV, so the
@@ -79,7 +80,11 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        signoff/pending with both figures.
      - ``memory_w_halved`` (must fail ``residual``), or its pending row with
        the healthy and faulty residuals of a named run.
-     - Open. Closes in "CDS cell hold".
+     - Measured after extraction and not caught, so it is listed in
+       signoff/pending. With memory 1's W halved (in the layout and the
+       schematic, by the ``memory_w_halved`` patch) the residual lay between
+       -99 nA and +194 nA on a patched copy, against -160 nA to +152 nA for
+       the healthy cell (run d7f78c7), inside the 200 nA limit.
    * - 2.4 Break-before-make park switching lets the pixel node fly
      - serious
      - In the 10 ns gaps between the park and write switches the 20 uA pixel
@@ -91,8 +96,8 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        sample switches are separate devices. The ``in`` voltage must stay
        between 0.3 V and 1.6 V on every write bench.
      - Own rows ``vin_min`` and ``vin_max``.
-     - Closed on the schematic. The pixel node stayed between 0.557 V
-       (ff_hot) and 1.286 V (ss_cold) over the frame.
+     - Closed after extraction. The pixel node stayed between 0.616 V
+       (ff_hot) and 1.324 V (ss_hot) over the frame (run d7f78c7).
    * - 3.1 The mirror cannot start within the read at ss_cold
      - serious
      - The gate node, held at ``vdd``, must fall to about 0.46 V on the
@@ -107,8 +112,9 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        ``write_settle`` read through the settled mirror.
      - Closed on the schematic. With the gate held at ``vpb``, a sink of
        3 uA from its replica and 3.7 pF of compensation, the read of
-       memory 1 settled within 236 ns at worst (ss_cold). The write-settle
-       error was at most 0.013 %.
+       memory 1 settled within 236 ns at worst on the schematic and within
+       231 ns after extraction (ss_hot; 198 ns at ss_cold). The write-settle
+       error was at most 0.0043 % after extraction (run d7f78c7).
    * - 3.2 Read settling set against a final value near zero
      - serious
      - With equal samples the final value is the residual (tens of nA), so a
@@ -117,9 +123,9 @@ the five corners, and is judged again by the same rows in "CDS cell layout
      - Read settling is measured with ``r1`` alone, where ``out`` carries
        about 20 uA and 0.5 % is about 100 nA. The limit is 700 ns.
      - Own row ``read_settle``.
-     - Closed on the schematic. The row is measured from the rising edge
+     - Closed after extraction. The row is measured from the rising edge
        of ``r1`` with ``r1`` alone, against a band of 0.5 % of the
-       mirrored 20 uA.
+       mirrored 20 uA, and is met at every corner (run d7f78c7).
    * - 3.3 Residual not judged at the ends of the output compliance
      - serious
      - The uncascoded mirror output (W = 20 um, L = 2 um) moved the residual
@@ -129,10 +135,10 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        1.4 V, which only tightens them. The mirror length is chosen from the
        output slope.
      - ``residual`` and ``step`` at the three output voltages.
-     - Closed on the schematic for ``residual``. With the mirror at
-       W = 40 um, L = 4 um per side the residual lay between -126 nA
-       (ss_hot, 1.0 V) and +153 nA (ff_hot, 1.4 V). ``step`` has no bench
-       yet.
+     - Closed after extraction. With the mirror at W = 40 um, L = 4 um per
+       side the residual lay between -160 nA (ss_hot, 1.0 V) and +152 nA
+       (ss_cold, 1.4 V), and the step error between -0.91 % and -0.21 %
+       (run d7f78c7).
    * - 3.4 The own fault cascode1_short is not caught by the residual
      - serious
      - With memory 1's cascode shorted, its drain moves from 0.99 V to 1.08 V
@@ -143,8 +149,10 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        its read to 20 mV. The residual is still printed.
      - ``cascode1_short`` (must fail ``drain_shift``), and own row
        ``drain_shift``.
-     - Open. Closed by the ``cascode1_short`` fault in "matching and
-       stability".
+     - Closed after extraction by the ``cascode1_short`` fault, which on a
+       patched copy moved the drain shift to 129 mV at tt while the residual
+       stayed between -164 nA and +68 nA; signoff's faults check runs it in
+       CI.
    * - 3.5 Writing into an empty memory dips the pixel node below 0.3 V
      - serious
      - With ``previous_ua`` = 0 the pixel node (about 80 fF) shares its charge
@@ -156,11 +164,14 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        ``vin_min`` stays in force for every other case.
      - Own rows ``vin_min`` and ``vin_min_empty``, and ``write_settle`` at
        ``previous_ua`` = 0.
-     - Closed on the schematic. The write into an empty memory dipped the
-       pixel node to 0.418 V at worst (ff_hot), above 0.3 V, so
-       ``vin_min_empty`` is met and is not a listed miss. A run at tt with
-       a 0.05 ns step gave 0.486 V against 0.486 V, so the bench's step
-       resolves the dip.
+     - Closed after extraction, with a thin margin. With 4 x 4 storage
+       units per gate the write into an empty memory dips the pixel node to
+       0.314 V after extraction (ff_hot, run d7f78c7), so
+       ``vin_min_empty`` is met and is not a listed miss. On the schematic
+       the same write dips to 0.276 V, because the routed pixel node's
+       wiring capacitance is missing there. With 2 x 3 units the schematic
+       gave 0.418 V, and a run at tt with a 0.05 ns step gave 0.486 V
+       against 0.486 V, so the bench's step resolves the dip.
    * - 4.1 The mirror loop oscillates at the size the mismatch budget asks for
      - serious
      - The loop crosses over near 4 Grad/s, far above the gate pole at about
@@ -173,7 +184,12 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        a denser capacitor is found.
      - Own row ``loop`` (at least 45 degrees), compared once with a
        loop-break simulation on the schematic.
-     - Open. Closes in "matching and stability".
+     - Closed after extraction. With 3.7 pF of compensation and a 3 uA
+       sink the loop bench (overshoot of a 0.5 uA step into the mirror
+       input during a read) gave 53.0 to 54.0 degrees (run d7f78c7). At tt
+       on the schematic a loop-broken AC run (voltage injection at the
+       follower gate) gave 52.7 degrees against 53.5 degrees from the step,
+       in tests/test_loop_compare.py.
    * - 4.2 The read does not settle at ss_cold with the gate held at vdd
      - serious
      - With the compensation in place and ``vbn`` fixed at 0.7 V, the sink
@@ -183,7 +199,10 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        14 uA for 50 ns) is kept as a fallback if the hold alone misses the
        start-up budget.
      - Own row ``read_settle`` at ss_cold, from the state the hold leaves.
-     - Open. Closes in "matching and stability".
+     - Closed after extraction. The read settled within 198 ns at ss_cold
+       and 231 ns at worst (ss_hot), with the sink biased from its replica
+       and the gate held at ``vpb`` (run d7f78c7). The start-up current
+       fallback was not needed.
    * - 4.3 The mirror alone uses up the residual limit at the top of the
        compliance
      - serious
@@ -197,7 +216,9 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        at the level of ``out``. The compliance is not narrowed, because that
        would weaken the design.
      - ``residual`` and ``step`` at ``vout`` = 1.0 V, 1.2 V and 1.4 V.
-     - Open. Closes in "CDS cell layout (after extraction)".
+     - Closed after extraction without holding the mirror input at the
+       level of ``out``. W = 40 um, L = 4 um per side brings the residual
+       to -160 nA to +152 nA over the compliance (run d7f78c7).
    * - 4.4 Checked and found within budget
      - none
      - Write settling takes about 6 ns with 300 fF. The ff_hot droop is a
@@ -207,8 +228,12 @@ the five corners, and is judged again by the same rows in "CDS cell layout
      - None needed. CI time remains to be measured.
      - ``write_settle``, ``droop``, ``residual_mc`` and ``supply_current``,
        and the duration that CI prints.
-     - Open. ``residual_mc`` closes in "matching and stability", the other
-       rows in "CDS cell layout (after extraction)".
+     - Closed after extraction (run d7f78c7): write settling -0.0043 % at
+       worst, droop -0.358 % to +0.180 %, residual mean +- 3 sigma -293 nA
+       to +309 nA over 40 samples, supply 43.16 uA. A whole CI run of
+       .ci/run at 20d23d1, faults included, took 529 s on eight cores with
+       52 minutes of processor time; a run on two cores is measured
+       separately and given in doc/cds_cell_results.rst.
 
 3 Cases of the second review
 ============================
@@ -246,9 +271,9 @@ cell's schematic that closes it.
        most 0.1 uA) and ``idle_vpb`` (current into ``vpb`` while ``r1`` is
        low, within 0.1 uA).
      - Own rows ``idle_vdd`` and ``idle_vpb``, and the ``read_settle`` row.
-     - Closed on the schematic. The input PMOS drain, the mirror output,
+     - Closed after extraction. The input PMOS drain, the mirror output,
        the follower drain and the sink are switched off while ``r1`` is low.
        The input node keeps the previous read's voltage on its compensation
        array instead of a replica, because the cell has no pin for one. The
        idle cell drew at most 0.020 uA from ``vdd`` and 0.011 uA from
-       ``vpb`` (ff_hot).
+       ``vpb`` (ff_hot, run d7f78c7).

@@ -124,8 +124,8 @@ def simulate(copy, bench, *options):
     return copy / "build" / "signoff" / f"cds_cell.sim.{bench}" / "spec" / "values.csv"
 
 
-def worst(path, row):
-    """The value of a row with the largest magnitude, and its point."""
+def worst(path, row, lowest=False):
+    """The value of a row with the largest magnitude (or the lowest value), and its point."""
     try:
         with open(path, newline="") as handle:
             found = [(float(line["value"]), line["where"]) for line in csv.DictReader(handle) if line["row"] == row]
@@ -133,6 +133,8 @@ def worst(path, row):
         raise StudyError(f"{path}: {error}") from error
     if not found:
         raise StudyError(f"{path}: no value of {row}")
+    if lowest:
+        return min(found)
     return max(found, key=lambda item: abs(item[0]))
 
 
@@ -143,6 +145,16 @@ def with_storage(listing, rows, columns):
     changed, count = pattern.subn(lambda match: f"{match.group(1)}rows = {rows}, columns = {columns}", listing)
     if count != 1:
         raise StudyError("the cell list has no storage_array_cds entry with rows and columns")
+    return changed
+
+
+def with_mirror(listing, width, length):
+    """A cell list whose pair_inter_cds has the given W and L per side."""
+    pattern = re.compile(r'(name\s*=\s*"pair_inter_cds"\s*\nprimitive\s*=\s*"pair_inter"\s*\n'
+                         r'params\s*=\s*\{[^}]*?)w = [0-9.]+, l = [0-9.]+')
+    changed, count = pattern.subn(lambda match: f"{match.group(1)}w = {width:g}, l = {length:g}", listing)
+    if count != 1:
+        raise StudyError("the cell list has no pair_inter_cds entry with w and l")
     return changed
 
 
@@ -176,25 +188,55 @@ def storage(copy, sizes):
     return header, table
 
 
+def mirror(copy, sizes):
+    listing = copy / "cells" / "cds_cell.toml"
+    original = listing.read_text()
+    table = []
+    try:
+        for width, length in sizes:
+            listing.write_text(with_mirror(original, width, length))
+            build(copy)
+            mean, sigma = spread(simulate(copy, "cds", "--corner", "tt", "--at", "vout=1.2", "--samples", "40"))
+            corners = simulate(copy, "cds", "--samples", "0")
+            residual = worst(corners, "residual")
+            settle = worst(corners, "read_settle")
+            margin = worst(simulate(copy, "loop", "--samples", "0"), "loop", lowest=True)[0]
+            table.append([f"{width:g}", f"{length:g}", f"{width * length:g}", f"{mean - 3 * sigma:.4g}",
+                          f"{mean + 3 * sigma:.4g}", f"{residual[0]:.4g}", residual[1], f"{margin:.3g}",
+                          f"{settle[0]:.3g}", settle[1]])
+    finally:
+        listing.write_text(original)
+    header = ["w_um", "l_um", "area_um2", "mc_low_na", "mc_high_na", "residual_na", "where", "loop_deg",
+              "read_settle_ns", "where"]
+    return header, table
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m primlib.study")
-    parser.add_argument("study", choices=("mismatch", "storage"))
-    parser.add_argument("--size", action="append", default=[], help="storage rows x columns, such as 2x3")
+    parser.add_argument("study", choices=("mismatch", "storage", "mirror"))
+    parser.add_argument("--size", action="append", default=[],
+                        help="storage rows x columns, such as 2x3, or mirror W x L in um, such as 40x4")
     parser.add_argument("--out", required=True, help="CSV of the study's figures")
     args = parser.parse_args(argv)
+    number = float if args.study == "mirror" else int
     try:
-        sizes = [tuple(int(n) for n in size.split("x")) for size in args.size]
+        sizes = [tuple(number(n) for n in size.split("x")) for size in args.size]
     except ValueError:
-        print(f"error: sizes are given as ROWSxCOLUMNS, not {args.size}", file=sys.stderr)
+        print(f"error: sizes are given as AxB, not {args.size}", file=sys.stderr)
         return 2
-    if args.study == "storage" and (not sizes or any(len(size) != 2 for size in sizes)):
-        print("error: the storage study needs one or more --size ROWSxCOLUMNS", file=sys.stderr)
+    if args.study != "mismatch" and (not sizes or any(len(size) != 2 for size in sizes)):
+        print(f"error: the {args.study} study needs one or more --size AxB", file=sys.stderr)
         return 2
     with tempfile.TemporaryDirectory() as folder:
         copy = Path(folder)
         copy_project(Path.cwd(), copy)
         try:
-            header, table = mismatch(copy) if args.study == "mismatch" else storage(copy, sizes)
+            if args.study == "mismatch":
+                header, table = mismatch(copy)
+            elif args.study == "storage":
+                header, table = storage(copy, sizes)
+            else:
+                header, table = mirror(copy, sizes)
         except StudyError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1

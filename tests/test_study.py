@@ -110,3 +110,28 @@ def test_worst_of_a_missing_row_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\nresidual,a,1,nA,schematic\n")
     with pytest.raises(StudyError, match="no value of droop"):
         study.worst(path, "droop")
+
+
+# ============================================================================
+# mirror sizing
+# ============================================================================
+
+def test_mirror_size_is_set_in_the_cell_list():
+    from conftest import ROOT
+    listing = (ROOT / "cells" / "cds_cell.toml").read_text()
+    changed = study.with_mirror(listing, 30, 3.5)
+    assert 'params    = { type = "p", w = 30, l = 3.5, fingers = 4' in changed
+    assert changed.count("w = 30, l = 3.5") == 1
+
+
+def test_mirror_size_without_the_entry_fails():
+    with pytest.raises(StudyError, match="pair_inter_cds"):
+        study.with_mirror('name = "storage_array_cds"\n', 30, 3)
+
+
+@pytest.mark.parametrize("values", [(53.1, 52.9), (52.9, 53.1)])
+def test_lowest_in_either_order(tmp_path, values):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    f"loop,a,{values[0]},deg,schematic\nloop,b,{values[1]},deg,schematic\n")
+    assert study.worst(path, "loop", lowest=True)[0] == 52.9
