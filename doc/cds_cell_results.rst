@@ -1,6 +1,6 @@
-.. ------------------------------------------------------------------------
+.. --------------------------------------------------------
 .. cds_cell_results.rst    CDS cell rows, schematic and extracted
-.. ------------------------------------------------------------------------
+.. --------------------------------------------------------
 .. Written by python3 -m primlib.report from templates/cds_cell_results.rst.j2
 .. and the run named in section 2; not edited.
 
@@ -175,7 +175,7 @@ schematic and the extracted netlist.
    * - ``residual``
      - Charge from the cascode drains into the storage gates: after shielding, 1.07 fF from casc2 to gate2 and 1.22 fF from casc1 to gate1 remain, most of it inside the sample switch, against about 630 fF on each gate. Each drain moves from its write voltage to its read voltage (the mirror input or out), so the stored currents move with vout, in the same sense as the mirror's own output conductance.
    * - ``residual_mc``
-     - The spread is the same on both netlists (sigma about 100 nA). The worst bound changed sign because the sample mean moved from -31 nA to +8 nA, about twice the scatter of a 40-sample mean (16 nA), likely because the extracted netlist orders its devices differently, so the fixed seeds draw other values for them.
+     - The spread is the same on both netlists (sigma about 100 nA). The worst bound changed sign because the sample mean moved from -23 nA to +8 nA, about twice the scatter of a 40-sample mean (16 nA), likely because the extracted netlist orders its devices differently, so the fixed seeds draw other values for them.
    * - ``step``
      - A 1 uA step reads 9 nA short at 1.0 V after extraction, against 4 nA long on the schematic. The cause was not traced; the coupling into gate2 that moves the droop with vout is the likely one.
    * - ``droop``
@@ -858,6 +858,19 @@ written by python3 -m primlib.study storage --size 1x1 --size 2x3 --size 4x4 at 
      - ss_hot vout=1.4
      - 0.0048
      - ff_hot previous_ua=40
+
+4.4 Monte Carlo
+----------------
+
+On the extracted netlist the residual over 40 fixed-seed samples at
+tt and 1.2 V had a mean of 7.66 nA and a sigma of
+100 nA, so mean +- 3 sigma spans
+-293.5 nA to 308.8 nA.
+
+On the schematic netlist the residual over 40 fixed-seed samples at
+tt and 1.2 V had a mean of -22.9 nA and a sigma of
+111 nA, so mean +- 3 sigma spans
+-355.2 nA to 309.3 nA.
 
 5 Probes outside CI
 ===================

@@ -1,12 +1,12 @@
-.. ------------------------------------------------------------------------
+.. --------------------------------------------------------
 .. cds_cell_results.rst    CDS cell rows, schematic and extracted
-.. ------------------------------------------------------------------------
+.. --------------------------------------------------------
 .. Written by python3 -m primlib.report from templates/cds_cell_results.rst.j2
 .. and the run named in section 2; not edited.
 {% set named = {"layout": "extracted", "schematic": "schematic"} %}
 {%- set causes = {
   "residual": "Charge from the cascode drains into the storage gates: after shielding, 1.07 fF from casc2 to gate2 and 1.22 fF from casc1 to gate1 remain, most of it inside the sample switch, against about 630 fF on each gate. Each drain moves from its write voltage to its read voltage (the mirror input or out), so the stored currents move with vout, in the same sense as the mirror's own output conductance.",
-  "residual_mc": "The spread is the same on both netlists (sigma about 100 nA). The worst bound changed sign because the sample mean moved from -31 nA to +8 nA, about twice the scatter of a 40-sample mean (16 nA), likely because the extracted netlist orders its devices differently, so the fixed seeds draw other values for them.",
+  "residual_mc": "The spread is the same on both netlists (sigma about 100 nA). The worst bound changed sign because the sample mean moved from -23 nA to +8 nA, about twice the scatter of a 40-sample mean (16 nA), likely because the extracted netlist orders its devices differently, so the fixed seeds draw other values for them.",
   "step": "A 1 uA step reads 9 nA short at 1.0 V after extraction, against 4 nA long on the schematic. The cause was not traced; the coupling into gate2 that moves the droop with vout is the likely one.",
   "droop": "The same coupling from casc2 into gate2: memory 2's drain moves from its write voltage to vout at the read, which shows as -0.36 % at 1.0 V and +0.18 % at 1.4 V.",
   "vin_min_empty": "The routed pixel node carries more wiring capacitance, so the charge it shares with an empty storage node dips it less. On the schematic the dip reaches 0.276 V at ff_hot, below 0.3 V; the row is judged after extraction, where it is 0.314 V, so its margin is thin.",
@@ -240,6 +240,48 @@ row, and of the settle bench, each at its worst corner and point. The CSV was
 {%- for cell in line %}
    {{ "* -" if loop.first else "  -" }} {{ cell }}
 {%- endfor %}
+{%- endfor %}
+{%- endif %}
+{%- if "mirror" in studies %}
+
+4.3 Mirror sizing
+-----------------
+
+The difference mirror was sized against three rows that pull apart: the
+Monte Carlo residual wants a large gate, the loop's phase margin a small gate
+capacitance, and the residual over the output compliance a low overdrive and
+a long channel. Each size below was run with the same 3 uA sink and 3.7 pF of
+compensation: the residual's mean +- 3 sigma over 40 samples at tt and 1.2 V,
+the worst residual over the corners and output voltages, the lowest phase
+margin and the slowest read. The CSV was {{ studies.mirror.note }}.
+
+.. list-table:: Mirror sizes tried
+   :header-rows: 1
+
+{% for cell in studies.mirror.header %}
+   {{ "* -" if loop.first else "  -" }} {{ cell }}
+{%- endfor %}
+{%- for line in studies.mirror.rows %}
+{%- for cell in line %}
+   {{ "* -" if loop.first else "  -" }} {{ cell }}
+{%- endfor %}
+{%- endfor %}
+{%- endif %}
+{%- set mc = rows | selectattr("name", "equalto", "residual_mc") | first %}
+{%- if mc and mc.summaries %}
+
+4.4 Monte Carlo
+----------------
+{%- for netlist in netlists %}
+{%- set values = mc.points(netlist).values() | list %}
+{%- if values and values[0] | length == 2 %}
+{%- set low = values[0] | min %}{% set high = values[0] | max %}
+
+On the {{ named[netlist] }} netlist the residual over 40 fixed-seed samples at
+tt and 1.2 V had a mean of {{ "%.3g" % ((low + high) / 2) }} nA and a sigma of
+{{ "%.3g" % ((high - low) / 6) }} nA, so mean +- 3 sigma spans
+{{ "%.4g" % low }} nA to {{ "%.4g" % high }} nA.
+{%- endif %}
 {%- endfor %}
 {%- endif %}
 

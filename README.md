@@ -80,7 +80,8 @@ The cell's figures on the schematic and after extraction are in
 doc/cds_cell_results.rst, written by `make results` (a sign-off run, every
 bench once more on the schematic, then the report). The studies behind the
 mirror and storage sizes are run outside CI with `python3 -m primlib.study
-mismatch` and `python3 -m primlib.study storage --size ROWSxCOLUMNS`, and
+mismatch`, `python3 -m primlib.study storage --size ROWSxCOLUMNS` and `python3
+-m primlib.study mirror --size WxL`, and
 their tables are kept in doc/studies/.
 
 ## 5 Benches
