@@ -79,10 +79,14 @@ not built or not met are rows of `signoff/pending`.
 The cell's figures on the schematic and after extraction are in
 doc/cds_cell_results.rst, written by `make results` (a sign-off run, every
 bench once more on the schematic, then the report). The studies behind the
-mirror and storage sizes are run outside CI with `python3 -m primlib.study
-mismatch`, `python3 -m primlib.study storage --size ROWSxCOLUMNS` and `python3
--m primlib.study mirror --size WxL`, and
-their tables are kept in doc/studies/.
+mismatch, storage and mirror sizes are run outside CI, and their tables are
+kept in doc/studies/.
+
+| Study | Command |
+|---|---|
+| residual spread by device group | `python3 -m primlib.study mismatch --out doc/studies/mismatch.csv` |
+| storage sizes | `python3 -m primlib.study storage --size 2x3 --size 4x4 --out doc/studies/storage.csv` |
+| mirror sizes | `python3 -m primlib.study mirror --size 40x4 --out doc/studies/mirror.csv` |
 
 ## 5 Benches
 
