@@ -240,7 +240,11 @@ def main(argv=None):
         except StudyError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
+    described = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    commit = described.stdout.strip() if described.returncode == 0 else "an unknown commit"
+    words = " ".join(sys.argv[1:] if argv is None else argv)
     with open(args.out, "w", newline="") as handle:
+        handle.write(f"# written by python3 -m primlib.study {words} at commit {commit}, on the schematic\n")
         writer = csv.writer(handle)
         writer.writerow(header)
         writer.writerows(table)
