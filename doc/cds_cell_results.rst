@@ -859,6 +859,69 @@ written by python3 -m primlib.study storage --size 1x1 --size 2x3 --size 4x4 at 
      - 0.0048
      - ff_hot previous_ua=40
 
+4.3 Mirror sizing
+-----------------
+
+The difference mirror was sized against three rows that pull apart: the
+Monte Carlo residual wants a large gate, the loop's phase margin a small gate
+capacitance, and the residual over the output compliance a low overdrive and
+a long channel. Each size below was run with the same 3 uA sink and 3.7 pF of
+compensation: the residual's mean +- 3 sigma over 40 samples at tt and 1.2 V,
+the worst residual over the corners and output voltages, the lowest phase
+margin and the slowest read. The CSV was written by python3 -m primlib.study mirror --size 20x2 --size 30x3 --size 40x4 at commit 9ae9ef9, on the schematic.
+
+.. list-table:: Mirror sizes tried
+   :header-rows: 1
+
+
+   * - w_um
+     - l_um
+     - area_um2
+     - mc_low_na
+     - mc_high_na
+     - residual_na
+     - where
+     - loop_deg
+     - read_settle_ns
+     - where
+   * - 20
+     - 2
+     - 40
+     - -714.8
+     - 592.4
+     - -249.4
+     - ss_hot vout=1.0
+     - 75.4
+     - 99
+     - ff_hot
+   * - 30
+     - 3
+     - 90
+     - -473
+     - 412
+     - -150.2
+     - ss_hot vout=1.0
+     - 65
+     - 155
+     - ff_hot
+   * - 40
+     - 4
+     - 160
+     - -355.2
+     - 309.3
+     - -125
+     - ss_hot vout=1.0
+     - 52.8
+     - 236
+     - ss_cold
+
+
+W = 20 um, L = 2 um misses the residual over the compliance on the schematic
+already, because its output conductance is the largest. W = 30 um, L = 3 um
+meets every row with more phase margin, but leaves 50 nA of residual margin
+on the schematic, and extraction took 35 nA from the W = 40 um, L = 4 um
+mirror at the same point. W = 40 um, L = 4 um is kept.
+
 4.4 Monte Carlo
 ----------------
 

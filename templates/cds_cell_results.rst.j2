@@ -266,6 +266,13 @@ margin and the slowest read. The CSV was {{ studies.mirror.note }}.
    {{ "* -" if loop.first else "  -" }} {{ cell }}
 {%- endfor %}
 {%- endfor %}
+
+
+W = 20 um, L = 2 um misses the residual over the compliance on the schematic
+already, because its output conductance is the largest. W = 30 um, L = 3 um
+meets every row with more phase margin, but leaves 50 nA of residual margin
+on the schematic, and extraction took 35 nA from the W = 40 um, L = 4 um
+mirror at the same point. W = 40 um, L = 4 um is kept.
 {%- endif %}
 {%- set mc = rows | selectattr("name", "equalto", "residual_mc") | first %}
 {%- if mc and mc.summaries %}
