@@ -94,27 +94,27 @@ def step_overshoot(times, values, start, end):
     return max(0.0, peak), step
 
 
+def waveform(folder, window_file, wave_file):
+    """Window (start, end) and the time and value columns a deck wrote."""
+    folder = Path(folder)
+    window = read_columns(folder / window_file, 2)
+    if len(window) != 1:
+        raise MeasureError(f"{folder / window_file}: expected one line")
+    rows = read_columns(folder / wave_file, 2)
+    return window[0], [r[0] for r in rows], [r[1] for r in rows]
+
+
 def loop_margin(folder):
     """Phase margin from the deck's loop_step.txt and loop_window.txt."""
-    folder = Path(folder)
-    window = read_columns(folder / "loop_window.txt", 2)
-    if len(window) != 1:
-        raise MeasureError(f"{folder / 'loop_window.txt'}: expected one line")
-    start, end = window[0]
-    rows = read_columns(folder / "loop_step.txt", 2)
-    overshoot, _ = step_overshoot([r[0] for r in rows], [r[1] for r in rows], start, end)
+    (start, end), times, values = waveform(folder, "loop_window.txt", "loop_step.txt")
+    overshoot, _ = step_overshoot(times, values, start, end)
     return phase_margin(overshoot)
 
 
 def read_settle(folder):
     """Read settling of memory 1, from the deck's read_settle.txt and read_window.txt."""
-    folder = Path(folder)
-    window = read_columns(folder / "read_window.txt", 2)
-    if len(window) != 1:
-        raise MeasureError(f"{folder / 'read_window.txt'}: expected one line")
-    start, end = window[0]
-    rows = read_columns(folder / "read_settle.txt", 2)
-    settle, _ = settle_time([r[0] for r in rows], [r[1] for r in rows], start, end)
+    (start, end), times, values = waveform(folder, "read_window.txt", "read_settle.txt")
+    settle, _ = settle_time(times, values, start, end)
     return settle
 
 

@@ -138,24 +138,26 @@ def worst(path, row, lowest=False):
     return max(found, key=lambda item: abs(item[0]))
 
 
+def with_params(listing, name, primitive, old, new):
+    """A cell list whose entry name has the parameter text old replaced by new."""
+    pattern = re.compile(rf'(name\s*=\s*"{name}"\s*\nprimitive\s*=\s*"{primitive}"\s*\n'
+                         rf'params\s*=\s*\{{[^}}]*?){old}')
+    changed, count = pattern.subn(lambda match: match.group(1) + new, listing)
+    if count != 1:
+        raise StudyError(f"the cell list has no {name} entry with {old}")
+    return changed
+
+
 def with_storage(listing, rows, columns):
     """A cell list whose storage_array_cds has the given rows and columns."""
-    pattern = re.compile(r'(name\s*=\s*"storage_array_cds"\s*\nprimitive\s*=\s*"storage_array"\s*\n'
-                         r'params\s*=\s*\{[^}]*?)rows = \d+, columns = \d+')
-    changed, count = pattern.subn(lambda match: f"{match.group(1)}rows = {rows}, columns = {columns}", listing)
-    if count != 1:
-        raise StudyError("the cell list has no storage_array_cds entry with rows and columns")
-    return changed
+    return with_params(listing, "storage_array_cds", "storage_array", r"rows = \d+, columns = \d+",
+                       f"rows = {rows}, columns = {columns}")
 
 
 def with_mirror(listing, width, length):
     """A cell list whose pair_inter_cds has the given W and L per side."""
-    pattern = re.compile(r'(name\s*=\s*"pair_inter_cds"\s*\nprimitive\s*=\s*"pair_inter"\s*\n'
-                         r'params\s*=\s*\{[^}]*?)w = [0-9.]+, l = [0-9.]+')
-    changed, count = pattern.subn(lambda match: f"{match.group(1)}w = {width:g}, l = {length:g}", listing)
-    if count != 1:
-        raise StudyError("the cell list has no pair_inter_cds entry with w and l")
-    return changed
+    return with_params(listing, "pair_inter_cds", "pair_inter", r"w = [0-9.]+, l = [0-9.]+",
+                       f"w = {width:g}, l = {length:g}")
 
 
 def mismatch(copy):

@@ -274,7 +274,8 @@ meets every row with more phase margin, but leaves 50 nA of residual margin
 on the schematic, and extraction took 35 nA from the W = 40 um, L = 4 um
 mirror at the same point. W = 40 um, L = 4 um is kept.
 {%- endif %}
-{%- set mc = rows | selectattr("name", "equalto", "residual_mc") | first %}
+{%- set found = rows | selectattr("name", "equalto", "residual_mc") | list %}
+{%- set mc = found[0] if found else none %}
 {%- if mc and mc.summaries %}
 
 4.4 Monte Carlo

@@ -2,7 +2,6 @@
 # conftest.py    shared fixtures of the primitive tests
 # ----------------------------------------------------------------------------
 
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -14,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
-from primlib import report  # noqa: E402  (needs ROOT on the path)
+from primlib import report, study  # noqa: E402  (needs ROOT on the path)
 
 
 def load_case(name):
@@ -34,22 +33,12 @@ def instances():
 # runs of the benches on a built copy of the project
 # ============================================================================
 
-COPIED = ["benches", "cells", "primlib", "signoff", "templates", "pyproject.toml"]
-
-
 @pytest.fixture(scope="session")
 def project(tmp_path_factory):
     """A copy of the project with its cells built, so runs here touch nothing else."""
     copy = tmp_path_factory.mktemp("project")
-    for name in COPIED:
-        source = ROOT / name
-        if source.is_dir():
-            shutil.copytree(source, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy(source, copy / name)
-    built = subprocess.run([sys.executable, "-m", "primlib.build", "cells/cds_cell.toml"], cwd=copy,
-                           capture_output=True, text=True, timeout=900)
-    assert built.returncode == 0, built.stderr
+    study.copy_project(ROOT, copy)
+    study.build(copy)
     return copy
 
 

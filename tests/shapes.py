@@ -50,3 +50,21 @@ def tap_reach(layout, tap):
 
     return max(min(reach(r.x0, r.x1, x0, x1), reach(r.y0, r.y1, y0, y1))
                for r in layout.rects if r.layer in DIFFUSION)
+
+
+def subcircuits(text):
+    """Each subcircuit's ports and element lines, by name."""
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            current = words[1]
+            found[current] = (words[2:], [])
+        elif words[0] == ".ends":
+            current = None
+        else:
+            assert current, f"line outside a subcircuit: {line}"
+            found[current][1].append(words)
+    return found

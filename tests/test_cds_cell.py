@@ -9,6 +9,7 @@ from collections import Counter
 
 import pytest
 from conftest import ROOT
+from shapes import subcircuits
 
 from primlib import build, cds_cell, netlist
 from primlib.params import ParameterError
@@ -27,24 +28,6 @@ def listing():
 def rendered():
     checked, blocks = build.load(ROOT / "cells" / "cds_cell.toml")
     return dict(build.render_blocks(checked, blocks))
-
-
-def subcircuits(text):
-    """Each subcircuit's ports and instance lines, by name."""
-    found, current = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            current = words[1]
-            found[current] = (words[2:], [])
-        elif words[0] == ".ends":
-            current = None
-        else:
-            assert current, f"line outside a subcircuit: {line}"
-            found[current][1].append(words)
-    return found
 
 
 def instances(lines):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 from conftest import ROOT
-from shapes import covered, gates
+from shapes import covered, gates, subcircuits
 
 from primlib import build, cds_cell
 from primlib.channel import (GATE_MARGIN, KEEP_OUT, SAME_STORAGE, STUB, STUB_PITCH, TRACK_PITCH, Pin, RouteError,
@@ -28,23 +28,6 @@ def block():
     layout, info = cds_cell.layout(name, sizes, build.block_parts(checked, made, cells))
     schematic = dict(build.render_blocks(checked, blocks))[name]
     return layout, info, schematic
-
-
-def subcircuits(text):
-    """Ports and element lines of each subcircuit."""
-    found, current = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            current = words[1]
-            found[current] = (words[2:], [])
-        elif words[0] == ".ends":
-            current = None
-        else:
-            found[current][1].append(words)
-    return found
 
 
 def flat_devices(cells, name):
