@@ -232,8 +232,9 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        worst, droop -0.358 % to +0.180 %, residual mean +- 3 sigma -293 nA
        to +309 nA over 40 samples, supply 43.16 uA. A whole CI run of
        .ci/run at 20d23d1, faults included, took 529 s on eight cores with
-       52 minutes of processor time; a run on two cores is measured
-       separately and given in doc/cds_cell_results.rst.
+       52 minutes of processor time. At 9ae9ef9 on a clean clone held to two
+       cores (taskset), .ci/run took 1525 s, of which the 40 Monte Carlo
+       runs spanned 388 s, within the 45 minutes budgeted.
 
 3 Cases of the second review
 ============================
