@@ -63,7 +63,7 @@ the ring works as a tap.
 | `switch_dummy` | `type` (`n`, `p` or `cmos`), `w`, `l` | `switch_dummy_cds`: cmos, W = 1 um, L = 0.15 um |
 | `guard_ring` | `ring` (`ptap` or `ntap`), `inner_w`, `inner_h`, `width` | `guard_ring_cds_n` and `guard_ring_cds_p` |
 | `pair_inter` | `type` (`n` or `p`), `w`, `l`, `fingers`, `pattern` (`ABBA` or `ABAB`), `dummies`, `gates` | `pair_inter_cds`: the PMOS difference mirror, W = 40 um, L = 4 um per side in 4 fingers, ABBA, common gate |
-| `storage_array` | `w`, `l`, `rows`, `columns`, `plate` (`vss` or `pin`) | `storage_array_cds`: 2 x 3 units of W = 2 um, L = 2 um on each memory gate; `storage_array_comp`: 2 x 6 units of W = 10 um, L = 4 um on the mirror input |
+| `storage_array` | `w`, `l`, `rows`, `columns`, `plate` (`vss` or `pin`) | `storage_array_cds`: 4 x 4 units of W = 2 um, L = 2 um on each memory gate; `storage_array_comp`: 2 x 6 units of W = 10 um, L = 4 um on the mirror input |
 
 The CDS cell (`cds_cell`) is built from these instances. Its schematic is
 rendered by the template `templates/cds_cell.spice.j2`, with the sizes of its
@@ -105,13 +105,13 @@ make-before-break with 2 ns edges, behind a shortened previous frame) and
 
 | Path | Contents |
 |---|---|
-| `primlib/` | rules, Tcl writer, device rows, one module per primitive and per block, build entry point, the read-settle measurement and the report writer |
+| `primlib/` | rules, Tcl writer, device rows, one module per primitive and per block, the channel router, build entry point, the bench measurements, the report writer, the studies and the Monte Carlo timing |
 | `templates/` | Jinja2 SPICE templates, one per primitive and block, and the report templates |
 | `benches/` | ngspice decks of the CDS cell and their shared includes |
 | `cells/` | parameter sets of the cells that are built |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `doc/` | the design review table and the CDS cell's schematic report |
-| `tests/` | pytest tests, with the inputs written here in `tests/cases/` |
+| `doc/` | the design review table, the CDS cell's results report and the studies' tables in `doc/studies/` |
+| `tests/` | pytest tests, with the inputs written here in `tests/cases/` and the fault patches in `tests/faults/` |
 
 Built files go to `build/`. GDS, extracted netlists and waveforms are never
 committed.
