@@ -100,6 +100,9 @@ make-before-break with 2 ns edges, behind a shortened previous frame) and
 | `cds` | `idd_ua` (one per phase of the frame), `residual_na`, `drain_shift_mv` (one per memory), `idle_vdd_ua`, `idle_vpb_ua`, and `read_settle_ns` from a second run with memory 1 read alone, computed by `python3 -m primlib.measure read_settle` |
 | `settle` | `error_pct` of each memory, a 200 ns write against a 2 us write, at `previous_ua` = 0 and 40 |
 | `write` | `vin_min_v`, `vin_max_v` and `vin_min_empty_v`, the pixel node range over the frame |
+| `step` | `error_pct`, the output change for a step of `step_ua` between the samples, residual subtracted |
+| `droop` | `droop_pct`, the current memory 2 alone delivers after `t_hold` (10 us) against the current it held |
+| `loop` | `phase_margin_deg`, from the overshoot of a 0.5 uA step into the mirror input during a read, computed by `python3 -m primlib.measure loop` |
 
 ## 6 Repository
 
