@@ -78,23 +78,16 @@ def shares(sigmas):
 def run_variant(copy, keep):
     """Residual spread at tt, vout 1.2 V, with mismatch only in the subcircuits of keep."""
     netlist = copy / "build" / "spice" / "cds_cell.spice"
-    original = netlist.read_text()
-    if keep is not None:
-        netlist.write_text(quiet_except(original, keep))
     bias = copy / "build" / "spice" / "cds_bias.spice"
-    bias_text = bias.read_text()
+    originals = {path: path.read_text() for path in (netlist, bias)}
     if keep is not None:
-        bias.write_text(DEVICE.sub(lambda match: f"{match.group(1)} {QUIET}", bias_text))
+        netlist.write_text(quiet_except(originals[netlist], keep))
+        bias.write_text(quiet_except(originals[bias], []))
     try:
-        done = subprocess.run(["signoff", "sim", "signoff/cds_cell.toml", "cds", "--schematic", "--corner", "tt",
-                               "--at", "vout=1.2", "--samples", "40"], cwd=copy, capture_output=True, text=True,
-                              timeout=3600)
-        if done.returncode != 0:
-            raise StudyError(f"signoff sim failed: {done.stdout[-1000:]}{done.stderr[-1000:]}")
-        return spread(copy / "build" / "signoff" / "cds_cell.sim.cds" / "spec" / "values.csv")
+        return spread(simulate(copy, "cds", "--corner", "tt", "--at", "vout=1.2", "--samples", "40"))
     finally:
-        netlist.write_text(original)
-        bias.write_text(bias_text)
+        for path, text in originals.items():
+            path.write_text(text)
 
 
 def copy_project(root, folder):

@@ -135,3 +135,9 @@ def test_lowest_in_either_order(tmp_path, values):
     path.write_text("row,where,value,unit,netlist\n"
                     f"loop,a,{values[0]},deg,schematic\nloop,b,{values[1]},deg,schematic\n")
     assert study.worst(path, "loop", lowest=True)[0] == 52.9
+
+
+def test_no_group_kept_quiets_every_transistor():
+    quiet = study.quiet_except(NETLIST, [])
+    devices = [line for line in quiet.splitlines() if "sky130_fd_pr__" in line]
+    assert len(devices) == 3 and all(line.endswith(study.QUIET) for line in devices)
