@@ -2,7 +2,8 @@
 # __init__.py    argpixel-primlib layout primitives for sky130A
 # ----------------------------------------------------------------------------
 
-from . import cds_cell, guard_ring, mirror_ncas, pair_inter, storage_array, switch_dummy
+from .blocks import cds_cell
+from .primitives import guard_ring, mirror_ncas, pair_inter, storage_array, switch_dummy
 
 PRIMITIVES = {
     "mirror_ncas": mirror_ncas,

@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from . import BLOCKS, PRIMITIVES, netlist, params
-from .channel import RouteError
+from .blocks.channel import RouteError
 from .layout import tcl
 
 

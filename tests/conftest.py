@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
-from primlib import report, study  # noqa: E402  (needs ROOT on the path)
+from primlib.report import results as report  # noqa: E402  (needs ROOT on the path)
+from primlib.study import sizing as study  # noqa: E402
 
 
 def load_case(name):

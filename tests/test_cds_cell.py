@@ -11,7 +11,8 @@ import pytest
 from conftest import ROOT
 from shapes import subcircuits
 
-from primlib import build, cds_cell, netlist
+from primlib import build, netlist
+from primlib.blocks import cds_cell
 from primlib.params import ParameterError
 
 NFET = "sky130_fd_pr__nfet_01v8"

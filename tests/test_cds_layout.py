@@ -10,8 +10,9 @@ import pytest
 from conftest import ROOT
 from shapes import covered, gates, subcircuits
 
-from primlib import build, cds_cell
-from primlib.channel import (GATE_MARGIN, KEEP_OUT, SAME_STORAGE, STUB, STUB_PITCH, TRACK_PITCH, Pin, RouteError,
+from primlib import build
+from primlib.blocks import cds_cell
+from primlib.blocks.channel import (GATE_MARGIN, KEEP_OUT, SAME_STORAGE, STUB, STUB_PITCH, TRACK_PITCH, Pin, RouteError,
                              Stub, place_stubs, route)
 from primlib.layout import tcl
 

@@ -9,7 +9,7 @@ from conftest import load_case
 from shapes import covered, extent, gates, ring_inside, tap_reach
 
 from primlib import PRIMITIVES
-from primlib.pair_inter import sequence
+from primlib.primitives.pair_inter import sequence
 
 VARIANTS = load_case("variants.toml")
 

@@ -6,8 +6,8 @@ import math
 
 import pytest
 
-from primlib import measure
-from primlib.measure import MeasureError, settle_time
+from primlib.measure import waveform as measure
+from primlib.measure.waveform import MeasureError, settle_time
 
 STEP = 1e-9
 START = 14.5e-6

@@ -8,8 +8,8 @@ import shutil
 import pytest
 from conftest import CASES, ROOT
 
-from primlib import report
-from primlib.report import ReportError, Row
+from primlib.report import results as report
+from primlib.report.results import ReportError, Row
 
 RUN = CASES / "report"
 CONFIG = "tests/cases/report/config.toml"

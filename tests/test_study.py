@@ -4,8 +4,8 @@
 
 import pytest
 
-from primlib import study
-from primlib.study import StudyError
+from primlib.study import sizing as study
+from primlib.study.sizing import StudyError
 
 NETLIST = """* cell
 .subckt top a b vss

@@ -6,8 +6,8 @@ import os
 
 import pytest
 
-from primlib import timing
-from primlib.timing import TimingError
+from primlib.report import timing
+from primlib.report.timing import TimingError
 
 
 def make_run(spec, name, start, end):

@@ -2,10 +2,10 @@
 # storage_array.py    array of MOS-gate storage capacitors
 # ----------------------------------------------------------------------------
 
-from . import params, rules
-from .assemble import draw_buses, place_rows, strap, wrap
-from .device import Row, bus_above, bus_below
-from .layout import Layout
+from .. import params, rules
+from ..assemble import draw_buses, place_rows, strap, wrap
+from ..device import Row, bus_above, bus_below
+from ..layout import Layout
 
 SCHEMA = [
     params.Length("w", 0.42, 10, kit_low=0.42),

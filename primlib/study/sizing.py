@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# study.py    mismatch share by group, and storage sizing
+# sizing.py    mismatch share by group, and storage and mirror sizing
 # ----------------------------------------------------------------------------
 
 import argparse

@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, field
 
-from . import rules
+from .. import rules
 
 STUB = rules.VIA2 + 2 * rules.VIA2_M3
 STUB_PITCH = STUB + rules.M3_SPACE

@@ -2,10 +2,10 @@
 # pair_inter.py    interdigitated differential pair with end dummies
 # ----------------------------------------------------------------------------
 
-from . import params
-from .assemble import draw_buses, place_rows, wrap
-from .device import Row, bus_above, bus_below
-from .layout import Layout
+from .. import params
+from ..assemble import draw_buses, place_rows, wrap
+from ..device import Row, bus_above, bus_below
+from ..layout import Layout
 
 SCHEMA = [
     params.Choice("type", ("n", "p")),

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# measure.py    figures computed from bench waveforms after a run
+# waveform.py    figures read from bench waveforms
 # ----------------------------------------------------------------------------
 
 import math

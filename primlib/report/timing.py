@@ -41,7 +41,7 @@ def summary(runs):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python3 -m primlib.timing build/signoff/NAME/spec", file=sys.stderr)
+        print("usage: python3 -m primlib.report.timing build/signoff/NAME/spec", file=sys.stderr)
         return 2
     try:
         count, span, total = summary(sample_runs(argv[0]))

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# report.py    result tables from a signoff run's figures
+# results.py    result tables from a signoff run's figures
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -12,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from .netlist import environment
+from ..netlist import environment
 
 
 class ReportError(RuntimeError):

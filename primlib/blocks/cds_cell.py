@@ -4,13 +4,13 @@
 
 from dataclasses import dataclass
 
-from . import params, rules
-from .assemble import RING_WIDTH, draw_buses, place_rows, wrap
+from .. import params, rules
+from ..assemble import RING_WIDTH, draw_buses, place_rows, wrap
 from .channel import STUB, TRACK, TRACK_END, TRACK_PITCH, Pin, RouteError, route
-from .device import Row, bus_above, bus_below, row_width
-from .layout import Layout
-from .ring import strips
-from .switch_dummy import GROUP_GAP
+from ..device import Row, bus_above, bus_below, row_width
+from ..layout import Layout
+from ..ring import strips
+from ..primitives.switch_dummy import GROUP_GAP
 
 # primitive instance each role of the block is built from
 ROLES = {

@@ -2,11 +2,11 @@
 # guard_ring.py    guard ring primitive around an inner box
 # ----------------------------------------------------------------------------
 
-from . import params, rules
-from .assemble import draw_buses, place_rows
-from .device import Row, bus_above, bus_below
-from .layout import Layout
-from .ring import draw_ring
+from .. import params, rules
+from ..assemble import draw_buses, place_rows
+from ..device import Row, bus_above, bus_below
+from ..layout import Layout
+from ..ring import draw_ring
 
 SCHEMA = [
     params.Choice("ring", ("ptap", "ntap")),

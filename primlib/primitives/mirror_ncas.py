@@ -2,10 +2,10 @@
 # mirror_ncas.py    cascoded NMOS mirror with end dummies
 # ----------------------------------------------------------------------------
 
-from . import params, rules
-from .assemble import draw_buses, place_rows, strap, wrap
-from .device import Row, bus_above, bus_below, row_width
-from .layout import Layout
+from .. import params, rules
+from ..assemble import draw_buses, place_rows, strap, wrap
+from ..device import Row, bus_above, bus_below, row_width
+from ..layout import Layout
 
 SCHEMA = [
     params.Length("w_mem", 0.42, 40, kit_low=0.42),

@@ -2,10 +2,10 @@
 # switch_dummy.py    switch with half-size charge-cancel dummy
 # ----------------------------------------------------------------------------
 
-from . import params, rules
-from .assemble import RING_WIDTH, draw_buses, place_rows, wrap
-from .device import Row, bus_above, bus_below, row_width
-from .layout import Layout
+from .. import params, rules
+from ..assemble import RING_WIDTH, draw_buses, place_rows, wrap
+from ..device import Row, bus_above, bus_below, row_width
+from ..layout import Layout
 
 SCHEMA = [
     params.Choice("type", ("n", "p", "cmos")),

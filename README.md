@@ -68,8 +68,8 @@ the ring works as a tap.
 The CDS cell (`cds_cell`) is built from these instances. Its schematic is
 rendered by the template `templates/cds_cell.spice.j2`, with the sizes of its
 own devices in the `[[block]]` entry of `cells/cds_cell.toml`, and its layout
-by `primlib/cds_cell.py`. The layout places every instance whole, in its own
-guard ring, in two rows that face a routing channel (`primlib/channel.py`):
+by `primlib/blocks/cds_cell.py`. The layout places every instance whole, in its own
+guard ring, in two rows that face a routing channel (`primlib/blocks/channel.py`):
 each net leaves its instance on a metal 3 stub and runs along the channel on a
 metal 2 track, and the storage nets are shielded by vss on both sides. The
 same `[[block]]` entry renders `cds_bias`, the column bias that the benches
