@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------
+# hand.py    hand calculations of the primitives' figures
+# ----------------------------------------------------------------------------
+
+import math
+
+# ============================================================================
+# Kit constants
+# ============================================================================
+
+# sky130A combined continuous models, nshort_model and pshort_model of
+# nfet_01v8 and pfet_01v8, and the matching constants of models_global
+EPS0       = 8.854e-12     # F/m
+EPSROX     = 3.9
+EPSSI      = 11.7
+Q          = 1.602e-19     # C
+KT_Q       = 0.02585       # V at 27 C
+NI         = 1.0e16        # m^-3
+
+TOXE_N     = 4.148e-9      # m
+DLC_N      = 9.87908e-9    # m
+CGSO_N     = 2.449068e-10  # F/m, cgdo equal
+NDEP_N     = 1.7e23        # m^-3
+
+MISMATCH_VTH = {"n": 3.356e-3, "p": 5.856e-3}   # V um, per device
+
+
+def cox(toxe):
+    """Oxide capacitance per area in F/m2."""
+    return EPS0 * EPSROX / toxe
+
+
+# ============================================================================
+# storage_array
+# ============================================================================
+
+def storage_unit_ff(w, l):
+    """One unit in strong inversion: channel under the oxide and both overlaps, in fF."""
+    w_m, l_m = w * 1e-6, l * 1e-6
+    channel = cox(TOXE_N) * w_m * (l_m - 2 * DLC_N)
+    overlap = 2 * CGSO_N * w_m
+    return (channel + overlap) * 1e15
+
+
+def storage_cap_ff(w, l, rows, columns):
+    """Gate capacitance of an array in strong inversion, in fF."""
+    return rows * columns * storage_unit_ff(w, l)
+
+
+def depletion_floor_ff(w, l, rows, columns):
+    """Gate capacitance below threshold: oxide in series with the widest depletion, plus overlaps, in fF."""
+    phi = 2 * KT_Q * math.log(NDEP_N / NI)
+    depth = math.sqrt(2 * EPSSI * EPS0 * phi / (Q * NDEP_N))
+    depletion = EPSSI * EPS0 / depth
+    series = cox(TOXE_N) * depletion / (cox(TOXE_N) + depletion)
+    w_m, l_m = w * 1e-6, l * 1e-6
+    unit = series * w_m * (l_m - 2 * DLC_N) + 2 * CGSO_N * w_m
+    return rows * columns * unit * 1e15
