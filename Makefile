@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CELLS   := cells/cds_cell.toml
+CELLS   := cells/cds_cell.toml cells/primlib.toml
 CONFIG  := signoff/cds_cell.toml
+SWEEP   := signoff/primlib.toml
 BENCHES := cds settle write step droop loop
 STUDIES := $(foreach study,$(wildcard doc/studies/*.csv),--study $(basename $(notdir $(study)))=$(study))
 DEPENDS := $(shell $(PYTHON) -c "import shlex, tomllib; print(' '.join(shlex.quote(d) for d in tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
-.PHONY: all setup cells signoff schematic report results test check clean
+.PHONY: all setup cells signoff sweep datasheet schematic report results test check clean
 
 all: setup cells signoff
 
@@ -25,12 +26,22 @@ setup:
 # ============================================================================
 
 cells:
-	$(PYTHON) -m primlib.build $(CELLS)
+	for cells in $(CELLS); do $(PYTHON) -m primlib.build $$cells || exit 1; done
 
 # the report names the commit that the run started from
 signoff: cells
 	git describe --always --dirty > build/signoff_commit.txt 2>/dev/null || echo unknown > build/signoff_commit.txt
 	signoff run $(CONFIG)
+
+# the primitive sweep, then its figures against their hand calculations
+sweep: cells
+	git describe --always --dirty > build/signoff_primlib_commit.txt 2>/dev/null || echo unknown > build/signoff_primlib_commit.txt
+	signoff run $(SWEEP)
+	$(PYTHON) -m primlib.measure.compare build/signoff/primlib
+
+# rewrites the primitives' datasheet from the last sweep
+datasheet:
+	$(PYTHON) -m primlib.report.datasheet --out doc/primitives.rst
 
 # every bench once more on the schematic, for the side-by-side report; a
 # row missed there is a result, a run without a value is not
@@ -57,9 +68,10 @@ results: signoff schematic
 test:
 	$(PYTHON) -m pytest
 
+# both sign-off runs go ahead when the first fails, and either fails the check
 check: setup
 	$(MAKE) test
-	$(MAKE) signoff
+	status=0; $(MAKE) signoff || status=1; $(MAKE) sweep || status=1; exit $$status
 
 clean:
 	rm -rf build

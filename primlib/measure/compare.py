@@ -41,6 +41,8 @@ class Comparison:
 COMPARISONS = [
     Comparison("storage_cap", "tt vgate=1.4",
                lambda p: hand.storage_cap_ff(p["w"], p["l"], p["rows"], p["columns"]), 0.8, 1.1),
+    Comparison("mirror_rout", "tt", lambda p: hand.mirror_chord_mohm(), 0.67, 1.5),
+    Comparison("mirror_copy_error", "tt", lambda p: hand.mirror_copy_error_pct(), 0.67, 1.5),
 ]
 
 

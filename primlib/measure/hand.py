@@ -56,3 +56,39 @@ def depletion_floor_ff(w, l, rows, columns):
     w_m, l_m = w * 1e-6, l * 1e-6
     unit = series * w_m * (l_m - 2 * DLC_N) + 2 * CGSO_N * w_m
     return rows * columns * unit * 1e15
+
+
+# ============================================================================
+# mirror_ncas
+# ============================================================================
+
+# mirror_ncas_common at 20 uA with vcasc at 1.40 V and the output at 1.2 V:
+# small-signal values of the output side from the tt operating point of the
+# schematic, since the square law gives no usable output conductance
+MIRROR_INPUT    = 20e-6      # A
+MIRROR_OUTPUT   = 1.2        # V
+MIRROR_VGS      = 1.0514     # V, memory gate, which is also the input node
+MIRROR_GM       = 251.1e-6   # S, cascode
+MIRROR_GMBS     = 43.35e-6   # S, cascode
+MIRROR_GDS_CAS  = 2.443e-6   # S
+MIRROR_GDS_MEM  = 2.207e-6   # S
+
+# the chord from 0.8 V to 1.6 V, against the slope at 1.2 V, from the
+# memory's falling drain margin towards the low end
+MIRROR_CHORD = 0.8
+
+
+def mirror_rout_mohm():
+    """Output resistance at 1.2 V: ro_cas + ro_mem + (gm + gmbs) ro_cas ro_mem, in Mohm."""
+    cascode, memory = 1 / MIRROR_GDS_CAS, 1 / MIRROR_GDS_MEM
+    return (cascode + memory + (MIRROR_GM + MIRROR_GMBS) * cascode * memory) / 1e6
+
+
+def mirror_chord_mohm():
+    """Output resistance as the chord from 0.8 V to 1.6 V, in Mohm."""
+    return MIRROR_CHORD * mirror_rout_mohm()
+
+
+def mirror_copy_error_pct():
+    """Output current above the input, in %, from the drain step between the two sides."""
+    return 100 * (MIRROR_OUTPUT - MIRROR_VGS) / (mirror_rout_mohm() * 1e6 * MIRROR_INPUT)

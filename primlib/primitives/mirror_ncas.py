@@ -33,8 +33,10 @@ def ports(p):
 def memory_sequence(fingers):
     """Devices (1 or 2) under each gate and the net of each diffusion.
 
-    Even counts are common-centroid pairs sharing a drain (ABBA), odd
-    counts start and end on a single finger with its drain at the end.
+    Even counts are laid as two-finger units that share a drain, in the
+    order 1 2 2 1 1 2 ..., so a count that is a multiple of four is
+    common-centroid (AABBBBAA) and two or six fingers are not (AABB).
+    Odd counts start and end on a single finger with its drain at the end.
     """
     pattern = (1, 2, 2, 1)
     if fingers % 2 == 0:

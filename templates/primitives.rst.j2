@@ -1,0 +1,183 @@
+.. --------------------------------------------------------
+.. primitives.rst    datasheet of the layout primitives
+.. --------------------------------------------------------
+.. Written by python3 -m primlib.report.datasheet from templates/primitives.rst.j2
+.. and the sign-off run named in section 1; not edited.
+{%- set titles = {
+  "mirror_ncas": "Cascoded NMOS mirror (mirror_ncas)",
+  "pair_inter": "Interdigitated differential pair (pair_inter)",
+  "switch_dummy": "Switch with charge-cancel dummy (switch_dummy)",
+  "storage_array": "MOS-gate storage array (storage_array)",
+  "guard_ring": "Guard ring (guard_ring)",
+} %}
+{%- set order = ["mirror_ncas", "pair_inter", "switch_dummy", "storage_array", "guard_ring"] %}
+
+===========================
+argpixel-primlib primitives
+===========================
+
+1 Library
+=========
+
+The library holds five sky130A layout primitives for the analog front ends of
+pixel sensors. Each is its own cell, drawn by Python as Magic Tcl from
+diffusion, poly, contacts, local interconnect and metal, and each has a SPICE
+netlist rendered from its own Jinja2 template, so the layout and the
+schematic come from one parameter set through separate code. No kit macro or
+device PCell is used. Devices are ``sky130_fd_pr__nfet_01v8`` and
+``sky130_fd_pr__pfet_01v8``.
+
+Every primitive is drawn inside its own guard ring, which is the only tap of
+its bulk, so a cell placed alone is tapped and a missing ring shows in LVS.
+Ports are labelled on metal 2 buses that cross the whole cell, and the ring
+is the supply port on metal 1.
+
+Parameters are checked before anything is drawn or written. Lengths are in
+um on the {{ grid }} nm grid. A value below the kit's minimum, off the grid or
+outside the generator's range stops the build with an error that names the
+cell, the parameter and the allowed range, and no file is written.
+
+Every figure in this datasheet comes from one run of ``{{ run.command }}``
+at commit {{ run.commit }} (signoff {{ run.version }}, verdict
+{{ run.verdict }}), which signs off every sweep variant for DRC, LVS and
+extraction and runs each characterisation bench on the extracted
+netlist at the five corners below. Mismatch figures are taken at tt over 40
+fixed-seed samples.
+
+The corners of every row are listed in the table below.
+
+=========  =======  ======  ========  ==========  =========
+Corner     Process  Supply  Temp      Resistors   Capacitors
+=========  =======  ======  ========  ==========  =========
+tt         tt       1.8 V   27 C      typical     typical
+ss_cold    ss       1.8 V   -20 C     high        high
+ss_hot     ss       1.8 V   85 C      high        high
+ff_cold    ff       1.8 V   -20 C     low         low
+ff_hot     ff       1.8 V   85 C      low         low
+=========  =======  ======  ========  ==========  =========
+
+Each figure's limit is the value this datasheet guarantees. It was set from
+the hand calculation of its section before the corner runs and is never
+eased. The hand value at one point is compared with the extracted figure at
+tt by ``python3 -m primlib.measure.compare``, which fails when the ratio
+leaves its band. Every band lies inside 0.5 to 2, so a factor of 2 or a
+swapped sign fails.
+{% for kind in order if kind in primitives %}
+{%- set section = primitives[kind] %}
+{%- set number = loop.index + 1 %}
+{%- import "primitives/" ~ kind ~ ".rst.j2" as text %}
+
+{{ number }} {{ titles[kind] }}
+{{ "=" * (titles[kind] | length + (number | string | length) + 1) }}
+
+{{ number }}.1 Design
+{{ "-" * ((number | string | length) + 9) }}
+
+{{ text.design() }}
+
+{{ number }}.2 Parameters
+{{ "-" * ((number | string | length) + 13) }}
+
+The parameters are listed below with the error that a value just past the
+upper end of the range gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Range
+     - Value tried
+     - Error
+{%- for parameter in section.parameters %}
+   * - ``{{ parameter.name }}``
+     - {{ parameter.unit or "-" }}
+     - {{ parameter.allowed }}
+     - {{ parameter.value }}
+     - {{ parameter.error }}
+{%- endfor %}
+
+{{ number }}.3 Pins
+{{ "-" * ((number | string | length) + 7) }}
+
+{{ text.pins() }}
+
+{{ number }}.4 Sweep variants
+{{ "-" * ((number | string | length) + 17) }}
+
+The variants below were signed off in the run of section 1. Width and height
+are those of the drawn cell, ring included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Parameters
+     - Width x height (um)
+     - Area (um2)
+     - DRC
+     - LVS
+     - Extraction
+{%- for variant in section.variants %}
+   * - ``{{ variant.name }}``
+     - {{ variant.params }}
+     - {{ "%.2f" % variant.width }} x {{ "%.2f" % variant.height }}
+     - {{ "%.1f" % variant.area }}
+     - {{ variant.checks.drc }}
+     - {{ variant.checks.lvs }}
+     - {{ variant.checks.pex }}
+{%- endfor %}
+
+{{ number }}.5 Figures
+{{ "-" * ((number | string | length) + 10) }}
+
+{% if section.rows -%}
+{{ text.bench() }}
+{% for row in section.rows %}
+Row ``{{ row.name }}`` on ``{{ row.cell }}``: {{ row.about }}. Limit: {{ row.limit }}.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+{%- for corner in corners %}
+     - {{ corner }}
+{%- endfor %}
+{%- for point in row.points %}
+   * - {{ point.point }}
+{%- for corner in corners %}
+     - {{ point.corners[corner] or "-" }}
+{%- endfor %}
+{%- endfor %}
+{% endfor %}
+{{ number }}.6 Hand calculation
+{{ "-" * ((number | string | length) + 19) }}
+
+{{ text.hand(hand) }}
+
+The comparison below is the one ``python3 -m primlib.measure.compare`` made
+on the run of section 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Point
+     - Hand
+     - Extracted
+     - Ratio
+     - Band
+     - Result
+{%- for comparison in section.comparisons %}
+   * - ``{{ comparison.row }}``
+     - {{ comparison.point }}
+     - {{ comparison.hand }}
+     - {{ comparison.simulated }}
+     - {{ comparison.ratio }}
+     - {{ comparison.band }}
+     - {{ "agrees" if comparison.passed else "disagrees" }}
+{%- endfor %}
+{%- else -%}
+{{ text.bench() }}
+{%- endif %}
+{% endfor %}
