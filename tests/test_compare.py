@@ -147,3 +147,16 @@ def test_storage_unit_is_oxide_area_and_two_overlaps():
 def test_depletion_floor_lies_well_below_inversion():
     floor = hand.depletion_floor_ff(2, 2, 4, 4)
     assert 0.1 < floor / hand.storage_cap_ff(2, 2, 4, 4) < 0.25
+
+
+def test_pair_offset_follows_the_gate_area_of_a_side():
+    assert hand.pair_offset_3sigma_mv("p", 40, 4, 4) == pytest.approx(3 * 5.856 / (40 * 4) ** 0.5 * 2 ** 0.5, rel=1e-9)
+    assert hand.pair_offset_3sigma_mv("p", 40, 4, 2) == pytest.approx(hand.pair_offset_3sigma_mv("p", 40, 4, 4))
+    assert hand.pair_offset_3sigma_mv("n", 40, 4, 4) == pytest.approx(1.123, abs=1e-3)
+    assert hand.pair_offset_3sigma_mv("p", 10, 1, 1) == pytest.approx(2 * hand.pair_offset_3sigma_mv("p", 40, 1, 1))
+
+
+def test_mirror_output_resistance_and_copy_error():
+    assert hand.mirror_rout_mohm() == pytest.approx(55.47, abs=0.01)
+    assert hand.mirror_chord_mohm() == pytest.approx(0.8 * hand.mirror_rout_mohm())
+    assert hand.mirror_copy_error_pct() == pytest.approx(100 * 0.1486 / (55.47e6 * 20e-6), rel=1e-3)

@@ -43,6 +43,10 @@ COMPARISONS = [
                lambda p: hand.storage_cap_ff(p["w"], p["l"], p["rows"], p["columns"]), 0.8, 1.1),
     Comparison("mirror_rout", "tt", lambda p: hand.mirror_chord_mohm(), 0.67, 1.5),
     Comparison("mirror_copy_error", "tt", lambda p: hand.mirror_copy_error_pct(), 0.67, 1.5),
+    Comparison("pair_p_offset", "tt, 3sigma of 40 samples",
+               lambda p: hand.pair_offset_3sigma_mv(p["type"], p["w"], p["l"], p["fingers"]), 0.7, 1.4, "3sigma"),
+    Comparison("pair_n_offset", "tt, 3sigma of 40 samples",
+               lambda p: hand.pair_offset_3sigma_mv(p["type"], p["w"], p["l"], p["fingers"]), 0.7, 1.4, "3sigma"),
 ]
 
 

@@ -92,3 +92,25 @@ def mirror_chord_mohm():
 def mirror_copy_error_pct():
     """Output current above the input, in %, from the drain step between the two sides."""
     return 100 * (MIRROR_OUTPUT - MIRROR_VGS) / (mirror_rout_mohm() * 1e6 * MIRROR_INPUT)
+
+
+# ============================================================================
+# pair_inter
+# ============================================================================
+
+def mismatch_factor(kind, w, l):
+    """Geometry factor on the nfet's threshold mismatch term; the pfet has none."""
+    if kind == "p":
+        return 1.0
+    return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+
+
+def pair_offset_3sigma_mv(kind, w, l, fingers):
+    """Three sigma of the input offset of a pair with w x l a side in fingers, in mV.
+
+    Each finger draws its own threshold shift, so a side of n fingers has
+    sigma / sqrt(n), and the pair the root sum of its two sides.
+    """
+    finger = w / fingers
+    sigma = MISMATCH_VTH[kind] * mismatch_factor(kind, finger, l) / math.sqrt(finger * l)
+    return 3e3 * sigma * math.sqrt(2 / fingers)
