@@ -144,7 +144,7 @@ def test_a_row_on_a_cell_outside_the_sweep_fails(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text('[[spec]]\nname = "storage_cap"\nfigure = "s.c"\ncell = "cds_cell"\nmin = 1\n')
     with pytest.raises(DatasheetError, match="not a sweep variant"):
-        datasheet.figure_rows(config, {"storage_array_cds": "storage_array"}, {"storage_cap": {"": {"tt": [1.0]}}})
+        datasheet.figure_rows(config, {"storage_array_memory": "storage_array"}, {"storage_cap": {"": {"tt": [1.0]}}})
 
 
 def test_main_fails_without_a_commit(tmp_path, monkeypatch):
@@ -152,3 +152,10 @@ def test_main_fails_without_a_commit(tmp_path, monkeypatch):
     assert datasheet.main(["--run", str(run_folder(tmp_path)), "--commit", str(tmp_path / "none"),
                            "--out", str(tmp_path / "out.rst")]) == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_an_area_that_is_not_a_number_fails(tmp_path):
+    report = json.loads((CASE / "report.json").read_text())
+    report["figures"]["guard_ring_p.area_um2"] = "406"
+    with pytest.raises(DatasheetError, match="no area for guard_ring_p"):
+        gathered(tmp_path, report=report)

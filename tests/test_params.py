@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import tomllib
 
 import pytest
 from conftest import CASES, ROOT
@@ -256,3 +257,13 @@ def test_build_fails_without_the_kit(tmp_path, monkeypatch):
     out = tmp_path / "out"
     assert build.main([str(ROOT / "cells" / "cds_cell.toml"), "--out", str(out)]) == 2
     assert not any((out / "gds").glob("*.gds"))
+
+
+def test_the_cell_lists_share_no_name():
+    # both lists build into build/, so a shared name would let one overwrite the other
+    names = {}
+    for listing in ("cds_cell.toml", "primlib.toml"):
+        with open(ROOT / "cells" / listing, "rb") as handle:
+            entries = tomllib.load(handle)
+        names[listing] = {entry["name"] for entry in entries.get("cell", []) + entries.get("block", [])}
+    assert not names["cds_cell.toml"] & names["primlib.toml"]

@@ -8,7 +8,7 @@ storage: gate capacitance of a storage array against its plate
 
 * gate driven by a 1 V AC source on its DC level, plate and body on vss
 vgate gate 0 dc {vgate} ac 1
-xdut gate 0 storage_array_cds
+xdut gate 0 storage_array_memory
 
 .csparam omega = {2*3.141592653589793*frequency}
 .csparam f_ac  = {frequency}

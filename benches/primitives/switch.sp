@@ -19,6 +19,8 @@ meas tran held avg v(hold) from=15n to=20n
 
 * step times everything on the hold node, 100 fF and the cell's own share
 let charge = (held - tracked) * ac1.hold_cap * 1e15
+let capacitance = ac1.hold_cap * 1e15
+echo "hold_cap_ff = $&capacitance"
 echo "charge_fc = $&charge"
 .endc
 .end

@@ -12,8 +12,9 @@
 vside a    0 {va}
 chold hold 0 {c_hold}
 
-* opening edge; with clocked = 0 the dummy gate stays at 0 V, its level
-* while the switch is closed, so only the switch's own charge is measured
+* opening edge
+* clocked = 0 holds the dummy gate at 0 V, its level while the switch is
+* closed, so only the switch's own charge is measured
 von   on   0 pwl(0 {vdd} {t_open} {vdd} {t_open+tr} 0)
 von_b on_b 0 pwl(0 0     {t_open} 0     {t_open+tr} {clocked*vdd})
 

@@ -181,8 +181,8 @@ def gather(config, cells, run, commit_name, comparisons=None):
         module = PRIMITIVES[kind]
         layout, _ = module.layout(name, module.check(name, given))
         x0, y0, x1, y1 = layout.bbox()
-        area = figures.get(f"{name}.area_um2", {}).get("value")
-        if area is None:
+        area = figures.get(f"{name}.area_um2")
+        if isinstance(area, bool) or not isinstance(area, (int, float)):
             raise DatasheetError(f"the run gives no area for {name}")
         section = primitives.setdefault(kind, {"variants": [], "parameters": parameter_rows(kind, given)})
         section["variants"].append({

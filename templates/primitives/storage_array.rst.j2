@@ -29,7 +29,7 @@ Pin        Function
 {%- endmacro %}
 
 {% macro bench() -%}
-The bench ``storage`` holds the gate of ``storage_array_cds`` (the CDS
+The bench ``storage`` holds the gate of ``storage_array_memory`` (the CDS
 cell's memory-gate storage, 4 x 4 units of W = 2 um, L = 2 um, plate on vss)
 at a DC level and reads the gate current of a 1 V AC source at 1 MHz. The
 capacitance is the imaginary part of the admittance over the angular

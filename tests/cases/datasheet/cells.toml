@@ -5,7 +5,7 @@
 kit = "sky130A"
 
 [[cell]]
-name      = "storage_array_cds"
+name      = "storage_array_memory"
 primitive = "storage_array"
 params    = { w = 2, l = 2, rows = 4, columns = 4, plate = "vss" }
 

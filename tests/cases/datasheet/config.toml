@@ -7,7 +7,7 @@ include = "signoff/primlib.limits.toml"
 [[spec]]
 name   = "storage_cap"
 figure = "storage.cap_ff"
-cell   = "storage_array_cds"
+cell   = "storage_array_memory"
 min    = 430
 max    = 590
 unit   = "fF"
