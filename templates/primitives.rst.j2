@@ -153,7 +153,7 @@ Row ``{{ row.name }}`` on ``{{ row.cell }}``: {{ row.about }}. Limit: {{ row.lim
 {{ number }}.6 Hand calculation
 {{ "-" * ((number | string | length) + 19) }}
 
-{{ text.hand(hand) }}
+{{ text.hand(hand, switch) }}
 
 The comparison below is the one ``python3 -m primlib.measure.compare`` made
 on the run of section 1.

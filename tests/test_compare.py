@@ -160,3 +160,46 @@ def test_mirror_output_resistance_and_copy_error():
     assert hand.mirror_rout_mohm() == pytest.approx(55.47, abs=0.01)
     assert hand.mirror_chord_mohm() == pytest.approx(0.8 * hand.mirror_rout_mohm())
     assert hand.mirror_copy_error_pct() == pytest.approx(100 * 0.1486 / (55.47e6 * 20e-6), rel=1e-3)
+
+
+# ============================================================================
+# switch model
+# ============================================================================
+
+def test_switch_threshold_rises_with_the_hold_voltage():
+    from primlib.measure import switch_hand
+    low, high = (switch_hand.threshold(switch_hand.NFET_SWITCH, vsb) for vsb in (0.0, 0.6))
+    assert 0.4 < low < high < low + 0.4
+
+
+def test_static_nfet_charge_is_negative_and_between_its_limits():
+    from primlib.measure import switch_hand
+    channel, overlap = switch_hand.gate(switch_hand.NFET_SWITCH)
+    charge = switch_hand.charge_static_n(0.6)
+    assert charge == pytest.approx(-0.549, abs=1e-3)
+
+    # the slow edge returns part of the half channel, the overlap couples the whole swing at most
+    assert -(channel / 2 + overlap * switch_hand.VDD) * 1e15 < charge < -overlap * switch_hand.VDD * 1e15 * 0.5
+
+
+def test_a_switch_that_cannot_conduct_couples_its_overlap_alone():
+    from primlib.measure import switch_hand
+    overlap = switch_hand.gate(switch_hand.NFET_SWITCH)[1]
+    assert switch_hand.switch_charge(switch_hand.NFET_SWITCH, 1.5, 104e-15) == pytest.approx(overlap * 1.8)
+
+
+def test_cmos_on_resistance_is_below_either_half():
+    from primlib.measure import switch_hand
+    assert switch_hand.ron(0.3) == pytest.approx(1011, abs=1)
+    n = switch_hand.channel(switch_hand.NFET_SWITCH, 1.8 - 0.9, 0.9)["resistance"]
+    p = switch_hand.channel(switch_hand.PFET_SWITCH, 0.9, 0.9)["resistance"]
+    assert switch_hand.ron(0.9) == pytest.approx(n * p / (n + p))
+    assert switch_hand.ron(0.9) < min(n, p)
+
+
+def test_every_comparison_names_a_row_and_a_sweep_cell():
+    rows = compare.row_cells(CONFIG)
+    params = compare.cell_params(CELLS)
+    for comparison in compare.COMPARISONS:
+        assert rows[comparison.row] in params
+        assert comparison.where.startswith("tt")

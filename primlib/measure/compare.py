@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import hand
+from . import hand, switch_hand
 
 
 class CompareError(RuntimeError):
@@ -47,6 +47,10 @@ COMPARISONS = [
                lambda p: hand.pair_offset_3sigma_mv(p["type"], p["w"], p["l"], p["fingers"]), 0.7, 1.4, "3sigma"),
     Comparison("pair_n_offset", "tt, 3sigma of 40 samples",
                lambda p: hand.pair_offset_3sigma_mv(p["type"], p["w"], p["l"], p["fingers"]), 0.7, 1.4, "3sigma"),
+
+    # the switch model holds the binned constants of W = 1 um, L = 0.15 um only
+    Comparison("switch_n_charge_static", "tt clocked=0 va=0.6", lambda p: switch_hand.charge_static_n(0.6), 0.65, 1.5),
+    Comparison("switch_ron_low", "tt vcm=0.3", lambda p: switch_hand.ron(0.3), 0.65, 1.5),
 ]
 
 

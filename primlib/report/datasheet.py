@@ -13,7 +13,7 @@ from pathlib import Path
 import jinja2
 
 from .. import PRIMITIVES, params, rules
-from ..measure import compare, hand
+from ..measure import compare, hand, switch_hand
 from ..netlist import environment
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -207,7 +207,8 @@ def gather(config, cells, run, commit_name, comparisons=None):
 
     run_text = {"command": f"signoff run {config}", "commit": commit_name, "version": report.get("version"),
                 "verdict": report.get("verdict")}
-    return {"primitives": primitives, "run": run_text, "corners": CORNERS, "grid": rules.GRID, "hand": hand}
+    return {"primitives": primitives, "run": run_text, "corners": CORNERS, "grid": rules.GRID, "hand": hand,
+            "switch": switch_hand}
 
 
 def render(context, template="primitives.rst.j2"):

@@ -36,5 +36,5 @@ net only through the tap, so a ring that did not tap would leave the bulk on
 a net of its own and fail LVS.
 {%- endmacro %}
 
-{% macro hand(hand) -%}
+{% macro hand(hand, switch) -%}
 {%- endmacro %}

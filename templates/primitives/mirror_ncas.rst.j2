@@ -52,7 +52,7 @@ so the memories stay saturated (1.327 V at ss_hot), and at most
 10 mV at ff_hot with the output at 0.8 V.
 {%- endmacro %}
 
-{% macro hand(hand) -%}
+{% macro hand(hand, switch) -%}
 The output resistance of the cascode is
 ro_cas + ro_mem + (gm_cas + gmbs_cas) ro_cas ro_mem. The square law gives no
 usable output conductance, so gm, gmbs and gds are those of the output side

@@ -46,7 +46,7 @@ abs(Vth_a) - abs(Vth_b). Each row takes 40 fixed-seed mismatch samples at
 every corner and judges the mean minus and plus 3 sigma.
 {%- endmacro %}
 
-{% macro hand(hand) -%}
+{% macro hand(hand, switch) -%}
 In the kit's combined models the only mismatch of nfet_01v8 and pfet_01v8
 is a threshold shift of A / sqrt(w l) on every finger, with
 A = {{ "%.3f" % (hand.MISMATCH_VTH["p"] * 1e3) }} mV um for the pfet and

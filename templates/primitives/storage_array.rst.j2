@@ -37,7 +37,7 @@ frequency, so it holds the units, their overlaps and the extracted wiring on
 the gate.
 {%- endmacro %}
 
-{% macro hand(hand) -%}
+{% macro hand(hand, switch) -%}
 In strong inversion each unit gives its oxide capacitance over the channel,
 Cox W (L - 2 dlc), and the overlap of both sides, 2 cgso W. The kit's
 nfet_01v8 has toxe = {{ "%.3f" % (hand.TOXE_N * 1e9) }} nm, so Cox =

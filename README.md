@@ -21,19 +21,25 @@ Two commands do all the set-up on a fresh machine, from the root of a clone.
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, builds every cell into `build/` and runs `signoff run signoff/cds_cell.toml` |
-| `make check` | installs the Python packages, runs the pytest tests and the sign-off run, exactly as CI does (`.ci/run`) |
+| `make check` | installs the Python packages, runs the pytest tests and both sign-off runs, the CDS cell's and then the primitive sweep's, exactly as CI does (`.ci/run`) |
 
 `make cells` builds the layouts and netlists alone, and `make test` runs the
-tests alone. `make results` signs off, runs every bench once more on the
+tests alone. `make sweep` signs off the primitive sweep and compares its
+figures with their hand calculations, and `make datasheet` then rewrites
+doc/primitives.rst from that run. `make results` signs off, runs every bench once more on the
 schematic and writes doc/cds_cell_results.rst; `make report` rewrites that
 file from the last runs.
 
 ## 2 Sign-off
 
 Sign-off is the `signoff` command installed on the machine, a tool that the
-project needs and does not contain. The project configures it in
-`signoff/cds_cell.toml`, which includes the locked specification
-`signoff/cds_cell.limits.toml`. Only a run whose last line is `SIGNOFF PASS`
+project needs and does not contain. The project configures it in two files,
+each of which includes the locked file of its name. `signoff/cds_cell.toml`
+signs off the CDS cell and its primitive instances against the locked
+specification `signoff/cds_cell.limits.toml`. `signoff/primlib.toml` signs
+off the primitive sweep at the locked corners of `signoff/primlib.limits.toml`
+and holds the primitives' own characterisation rows. CI runs both whole and
+fails when either fails. Only a run whose last line is `SIGNOFF PASS`
 is signed off. While any item is open the run ends in `SIGNOFF OPEN`, and each
 open item is a row of `signoff/pending` with its reason, which CI prints.
 
@@ -52,16 +58,19 @@ The tools below must be on the machine. The Python packages are listed in
 
 ## 4 Cells
 
-The primitives built so far are listed below. Each is signed off on its own
-inside its guard ring, so its bulk is tapped. A guard ring is signed off
-around one minimum device whose bulk only the ring taps, so LVS shows that
-the ring works as a tap.
+The primitives are listed below. Each is signed off on its own inside its
+guard ring, so its bulk is tapped. A guard ring is signed off around one
+minimum device whose bulk only the ring taps, so LVS shows that the ring
+works as a tap. Their parameters, ranges, pins, sweep variants and measured
+figures are in the primitives' datasheet, doc/primitives.rst, written by
+`make datasheet` from a sweep run. The 29 sweep variants are listed in
+`cells/primlib.toml`.
 
 | Primitive | Parameters | Instance for the CDS cell |
 |---|---|---|
 | `mirror_ncas` | `w_mem`, `l_mem`, `w_cas`, `l_cas`, `fingers`, `dummies`, `gates` (`common` or `split`) | `mirror_ncas_cds`: memories W = 3 um, L = 4 um, cascodes W = 4 um, L = 0.5 um, 2 fingers, 1 dummy each end, split gates |
 | `switch_dummy` | `type` (`n`, `p` or `cmos`), `w`, `l` | `switch_dummy_cds`: cmos, W = 1 um, L = 0.15 um |
-| `guard_ring` | `ring` (`ptap` or `ntap`), `inner_w`, `inner_h`, `width` | `guard_ring_cds_n` and `guard_ring_cds_p` |
+| `guard_ring` | `ring` (`ptap` or `ntap`), `inner_w`, `inner_h`, `width` | `guard_ring_cds_n` and `guard_ring_cds_p`, signed off with the cell's instances |
 | `pair_inter` | `type` (`n` or `p`), `w`, `l`, `fingers`, `pattern` (`ABBA` or `ABAB`), `dummies`, `gates` | `pair_inter_cds`: the PMOS difference mirror, W = 40 um, L = 4 um per side in 4 fingers, ABBA, common gate |
 | `storage_array` | `w`, `l`, `rows`, `columns`, `plate` (`vss` or `pin`) | `storage_array_cds`: 4 x 4 units of W = 2 um, L = 2 um on each memory gate; `storage_array_comp`: 2 x 6 units of W = 10 um, L = 4 um on the mirror input |
 
@@ -104,16 +113,32 @@ make-before-break with 2 ns edges, behind a shortened previous frame) and
 | `droop` | `droop_pct`, the current memory 2 alone delivers after `t_hold` (10 us) against the current it held |
 | `loop` | `phase_margin_deg`, from the overshoot of a 0.5 uA step into the mirror input during a read, computed by `python3 -m primlib.measure loop` |
 
+The primitives' characterisation benches are in `benches/primitives/`, each
+run on the extracted netlist of one named sweep variant.
+
+| Bench | Variant | Figures |
+|---|---|---|
+| `mirror` | `mirror_ncas_common` | `copy_error_pct` at an output of 1.2 V and `rout_mohm` from 0.8 V to 1.6 V, 20 uA in |
+| `pair_p`, `pair_n` | `pair_inter_p_cds`, `pair_inter_n_split` | `offset_mv`, 40 fixed-seed mismatch samples at every corner |
+| `switch`, `switch_n` | `switch_dummy_cmos`, `switch_dummy_n` | `charge_fc` left on a 100 fF hold node at 0.6 V and 1.2 V, the NMOS dummy clocked or static |
+| `switch_ron` | `switch_dummy_cmos` | `ron_ohm` at 0.3 V, 0.9 V and 1.5 V |
+| `storage` | `storage_array_memory` | `cap_ff` at a gate voltage of 0.6 V, 1.0 V and 1.4 V |
+
 ## 6 Repository
 
 | Path | Contents |
 |---|---|
-| `primlib/` | rules, Tcl writer, device rows, one module per primitive and per block, the channel router, build entry point, the bench measurements, the report writer, the studies and the Monte Carlo timing |
-| `templates/` | Jinja2 SPICE templates, one per primitive and block, and the report templates |
-| `benches/` | ngspice decks of the CDS cell and their shared includes |
+| `primlib/` | rules, Tcl writer, device rows, netlist rendering and the build entry point |
+| `primlib/primitives/` | one module per primitive |
+| `primlib/blocks/` | the CDS cell and its channel router |
+| `primlib/measure/` | figures computed from bench output, the hand calculations and their comparison with a run |
+| `primlib/report/` | the CDS cell's results report, the primitives' datasheet and the Monte Carlo timing |
+| `primlib/study/` | the sizing studies run outside CI |
+| `templates/` | Jinja2 SPICE templates, one per primitive and block, and the report and datasheet templates |
+| `benches/` | ngspice decks of the CDS cell and their shared includes, and in `benches/primitives/` those of the primitives |
 | `cells/` | parameter sets of the cells that are built |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `doc/` | the design review table, the CDS cell's results report and the studies' tables in `doc/studies/` |
+| `doc/` | the design review table, the CDS cell's results report, the primitives' datasheet and the studies' tables in `doc/studies/` |
 | `tests/` | pytest tests, with the inputs written here in `tests/cases/` and the fault patches in `tests/faults/` |
 
 Built files go to `build/`. GDS, extracted netlists and waveforms are never
