@@ -135,6 +135,8 @@ are those of the drawn cell, ring included.
 {{ text.bench() }}
 {% for row in section.rows %}
 Row ``{{ row.name }}`` on ``{{ row.cell }}``: {{ row.about }}. Limit: {{ row.limit }}.
+{% if row.met %}Met at every point. {% else %}Missed, and listed in ``signoff/pending``. {% endif -%}
+The worst figure: {{ row.verdict }}.
 
 .. list-table::
    :header-rows: 1

@@ -102,7 +102,7 @@ def test_a_spread_reads_low_to_high_in_either_order(tmp_path, lines):
     values = datasheet.read_values(folder / "spec" / "values.csv")
     config = tmp_path / "config.toml"
     config.write_text('[[spec]]\nname = "x"\nfigure = "b.x_mv"\ncell = "c"\nmin = -3\nmax = 3\n')
-    rows = datasheet.figure_rows(config, {"c": "pair_inter"}, values)
+    rows = datasheet.figure_rows(config, {"c": "pair_inter"}, values, {"x": {"status": "pass", "text": "met"}})
     assert rows["pair_inter"][0]["points"][0]["corners"]["tt"] == "-1.500 to 2.500"
 
 
@@ -144,7 +144,7 @@ def test_a_row_on_a_cell_outside_the_sweep_fails(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text('[[spec]]\nname = "storage_cap"\nfigure = "s.c"\ncell = "cds_cell"\nmin = 1\n')
     with pytest.raises(DatasheetError, match="not a sweep variant"):
-        datasheet.figure_rows(config, {"storage_array_memory": "storage_array"}, {"storage_cap": {"": {"tt": [1.0]}}})
+        datasheet.figure_rows(config, {"storage_array_memory": "storage_array"}, {"storage_cap": {"": {"tt": [1.0]}}}, {})
 
 
 def test_main_fails_without_a_commit(tmp_path, monkeypatch):
@@ -158,4 +158,19 @@ def test_an_area_that_is_not_a_number_fails(tmp_path):
     report = json.loads((CASE / "report.json").read_text())
     report["figures"]["guard_ring_p.area_um2"] = "406"
     with pytest.raises(DatasheetError, match="no area for guard_ring_p"):
+        gathered(tmp_path, report=report)
+
+
+@pytest.mark.parametrize("status, words", [("pass", "Met at every point"), ("fail", "Missed, and listed")])
+def test_each_row_carries_its_verdict(tmp_path, status, words):
+    report = json.loads((CASE / "report.json").read_text())
+    report["checks"]["spec"]["items"][0]["status"] = status
+    assert words in datasheet.render(gathered(tmp_path, report=report))
+
+
+@pytest.mark.parametrize("items", [[], [{"name": "storage_cap", "status": "skipped", "text": ""}]])
+def test_a_row_without_a_verdict_fails(tmp_path, items):
+    report = json.loads((CASE / "report.json").read_text())
+    report["checks"]["spec"]["items"] = items
+    with pytest.raises(DatasheetError, match="no verdict"):
         gathered(tmp_path, report=report)

@@ -149,8 +149,8 @@ def limit_text(entry):
     return ", ".join(parts) + (f" {entry['unit']}" if entry.get("unit") else "")
 
 
-def figure_rows(config, kinds, values):
-    """Own rows of the configuration with their values, by primitive."""
+def figure_rows(config, kinds, values, verdicts):
+    """Own rows of the configuration with their values and verdicts, by primitive."""
     made = {}
     for entry in load_toml(config).get("spec", []):
         cell = entry.get("cell")
@@ -159,13 +159,17 @@ def figure_rows(config, kinds, values):
         found = values.get(entry["name"])
         if not found:
             raise DatasheetError(f"row {entry['name']} has no extracted value in the run")
+        verdict = verdicts.get(entry["name"])
+        if verdict is None or verdict.get("status") not in ("pass", "fail"):
+            raise DatasheetError(f"row {entry['name']} has no verdict in the run's spec check")
         points = []
         for point, by_corner in found.items():
             texts = {corner: " to ".join(number(v) for v in sorted(by_corner[corner])) if corner in by_corner
                      else "" for corner in CORNERS}
             points.append({"point": point or "-", "corners": texts})
         made.setdefault(kinds[cell], []).append({"name": entry["name"], "cell": cell, "about": entry.get("about", ""),
-                                                 "limit": limit_text(entry), "points": points})
+                                                 "limit": limit_text(entry), "points": points,
+                                                 "met": verdict["status"] == "pass", "verdict": verdict["text"]})
     return made
 
 
@@ -191,7 +195,8 @@ def gather(config, cells, run, commit_name, comparisons=None):
             "checks": cell_checks(checks, name), "ports": " ".join(module.ports(module.check(name, given))),
         })
 
-    rows = figure_rows(config, kinds, values)
+    verdicts = {item.get("name"): item for item in checks.get("spec", {}).get("items", [])}
+    rows = figure_rows(config, kinds, values, verdicts)
     owners = compare.row_cells(config)
     judged = compare.judge(compare.COMPARISONS if comparisons is None else comparisons, owners,
                            compare.cell_params(cells), compare.read_values(Path(run) / "spec" / "values.csv"))
