@@ -3,13 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import csv
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import runs
 from . import hand, switch_hand
 
 
@@ -59,11 +58,7 @@ COMPARISONS = [
 # ============================================================================
 
 def load_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CompareError(f"{path}: {error}") from error
+    return runs.load_toml(path, CompareError)
 
 
 def row_cells(config):
@@ -83,16 +78,8 @@ def cell_params(listing):
 
 def read_values(path):
     """Extracted-netlist values of a run's values.csv, by row and point."""
-    try:
-        with open(path, newline="") as handle:
-            table = list(csv.DictReader(handle))
-    except OSError as error:
-        raise CompareError(f"cannot read {path}: {error}") from error
-    wanted = {"row", "where", "value", "unit", "netlist"}
-    if not table or set(table[0]) != wanted:
-        raise CompareError(f"{path}: expected the columns {', '.join(sorted(wanted))}")
     values = {}
-    for number, line in enumerate(table, start=2):
+    for number, line in runs.values_table(path, CompareError):
         if line["netlist"] != "layout":
             continue
         try:

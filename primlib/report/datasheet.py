@@ -3,16 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import csv
 import json
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import jinja2
 
-from .. import PRIMITIVES, params, rules
+from .. import PRIMITIVES, params, rules, runs
 from ..measure import compare, hand, switch_hand
 from ..netlist import environment
 
@@ -25,11 +23,7 @@ class DatasheetError(RuntimeError):
 
 
 def load_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{path}: {error}") from error
+    return runs.load_toml(path, DatasheetError)
 
 
 def number(value):
@@ -106,15 +100,8 @@ def split_where(where):
 
 def read_values(path):
     """Extracted values by row, point and corner."""
-    try:
-        with open(path, newline="") as handle:
-            table = list(csv.DictReader(handle))
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from error
-    if not table or set(table[0]) != {"row", "where", "value", "unit", "netlist"}:
-        raise DatasheetError(f"{path}: expected the columns netlist, row, unit, value, where")
     values = {}
-    for line_number, line in enumerate(table, start=2):
+    for line_number, line in runs.values_table(path, DatasheetError):
         if line["netlist"] != "layout":
             continue
         try:
@@ -127,13 +114,7 @@ def read_values(path):
 
 
 def commit(path):
-    try:
-        text = Path(path).read_text().strip()
-    except OSError as error:
-        raise DatasheetError(f"no record of the run's commit: {error}") from error
-    if not text or len(text.split()) != 1:
-        raise DatasheetError(f"{path}: expected one commit name")
-    return text
+    return runs.commit(path, DatasheetError)
 
 
 # ============================================================================

@@ -6,12 +6,12 @@ import argparse
 import csv
 import json
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
 
+from .. import runs
 from ..netlist import environment
 
 
@@ -57,11 +57,7 @@ class Row:
 
 
 def load_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ReportError(f"{path}: {error}") from error
+    return runs.load_toml(path, ReportError)
 
 
 def rows_of(config, root):
@@ -80,15 +76,7 @@ def rows_of(config, root):
 def read_values(path, rows, netlist=None):
     """Values from values.csv, by netlist kind, row and point; netlist keeps one kind only."""
     by_name = {row.name: row for row in rows}
-    try:
-        with open(path, newline="") as handle:
-            table = list(csv.DictReader(handle))
-    except OSError as error:
-        raise ReportError(f"cannot read {path}: {error}") from error
-    wanted = {"row", "where", "value", "unit", "netlist"}
-    if not table or set(table[0]) != wanted:
-        raise ReportError(f"{path}: expected the columns {', '.join(sorted(wanted))}")
-    for number, line in enumerate(table, start=2):
+    for number, line in runs.values_table(path, ReportError):
         if netlist is not None and line["netlist"] != netlist:
             continue
         row = by_name.get(line["row"])
@@ -167,13 +155,7 @@ def render(rows, template, run, netlists, causes=None, studies=None):
 
 def commit(path):
     """The commit that make signoff recorded when the run started."""
-    try:
-        text = Path(path).read_text().strip()
-    except OSError as error:
-        raise ReportError(f"no record of the run's commit: {error}") from error
-    if not text or len(text.split()) != 1:
-        raise ReportError(f"{path}: expected one commit name")
-    return text
+    return runs.commit(path, ReportError)
 
 
 def main(argv=None):

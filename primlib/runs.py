@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# runs.py    readers of sign-off run files and project lists
+# ----------------------------------------------------------------------------
+
+import csv
+import tomllib
+from pathlib import Path
+
+COLUMNS = ("netlist", "row", "unit", "value", "where")
+
+
+def load_toml(path, error):
+    """A TOML file, or error (an exception class) naming the path."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as cause:
+        raise error(f"{path}: {cause}") from cause
+
+
+def values_table(path, error):
+    """The lines of a run's values.csv with their line numbers."""
+    try:
+        with open(path, newline="") as handle:
+            table = list(csv.DictReader(handle))
+    except OSError as cause:
+        raise error(f"cannot read {path}: {cause}") from cause
+    if not table or set(table[0]) != set(COLUMNS):
+        raise error(f"{path}: expected the columns {', '.join(COLUMNS)}")
+    return list(enumerate(table, start=2))
+
+
+def commit(path, error):
+    """The commit that a make target recorded when its run started."""
+    try:
+        text = Path(path).read_text().strip()
+    except OSError as cause:
+        raise error(f"no record of the run's commit: {cause}") from cause
+    if not text or len(text.split()) != 1:
+        raise error(f"{path}: expected one commit name")
+    return text

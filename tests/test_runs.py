@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# test_runs.py    readers of sign-off run files
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from primlib import runs
+
+
+class Refused(RuntimeError):
+    pass
+
+
+def test_a_garbled_toml_file_raises_the_callers_error(tmp_path):
+    (tmp_path / "a.toml").write_text("name = \n")
+    with pytest.raises(Refused, match="a.toml"):
+        runs.load_toml(tmp_path / "a.toml", Refused)
+
+
+def test_values_keep_their_line_numbers(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nx,tt,1,fF,layout\ny,tt,2,fF,schematic\n")
+    lines = runs.values_table(tmp_path / "values.csv", Refused)
+    assert [(number, line["row"]) for number, line in lines] == [(2, "x"), (3, "y")]
+
+
+@pytest.mark.parametrize("text", ["", "row,where,value,unit\nx,tt,1,fF\n", "row,where,value,unit,netlist,extra\n"])
+def test_a_table_without_the_five_columns_fails(tmp_path, text):
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(Refused, match="columns"):
+        runs.values_table(tmp_path / "values.csv", Refused)
+
+
+@pytest.mark.parametrize("text, good", [("abc1234\n", True), ("", False), ("abc1234 dirty\n", False)])
+def test_a_commit_file_names_one_commit(tmp_path, text, good):
+    (tmp_path / "commit.txt").write_text(text)
+    if good:
+        assert runs.commit(tmp_path / "commit.txt", Refused) == "abc1234"
+    else:
+        with pytest.raises(Refused):
+            runs.commit(tmp_path / "commit.txt", Refused)
+
+
+def test_a_missing_commit_file_fails(tmp_path):
+    with pytest.raises(Refused, match="no record"):
+        runs.commit(tmp_path / "none.txt", Refused)
