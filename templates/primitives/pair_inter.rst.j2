@@ -66,4 +66,12 @@ sigma), and the guarantee allows three of those, a factor of 1.4 rounded up:
 at most 2.8 mV for the PMOS pair and 1.6 mV for the NMOS pair, each way.
 The comparison takes 3 sigma as half the spread between the two ends, and
 its band of 0.7 to 1.4 holds that sampling error.
+
+The PMOS pair's 40 seeds draw high on the extracted netlist. A run of 300
+samples of the same bench at tt, made outside CI at commit a0aae75 with
+``signoff sim signoff/primlib.toml pair_p --samples 300 --corner tt``, gave
+3 sigma of 2.214 mV, 1.13 times the hand value. The pfet's current answers a
+threshold shift with 1.03 times its gm, which the hand calculation takes as
+exactly gm. The seeds also draw other values on the schematic, whose devices
+come in another order.
 {%- endmacro %}
