@@ -30,7 +30,7 @@ outside the generator's range stops the build with an error that names the
 cell, the parameter and the allowed range, and no file is written.
 
 Every figure in this datasheet comes from one run of ``signoff run signoff/primlib.toml``
-at commit 4849786 (signoff 1.6c, verdict
+at commit 3dc5d53 (signoff 1.6c, verdict
 OPEN), which signs off every sweep variant for DRC, LVS and
 extraction and runs each characterisation bench on the extracted
 netlist at the five corners below. Mismatch figures are taken at tt over 40
@@ -542,6 +542,14 @@ sigma), and the guarantee allows three of those, a factor of 1.4 rounded up:
 at most 2.8 mV for the PMOS pair and 1.6 mV for the NMOS pair, each way.
 The comparison takes 3 sigma as half the spread between the two ends, and
 its band of 0.7 to 1.4 holds that sampling error.
+
+The PMOS pair's 40 seeds draw high on the extracted netlist. A run of 300
+samples of the same bench at tt, made outside CI at commit a0aae75 with
+``signoff sim signoff/primlib.toml pair_p --samples 300 --corner tt``, gave
+3 sigma of 2.214 mV, 1.13 times the hand value. The pfet's current answers a
+threshold shift with 1.03 times its gm, which the hand calculation takes as
+exactly gm. The seeds also draw other values on the schematic, whose devices
+come in another order.
 
 The comparison below is the one ``python3 -m primlib.measure.compare`` made
 on the run of section 1.
