@@ -67,6 +67,12 @@ takes the full channel charge of half the width and both overlaps, so the
 clocked cases leave {{ "%+.3f" % switch.charge_clocked_n(0.6) }} fC for the NMOS switch and
 {{ "%+.3f" % switch.charge_clocked_cmos(0.6) }} fC for the cmos switch at 0.6 V.
 
+The clocked residuals are differences of nearly equal charges, so the model
+gives their size but not their value. At tt and 0.6 V it gives
+{{ "%+.3f" % switch.charge_clocked_cmos(0.6) }} fC for the cmos switch, where the extracted figure in
+section 4.5 is of the other sign. They are therefore judged only against
+their magnitude limits and are not compared with the model.
+
 The on-resistance is 1 / (beta Vgsteff) with the card's mobility and
 weak-inversion interpolation, plus the internal and diffusion series
 resistance, for each half in parallel. At 0.3 V only the nfet conducts,
