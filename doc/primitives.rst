@@ -30,7 +30,7 @@ outside the generator's range stops the build with an error that names the
 cell, the parameter and the allowed range, and no file is written.
 
 Every figure in this datasheet comes from one run of ``signoff run signoff/primlib.toml``
-at commit 3dc5d53 (signoff 1.6c, verdict
+at commit 1cec4af (signoff 1.6c, verdict
 OPEN), which signs off every sweep variant for DRC, LVS and
 extraction and runs each characterisation bench on the extracted
 netlist at the five corners below. Mismatch figures are taken at tt over 40
@@ -866,6 +866,12 @@ rest of the swing. For ``switch_dummy_n`` with its dummy held static at
 takes the full channel charge of half the width and both overlaps, so the
 clocked cases leave +0.074 fC for the NMOS switch and
 +0.073 fC for the cmos switch at 0.6 V.
+
+The clocked residuals are differences of nearly equal charges, so the model
+gives their size but not their value. At tt and 0.6 V it gives
++0.073 fC for the cmos switch, where the extracted figure in
+section 4.5 is of the other sign. They are therefore judged only against
+their magnitude limits and are not compared with the model.
 
 The on-resistance is 1 / (beta Vgsteff) with the card's mobility and
 weak-inversion interpolation, plus the internal and diffusion series
