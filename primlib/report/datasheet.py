@@ -173,7 +173,7 @@ def gather(config, cells, run, commit_name, comparisons=None):
         section["variants"].append({
             "name": name, "params": ", ".join(f"{key} = {value}" for key, value in given.items()),
             "width": (x1 - x0) / 1000, "height": (y1 - y0) / 1000, "area": area,
-            "checks": cell_checks(checks, name), "ports": " ".join(module.ports(module.check(name, given))),
+            "checks": cell_checks(checks, name),
         })
 
     verdicts = {item.get("name"): item for item in checks.get("spec", {}).get("items", [])}
