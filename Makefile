@@ -3,14 +3,13 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CELLS   := cells/cds_cell.toml cells/primlib.toml
 CONFIG  := signoff/cds_cell.toml
 SWEEP   := signoff/primlib.toml
 BENCHES := cds settle write step droop loop
 STUDIES := $(foreach study,$(wildcard doc/studies/*.csv),--study $(basename $(notdir $(study)))=$(study))
 DEPENDS := $(shell $(PYTHON) -c "import shlex, tomllib; print(' '.join(shlex.quote(d) for d in tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
-.PHONY: all setup cells signoff sweep datasheet schematic report results test check clean
+.PHONY: all setup cells cds-cells sweep-cells signoff sweep datasheet schematic report results test check clean
 
 all: setup cells signoff
 
@@ -25,16 +24,21 @@ setup:
 # Cells and sign-off
 # ============================================================================
 
-cells:
-	for cells in $(CELLS); do $(PYTHON) -m primlib.build $$cells || exit 1; done
+cells: cds-cells sweep-cells
+
+cds-cells:
+	$(PYTHON) -m primlib.build cells/cds_cell.toml
+
+sweep-cells:
+	$(PYTHON) -m primlib.build cells/primlib.toml
 
 # the report names the commit that the run started from
-signoff: cells
+signoff: cds-cells
 	git describe --always --dirty > build/signoff_commit.txt 2>/dev/null || echo unknown > build/signoff_commit.txt
 	signoff run $(CONFIG)
 
 # the primitive sweep, then its figures against their hand calculations
-sweep: cells
+sweep: sweep-cells
 	git describe --always --dirty > build/signoff_primlib_commit.txt 2>/dev/null || echo unknown > build/signoff_primlib_commit.txt
 	signoff run $(SWEEP)
 	$(PYTHON) -m primlib.measure.compare build/signoff/primlib
@@ -45,7 +49,7 @@ datasheet:
 
 # every bench once more on the schematic, for the side-by-side report; a
 # row missed there is a result, a run without a value is not
-schematic: cells
+schematic: cds-cells
 	for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --schematic > build/sim_$$bench.txt; status=$$?; \
 	    if grep -q "not measured" build/sim_$$bench.txt; then exit 1; fi; \
