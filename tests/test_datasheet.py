@@ -90,7 +90,7 @@ def test_values_just_past_the_range(spec, value):
 # ============================================================================
 
 def test_values_are_kept_by_row_point_and_corner(tmp_path):
-    values = datasheet.read_values(run_folder(tmp_path) / "spec" / "values.csv")
+    values = datasheet.by_corner(compare.read_values(run_folder(tmp_path) / "spec" / "values.csv"))
     assert values["storage_cap"]["vgate=1.4"]["tt"] == [521.897]
     assert values["storage_cap"]["vgate=1.0"] == {"tt": [508.394]}
 
@@ -99,7 +99,7 @@ def test_values_are_kept_by_row_point_and_corner(tmp_path):
                                    ["x,tt,2.5,mV,layout", "x,tt,-1.5,mV,layout"]])
 def test_a_spread_reads_low_to_high_in_either_order(tmp_path, lines):
     folder = run_folder(tmp_path, values="row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
-    values = datasheet.read_values(folder / "spec" / "values.csv")
+    values = datasheet.by_corner(compare.read_values(folder / "spec" / "values.csv"))
     config = tmp_path / "config.toml"
     config.write_text('[[spec]]\nname = "x"\nfigure = "b.x_mv"\ncell = "c"\nmin = -3\nmax = 3\n')
     rows = datasheet.figure_rows(config, {"c": "pair_inter"}, values, {"x": {"status": "pass", "text": "met"}})

@@ -98,18 +98,12 @@ def split_where(where):
     return corner, point.strip()
 
 
-def read_values(path):
-    """Extracted values by row, point and corner."""
+def by_corner(found):
+    """Values of compare.read_values regrouped by row, point and corner."""
     values = {}
-    for line_number, line in runs.values_table(path, DatasheetError):
-        if line["netlist"] != "layout":
-            continue
-        try:
-            value = float(line["value"])
-        except ValueError as error:
-            raise DatasheetError(f"{path}:{line_number}: {error}") from error
-        corner, point = split_where(line["where"])
-        values.setdefault(line["row"], {}).setdefault(point, {}).setdefault(corner, []).append(value)
+    for (row, where), numbers in found.items():
+        corner, point = split_where(where)
+        values.setdefault(row, {}).setdefault(point, {}).setdefault(corner, []).extend(numbers)
     return values
 
 
@@ -158,7 +152,8 @@ def gather(config, cells, run, commit_name, comparisons=None):
     listing = load_toml(cells).get("cell", [])
     report, checks, figures = read_report(Path(run) / "report.json")
     kinds = {entry["name"]: entry["primitive"] for entry in listing}
-    values = read_values(Path(run) / "spec" / "values.csv")
+    found = compare.read_values(Path(run) / "spec" / "values.csv")
+    values = by_corner(found)
 
     primitives = {}
     for entry in listing:
@@ -180,7 +175,7 @@ def gather(config, cells, run, commit_name, comparisons=None):
     rows = figure_rows(config, kinds, values, verdicts)
     owners = compare.row_cells(config)
     judged = compare.judge(compare.COMPARISONS if comparisons is None else comparisons, owners,
-                           compare.cell_params(cells), compare.read_values(Path(run) / "spec" / "values.csv"))
+                           compare.cell_params(cells), found)
     by_kind = {}
     for comparison, expected, value, ratio, passed in judged:
         by_kind.setdefault(kinds[owners[comparison.row]], []).append({
