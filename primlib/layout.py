@@ -38,6 +38,7 @@ class Layout:
     ports: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     rings: list = field(default_factory=list)
+    cells: list = field(default_factory=list)
 
     def add(self, layer, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
@@ -67,6 +68,15 @@ class Layout:
         self.add("m3", x - m3, y - m3, x + m3, y + m3)
         self.add("via2", x - half, y - half, x + half, y + half)
 
+    def via3(self, x, y):
+        """Magic's via3 with metal 3 and metal 4 round it."""
+        half = rules.VIA3 // 2
+        m3 = half + rules.VIA3_M3
+        m4 = max(half + rules.VIA3_M4, rules.M4_WIDTH // 2)
+        self.add("m3", x - m3, y - m3, x + m3, y + m3)
+        self.add("m4", x - m4, y - m4, x + m4, y + m4)
+        self.add("via3", x - half, y - half, x + half, y + half)
+
     def mcon(self, x0, y0, x1, y1):
         """An mcon strip with its local interconnect and metal 1 around it."""
         self.add("li", x0, y0, x1, y1)
@@ -87,8 +97,16 @@ class Layout:
         """Copy another layout's rectangles in, moved and optionally flipped in y."""
         self.rects.extend(r.moved(dx, dy, flip) for r in other.rects)
 
+    def instance(self, other, dx=0, dy=0, flip=False):
+        """Place another cell as a subcell, moved and optionally flipped in y about its origin."""
+        self.cells.append((other, dx, dy, flip))
+
     def bbox(self, layers=None):
         chosen = [r for r in self.rects if layers is None or r.layer in layers]
+        if layers is None:
+            for other, dx, dy, flip in self.cells:
+                x0, y0, x1, y1 = other.bbox()
+                chosen.append(Rect("cell", x0, y0, x1, y1).moved(dx, dy, flip))
         if not chosen:
             raise ValueError(f"{self.name}: nothing drawn")
         return (min(r.x0 for r in chosen), min(r.y0 for r in chosen),
@@ -100,8 +118,8 @@ class Layout:
 
 # Contacts go down last: painting a wire layer over a contact in Magic
 # replaces the contact on that plane.
-ORDER = ["nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "li", "m1", "m2", "m3",
-         "ndc", "pdc", "psc", "nsc", "pc", "mcon", "via1", "via2"]
+ORDER = ["nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "li", "m1", "m2", "m3", "m4",
+         "ndc", "pdc", "psc", "nsc", "pc", "mcon", "via1", "via2", "via3"]
 
 
 def um(value):
@@ -123,6 +141,16 @@ def tcl(layout, gds_path, mag_dir):
     ]
     for r in sorted(layout.rects, key=lambda r: ORDER.index(r.layer)):
         lines.append(f"box {um(r.x0)} {um(r.y0)} {um(r.x1)} {um(r.y1)}; paint {r.layer}")
+
+    # subcells, each with its origin on the given point
+    for index, (other, dx, dy, flip) in enumerate(layout.cells):
+        orient = " v" if flip else ""
+        lines += [
+            "box 0 0 0 0",
+            f"getcell {other.name}{orient} child 0 0 parent {um(dx)} {um(dy)}",
+            f"identify x{other.name}_{index}",
+            "select clear",
+        ]
 
     lines.append("")
     for index, p in enumerate(layout.ports, start=1):

@@ -37,11 +37,14 @@ class Count:
 
 @dataclass(frozen=True)
 class Choice:
+    """One of a list of settings; a choice with a default may be left out."""
     name: str
     options: tuple
+    default: str = None
 
     def allowed(self):
-        return "one of " + ", ".join(self.options)
+        text = "one of " + ", ".join(self.options)
+        return text + (f" (default {self.default})" if self.default else "")
 
 
 def fail(cell, parameter, value, reason, allowed):
@@ -72,6 +75,9 @@ def check(cell, schema, values):
 
     checked = {}
     for spec in schema:
+        if spec.name not in values and getattr(spec, "default", None) is not None:
+            checked[spec.name] = spec.default
+            continue
         if spec.name not in values:
             raise ParameterError(f"{cell}: parameter {spec.name} is missing; allowed: {spec.allowed()}")
         value = values[spec.name]
@@ -102,8 +108,9 @@ def to_nm(cell, spec, value):
     return int(round(nm))
 
 
-# Taps are only in the guard rings, so every diffusion must stay within
-# 15 um of one (LU.2, LU.3). Finger width and the ring's short side are
+# Taps are only in the guard rings, or in a block's taps for a primitive
+# drawn without its ring, so every diffusion must stay within 15 um of one
+# (LU.2, LU.3). Finger width and the ring's short side are
 # bounded for that.
 MAX_FINGER = 10000
 MAX_RING_SIDE = 28000
@@ -122,3 +129,8 @@ def finger_width(cell, name, total, fingers):
         fail(cell, name, total / 1000, f"gives fingers below the kit's minimum width of {rules.MIN_W / 1000:g} um",
              f"at least {fingers * rules.MIN_W / 1000:g} um for {fingers} fingers")
     return width
+
+
+def ring_option():
+    """Own guard ring, or none so that the block's taps serve the devices."""
+    return Choice("ring", ("own", "none"), default="own")

@@ -32,6 +32,8 @@ LAYER = {
     "m2":      "m2",
     "via2":    "via2",
     "m3":      "m3",
+    "via3":    "via3",
+    "m4":      "m4",
     "nwell":   "nwell",
 }
 
@@ -74,6 +76,11 @@ VIA2_M3 = 25                # met3.4 beyond Magic's via2
 M3_WIDTH = 300              # met3.1
 M3_SPACE = 300              # met3.2
 M3_AREA = 240000            # met3.6, in nm2
+VIA3 = 320                  # via3.1 with via3.4 round it, as Magic draws it
+VIA3_M3 = 30                # via3.5 beyond Magic's via3
+VIA3_M4 = 5                 # met4.3 beyond Magic's via3
+M4_WIDTH = 300              # met4.1
+M4_SPACE = 300              # met4.2
 TAP_CONTACT_END = 120       # licon.7
 DIFF_SPACE = 270            # diff/tap.3
 NWELL_PDIFF = 180           # diff/tap.8

@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 from .. import params, rules
+from . import roles
 from ..assemble import RING_WIDTH, draw_buses, place_rows, wrap
 from .channel import STUB, TRACK, TRACK_END, TRACK_PITCH, Pin, RouteError, route
 from ..device import Row, bus_above, bus_below, row_width
@@ -41,9 +42,11 @@ PORTS = ["in", "out", "w1", "w1_b", "s1", "s1_b", "w2", "w2_b", "s2", "s2_b", "p
 # the mirror is a pfet pair with one gate net, and the storage arrays keep
 # their plates on vss, so the template's pin lists hold
 REQUIRED = {
+    "core":         {"ring": "own"},
+    "switch":       {"ring": "own"},
     "mirror":       {"type": "p", "gates": "common"},
-    "storage":      {"plate": "vss"},
-    "compensation": {"plate": "vss"},
+    "storage":      {"plate": "vss", "ring": "own"},
+    "compensation": {"plate": "vss", "ring": "own"},
 }
 
 
@@ -52,26 +55,7 @@ def check(cell, values, instances):
 
     instances maps each instance name of the cell list to (primitive, values).
     """
-    p = params.check(cell, SCHEMA, values.get("params"))
-    roles = values.get("cells")
-    if not isinstance(roles, dict):
-        raise params.ParameterError(f"{cell}: cells must be a table of roles, one of each: {', '.join(ROLES)}")
-    for role in roles:
-        if role not in ROLES:
-            params.fail(cell, f"cells.{role}", roles[role], "is not a role of this block", ", ".join(ROLES))
-    for role, primitive in ROLES.items():
-        name = roles.get(role)
-        if name not in instances:
-            params.fail(cell, f"cells.{role}", name, "does not name a cell of the list",
-                        f"a {primitive} instance")
-        kind, given = instances[name]
-        if kind != primitive:
-            params.fail(cell, f"cells.{role}", name, f"is a {kind}", f"a {primitive} instance")
-        for key, wanted in REQUIRED.get(role, {}).items():
-            if given.get(key) != wanted:
-                params.fail(cell, f"cells.{role}", name, f"has {key} = {given.get(key)!r}",
-                            f"a {primitive} instance with {key} = {wanted!r}")
-    return p
+    return roles.check(cell, values, instances, SCHEMA, ROLES, REQUIRED)
 
 
 # ============================================================================

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from .. import params, rules
-from ..assemble import draw_buses, place_rows, strap, wrap
+from ..assemble import bare, draw_buses, place_rows, strap, wrap
 from ..device import Row, bus_above, bus_below, row_width
 from ..layout import Layout
 
@@ -15,6 +15,7 @@ SCHEMA = [
     params.Count("fingers", 1, 8),
     params.Count("dummies", 0, 2),
     params.Choice("gates", ("common", "split")),
+    params.ring_option(),
 ]
 
 
@@ -132,5 +133,7 @@ def layout(cell, p):
     body, pins, info = core(cell, p)
     box = body.bbox()
     ports = {net: ("m2", rect) for net, rect in pins.items()}
+    if p["ring"] == "none":
+        return bare(body, cell, {**ports, "vss": ("m2", info["vss_bus"])}), info
     out = wrap(body, cell, [("ptap", box)], ports, [(info["vss_bus"], "ptap")])
     return out, info

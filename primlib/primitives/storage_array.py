@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from .. import params, rules
-from ..assemble import draw_buses, place_rows, strap, wrap
+from ..assemble import bare, draw_buses, place_rows, strap, wrap
 from ..device import Row, bus_above, bus_below
 from ..layout import Layout
 
@@ -13,6 +13,7 @@ SCHEMA = [
     params.Count("rows", 1, 8),
     params.Count("columns", 1, 16),
     params.Choice("plate", ("vss", "pin")),
+    params.ring_option(),
 ]
 
 MARGIN = rules.VIA1 + 2 * rules.M1_SPACE
@@ -86,5 +87,10 @@ def core(cell, p):
 def layout(cell, p):
     inner, pins, info = core(cell, p)
     ports = {net: ("m2", rect) for net, rect in pins.items()}
+    if p["ring"] == "none":
+        # the plate buses are strapped together, so one carries the port
+        if info["ties"]:
+            ports["vss"] = ("m2", info["ties"][0])
+        return bare(inner, cell, ports), info
     out = wrap(inner, cell, [("ptap", inner.bbox())], ports, [(bus, "ptap") for bus in info["ties"]])
     return out, info

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from .. import params, rules
-from ..assemble import RING_WIDTH, draw_buses, place_rows, wrap
+from ..assemble import RING_WIDTH, bare, draw_buses, place_rows, wrap
 from ..device import Row, bus_above, bus_below, row_width
 from ..layout import Layout
 
@@ -11,6 +11,7 @@ SCHEMA = [
     params.Choice("type", ("n", "p", "cmos")),
     params.Length("w", 0.84, 10, kit_low=0.84, step=2 * rules.GRID),
     params.Length("l", 0.15, 2, kit_low=0.15),
+    params.ring_option(),
 ]
 
 # A cmos switch draws its pfet at twice W to balance the on-resistance.
@@ -21,6 +22,10 @@ GROUP_GAP = 500
 # the p+ ring of the n half faces the n-well of the p half across the gap
 rules.require(GROUP_GAP >= rules.NWELL_PTAP, "p+ ring to n-well")
 rules.require(GROUP_GAP + RING_WIDTH + rules.CLEAR >= rules.NWELL_NDIFF, "n diffusion to n-well")
+
+# without rings the halves keep the island gap, which clears the n-well
+ISLAND_GAP = 2 * rules.VIA1 + 2 * rules.M1_SPACE
+rules.require(ISLAND_GAP >= rules.NWELL_NDIFF + rules.NWELL_PDIFF, "n diffusion to the bare p half's n-well")
 
 
 def check(cell, values):
@@ -62,8 +67,11 @@ def core(cell, p):
 
     # islands left to right, one guard-ring group per half
     x = 0
-    island_gap = 2 * rules.VIA1 + 2 * rules.M1_SPACE
-    ring_gap = 2 * (rules.CLEAR + RING_WIDTH) + rules.NWELL_NTAP + GROUP_GAP
+    island_gap = ISLAND_GAP
+    if p["ring"] == "own":
+        ring_gap = 2 * (rules.CLEAR + RING_WIDTH) + rules.NWELL_NTAP + GROUP_GAP
+    else:
+        ring_gap = island_gap
     groups = []
     for kind, switch, dummy in made:
         placements = []
@@ -87,5 +95,13 @@ def layout(cell, p):
     body, drawn, info = core(cell, p)
     ports = {net: ("m2", rect) for net, rect in drawn.items() if net != "shield"}
     ring = "ntap" if p["type"] == "p" else "ptap"
+    if p["ring"] == "none":
+        # the p half keeps its n-well, whose tap is the block's
+        for kind, box in info["groups"]:
+            if kind == "ntap":
+                grow = rules.NWELL_PDIFF
+                body.add("nwell", box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow)
+        ports[{"ptap": "vss", "ntap": "vdd"}[ring]] = ("m2", drawn["shield"])
+        return bare(body, cell, ports), info
     out = wrap(body, cell, info["groups"], ports, [(drawn["shield"], ring)])
     return out, info

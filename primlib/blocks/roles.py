@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------------
+# roles.py    checks of a block's own sizes and instance roles
+# ----------------------------------------------------------------------------
+
+from .. import params
+
+# settings a cell list may leave out, as the primitives default them
+DEFAULTS = {"ring": "own"}
+
+
+def check(cell, values, instances, schema, roles, required):
+    """Check a block's own sizes and the instances its roles name.
+
+    instances maps each instance name of the cell list to (primitive, values);
+    roles maps each role to its primitive; required maps a role to the
+    settings its instance must have, for the template's pin lists to hold.
+    """
+    p = params.check(cell, schema, values.get("params"))
+    given_roles = values.get("cells")
+    if not isinstance(given_roles, dict):
+        raise params.ParameterError(f"{cell}: cells must be a table of roles, one of each: {', '.join(roles)}")
+    for role in given_roles:
+        if role not in roles:
+            params.fail(cell, f"cells.{role}", given_roles[role], "is not a role of this block", ", ".join(roles))
+    for role, primitive in roles.items():
+        name = given_roles.get(role)
+        if name not in instances:
+            params.fail(cell, f"cells.{role}", name, "does not name a cell of the list",
+                        f"a {primitive} instance")
+        kind, given = instances[name]
+        if kind != primitive:
+            params.fail(cell, f"cells.{role}", name, f"is a {kind}", f"a {primitive} instance")
+        for key, wanted in required.get(role, {}).items():
+            if given.get(key, DEFAULTS.get(key)) != wanted:
+                params.fail(cell, f"cells.{role}", name, f"has {key} = {given.get(key, DEFAULTS.get(key))!r}",
+                            f"a {primitive} instance with {key} = {wanted!r}")
+    return p
