@@ -9,7 +9,7 @@ from ..layout import Layout
 from ..ring import draw_ring
 from . import roles
 from .cds_cell import Placed, _bus_pin, _stub_ends
-from .channel import STUB, TRACK, TRACK_PITCH, RouteError, route
+from .channel import STUB, STUB_PITCH, TRACK, TRACK_PITCH, RouteError, route
 
 ROLES = {
     "core":    "mirror_ncas",
@@ -69,6 +69,7 @@ LOCAL = {
 }
 
 ROW_CLEAR = rules.M2_SPACE
+
 
 # between an array and the memories, room for the gate's metal 3 link
 LINK_GAP = 800
@@ -252,7 +253,9 @@ def layout(cell, sizes, parts):
         if name.startswith("xsample"):
             placed[f"{name}_tap"] = Placed(f"{name}_tap", tap, placed[name].dx, 0, True, {"vdd": "vdd"})
 
-    # buses: the pins that face them, from both rows
+    # buses: the pins that face them, from both rows; no stub comes near
+    # the gate links
+    links = [_link_x(placed, "xstore1", "gate1"), _link_x(placed, "xstore2", "gate2")]
     pins = []
     for name, item in placed.items():
         skip = LOCAL.get(name, ())
@@ -260,11 +263,13 @@ def layout(cell, sizes, parts):
             net = item.ports.get(port.name)
             if port.layer != rules.LAYER["m2"] or net is None or net in skip:
                 continue
-            pins.append(_bus_pin(net, (port.x0, port.y0, port.x1, port.y1), item, item.layout))
+            pin = _bus_pin(net, (port.x0, port.y0, port.x1, port.y1), item, item.layout)
+            pin.avoid += [(x - STUB_PITCH, x + STUB_PITCH) for x in links]
+            pins.append(pin)
 
     right_inner = max(lower_end, x_store2 + widths["xstore2"])
     left, right = -(LINE_CLEAR + LINE + LINE_CLEAR), right_inner + LINE_CLEAR + LINE + LINE_CLEAR
-    channel = route(pins, 0, right_inner, SPANNING, (), "vss", {})
+    channel = route(pins, 0, right_inner, SPANNING, (), "vss", {}, first=("casc1", "casc2"))
     bottom = ROW_CLEAR
     top = bottom + channel.heights * TRACK_PITCH - rules.M2_SPACE
     base = top + ROW_CLEAR
@@ -348,11 +353,7 @@ def _storage_links(out, placed):
     for store, pin in (("xstore1", "gate1"), ("xstore2", "gate2")):
         gate = _bus(placed, store, "gate")
         memory = _bus(placed, "xcore", pin)
-        if gate[2] < memory[0]:
-            x = (gate[2] + memory[0]) // 2
-        else:
-            x = (memory[2] + gate[0]) // 2
-        x = x // rules.GRID * rules.GRID
+        x = _link_x(placed, store, pin)
         _reach(out, gate, x)
         _reach(out, memory, x)
         y_a, y_b = sorted((_centre(gate), _centre(memory)))
@@ -433,6 +434,14 @@ def _ring(out, placed, tracks, left, right):
         out.add("m2", min(x - end, plate[0]), plate[1], max(x + end, plate[2]), plate[3])
         out.via1(x, _centre(plate))
     return inner
+
+
+def _link_x(placed, store, pin):
+    """x of the metal 3 link between an array's gate bus and the memory's, in the gap between them."""
+    gate = _bus(placed, store, "gate")
+    memory = _bus(placed, "xcore", pin)
+    middle = (gate[2] + memory[0]) // 2 if gate[2] < memory[0] else (memory[2] + gate[0]) // 2
+    return middle // rules.GRID * rules.GRID
 
 
 def _column_lines(out, placed, inner):

@@ -86,7 +86,17 @@ def core(cell, p):
         x = x - island_gap + ring_gap
 
     x0, _, x1, _ = out.bbox()
-    drawn = draw_buses(out, {**low, **high}, x0, x1)
+    buses = {**low, **high}
+    if p["ring"] == "none":
+        # The bare switch's a bus stops at its last a riser, so that fewer
+        # b risers cross it on their way to the b bus beyond.
+        a = buses.pop("a")
+        reach = max((r.x1 for r in out.rects if r.layer == rules.LAYER["via1"] and r.y0 < a < r.y1),
+                    default=x1)
+        drawn = draw_buses(out, {"a": a}, x0, min(x1, reach + rules.VIA1_END))
+        drawn.update(draw_buses(out, buses, x0, x1))
+    else:
+        drawn = draw_buses(out, buses, x0, x1)
     info = {"rows": [r for _, s, d in made for r in (s, d)], "groups": groups}
     return out, drawn, info
 
