@@ -36,6 +36,7 @@ sweep-cells:
 signoff: cds-cells
 	git describe --always --dirty > build/signoff_commit.txt 2>/dev/null || echo unknown > build/signoff_commit.txt
 	signoff run $(CONFIG)
+	$(PYTHON) -m primlib.measure.coupling build/signoff/cds_cell
 
 # the primitive sweep, then its figures against their hand calculations
 sweep: sweep-cells

@@ -26,9 +26,9 @@ vpb_probe vpb_bias vpb 0
 vcs vcasc 0 {vcasc}
 
 * pixel: previous frame's current, then the pedestal with its step
-ipixel pixel_sup in pwl(0 {iprev} {t0-10n} {iprev} {t0} {ipix}
-+ {t0+t_step} {ipix} {t0+t_step+2n} {ipix+istep}
-+ {t0+t_step2} {ipix+istep} {t0+t_step2+2n} {ipix+istep+istep2})
+ipixel pixel_sup in pwl(0 {iprev} {frame_start-10n} {iprev} {frame_start} {ipix}
++ {frame_start+t_step} {ipix} {frame_start+t_step+2n} {ipix+istep}
++ {frame_start+t_step2} {ipix+istep} {frame_start+t_step2+2n} {ipix+istep+istep2})
 
 * column holds out
 vout out 0 {vout}

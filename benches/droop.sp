@@ -14,17 +14,17 @@ droop: current that memory 2 alone delivers after 10 us of hold
 .param istep   = {ipedestal - i_first}
 .param t_hold  = 10u
 .param held_for = {t_hold}
-.param t_r2    = {t_w2 + t_write + held_for}
-.param en_r1   = 0
+.param read2_start  = {write2_start + write_length + held_for}
+.param read1_enable = 0
 
-.csparam t_re   = {t0+t_r2+t_read2}
-.csparam t_stop = {t0+t_r2+t_read2+100n}
-.csparam held   = {ipedestal}
+.csparam read_end  = {read2_end}
+.csparam stop_time = {read2_end+100n}
+.csparam held      = {ipedestal}
 
 .control
-let t_last = t_re - 100n
-tran 1n $&t_stop
-meas tran delivered avg i(vout) from=$&t_last to=$&t_re
+let average_from = read_end - 100n
+tran 1n $&stop_time
+meas tran delivered avg i(vout) from=$&average_from to=$&read_end
 
 * memory 2 sinks its current from out
 let droop = 100 * (-delivered / held - 1)

@@ -9,23 +9,23 @@ step: output change for a signal step between the two samples
 
 .param step_ua = 1
 
-.csparam t_re   = {t0+t_r1+t_read1}
-.csparam t_stop = {t0+t_r1+t_read1+100n}
-.csparam step   = {step_ua*1u}
+.csparam read_end  = {read1_end}
+.csparam stop_time = {read1_end+100n}
+.csparam step      = {step_ua*1u}
 
 .control
-let t_last = t_re - 100n
+let average_from = read_end - 100n
 
 * equal samples
-tran 1n $&t_stop
-meas tran flat avg i(vout) from=$&t_last to=$&t_re
+tran 1n $&stop_time
+meas tran flat avg i(vout) from=$&average_from to=$&read_end
 set flat = $&flat
 
 * the step lands between the two samples
 alterparam istep = $&step
 reset
-tran 1n $&t_stop
-meas tran stepped avg i(vout) from=$&t_last to=$&t_re
+tran 1n $&stop_time
+meas tran stepped avg i(vout) from=$&average_from to=$&read_end
 
 * out current is positive into the cell, so the step adds to it
 let change = -(stepped - $flat)

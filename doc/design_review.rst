@@ -11,22 +11,24 @@ Design review
 
 The plan of the CDS cell was reviewed once, before any cell was drawn, by
 reviewers who had no part in it. They checked it against the requirements and
-the locked limits of the specification. The figures below come from their
-schematic probes and are not sign-off figures.
+the locked limits of the specification. The figures of the failing cases come
+from their schematic probes and are not sign-off figures.
 
-The CDS cell is laid out whole from the five primitives, and every row of
-its specification except the array's pattern row is run on its extracted
-netlist at the five corners. Those runs, and the same benches on the
-schematic, are reported in doc/cds_cell_results.rst, which names the runs.
-Each state below names the run or the test that closes the finding.
+Revision 1 of the CDS cell is built, laid out whole from the five primitives.
+Its sign-off run d7f78c7 passed DRC, LVS and extraction and ran every row of
+the specification except the array's pattern row on the extracted netlist at
+the five corners. Every row that was run is met except the stretch row on
+area (6846 um2 against 400 um2), and the run ended OPEN only on the items of
+signoff/pending. That run, and the same benches on the schematic, are reported
+in doc/cds_cell_results.rst. Each state below names the run or the test that
+closes the finding.
 
 2 Findings of the design review
 ===============================
 
 The findings are listed in the table below. A finding closed on the schematic
-in "CDS cell schematic (five corners)" is closed by a named run of its rows at
-the five corners, and is judged again by the same rows in "CDS cell layout
-(after extraction)". Every row is judged at the five corners.
+is closed by a named run of its rows at the five corners, and is judged again
+by the same rows after extraction. Every row is judged at the five corners.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -225,7 +227,7 @@ the five corners, and is judged again by the same rows in "CDS cell layout
        +0.29 % hold step against -0.19 % of leakage. The mismatch is about
        530 nA at 3 sigma, and the supply 40 uA plus at most 2 uA of sink.
        CI time was only estimated (15 to 35 minutes).
-     - None needed. CI time remains to be measured.
+     - None needed. The CI time is measured on the built cell.
      - ``write_settle``, ``droop``, ``residual_mc`` and ``supply_current``,
        and the duration that CI prints.
      - Closed after extraction (run d7f78c7): write settling -0.0043 % at
@@ -239,10 +241,10 @@ the five corners, and is judged again by the same rows in "CDS cell layout
 3 Cases of the second review
 ============================
 
-A second review read the plan and the specification again later and simulated
-nothing. Its case was followed through the plan by reasoning, and it holds for
-the plan as written. It is listed in the table below, with the run of the
-cell's schematic that closes it.
+A second review read the plan and the specification again before the cell was
+built, and simulated nothing. Its case was followed through the plan by
+reasoning, and it held for the plan as then written. It is listed in the table
+below, with the run that closes it.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -264,17 +266,17 @@ cell's schematic that closes it.
        passes the 45 uA supply row, so that row cannot catch it. At the next
        read the gate node must fall about 0.5 V, which takes about 1 us
        against the 300 ns start-up budget.
-     - A rule for the cell's schematic, which is not built yet. While ``r1``
-       is low the input PMOS drain and the follower drain are also
-       disconnected, and the input node is held at a replica of its operating
-       voltage. Two own rows are in the CDS cell's configuration:
-       ``idle_vdd`` (current into ``vdd`` with no write or read under way, at
-       most 0.1 uA) and ``idle_vpb`` (current into ``vpb`` while ``r1`` is
-       low, within 0.1 uA).
+     - A rule for the cell's schematic, set before the cell was built. While
+       ``r1`` is low the hold switch (clocked by ``r1_b``) holds the mirror
+       gate node at ``vpb``, the mirror's input and output switches are open,
+       the follower drain is cut from ``vdd`` and the follower sink is off.
+       The mirror input node is then held by its compensation array alone, so
+       it keeps the voltage of the previous read. The review asked for that
+       node to be held at a replica of its operating voltage, which the cell
+       does not do because it has no pin for one. Two own rows are in the CDS
+       cell's configuration: ``idle_vdd`` (current into ``vdd`` with no write
+       or read under way, at most 0.1 uA) and ``idle_vpb`` (current into
+       ``vpb`` while ``r1`` is low, within 0.1 uA).
      - Own rows ``idle_vdd`` and ``idle_vpb``, and the ``read_settle`` row.
-     - Closed after extraction. The input PMOS drain, the mirror output,
-       the follower drain and the sink are switched off while ``r1`` is low.
-       The input node keeps the previous read's voltage on its compensation
-       array instead of a replica, because the cell has no pin for one. The
-       idle cell drew at most 0.020 uA from ``vdd`` and 0.011 uA from
-       ``vpb`` (ff_hot, run d7f78c7).
+     - Closed after extraction. The idle cell drew at most 0.020 uA from
+       ``vdd`` and 0.011 uA from ``vpb`` (ff_hot, run d7f78c7).

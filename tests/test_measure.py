@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import math
+import tomllib
 
 import pytest
+from conftest import ROOT
 
 from primlib.measure import waveform as measure
 from primlib.measure.waveform import MeasureError, settle_time
@@ -139,6 +141,32 @@ def test_garbled_window_fails(tmp_path):
     (tmp_path / "read_window.txt").write_text(f"{START} {END}\n{START} {END}\n")
     with pytest.raises(MeasureError, match="one line"):
         measure.read_settle(tmp_path)
+
+
+# ============================================================================
+# band and window quoted from their constants
+# ============================================================================
+
+def test_docstring_quotes_the_constants():
+    text = settle_time.__doc__
+    assert f"{measure.SETTLE_BAND * 100:g} %" in text
+    assert f"{measure.FINAL_WINDOW * 1e9:g} ns" in text
+    assert "{" not in text
+
+
+def test_messages_follow_a_changed_window(monkeypatch):
+    monkeypatch.setattr(measure, "FINAL_WINDOW", 200e-9)
+    times, values = samples(lambda t: FINAL)
+    with pytest.raises(MeasureError, match="fewer than 200 ns of samples between"):
+        settle_time(times, values, START, START + 150e-9)
+    with pytest.raises(MeasureError, match="fewer than 200 ns of samples before"):
+        measure.step_overshoot(times, values, START, END)
+
+
+def test_read_settle_row_quotes_the_band():
+    with open(ROOT / "signoff" / "cds_cell.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    assert f"within {measure.band_text()} of its final value" in rows["read_settle"]["about"]
 
 
 # ============================================================================

@@ -26,8 +26,17 @@ def copy_run(tmp_path):
     (folder / "spec").mkdir(parents=True)
     shutil.copy(RUN / "values.csv", folder / "spec" / "values.csv")
     shutil.copy(RUN / "report.json", folder / "report.json")
+    shutil.copytree(RUN / "netlists", folder / "netlists")
     (folder / "commit.txt").write_text("abc1234\n")
     return folder
+
+
+def written(folder, out):
+    """The report of a run folder, or None when main fails."""
+    status = report.main([CONFIG, "cds_cell_results.rst.j2", "--run", str(folder),
+                          "--commit", str(folder / "commit.txt"), "--pending", str(RUN / "pending"),
+                          "--out", str(out)])
+    return out.read_text() if status == 0 else None
 
 
 # ============================================================================
@@ -148,13 +157,69 @@ def test_main_writes_the_tables(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     out = tmp_path / "report.rst"
     folder = copy_run(tmp_path)
-    assert report.main([CONFIG, "cds_cell_results.rst.j2", "--run", str(folder),
-                        "--commit", str(folder / "commit.txt"), "--out", str(out)]) == 0
-    text = out.read_text()
+    text = written(folder, out)
     assert "``abc1234``" in text
     assert "``supply``" in text and "43.1 uA" in text and "ss_hot" in text
     assert "``step``" in text and "there is no [[bench]] named step yet" in text
     assert "1.9 uA" in text
+
+
+# ============================================================================
+# revision 2 section
+# ============================================================================
+
+def section(text):
+    start = text.index("7 Revision 2 pixel and column")
+    return text[start:]
+
+
+def test_main_writes_revision_2(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = section(written(copy_run(tmp_path), tmp_path / "report.rst"))
+    ran = "``signoff run tests/cases/report/config.toml`` at ``abc1234``"
+    assert "not run: drc" in text
+    for area in ("980.0 um2", "2400.0 um2", "150.0 um2", "1130.0 um2", "9.4 um2", "989.4 um2"):
+        assert f"     - {area}\n     - {ran}" in text
+    assert "``cds_column`` per pixel, 16 rows" in text and "``cds_pixel`` with that share, 256 rows" in text
+    rows = text.split(".. list-table:: Capacitances against revision 1")[1].split("   * - ")[2:]
+    assert len(rows) == 3
+    assert rows[0].startswith("memory 1, ``casc1`` to ``gate1``")
+    assert "1.1 fF" in rows[0] and "1.219 fF" in rows[0] and "at most 1.22 fF" in rows[0] and "pass" in rows[0]
+    assert "1.2 fF" in rows[1] and "1.066 fF" in rows[1] and "missed, pending" in rows[1]
+    assert "(16.5 fF wiring,\n       18.37 fF capacitor)" in rows[2] and "at least 24.24 fF" in rows[2]
+    assert all(ran in row for row in rows)
+
+
+def test_revision_2_without_a_node_capacitor_says_so(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    folder = copy_run(tmp_path)
+    pixel = folder / "netlists" / "cds_pixel.spice"
+    pixel.write_text(pixel.read_text().replace("X2 vdd in vdd vdd", "X2 vss in vdd vdd"))
+    text = section(written(folder, tmp_path / "report.rst"))
+    assert "(16.5 fF wiring,\n       no node capacitor drawn)" in text
+    assert "FAIL, missed and not pending" in text
+
+
+@pytest.mark.parametrize("change", ["area", "pixel", "reference", "garbled", "net"])
+def test_main_fails_without_a_revision_2_figure(tmp_path, monkeypatch, change):
+    monkeypatch.chdir(ROOT)
+    folder = copy_run(tmp_path)
+    pixel = folder / "netlists" / "cds_pixel.spice"
+    if change == "area":
+        data = json.loads((folder / "report.json").read_text())
+        del data["figures"]["cds_column.area_um2"]
+        (folder / "report.json").write_text(json.dumps(data))
+    elif change == "pixel":
+        pixel.unlink()
+    elif change == "reference":
+        (folder / "netlists" / "cds_cell.spice").unlink()
+    elif change == "garbled":
+        pixel.write_text(pixel.read_text().replace("Cw0 casc1 gate1 0.7f", "Cw0 casc1 gate1 0.7 f"))
+    else:
+        pixel.write_text(pixel.read_text().replace("gate2", "gate_2"))
+    out = tmp_path / "report.rst"
+    assert written(folder, out) is None
+    assert not out.exists()
 
 
 def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):

@@ -18,6 +18,7 @@ KT_Q       = 0.02585       # V at 27 C
 NI         = 1.0e16        # m^-3
 
 TOXE_N     = 4.148e-9      # m
+TOXE_P     = 4.23e-9       # m, every bin of pshort_model
 DLC_N      = 9.87908e-9    # m
 CGSO_N     = 2.449068e-10  # F/m, cgdo equal
 NDEP_N     = 1.7e23        # m^-3
@@ -114,3 +115,44 @@ def pair_offset_3sigma_mv(kind, w, l, fingers):
     finger = w / fingers
     sigma = MISMATCH_VTH[kind] * mismatch_factor(kind, finger, l) / math.sqrt(finger * l)
     return 3e3 * sigma * math.sqrt(2 / fingers)
+
+
+# ============================================================================
+# Wire crossings
+# ============================================================================
+
+# sky130A.tech of the kit (libs.tech/magic), extract style ngspice() in its
+# nominal variants (), (orig), (si): defaultoverlap allm3 metal3 allm2
+# metal2, defaultsideoverlap allm3 metal3 allm2 metal2 and defaultsideoverlap
+# allm2 metal2 allm3 metal3
+METAL3_METAL2_AREA = 86.19     # aF/um2
+METAL3_EDGE_FRINGE = 69.85     # aF/um, metal 3 edge over metal 2
+METAL2_EDGE_FRINGE = 44.43     # aF/um, metal 2 edge under metal 3
+
+
+def crossing_af(upper, lower, shielded=0):
+    """Metal 3 rectangle upper crossing metal 2 rectangle lower, both in nm, in aF.
+
+    The overlap, the fringe of the upper wire's two edges that cross the
+    lower wire, and the fringe of the lower wire's two edges under the upper
+    wire. shielded counts the lower wire's edges whose fringe is left out
+    because another metal 2 wire runs beside them at close spacing, where
+    Magic gives that fringe to the neighbour.
+    """
+    for name, rect in (("upper", upper), ("lower", lower)):
+        if len(rect) != 4 or rect[0] >= rect[2] or rect[1] >= rect[3]:
+            raise ValueError(f"{name} wire {rect!r} is not a rectangle (x0, y0, x1, y1)")
+    if shielded not in (0, 1, 2):
+        raise ValueError(f"shielded must be 0, 1 or 2 edges, not {shielded!r}")
+    vertical = upper[1] < lower[1] and upper[3] > lower[3] and lower[0] < upper[0] and lower[2] > upper[2]
+    horizontal = upper[0] < lower[0] and upper[2] > lower[2] and lower[1] < upper[1] and lower[3] > upper[3]
+    if not (vertical or horizontal):
+        raise ValueError(f"wires {upper!r} and {lower!r} do not cross with both ends free")
+    width = (min(upper[2], lower[2]) - max(upper[0], lower[0])) / 1000
+    height = (min(upper[3], lower[3]) - max(upper[1], lower[1])) / 1000
+
+    # edge lengths along each wire's run
+    upper_edge, lower_edge = (height, width) if vertical else (width, height)
+    return (width * height * METAL3_METAL2_AREA
+            + 2 * upper_edge * METAL3_EDGE_FRINGE
+            + (2 - shielded) * lower_edge * METAL2_EDGE_FRINGE)

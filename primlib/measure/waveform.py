@@ -15,6 +15,21 @@ class MeasureError(RuntimeError):
     pass
 
 
+def band_text():
+    return f"{SETTLE_BAND * 100:g} %"
+
+
+def window_text():
+    return f"{FINAL_WINDOW * 1e9:g} ns"
+
+
+def with_constants(function):
+    """The function with the band and window formatted into its docstring."""
+    if function.__doc__:
+        function.__doc__ = function.__doc__.format(band=band_text(), window=window_text())
+    return function
+
+
 def read_columns(path, count):
     """Rows of numbers from a text file; every row must hold count columns."""
     try:
@@ -37,16 +52,17 @@ def read_columns(path, count):
     return rows
 
 
+@with_constants
 def settle_time(times, values, start, end):
     """Time from start until values stay within the band around their final value.
 
-    The final value is the mean over the last 100 ns before end, and the band
-    is 0.5 % of its magnitude. A signal that is outside the band at end has
+    The final value is the mean over the last {window} before end, and the band
+    is {band} of its magnitude. A signal that is outside the band at end has
     not settled, and the whole window is returned.
     """
     window = [(t, v) for t, v in zip(times, values) if start <= t <= end]
     if len(window) < 2 or window[-1][0] - window[0][0] < FINAL_WINDOW:
-        raise MeasureError(f"fewer than 100 ns of samples between {start:g} s and {end:g} s")
+        raise MeasureError(f"fewer than {window_text()} of samples between {start:g} s and {end:g} s")
     tail = [v for t, v in window if t >= end - FINAL_WINDOW]
     final = sum(tail) / len(tail)
     band = SETTLE_BAND * abs(final)
@@ -84,7 +100,7 @@ def step_overshoot(times, values, start, end):
     after = [(t, v) for t, v in zip(times, values) if start <= t <= end]
     tail = [v for t, v in after if t >= end - FINAL_WINDOW]
     if len(before) < 2 or len(tail) < 2:
-        raise MeasureError(f"fewer than 100 ns of samples before {start:g} s or before {end:g} s")
+        raise MeasureError(f"fewer than {window_text()} of samples before {start:g} s or before {end:g} s")
     baseline = sum(before) / len(before)
     final = sum(tail) / len(tail)
     step = final - baseline

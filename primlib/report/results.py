@@ -12,6 +12,7 @@ from pathlib import Path
 import jinja2
 
 from .. import runs
+from ..measure import coupling
 from ..netlist import environment
 
 
@@ -136,7 +137,15 @@ def limit_text(row):
     return ", ".join(parts) + (f" {row.unit}" if row.unit else "")
 
 
-def render(rows, template, run, netlists, causes=None, studies=None):
+def revision2(folder, pending, config, commit):
+    """The revision 2 pixel's capacitances and the blocks' areas, from the same run."""
+    try:
+        return coupling.measure(folder, pending, config, commit)
+    except coupling.CouplingError as error:
+        raise ReportError(f"revision 2: {error}") from error
+
+
+def render(rows, template, run, netlists, causes=None, studies=None, pixel=None):
     for row in rows:
         row.summaries = {}
         for netlist in netlists:
@@ -148,7 +157,8 @@ def render(rows, template, run, netlists, causes=None, studies=None):
         row.limit = limit_text(row)
     try:
         return environment().get_template(template).render(rows=rows, run=run, netlists=netlists,
-                                                            causes=causes or {}, studies=studies or {})
+                                                            causes=causes or {}, studies=studies or {},
+                                                            pixel=pixel)
     except jinja2.TemplateError as error:
         raise ReportError(f"template {template}: {error}") from error
 
@@ -168,6 +178,7 @@ def main(argv=None):
     parser.add_argument("--study", action="append", default=[], help="NAME=PATH of a study's CSV")
     parser.add_argument("--also", action="append", default=[],
                         help="folder of another run (such as a signoff sim) whose values.csv is read too")
+    parser.add_argument("--pending", default="signoff/pending", help="pending list for the revision 2 figures")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     root = Path.cwd()
@@ -189,7 +200,8 @@ def main(argv=None):
             if not name or not path:
                 raise ReportError(f"--study takes NAME=PATH, not {item!r}")
             studies[name] = read_study(path)
-        text = render(rows, args.template, run, netlists, studies=studies)
+        pixel = revision2(folder, args.pending, args.config, run["commit"])
+        text = render(rows, args.template, run, netlists, studies=studies, pixel=pixel)
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,409 @@
+# ----------------------------------------------------------------------------
+# test_coupling.py    revision 2 pixel capacitances and block areas
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+from conftest import CASES, ROOT
+
+from primlib.measure import coupling, hand, parasitics
+from primlib.measure.coupling import CouplingError
+from primlib.measure.parasitics import NetlistError
+
+CASE = CASES / "coupling"
+CONFIG = "signoff/cds_cell.toml"
+
+# the case pixel: memory 1 at 1.10 fF, memory 2 at 1.05 fF, 16.5 fF of
+# wiring on in and a 1.5 um x 1.5 um node capacitor
+MEMORY1_LINE = "Cw1 gate1 casc1 4.0e-16"
+MEMORY2_LINE = "Cw3 gate2 casc2 50a"
+NODE_LINE = "Cw4 in vss 5.5F"
+REFERENCE_NODE_LINE = "Cw137 in vss 14.83340e-15"
+NODE_CAPACITOR_FF = 3.9 * 8.854e-12 / 4.23e-9 * 1.5e-6 * 1.5e-6 * 1e15
+
+
+def run_folder(tmp_path, pixel=None, reference=None, pending="", figures=None):
+    """A copy of the case run with lines of its netlists replaced, and its pending file."""
+    folder = tmp_path / "run"
+    shutil.copytree(CASE / "run", folder)
+    for cell, changes in (("cds_pixel", pixel), ("cds_cell", reference)):
+        path = folder / "netlists" / f"{cell}.spice"
+        text = path.read_text()
+        for old, new in (changes or {}).items():
+            assert old in text
+            text = text.replace(old, new)
+        path.write_text(text)
+    if figures is not None:
+        data = json.loads((folder / "report.json").read_text())
+        data["figures"] = figures
+        (folder / "report.json").write_text(json.dumps(data))
+    (tmp_path / "pending").write_text(pending)
+    return folder
+
+
+def measured(tmp_path, **changes):
+    folder = run_folder(tmp_path, **changes)
+    return coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234")
+
+
+def by_key(result):
+    return {figure.key: figure for figure in result.figures}
+
+
+# ============================================================================
+# reader
+# ============================================================================
+
+@pytest.mark.parametrize("text,expected", [
+    ("1.2193e-15", 1.2193e-15), ("0.7f", 0.7e-15), ("0.7F", 0.7e-15), ("50a", 50e-18), ("0.001p", 1e-15),
+    ("2n", 2e-9), ("3u", 3e-6), ("1.5e-12m", 1.5e-15), (".5", 0.5), ("-1e-18", -1e-18),
+])
+def test_values_with_suffixes(text, expected):
+    assert parasitics.value(text) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1.2x", "0.7fF", "f", "", "1..2", "1e", "nan", "1meg"])
+def test_values_that_are_no_number_fail(text):
+    with pytest.raises(ValueError):
+        parasitics.value(text)
+
+
+def test_netlist_is_read():
+    netlist = parasitics.read(CASE / "run" / "netlists" / "cds_pixel.spice")
+    assert netlist.cell == "cds_pixel"
+    assert netlist.ports[-3:] == ("vcasc", "vdd", "vss") and len(netlist.ports) == 20
+    assert netlist.between("casc1", "gate1") == pytest.approx(1.1e-15)
+    assert netlist.between("gate1", "casc1") == pytest.approx(1.1e-15)
+    assert netlist.between("casc2", "gate2") == pytest.approx(1.05e-15)
+    assert netlist.between("gate1", "gate2") == 0
+    assert netlist.total("in") == pytest.approx(16.5e-15)
+    node = [d for d in netlist.devices if d.name == "X2"][0]
+    assert (node.model, node.terminals, node.w, node.l, node.line) == \
+        ("sky130_fd_pr__pfet_01v8", ("vdd", "in", "vdd", "vdd"), 1.5, 1.5, 6)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="cannot read .*none.spice"):
+        parasitics.read(tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("case,message", [
+    ("garbled_c.spice", r"garbled_c.spice:4: expected C<name>"),
+    ("garbled_value.spice", r"garbled_value.spice:3: '0.7fF' is not a number"),
+    ("no_subckt.spice", r"no_subckt.spice:2: Cw0 before .subckt"),
+    ("no_ends.spice", r"no_ends.spice:2: cds_pixel has no .ends"),
+])
+def test_garbled_netlists_fail(case, message):
+    with pytest.raises(NetlistError, match=message):
+        parasitics.read(CASE / case)
+
+
+@pytest.mark.parametrize("text,message", [
+    (".subckt cell a b\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15u\n.ends cell\n", ":2: l=1.5e-07 is not in um"),
+    (".subckt cell a b\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1x\n.ends cell\n", ":2: w: '1x' is not a number"),
+    (".subckt cell a b\nRw0 a b 12.5\n.ends cell\n", ":2: a wire resistor"),
+    (".subckt cell a b\nCw0 a b 1f\n.ends other\n", ":3: .ends other closes cell"),
+    (".subckt cell a b\n.ends cell\nCw0 a b 1f\n", ":3: Cw0 after .ends"),
+    (".subckt cell a b\n.subckt inner c\n", ":2: a second .subckt"),
+    ("+ a b\n", ":1: a continuation line"),
+    ("* nothing but a comment\n", "no .subckt"),
+])
+def test_other_garbled_lines_fail(tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(NetlistError, match=re.escape(message)):
+        parasitics.read(path)
+
+
+def test_net_not_in_the_netlist_fails():
+    netlist = parasitics.read(CASE / "no_gate2.spice")
+    with pytest.raises(NetlistError, match=r"no_gate2.spice:2: net gate2 is not in cds_pixel"):
+        netlist.between("casc2", "gate2")
+    with pytest.raises(NetlistError, match="net vbn is not"):
+        netlist.total("vbn")
+
+
+# ============================================================================
+# figures and their bounds
+# ============================================================================
+
+def test_case_run_passes(tmp_path):
+    result = measured(tmp_path)
+    figures = by_key(result)
+    assert figures["memory1"].value == pytest.approx(1.1)
+    assert figures["memory1"].reference == pytest.approx(1.2193)
+    assert figures["memory2"].value == pytest.approx(1.05)
+    assert figures["memory2"].reference == pytest.approx(1.0661)
+    assert result.wiring == pytest.approx(16.5)
+    assert result.capacitor == pytest.approx(NODE_CAPACITOR_FF)
+    assert figures["pixel_node"].value == pytest.approx(16.5 + NODE_CAPACITOR_FF)
+    assert figures["pixel_node"].bound == pytest.approx(24.2443)
+    assert [figure.verdict for figure in result.figures] == ["pass"] * 3
+    assert result.failed == []
+
+
+def test_node_capacitor_of_the_kit_oxide():
+    assert hand.cox(hand.TOXE_P) * 1.5e-6 * 1.5e-6 * 1e15 == pytest.approx(18.367, abs=1e-3)
+
+
+@pytest.mark.parametrize("key,line,value,passed", [
+    ("memory1", MEMORY1_LINE, "Cw1 gate1 casc1 0.521f", False),
+    ("memory1", MEMORY1_LINE, "Cw1 gate1 casc1 0.519f", True),
+    ("memory2", MEMORY2_LINE, "Cw3 gate2 casc2 71a", False),
+    ("memory2", MEMORY2_LINE, "Cw3 gate2 casc2 69a", True),
+])
+def test_memory_just_past_its_bound(tmp_path, key, line, value, passed):
+    figure = by_key(measured(tmp_path, pixel={line: value}))[key]
+    assert figure.met is passed
+    assert figure.failed is not passed
+
+
+@pytest.mark.parametrize("offset,passed", [(-0.001, False), (0.001, True)])
+def test_node_just_past_revision_1(tmp_path, offset, passed):
+    # in vss of the pixel set so the node lands offset fF from revision 1's 24.2443 fF
+    in_vss = 24.2443 + offset - (16.5 - 5.5) - NODE_CAPACITOR_FF
+    figure = by_key(measured(tmp_path, pixel={NODE_LINE: f"Cw4 in vss {in_vss:.6f}f"}))["pixel_node"]
+    assert figure.value == pytest.approx(24.2443 + offset, abs=1e-6)
+    assert figure.met is passed
+
+
+@pytest.mark.parametrize("memory1,memory2,worse", [("0.53f", "50a", "memory1"), ("0.3f", "80a", "memory2")])
+def test_unequal_memories_in_either_order(tmp_path, memory1, memory2, worse):
+    result = measured(tmp_path, pixel={MEMORY1_LINE: f"Cw1 gate1 casc1 {memory1}",
+                                       MEMORY2_LINE: f"Cw3 gate2 casc2 {memory2}"})
+    assert [figure.key for figure in result.failed] == [worse]
+    figures = by_key(result)
+    assert figures["memory1"].value == pytest.approx(0.7 + parasitics.value(memory1) * 1e15)
+    assert figures["memory2"].value == pytest.approx(1.0 + parasitics.value(memory2) * 1e15)
+
+
+def test_node_without_a_capacitor_counts_wiring_only(tmp_path):
+    folder = run_folder(tmp_path)
+    shutil.copy(CASE / "no_capacitor.spice", folder / "netlists" / "cds_pixel.spice")
+    result = coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234")
+    assert result.capacitor == 0 and result.devices == []
+    assert by_key(result)["pixel_node"].value == pytest.approx(30.0)
+    assert "none drawn" in coupling.table(result)
+
+
+def test_areas_and_column_share(tmp_path):
+    result = measured(tmp_path)
+    assert result.areas == {"cds_pixel": 980.0, "cds_column": 2400.0}
+    assert result.shares == {16: 150.0, 256: 9.375}
+    text = coupling.table(result)
+    assert "cds_column per pixel, 256 rows" in text and "989.4" in text and "1130.0" in text
+
+
+# ============================================================================
+# inputs that must fail
+# ============================================================================
+
+def test_missing_pixel_netlist_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "netlists" / "cds_pixel.spice").unlink()
+    with pytest.raises(CouplingError, match="cannot read .*cds_pixel.spice"):
+        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234")
+
+
+def test_missing_reference_netlist_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "netlists" / "cds_cell.spice").unlink()
+    with pytest.raises(CouplingError, match="cannot read .*cds_cell.spice"):
+        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234")
+
+
+@pytest.mark.parametrize("case,message", [
+    ("garbled_c.spice", "cds_pixel.spice:4: expected C"), ("no_subckt.spice", "cds_pixel.spice:2: Cw0 before"),
+    ("no_gate2.spice", "net gate2 is not in cds_pixel"),
+])
+def test_garbled_pixel_fails(tmp_path, case, message):
+    folder = run_folder(tmp_path)
+    shutil.copy(CASE / case, folder / "netlists" / "cds_pixel.spice")
+    with pytest.raises(CouplingError, match=message):
+        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234")
+
+
+@pytest.mark.parametrize("figures,message", [
+    ({"cds_pixel.area_um2": 980.0}, "no cds_column.area_um2"),
+    ({"cds_pixel.area_um2": "980", "cds_column.area_um2": 2400.0}, "no cds_pixel.area_um2"),
+    ({"cds_pixel.area_um2": 0, "cds_column.area_um2": 2400.0}, "no cds_pixel.area_um2"),
+])
+def test_missing_area_fails(tmp_path, figures, message):
+    with pytest.raises(CouplingError, match=message):
+        measured(tmp_path, figures=figures)
+
+
+def test_run_of_another_configuration_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    with pytest.raises(CouplingError, match="not of signoff/primlib.toml"):
+        coupling.measure(folder, tmp_path / "pending", "signoff/primlib.toml", "abc1234")
+
+
+def test_missing_pending_file_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    with pytest.raises(CouplingError, match="cannot read"):
+        coupling.measure(folder, tmp_path / "none", CONFIG, "abc1234")
+
+
+# ============================================================================
+# pending rows
+# ============================================================================
+
+OVER = {MEMORY2_LINE: "Cw3 gate2 casc2 0.2f"}
+
+
+def test_missed_and_listed_passes(tmp_path):
+    pending = "tests:*   own tests\ncds_pixel:coupling:memory2   1.2 fF from casc2 to gate2\n"
+    result = measured(tmp_path, pixel=OVER, pending=pending)
+    figure = by_key(result)["memory2"]
+    assert not figure.met and figure.listed and not figure.failed
+    assert figure.verdict == "missed, pending"
+    assert result.failed == []
+
+
+def test_missed_and_not_listed_fails(tmp_path):
+    result = measured(tmp_path, pixel=OVER, pending="cds_cell:spec:pattern   not built\n")
+    assert [figure.key for figure in result.failed] == ["memory2"]
+    assert by_key(result)["memory2"].verdict == "FAIL, missed and not pending"
+
+
+def test_listed_but_met_fails(tmp_path):
+    result = measured(tmp_path, pending="cds_pixel:coupling:memory1   1.3 fF once\n")
+    assert [figure.key for figure in result.failed] == ["memory1"]
+    assert by_key(result)["memory1"].verdict == "FAIL, met but still pending"
+
+
+def test_wildcard_row_with_one_miss_is_not_stale(tmp_path):
+    result = measured(tmp_path, pixel=OVER, pending="cds_pixel:coupling:memory*   memory 2 over\n")
+    assert result.failed == []
+
+
+def test_row_naming_no_figure_fails(tmp_path):
+    with pytest.raises(CouplingError, match="pending:1: cds_pixel:coupling:memory3 names no figure"):
+        measured(tmp_path, pending="cds_pixel:coupling:memory3   typo\n")
+
+
+# ============================================================================
+# crossing against its hand value
+# ============================================================================
+
+# metal 3 0.4 um wide over metal 2 0.3 um wide, both long:
+# 0.4 x 0.3 x 86.19 + 2 x 0.3 x 69.85 + 2 x 0.4 x 44.43 = 87.7968 aF,
+# and without the lower wire's edges 52.2528 aF
+UPPER = (0, -5000, 400, 5000)
+LOWER = (-5000, 0, 5000, 300)
+
+
+def test_crossing_hand_value():
+    assert hand.crossing_af(UPPER, LOWER) == pytest.approx(87.7968)
+    assert hand.crossing_af(UPPER, LOWER, shielded=2) == pytest.approx(52.2528)
+    turned = ((-5000, 0, 5000, 400), (0, -5000, 300, 5000))
+    assert hand.crossing_af(*turned) == pytest.approx(87.7968)
+
+
+@pytest.mark.parametrize("factor,passed", [(1.0, True), (2.0, False), (0.5, False), (1.3, True), (0.76, True)])
+def test_crossing_comparison(factor, passed):
+    expected, found, ratio, result = coupling.crossing_comparison(UPPER, LOWER, 87.7968e-18 * factor)
+    assert expected == pytest.approx(87.7968)
+    assert ratio == pytest.approx(factor)
+    assert result is passed
+
+
+@pytest.mark.parametrize("band", [(0.5, 1.5), (0.8, 2.0), (1.1, 1.5), (0.7, 0.9)])
+def test_band_that_passes_a_factor_of_2_is_refused(band):
+    with pytest.raises(CouplingError, match="band"):
+        coupling.crossing_comparison(UPPER, LOWER, 87.7968e-18, band=band)
+
+
+@pytest.mark.parametrize("lower", [(-5000, 0, 200, 300), (100, 0, 300, 300), (-5000, 0, 5000, -300)])
+def test_wires_that_do_not_cross_fail(lower):
+    with pytest.raises(CouplingError):
+        coupling.crossing_comparison(UPPER, lower, 87.7968e-18)
+
+
+def test_shielded_edges_count_close_neighbours_under_the_line():
+    track = (-5000, 0, 5000, 280)
+    below, above = (-5000, -420, 5000, -140), (-5000, 420, 5000, 700)
+    far, aside = (-5000, 700, 5000, 980), (1000, 420, 5000, 700)
+    assert coupling.shielded_edges(track, [track, below, above], UPPER) == 2
+    assert coupling.shielded_edges(track, [track, above], UPPER) == 1
+    assert coupling.shielded_edges(track, [track, far, aside], UPPER) == 0
+
+
+def test_pixel_of_the_cell_list_gives_its_wires(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    line, track, shielded = coupling.pixel_wires("cells/cds_cell.toml")
+    assert shielded in (0, 1, 2)
+    assert hand.crossing_af(line, track, shielded) > 0
+
+
+def test_cell_list_without_the_pixel_fails():
+    with pytest.raises(CouplingError, match="has no block cds_pixel"):
+        coupling.pixel_wires(CASE / "no_pixel.toml")
+
+
+def test_kit_holds_the_coefficients():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit's numbers cannot be checked"
+    tech = (Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech").read_text()
+
+    # the first set after the nominal variants line is the default style's
+    nominal = tech[tech.index("variants (),(orig),(si)"):]
+    for statement, number in (("defaultoverlap     allm3 metal3 allm2 metal2", hand.METAL3_METAL2_AREA),
+                              ("defaultsideoverlap allm3 metal3 allm2 metal2", hand.METAL3_EDGE_FRINGE),
+                              ("defaultsideoverlap allm2 metal2 allm3 metal3", hand.METAL2_EDGE_FRINGE)):
+        found = re.search(re.escape(statement) + r"\s+([\d.]+)", nominal)
+        assert found and float(found.group(1)) == number, statement
+
+    models = (Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice").read_text()
+    start = models.index(".subckt  sky130_fd_pr__pfet_01v8 ")
+    body = models[start:models.index(".ends", start)]
+    oxides = set(re.findall(r"toxe = ([\d.Ee+-]+)", body))
+    assert {float(value) for value in oxides} == {hand.TOXE_P}
+
+
+# ============================================================================
+# command line
+# ============================================================================
+
+def fixed_wires(cells):
+    return UPPER, LOWER, 0
+
+
+def test_main_prints_the_run_and_passes(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path, pixel={"Cw9 col1 r2 42.13e-18": "Cw9 col1 r2 87.8a"})
+    (tmp_path / "commit.txt").write_text("abc1234\n")
+    monkeypatch.setattr(coupling, "pixel_wires", fixed_wires)
+    status = coupling.main([str(folder), "--pending", str(tmp_path / "pending"),
+                            "--commit", str(tmp_path / "commit.txt")])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    assert "signoff run signoff/cds_cell.toml at commit abc1234" in out
+    assert "memory2" in out and "at most 1.07 fF" in out and "at least 24.24 fF" in out
+    assert "ratio 1.000" in out
+
+
+@pytest.mark.parametrize("pixel,pending", [
+    (OVER, ""),                                                     # missed, not listed
+    ({}, "cds_pixel:coupling:pixel_node   below revision 1\n"),     # stale row
+    ({"Cw9 col1 r2 42.13e-18": "Cw9 col1 r2 175.6a"}, ""),           # crossing a factor 2 off
+    ({NODE_LINE: "Cw4 in vss 5.5x"}, ""),                           # garbled
+])
+def test_main_fails(tmp_path, monkeypatch, pixel, pending):
+    folder = run_folder(tmp_path, pixel=pixel, pending=pending)
+    (tmp_path / "commit.txt").write_text("abc1234\n")
+    monkeypatch.setattr(coupling, "pixel_wires", fixed_wires)
+    assert coupling.main([str(folder), "--pending", str(tmp_path / "pending"),
+                          "--commit", str(tmp_path / "commit.txt")]) == 1
+
+
+def test_main_fails_without_a_commit(tmp_path, monkeypatch):
+    folder = run_folder(tmp_path)
+    monkeypatch.setattr(coupling, "pixel_wires", fixed_wires)
+    assert coupling.main([str(folder), "--pending", str(tmp_path / "pending"),
+                          "--commit", str(tmp_path / "none.txt")]) == 1

@@ -70,7 +70,7 @@ figures are in the primitives' datasheet, doc/primitives.rst, written by
 |---|---|---|
 | `mirror_ncas` | `w_mem`, `l_mem`, `w_cas`, `l_cas`, `fingers`, `dummies`, `gates` (`common` or `split`) | `mirror_ncas_cds`: memories W = 3 um, L = 4 um, cascodes W = 4 um, L = 0.5 um, 2 fingers, 1 dummy each end, split gates |
 | `switch_dummy` | `type` (`n`, `p` or `cmos`), `w`, `l` | `switch_dummy_cds`: cmos, W = 1 um, L = 0.15 um |
-| `guard_ring` | `ring` (`ptap` or `ntap`), `inner_w`, `inner_h`, `width` | `guard_ring_cds_n` and `guard_ring_cds_p`, signed off with the cell's instances |
+| `guard_ring` | `ring` (`ptap` or `ntap`), `inner_w`, `inner_h`, `width` | none, because every instance carries its own ring. `guard_ring_cds_n` and `guard_ring_cds_p` are sign-off samples at the sizes of the area estimate |
 | `pair_inter` | `type` (`n` or `p`), `w`, `l`, `fingers`, `pattern` (`ABBA` or `ABAB`), `dummies`, `gates` | `pair_inter_cds`: the PMOS difference mirror, W = 40 um, L = 4 um per side in 4 fingers, ABBA, common gate |
 | `storage_array` | `w`, `l`, `rows`, `columns`, `plate` (`vss` or `pin`) | `storage_array_cds`: 4 x 4 units of W = 2 um, L = 2 um on each memory gate; `storage_array_comp`: 2 x 6 units of W = 10 um, L = 4 um on the mirror input |
 
@@ -96,6 +96,29 @@ kept in doc/studies/.
 | residual spread by device group | `python3 -m primlib.study mismatch --out doc/studies/mismatch.csv` |
 | storage sizes | `python3 -m primlib.study storage --size 2x3 --size 4x4 --out doc/studies/storage.csv` |
 | mirror sizes | `python3 -m primlib.study mirror --size 40x4 --out doc/studies/mirror.csv` |
+
+### 4.1 Ports of cds_cell
+
+The ports of `cds_cell` are listed below in the order of its subcircuit. Each
+switch control comes from the row drivers as a pair of complementary levels,
+0 V and `vdd`, and a high level closes the switch it names.
+
+| Port | Direction | Meaning | Level or range |
+|---|---|---|---|
+| `in` | input | pixel current into the cell | 20 uA pedestal in the benches, node between 0.3 V and 1.6 V |
+| `out` | output | difference current I2 - I1, positive into the cell | held by the column at 1.2 V, compliance 1.0 V to 1.4 V |
+| `w1`, `w1_b` | input | input switch, pixel to memory 1 | 0 V or `vdd` |
+| `s1`, `s1_b` | input | sample switch of memory 1, whose falling edge ends the write | 0 V or `vdd` |
+| `w2`, `w2_b` | input | input switch, pixel to memory 2 | 0 V or `vdd` |
+| `s2`, `s2_b` | input | sample switch of memory 2 | 0 V or `vdd` |
+| `park`, `park_b` | input | park switch, pixel to the park load between writes | 0 V or `vdd` |
+| `r1`, `r1_b` | input | read of memory 1 through the mirror, with the mirror, follower and sink enabled | 0 V or `vdd` |
+| `r2`, `r2_b` | input | read of memory 2 onto `out` | 0 V or `vdd` |
+| `vcasc` | bias input | cascode gate | 1.45 V, gate load only |
+| `vbn` | bias input | follower sink gate | from the column's replica of the sink on a 3 uA reference, gate load only |
+| `vpb` | bias input | mirror gate voltage held while `r1` is low | from the column's replica PMOS diode at twice the pedestal, leakage only while `r1` is low |
+| `vdd` | supply | positive supply | 1.8 V |
+| `vss` | supply | ground and substrate | 0 V |
 
 ## 5 Benches
 
@@ -123,6 +146,28 @@ run on the extracted netlist of one named sweep variant.
 | `switch`, `switch_n` | `switch_dummy_cmos`, `switch_dummy_n` | `charge_fc` left on a 100 fF hold node at 0.6 V and 1.2 V, the NMOS dummy clocked or static |
 | `switch_ron` | `switch_dummy_cmos` | `ron_ohm` at 0.3 V, 0.9 V and 1.5 V |
 | `storage` | `storage_array_memory` | `cap_ff` at a gate voltage of 0.6 V, 1.0 V and 1.4 V |
+
+### 5.1 Frame timing
+
+The frame of the CDS benches, set in `benches/timing.inc`, is listed below.
+Starts are counted from `frame_start`, 1.3 us into the run, and every edge
+takes 2 ns (`edge_time`). Before the frame, a shortened previous frame writes
+memory 1 at 0.10 us and memory 2 at 0.50 us into the run, for 200 ns each,
+and reads both at 0.80 us for 0.40 us. The input and sample switches of a
+write close 10 ns before `park` opens. At the end of a write the sample switch
+opens, `park` closes 10 ns later and the input switch opens 10 ns after that.
+The `settle`, `droop` and `loop` benches move some of these phases in their
+own decks. The probe window, which closes the input switch of memory 1 and
+opens the park switch during a read, is off unless a bench sets
+`probe_enable`, and the `loop` bench opens it at 13.5 us for 1.7 us.
+
+| Phase | Start | Length | Parameters |
+|---|---|---|---|
+| write 1 | 0.10 us | 200 ns | `write1_start`, `write_length` |
+| hold | 0.30 us | 12.60 us | |
+| write 2 | 12.90 us | 200 ns | `write2_start`, `write_length` |
+| gap | 13.10 us | 0.10 us | |
+| read 1 and read 2 | 13.20 us | 1 us | `read1_start`, `read1_length`, `read2_start`, `read2_length` |
 
 ## 6 Repository
 
