@@ -52,11 +52,14 @@ by the same rows after extraction. Every row is judged at the five corners.
        40 uA whose figures must agree within 0.05 %.
      - Closed on the schematic by tests/test_review_runs.py, which runs the
        droop bench through ``signoff sim --schematic`` at ``vout`` = 1.2 V.
-       Memory 1 at 0 A and at 40 uA gave 0.0659 % and 0.0658 % (tt),
-       -0.0456 % and -0.0448 % (ss_cold), 0.1512 % and 0.1485 % (ss_hot),
-       -0.0064 % and -0.0065 % (ff_cold), -0.0189 % and -0.0035 %
-       (ff_hot), so the largest difference is 0.015 %. After extraction the
-       ``droop`` row is met, -0.358 % to +0.180 % (run d7f78c7).
+       At commit 69420cb, memory 1 at 0 A and at 40 uA gave 0.0310 % and
+       0.0302 % (tt), -0.0296 % and -0.0299 % (ss_cold), 0.0633 % and
+       0.0640 % (ss_hot), -0.0020 % and -0.0017 % (ff_cold), -0.0202 % and
+       -0.0202 % (ff_hot), so the largest difference is 0.0008 %. At tt
+       the same run at commit 9c6509c gave the same two figures. The
+       figures once given here (0.0659 % at tt) were from an earlier
+       commit and no longer reproduce. After extraction the ``droop`` row
+       is met, -0.358 % to +0.180 % (run d7f78c7).
    * - 2.2 Shorted cascode caught at one corner only
      - serious
      - With memory 2's cascode shorted, the droop at ``out`` = 1.2 V moved by

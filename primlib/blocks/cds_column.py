@@ -197,6 +197,23 @@ def instances(sizes, parts):
     return layouts, nets, rows
 
 
+def _wells_to_sides(out, tier, width):
+    """n-well from a tier's outer wells to the block's sides, where the next column's meets it."""
+    for item, side in ((tier[0], "left"), (tier[-1], "right")):
+        wells = [item.rect((r.x0, r.y0, r.x1, r.y1)) for r in item.layout.rects
+                 if r.layer == rules.LAYER["nwell"]]
+        if side == "left":
+            edge = min(r[0] for r in wells)
+            for r in (r for r in wells if r[0] == edge):
+                if edge > 0:
+                    out.add("nwell", 0, r[1], edge, r[3])
+        else:
+            edge = max(r[2] for r in wells)
+            for r in (r for r in wells if r[2] == edge):
+                if edge < width:
+                    out.add("nwell", edge, r[1], width, r[3])
+
+
 def least_width(layouts):
     """Narrowest block in nm: its widest tier with the side margins."""
     return max(place_row(tier, layouts)[1] + 2 * tier_edge(tier, layouts) for tier in LOWER + UPPER)
@@ -268,6 +285,9 @@ def layout(cell, sizes, parts):
     out = Layout(cell)
     for p in placed.values():
         out.place(p.layout, p.dx, p.dy, p.flip)
+    for tier in LOWER + UPPER:
+        if tier_edge(tier, layouts) == 0:
+            _wells_to_sides(out, [placed[name] for name in tier], width)
 
     # tracks, then stubs from each pin's via up or down to its track
     drawn = {}

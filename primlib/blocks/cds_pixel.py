@@ -428,10 +428,10 @@ def _ring(out, placed, tracks, left, right):
     y = _centre(tracks["vss"])
     out.via1(x_left, y)
     out.via1(x_right, y)
-    for store, x in (("xstore1", x_left), ("xstore2", x_right)):
+    # the plates run on to the pixel's side, where the next pixel's meet them
+    for store, x, edge in (("xstore1", x_left, left - RING_WIDTH), ("xstore2", x_right, right + RING_WIDTH)):
         plate = _bus(placed, store, "vss")
-        end = rules.VIA1 // 2 + rules.VIA1_END
-        out.add("m2", min(x - end, plate[0]), plate[1], max(x + end, plate[2]), plate[3])
+        out.add("m2", min(edge, plate[0]), plate[1], max(edge, plate[2]), plate[3])
         out.via1(x, _centre(plate))
     return inner
 

@@ -1,0 +1,67 @@
+# ----------------------------------------------------------------------------
+# test_abutment.py    pixels abutted both ways over their column blocks
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+from conftest import ROOT
+
+from primlib import build
+from primlib.blocks import cds_column, cds_pixel
+
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("abutment")
+    assert build.main([str(ROOT / "cells" / "cds_cell.toml"), "--out", str(out)]) == 0
+    checked, blocks = build.load(ROOT / "cells" / "cds_cell.toml")
+    made = build.render(checked)
+    drawn = {}
+    for name, kind, cells, sizes, _ in blocks:
+        if kind in ("cds_pixel", "cds_column"):
+            module = {"cds_pixel": cds_pixel, "cds_column": cds_column}[kind]
+            drawn[kind] = module.layout(name, sizes, build.block_parts(checked, made, cells))[0]
+    return out, drawn["cds_pixel"].bbox(), drawn["cds_column"].bbox()
+
+
+def tile(folder, pixel, column, gap=0):
+    """Magic's DRC count over two columns of two pixels, each column on its block."""
+    x0, y0, x1, y1 = pixel
+    width, height = x1 - x0 + gap, y1 - y0 + gap
+    column_dy = y0 - (column[3] - cds_column.IMPLANT) - gap
+    places = [("cds_pixel", dx, dy) for dx in (0, width) for dy in (0, height)]
+    places += [("cds_column", x0 - column[0] + dx, column_dy) for dx in (0, width)]
+    lines = ["drc off", "snap internal", "cellname create tile", "load tile"]
+    for name, dx, dy in places:
+        lines += ["box 0 0 0 0", f"getcell {name} child 0 0 parent {dx / 1000:.3f}um {dy / 1000:.3f}um"]
+    lines += ["select top cell", "expand", "drc style drc(full)", "drc on", "drc check", "drc catchup",
+              "select top cell", 'puts "DRCCOUNT [drc list count total]"', "quit -noprompt", ""]
+    script = folder / "tile.tcl"
+    script.write_text("\n".join(lines))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+                          cwd=folder, capture_output=True, text=True, timeout=600)
+    found = re.findall(r"^DRCCOUNT (\d+)$", done.stdout, re.MULTILINE)
+    assert len(found) == 1, done.stdout[-2000:] + done.stderr[-2000:]
+    return int(found[0])
+
+
+def test_magic_and_kit_are_there():
+    assert shutil.which("magic"), "Magic is not on the path"
+    assert MAGICRC.is_file(), f"no {MAGICRC}"
+
+
+def test_pixels_abut_both_ways_over_their_columns(built):
+    out, pixel, column = built
+    assert tile(out / "mag", pixel, column) == 0
+
+
+def test_pixels_70_nm_apart_are_caught(built):
+    out, pixel, column = built
+    assert tile(out / "mag", pixel, column, gap=70) > 0
