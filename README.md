@@ -59,7 +59,10 @@ The tools below must be on the machine. The Python packages are listed in
 ## 4 Cells
 
 The primitives are listed below. Each is signed off on its own inside its
-guard ring, so its bulk is tapped. A guard ring is signed off around one
+guard ring, so its bulk is tapped. `mirror_ncas`, `switch_dummy` and
+`storage_array` also take `ring = "none"` (the default is `own`), which
+leaves the ring out so that a block's taps serve the devices; such a
+variant is checked only inside the block that places it. A guard ring is signed off around one
 minimum device whose bulk only the ring taps, so LVS shows that the ring
 works as a tap. Their parameters, ranges, pins, sweep variants and measured
 figures are in the primitives' datasheet, doc/primitives.rst, written by
@@ -120,6 +123,52 @@ switch control comes from the row drivers as a pair of complementary levels,
 | `vdd` | supply | positive supply | 1.8 V |
 | `vss` | supply | ground and substrate | 0 V |
 
+### 4.2 Revision 2: cds_pixel and cds_column
+
+Revision 2 splits the cell in two blocks, developed beside `cds_cell`, which
+stays the release cell. `cds_pixel` is the part repeated in every pixel: the
+memories and cascodes, both storage arrays, the input, sample, park and read
+switches, the park load and a pixel node capacitor. `cds_column` sits once at
+the foot of each column and holds revision 1's difference mirror, its input
+and output switches, the gate hold, the level-shift follower with its sink
+and enables, and the compensation array, now on `col1`. Both are `[[cell]]`
+entries of `signoff/cds_cell.toml`, so CI signs them off for DRC, LVS and
+extraction. Their benches are not in CI, and their rows are run outside it.
+
+The pixel is a matrix element. Its primitives are drawn without their rings
+(`ring = "none"`) and placed as subcells under one p+ ring, with an n-tap in
+the well of each PMOS switch half and a p+ strip under the vss bus. The
+memories sit between the two storage arrays, each sample switch under its
+array, all under a metal 4 vss shield. The row controls, `vcasc`, `vdd` and
+`vss` cross the pixel on metal 2, and `col1` and `out` run its full height on
+metal 3, so pixels abut both ways and a column abuts on its block.
+`cds_column` takes the pixel's width and the x of its two lines as
+parameters, and a test keeps them equal to the drawn pixel's.
+`tests/test_abutment.py` runs Magic's DRC over two columns of two pixels on
+their blocks.
+
+`python3 -m primlib.measure.coupling build/signoff/cds_cell`, which
+`make signoff` runs, prints each memory's drain-to-gate capacitance and the
+capacitance on `in` from the extracted pixel against revision 1's extracted
+cell in the same run, the two areas, and the column's share per pixel for
+columns of 16 and 256 rows. It fails when a figure misses revision 1's and
+`signoff/pending` does not list it.
+
+The ports of `cds_pixel` are those of `cds_cell` without `vbn` and `vpb`,
+with `col1` added after `in`: `in col1 out w1 w1_b s1 s1_b w2 w2_b s2 s2_b
+park park_b r1 r1_b r2 r2_b vcasc vdd vss`. The ports that differ are listed
+below, with those of `cds_column` (`col1 out rd rd_b vbn vpb vdd vss`).
+
+| Block | Port | Direction | Meaning |
+|---|---|---|---|
+| `cds_pixel` | `col1` | output | memory 1's current while `r1` is high, onto the column line |
+| `cds_pixel` | `out` | output | memory 2's current while `r2` is high, onto the column's output line |
+| `cds_pixel` | `vdd` | supply | n-wells of the PMOS switch halves and the pixel node capacitor's channel |
+| `cds_column` | `col1` | input | the column line into the mirror, with the compensation array on it |
+| `cds_column` | `out` | output | the mirrored current of memory 1, delivered onto `out` |
+| `cds_column` | `rd`, `rd_b` | input | high while memory 1 of any pixel of the column is read; enables the mirror, follower and sink, and opens the gate hold |
+| `cds_column` | `vbn`, `vpb` | bias input | as on `cds_cell` |
+
 ## 5 Benches
 
 The benches are plain ngspice decks in `benches/`, run by `signoff` at the five
@@ -175,7 +224,7 @@ opens the park switch during a read, is off unless a bench sets
 |---|---|
 | `primlib/` | rules, Tcl writer, device rows, netlist rendering and the build entry point |
 | `primlib/primitives/` | one module per primitive |
-| `primlib/blocks/` | the CDS cell and its channel router |
+| `primlib/blocks/` | the CDS cell, the revision 2 pixel and column blocks, and the channel router |
 | `primlib/measure/` | figures computed from bench output, the hand calculations and their comparison with a run |
 | `primlib/report/` | the CDS cell's results report, the primitives' datasheet and the Monte Carlo timing |
 | `primlib/study/` | the sizing studies run outside CI |
