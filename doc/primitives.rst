@@ -30,7 +30,7 @@ outside the generator's range stops the build with an error that names the
 cell, the parameter and the allowed range, and no file is written.
 
 Every figure in this datasheet comes from one run of ``signoff run signoff/primlib.toml``
-at commit 1cec4af (signoff 1.6c, verdict
+at commit 9bddb04 (signoff 1.6c, verdict
 OPEN), which signs off every sweep variant for DRC, LVS and
 extraction and runs each characterisation bench on the extracted
 netlist at the five corners below. Mismatch figures are taken at tt over 40
@@ -126,6 +126,11 @@ upper end of the range gives.
      - one of common, split
      - other
      - parameter gates = 'other' is not a known setting; allowed: one of common, split
+   * - ``ring``
+     - -
+     - one of own, none (default own)
+     - other
+     - parameter ring = 'other' is not a known setting; allowed: one of own, none (default own)
 
 2.3 Pins
 --------
@@ -626,6 +631,11 @@ upper end of the range gives.
      - 0.15 um to 2 um on the 5 nm grid
      - 2.005
      - parameter l = 2.005 is outside the generator's range; allowed: 0.15 um to 2 um on the 5 nm grid
+   * - ``ring``
+     - -
+     - one of own, none (default own)
+     - other
+     - parameter ring = 'other' is not a known setting; allowed: one of own, none (default own)
 
 4.3 Pins
 --------
@@ -976,6 +986,11 @@ upper end of the range gives.
      - one of vss, pin
      - other
      - parameter plate = 'other' is not a known setting; allowed: one of vss, pin
+   * - ``ring``
+     - -
+     - one of own, none (default own)
+     - other
+     - parameter ring = 'other' is not a known setting; allowed: one of own, none (default own)
 
 5.3 Pins
 --------
