@@ -127,10 +127,13 @@ def device_groups(s):
     return [("ptap", nmos), ("ntap", pmos)]
 
 
-def devices(cell, sizes):
-    """The block's own devices, each group in its own ring, the follower drain on one bus across both."""
+def devices(cell, sizes, groups=None):
+    """The block's own devices, each group in its own ring, the follower drain on one bus across both.
+
+    groups gives the rows of each group from the sizes; the default is this block's.
+    """
     body = Layout(cell)
-    made = device_groups(sizes)
+    made = (groups or device_groups)(sizes)
     island_gap = 2 * rules.VIA1 + 2 * rules.M1_SPACE
     ring_gap = 2 * (rules.CLEAR + RING_WIDTH) + rules.NWELL_NTAP + GROUP_GAP
     diffusions = [list(dict.fromkeys(net for row in rows for net in row.diffusions)) for _, rows in made]

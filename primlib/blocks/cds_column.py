@@ -3,13 +3,11 @@
 # ----------------------------------------------------------------------------
 
 from .. import params, rules
-from . import roles
-from ..assemble import RING_WIDTH, draw_buses, place_rows, wrap
+from . import cds_cell, roles
 from .cds_cell import RING_VIA, ROW_CLEAR, Placed, _nwell_edge, pins_of, place_row
 from .channel import STUB, STUB_PITCH, TRACK, TRACK_PITCH, Pin, RouteError, route
-from ..device import Row, bus_above, bus_below, row_width
+from ..device import Row
 from ..layout import Layout
-from ..primitives.switch_dummy import GROUP_GAP
 
 # primitive instance each role of the block is built from
 ROLES = {
@@ -100,8 +98,6 @@ INSTANCES = {
 LOWER = [["xmirror"]]
 UPPER = [["xconnect", "xdevices", "xhold", "xdeliver"], ["xcomp"]]
 
-# nets of the own devices that stay inside them
-OWN_INNER = ("follower_drain", "sink_drain")
 
 # col1, out and the read pair belong to one column, so their tracks stop
 # short of the sides; the biases and supplies cross to the next column,
@@ -133,48 +129,8 @@ def device_groups(s):
 
 
 def devices(cell, sizes):
-    """The block's own devices, each group in its own ring, the follower drain on one bus across both."""
-    body = Layout(cell)
-    made = device_groups(sizes)
-    island_gap = 2 * rules.VIA1 + 2 * rules.M1_SPACE
-    ring_gap = 2 * (rules.CLEAR + RING_WIDTH) + rules.NWELL_NTAP + GROUP_GAP
-    diffusions = [list(dict.fromkeys(net for row in rows for net in row.diffusions)) for _, rows in made]
-    shared = [net for net in diffusions[0] if all(net in other for other in diffusions[1:])]
-    x, groups, ties, pins, rows = 0, [], [], [], []
-    for (kind, group_rows), nets in zip(made, diffusions):
-        below = shared + [net for net in nets if net not in shared]
-        above = list(dict.fromkeys(row.top for row in group_rows if row.top))
-        tallest = max(row.width for row in group_rows)
-        buses = {net: bus_below(i) for i, net in enumerate(below)}
-        buses.update({net: bus_above(tallest, i) for i, net in enumerate(above)})
-
-        # islands left to right
-        group = Layout(cell)
-        placements = []
-        for row in group_rows:
-            used = {net: y for net, y in buses.items() if net in row.diffusions or net in row.gates}
-            placements.append((row, x, 0, False, used))
-            x += row_width(row) + island_gap
-        place_rows(group, placements)
-        box = group.bbox()
-        drawn = draw_buses(group, {net: y for net, y in buses.items() if net not in shared}, box[0], box[2])
-        body.rects.extend(group.rects)
-        groups.append((kind, box))
-
-        # the body net's bus joins the ring
-        tie = {"ptap": "vss", "ntap": "vdd"}[kind]
-        ties.append((drawn[tie], kind))
-        pins += [(net, rect) for net, rect in drawn.items() if net != tie and net not in OWN_INNER]
-        rows += group_rows
-        x = x - island_gap + ring_gap
-
-    # shared buses cross the rings between the groups
-    draw_buses(body, {net: bus_below(i) for i, net in enumerate(shared)}, groups[0][1][0], groups[-1][1][2])
-
-    out = wrap(body, cell, groups, {}, ties)
-    for net, rect in pins:
-        out.port(net, "m2", *rect)
-    return out, rows
+    """The block's own devices, drawn as revision 1 draws its own."""
+    return cds_cell.devices(cell, sizes, device_groups)
 
 
 # ============================================================================
