@@ -139,14 +139,7 @@ def devices(cell, sizes):
 
 def instances(sizes, parts):
     """Each instance's layout and the block net on each of its ports."""
-    layouts, nets = {}, {}
-    for name, (role, wired) in INSTANCES.items():
-        module, p, drawn = parts[role]
-        names = module.ports(p)
-        if len(names) != len(wired):
-            raise RouteError(f"{name}: {len(names)} ports drawn, {len(wired)} nets planned")
-        layouts[name] = drawn
-        nets[name] = dict(zip(names, wired))
+    layouts, nets = roles.wire(INSTANCES, parts)
     own, rows = devices("xdevices", sizes)
     layouts["xdevices"] = own
     nets["xdevices"] = {p.name: p.name for p in own.ports}

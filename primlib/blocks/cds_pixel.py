@@ -209,14 +209,7 @@ def _reach(out, bus, x):
 
 def layout(cell, sizes, parts):
     """The pixel; parts maps each role to its primitive module, parameters and layout."""
-    layouts, nets = {}, {}
-    for name, (role, wired) in INSTANCES.items():
-        module, p, drawn = parts[role]
-        names = module.ports(p)
-        if len(names) != len(wired):
-            raise RouteError(f"{name}: {len(names)} ports drawn, {len(wired)} nets planned")
-        layouts[name] = drawn
-        nets[name] = dict(zip(names, wired))
+    layouts, nets = roles.wire(INSTANCES, parts)
     switch_rows = parts["switch"][0].rows(parts["switch"][1])
     p_half = next(switch for kind, switch, _ in switch_rows if kind == "p")
     tap = switch_tap(parts["switch"][2], p_half)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from .. import params
+from .channel import RouteError
 
 # settings a cell list may leave out, as the primitives default them
 DEFAULTS = {"ring": "own"}
@@ -35,3 +36,20 @@ def check(cell, values, instances, schema, roles, required):
                 params.fail(cell, f"cells.{role}", name, f"has {key} = {given.get(key, DEFAULTS.get(key))!r}",
                             f"a {primitive} instance with {key} = {wanted!r}")
     return p
+
+
+def wire(plan, parts):
+    """Each planned instance's layout and the block net on each of its ports.
+
+    plan maps each instance to (role, nets in its template's port order);
+    parts maps each role to its primitive module, parameters and layout.
+    """
+    layouts, nets = {}, {}
+    for name, (role, wired) in plan.items():
+        module, p, drawn = parts[role]
+        names = module.ports(p)
+        if len(names) != len(wired):
+            raise RouteError(f"{name}: {len(names)} ports drawn, {len(wired)} nets planned")
+        layouts[name] = drawn
+        nets[name] = dict(zip(names, wired))
+    return layouts, nets
