@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from .. import params, rules
 from . import roles
 from ..assemble import RING_WIDTH, draw_buses, place_rows, wrap
-from .channel import STUB, TRACK, TRACK_END, TRACK_PITCH, Pin, RouteError, route
+from .channel import STUB, TRACK, TRACK_END, TRACK_PITCH, Pin, route
 from ..device import Row, bus_above, bus_below, row_width
 from ..layout import Layout
 from ..ring import strips

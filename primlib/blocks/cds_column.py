@@ -5,7 +5,7 @@
 from .. import params, rules
 from . import cds_cell, roles
 from .cds_cell import RING_VIA, ROW_CLEAR, Placed, _nwell_edge, pins_of, place_row
-from .channel import STUB, STUB_PITCH, TRACK, TRACK_PITCH, Pin, RouteError, route
+from .channel import STUB, STUB_PITCH, TRACK, TRACK_PITCH, Pin, route
 from ..device import Row
 from ..layout import Layout
 
