@@ -55,7 +55,7 @@ The sizes below are those of the runs in section 2.
 ======
 
 The extracted figures come from ``signoff run signoff/cds_cell.toml`` at commit
-``d7f78c7`` (signoff 1.6c, verdict OPEN),
+``6799a8c`` (signoff 1.6c, verdict OPEN),
 at the five locked corners (tt at 27 C, ss and ff at -20 C and 85 C, all at
 1.8 V). After extraction the benches run on the netlist that Magic extracts
 from the cell's layout, with wiring capacitance. The schematic figures come from ``signoff sim
@@ -969,3 +969,96 @@ The rows below have no figure in the run. Each is listed in signoff/pending.
      - State in the run
    * - ``pattern``
      - there is no [[bench]] named pattern yet
+
+7 Revision 2 pixel and column
+=============================
+
+Revision 2 splits the cell into ``cds_pixel``, which is repeated in every
+pixel, and ``cds_column``, one block at the foot of each column. Both are
+signed off for DRC, LVS and extraction only, in the same run as revision 1's
+``cds_cell``, whose extracted netlist gives the reference capacitances. Every
+figure below comes from ``signoff run signoff/cds_cell.toml`` at ``6799a8c`` (signoff 1.6c, verdict
+OPEN).
+
+The areas are the bounding boxes that LVS reports. The column block's area is
+printed and not judged, and its share per pixel is its area divided by the
+rows of the column.
+
+.. list-table:: Areas of revision 2
+   :header-rows: 1
+
+   * - Figure
+     - Area
+     - Run
+   * - ``cds_pixel``
+     - 1483.3 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+   * - ``cds_column``
+     - 2545.0 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+   * - ``cds_column`` per pixel, 16 rows
+     - 159.1 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+   * - ``cds_pixel`` with that share, 16 rows
+     - 1642.4 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+   * - ``cds_column`` per pixel, 256 rows
+     - 9.9 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+   * - ``cds_pixel`` with that share, 256 rows
+     - 1493.3 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+
+This first pass of the pixel aims at 1,000 um2 or less, which
+``cds_pixel`` misses. Its width is held at 44.9 um or
+more by the column block, which takes the pixel's width and whose
+difference mirror (W = 40 um, L = 4 um per side, 4 fingers each with end
+dummies, in its own ring) is one row of that length. Its height is the
+lower switch row, the 17 buses with two more heights of local tracks, and
+the storage tier, where the memories and cascodes (15 um) stand beside the
+storage arrays with their sample switches under them (16.9 um). The primitives keep their own
+metal 2 buses, so the pixel's buses run beside them and not over them.
+Compaction towards the 400 um2 row is a later step, and it needs a narrower
+mirror arrangement in the column block as well.
+
+The capacitances are wiring capacitances of Magic's extracted netlists. Each
+memory's drain-to-gate coupling is held at or below revision 1's, because the
+droop row fails at about 1.5 times that coupling. The pixel node keeps at
+least the wiring capacitance of revision 1's ``in``, and its own figure adds
+the gate capacitance of the drawn node capacitor (a pfet with its gate on
+``in``, counted as Cox W L at the oxide thickness of the kit's pfet_01v8
+models, 4.23 nm). That value holds while the capacitor's channel is
+inverted, so while ``in`` stays more than a threshold below ``vdd``, which
+covers the low end of the node where ``vin_min_empty`` is judged. Near
+``vin_max`` it gives less. A figure outside its bound is listed in
+signoff/pending.
+
+.. list-table:: Capacitances against revision 1
+   :header-rows: 1
+
+   * - Figure
+     - Revision 2
+     - Revision 1
+     - Bound
+     - Verdict
+     - Run
+   * - memory 1, ``casc1`` to ``gate1``
+     - 1.052 fF
+     - 1.219 fF
+     - at most 1.22 fF
+     - pass
+     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+   * - memory 2, ``casc2`` to ``gate2``
+     - 1.037 fF
+     - 1.066 fF
+     - at most 1.07 fF
+     - pass
+     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+   * - pixel node, ``in``
+     - 26.25 fF
+       (16.45 fF wiring,
+       9.796 fF capacitor)
+     - 24.24 fF
+     - at least 24.24 fF
+     - pass
+     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``

@@ -19,8 +19,9 @@ Its sign-off run d7f78c7 passed DRC, LVS and extraction and ran every row of
 the specification except the array's pattern row on the extracted netlist at
 the five corners. Every row that was run is met except the stretch row on
 area (6846 um2 against 400 um2), and the run ended OPEN only on the items of
-signoff/pending. That run, and the same benches on the schematic, are reported
-in doc/cds_cell_results.rst. Each state below names the run or the test that
+signoff/pending. The sign-off run at 6799a8c gave the same figures for every
+row, and doc/cds_cell_results.rst reports it with the same benches on the
+schematic. Each state below names the run or the test that
 closes the finding.
 
 2 Findings of the design review
@@ -283,3 +284,92 @@ below, with the run that closes it.
      - Own rows ``idle_vdd`` and ``idle_vpb``, and the ``read_settle`` row.
      - Closed after extraction. The idle cell drew at most 0.020 uA from
        ``vdd`` and 0.011 uA from ``vpb`` (ff_hot, run d7f78c7).
+
+4 Findings of the review of revision 2
+======================================
+
+Revision 2 splits the cell into ``cds_pixel`` and ``cds_column``. Its
+review read that plan against revision 1's extracted figures and worked its
+cases by hand. Its findings are listed below with the runs and tests that
+cover them so far. Both blocks are signed off for DRC, LVS and extraction in
+CI, and their rows have not been run yet, so every finding that a row closes
+stays open until the revision 2 rows are run on the extracted blocks.
+
+.. list-table:: Findings of the review of revision 2
+   :header-rows: 1
+   :widths: 14 8 26 26 16 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Change to the design
+     - Covered by
+     - State
+   * - 5.1 Drain-to-gate coupling in a dense pixel eats the droop margin
+     - serious
+     - 1.07 fF from ``casc2`` into ``gate2`` moved the ss_cold droop from
+       -0.057 % to -0.358 %, and the row fails at about 1.47 times that
+       coupling.
+     - ``casc1``, ``casc2`` and ``in`` are kept from the gate nets by vss
+       outside the sample switches, and no stub comes within a metal 3
+       pitch of the gate links. The bare sample switch's a bus stops at its
+       last a riser, so that fewer gate-side risers cross it (0.999 fF to
+       0.889 fF between a and b of the bare switch alone, extracted by
+       Magic outside sign-off).
+     - The figures printed by ``python3 -m primlib.measure.coupling`` in
+       ``make signoff``, and the ``droop`` and ``residual`` rows on the
+       extracted blocks.
+     - Printed figures within revision 1's: 1.052 fF (memory 1) and
+       1.037 fF (memory 2) against 1.22 fF and 1.07 fF (run 6799a8c). The
+       rows are not run yet.
+   * - 5.2 Two CDS blocks in CI exceed the time budget
+     - serious
+     - Two block configurations with all rows would take about 72 minutes.
+     - One block configuration runs in CI. ``cds_pixel`` and ``cds_column``
+       are signed off there for DRC, LVS and extraction only.
+     - The duration that CI prints on two cores.
+     - Closed for this landing by the CI time in the closing note of the
+       issue that drew the blocks.
+   * - 5.3 The fallback release cell had no array
+     - serious
+     - If revision 2 missed a row, revision 1 would have no array for the
+       pattern row.
+     - The revision 2 pixel is ``cds_pixel`` beside ``cds_cell``, and the
+       array is built from whichever is the release cell.
+     - The pattern row on the release cell's array.
+     - Open: the array is not built (``cds_cell:spec:pattern``).
+   * - 5.4 The write into an empty memory passes only with revision 1's
+       wiring
+     - minor
+     - Without the channel's wiring on ``in`` the ff_hot dip would reach
+       about 0.285 V against the 0.3 V row.
+     - A pfet node capacitor (W = 1 um, L = 1.2 um) with its gate on ``in``
+       and its channel on ``vdd`` makes up the wiring the dense pixel
+       leaves off.
+     - The printed pixel node capacitance, and ``vin_min_empty`` on the
+       extracted blocks at ff_hot.
+     - Printed 26.25 fF (16.45 fF of wiring and 9.8 fF of capacitor)
+       against revision 1's 24.24 fF (run 6799a8c). The row is not run yet.
+   * - 5.5 The memory row as drawn does not fit a 20 um pitch
+     - minor
+     - Two two-finger memories with end dummies and both cascodes are about
+       27.6 um long.
+     - One finger per memory and no end dummies (``mirror_ncas_pixel``).
+     - The pixel's bounding box against the area row.
+     - Open: 1483.3 um2 against the 400 um2 row and the first pass's aim of
+       1,000 um2 (``cds_pixel:aim:area``, run 6799a8c). The column block's
+       mirror holds the shared width at 44.9 um or more.
+   * - 5.6 Checked and found within budget
+     - none
+     - Leakage of 15 idle pixels, the column line's load against the
+       compensation, the supply current and headroom, the metal 2 tracks
+       and the area estimate.
+     - None needed.
+     - The revision 2 rows, and the extracted column lines.
+     - The extracted pixel puts 7.1 fF on ``col1`` and 7.2 fF on ``out``,
+       so 15 idle pixels put about 110 fF on each, against about 3.7 pF of
+       compensation (run 6799a8c). The buses take 7.84 um of the pixel's
+       height, more than the 4.8 um estimate, because the pixel's local
+       tracks take two more heights in the band. Leakage, supply current
+       and headroom wait for the revision 2 rows.
+

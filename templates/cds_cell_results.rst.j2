@@ -371,13 +371,31 @@ rows of the column.
      - {{ ran }}
 {%- endfor %}
 
+This first pass of the pixel aims at 1,000 um2 or less, which
+``cds_pixel`` {{ "meets" if pixel.areas.cds_pixel <= 1000 else "misses" }}.
+{%- if pixel.areas.cds_pixel > 1000 %} Its width is held at 44.9 um or
+more by the column block, which takes the pixel's width and whose
+difference mirror (W = 40 um, L = 4 um per side, 4 fingers each with end
+dummies, in its own ring) is one row of that length. Its height is the
+lower switch row, the 17 buses with two more heights of local tracks, and
+the storage tier, where the memories and cascodes (15 um) stand beside the
+storage arrays with their sample switches under them (16.9 um). The primitives keep their own
+metal 2 buses, so the pixel's buses run beside them and not over them.
+Compaction towards the 400 um2 row is a later step, and it needs a narrower
+mirror arrangement in the column block as well.
+{%- endif %}
+
 The capacitances are wiring capacitances of Magic's extracted netlists. Each
 memory's drain-to-gate coupling is held at or below revision 1's, because the
 droop row fails at about 1.5 times that coupling. The pixel node keeps at
 least the wiring capacitance of revision 1's ``in``, and its own figure adds
 the gate capacitance of the drawn node capacitor (a pfet with its gate on
 ``in``, counted as Cox W L at the oxide thickness of the kit's pfet_01v8
-models, {{ "%g" % pixel.oxide_nm }} nm). A figure outside its bound is listed in signoff/pending.
+models, {{ "%g" % pixel.oxide_nm }} nm). That value holds while the capacitor's channel is
+inverted, so while ``in`` stays more than a threshold below ``vdd``, which
+covers the low end of the node where ``vin_min_empty`` is judged. Near
+``vin_max`` it gives less. A figure outside its bound is listed in
+signoff/pending.
 
 .. list-table:: Capacitances against revision 1
    :header-rows: 1
