@@ -357,7 +357,7 @@ stays open until the revision 2 rows are run on the extracted blocks.
      - One finger per memory and no end dummies (``mirror_ncas_pixel``).
      - The pixel's bounding box against the area row.
      - Open: 1483.3 um2 against the 400 um2 row and the first pass's aim of
-       1,000 um2 (``cds_pixel:aim:area``, run 6799a8c). The column block's
+       1,000 um2 (``tests:revision2:pixel_area``, run 6799a8c). The column block's
        mirror holds the shared width at 44.9 um or more.
    * - 5.6 Checked and found within budget
      - none

@@ -371,9 +371,10 @@ rows of the column.
      - {{ ran }}
 {%- endfor %}
 
-This first pass of the pixel aims at 1,000 um2 or less, which
-``cds_pixel`` {{ "meets" if pixel.areas.cds_pixel <= 1000 else "misses" }}.
-{%- if pixel.areas.cds_pixel > 1000 %} Its width is held at 44.9 um or
+This first pass of the pixel aims at {{ "{:,}".format(pixel.area_aim.bound) }} um2 or less, which
+``cds_pixel`` {{ "meets" if pixel.area_aim.met else "misses" }}
+({{ pixel.area_aim.verdict }}).
+{%- if not pixel.area_aim.met %} Its width is held at 44.9 um or
 more by the column block, which takes the pixel's width and whose
 difference mirror (W = 40 um, L = 4 um per side, 4 fingers each with end
 dummies, in its own ring) is one row of that length. Its height is the

@@ -193,10 +193,32 @@ def test_node_without_a_capacitor_counts_wiring_only(tmp_path):
 
 def test_areas_and_column_share(tmp_path):
     result = measured(tmp_path)
-    assert result.areas == {"cds_pixel": 980.0, "cds_column": 2400.0}
+    assert result.areas == {"cds_pixel": 980.0, "cds_column": 2400.0, "cds_cell": 6846.3}
     assert result.shares == {16: 150.0, 256: 9.375}
     text = coupling.table(result)
     assert "cds_column per pixel, 256 rows" in text and "989.4" in text and "1130.0" in text
+
+
+def areas(pixel):
+    return {"cds_cell.area_um2": 6846.3, "cds_pixel.area_um2": pixel, "cds_column.area_um2": 2400.0}
+
+
+@pytest.mark.parametrize("pixel,pending,failed", [
+    (1000.0, "", False),                                          # at the aim
+    (1000.1, "", True),                                           # just past it, not listed
+    (1000.1, "tests:revision2:pixel_area   over the aim\n", False),  # just past it, listed
+    (999.9, "tests:revision2:pixel_area   over the aim\n", True),    # met but still listed
+])
+def test_pixel_area_against_the_first_pass_aim(tmp_path, pixel, pending, failed):
+    result = measured(tmp_path, figures=areas(pixel), pending=pending)
+    assert (result.area_aim in result.failed) == failed
+    assert result.area_aim.unit == "um2" and result.area_aim.bound == coupling.AREA_AIM
+    assert "pixel_area" in coupling.table(result)
+
+
+def test_pending_rows_outside_the_lock_heading_are_not_read(tmp_path):
+    result = measured(tmp_path, figures=areas(1500.0), pending="cds_pixel:revision2:pixel_area   old key\n")
+    assert result.area_aim in result.failed
 
 
 # ============================================================================
@@ -258,7 +280,7 @@ OVER = {MEMORY2_LINE: "Cw3 gate2 casc2 0.2f"}
 
 
 def test_missed_and_listed_passes(tmp_path):
-    pending = "tests:*   own tests\ncds_pixel:coupling:memory2   1.2 fF from casc2 to gate2\n"
+    pending = "tests:*   own tests\ntests:revision2:memory2   1.2 fF from casc2 to gate2\n"
     result = measured(tmp_path, pixel=OVER, pending=pending)
     figure = by_key(result)["memory2"]
     assert not figure.met and figure.listed and not figure.failed
@@ -273,19 +295,19 @@ def test_missed_and_not_listed_fails(tmp_path):
 
 
 def test_listed_but_met_fails(tmp_path):
-    result = measured(tmp_path, pending="cds_pixel:coupling:memory1   1.3 fF once\n")
+    result = measured(tmp_path, pending="tests:revision2:memory1   1.3 fF once\n")
     assert [figure.key for figure in result.failed] == ["memory1"]
     assert by_key(result)["memory1"].verdict == "FAIL, met but still pending"
 
 
 def test_wildcard_row_with_one_miss_is_not_stale(tmp_path):
-    result = measured(tmp_path, pixel=OVER, pending="cds_pixel:coupling:memory*   memory 2 over\n")
+    result = measured(tmp_path, pixel=OVER, pending="tests:revision2:memory*   memory 2 over\n")
     assert result.failed == []
 
 
 def test_row_naming_no_figure_fails(tmp_path):
-    with pytest.raises(CouplingError, match="pending:1: cds_pixel:coupling:memory3 names no figure"):
-        measured(tmp_path, pending="cds_pixel:coupling:memory3   typo\n")
+    with pytest.raises(CouplingError, match="pending:1: tests:revision2:memory3 names no figure"):
+        measured(tmp_path, pending="tests:revision2:memory3   typo\n")
 
 
 # ============================================================================
@@ -390,7 +412,7 @@ def test_main_prints_the_run_and_passes(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("pixel,pending", [
     (OVER, ""),                                                     # missed, not listed
-    ({}, "cds_pixel:coupling:pixel_node   below revision 1\n"),     # stale row
+    ({}, "tests:revision2:pixel_node   below revision 1\n"),     # stale row
     ({"Cw9 col1 r2 42.13e-18": "Cw9 col1 r2 175.6a"}, ""),           # crossing a factor 2 off
     ({NODE_LINE: "Cw4 in vss 5.5x"}, ""),                           # garbled
 ])

@@ -36,7 +36,14 @@ NODE_SUPPLY = "vdd"
 
 COLUMN_ROWS = (16, 256)
 
-PENDING_CHECK = "coupling"
+# the first pass of the pixel aims at this bounding box or less, in um2
+AREA_KEY = "pixel_area"
+AREA_AIM = 1000
+
+# The lock admits the project's own misses under tests:*, so a figure that
+# misses its bound is listed as tests:revision2:KEY.
+PENDING_HEAD = "tests"
+PENDING_CHECK = "revision2"
 
 # col1 over the r2 bus against the hand value of the crossing
 CROSSING_LINE = "col1"
@@ -60,6 +67,7 @@ class Figure:
     reference: float       # fF, revision 1 in the same run
     bound: float           # fF
     sense: str             # "max" or "min"
+    unit: str = "fF"
     listed: bool = False
     stale: bool = False
 
@@ -73,7 +81,7 @@ class Figure:
 
     @property
     def bound_text(self):
-        return f"{'at most' if self.sense == 'max' else 'at least'} {self.bound:.4g} fF"
+        return f"{'at most' if self.sense == 'max' else 'at least'} {self.bound:.4g} {self.unit}"
 
     @property
     def verdict(self):
@@ -91,10 +99,15 @@ class Measurement:
     devices: list
     areas: dict
     shares: dict = field(default_factory=dict)
+    area_aim: Figure = None
+
+    @property
+    def judged(self):
+        return self.figures + ([self.area_aim] if self.area_aim else [])
 
     @property
     def failed(self):
-        return [figure for figure in self.figures if figure.failed]
+        return [figure for figure in self.judged if figure.failed]
 
     @property
     def oxide_nm(self):
@@ -132,7 +145,7 @@ def area(figures, cell, path):
 
 
 def pending_rows(path):
-    """Rows of the pending file under the pixel's coupling check: (line, key, item pattern)."""
+    """Rows of the pending file under the revision 2 figures: (line, key, item pattern)."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -143,7 +156,7 @@ def pending_rows(path):
         if not words or words[0].startswith("#"):
             continue
         parts = words[0].split(":")
-        if len(parts) not in (2, 3) or parts[1] != PENDING_CHECK or not fnmatch.fnmatchcase(PIXEL, parts[0]):
+        if len(parts) not in (2, 3) or parts[0] != PENDING_HEAD or parts[1] != PENDING_CHECK:
             continue
         rows.append((number, words[0], parts[2] if len(parts) == 3 else "*"))
     return rows
@@ -203,14 +216,14 @@ def measure(run, pending, config, commit):
     devices = node_capacitors(pixel)
     capacitor = sum(gate_ff(device) for device in devices)
     judged.append(Figure(NODE_KEY, f"on {NODE}, wiring and capacitor", wiring + capacitor, floor, floor, "min"))
-    mark_pending(judged, pending_rows(pending), pending)
-
     path = Path(run) / "report.json"
-    areas = {cell: area(figures, cell, path) for cell in (PIXEL, COLUMN)}
+    areas = {cell: area(figures, cell, path) for cell in (PIXEL, COLUMN, REFERENCE)}
     shares = {rows: areas[COLUMN] / rows for rows in COLUMN_ROWS}
+    aim = Figure(AREA_KEY, f"{PIXEL} bounding box", areas[PIXEL], areas[REFERENCE], AREA_AIM, "max", "um2")
+    mark_pending(judged + [aim], pending_rows(pending), pending)
     described = {"command": f"signoff run {config}", "commit": commit, "version": data.get("version"),
                  "verdict": data.get("verdict"), "not_run": data.get("not_run") or [], "pending": str(pending)}
-    return Measurement(described, judged, wiring, capacitor, devices, areas, shares)
+    return Measurement(described, judged, wiring, capacitor, devices, areas, shares, aim)
 
 
 # ============================================================================
@@ -310,6 +323,10 @@ def table(measured):
     for rows, share in measured.shares.items():
         lines.append(f"{f'{COLUMN} per pixel, {rows} rows':<40} {share:>10.1f}")
         lines.append(f"{f'{PIXEL} with that share':<40} {measured.areas[PIXEL] + share:>10.1f}")
+    aim = measured.area_aim
+    if aim:
+        lines.append(f"{aim.key:<12} {aim.title:<27} {aim.value:>10.1f}  {aim.bound_text} (first pass)  "
+                     f"{aim.verdict}")
     return "\n".join(lines)
 
 
@@ -342,7 +359,7 @@ def main(argv=None):
     failed = [figure.key for figure in measured.failed]
     if not compared[3]:
         failed.append("crossing")
-    print(f"{len(measured.figures) - len(measured.failed)} of {len(measured.figures)} capacitances pass or are "
+    print(f"{len(measured.judged) - len(measured.failed)} of {len(measured.judged)} figures pass or are "
           f"pending; {'failed: ' + ', '.join(failed) if failed else 'nothing failed'}")
     return 1 if failed else 0
 

@@ -151,8 +151,10 @@ their blocks.
 `make signoff` runs, prints each memory's drain-to-gate capacitance and the
 capacitance on `in` from the extracted pixel against revision 1's extracted
 cell in the same run, the two areas, and the column's share per pixel for
-columns of 16 and 256 rows. It fails when a figure misses revision 1's and
-`signoff/pending` does not list it.
+columns of 16 and 256 rows, and the pixel's area against the first pass's
+aim of 1,000 um2. It fails when a figure misses its bound and
+`signoff/pending` does not list it as `tests:revision2:FIGURE`, and when such
+a row names a figure that meets its bound.
 
 The ports of `cds_pixel` are those of `cds_cell` without `vbn` and `vpb`,
 with `col1` added after `in`: `in col1 out w1 w1_b s1 s1_b w2 w2_b s2 s2_b
