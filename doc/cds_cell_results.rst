@@ -55,7 +55,7 @@ The sizes below are those of the runs in section 2.
 ======
 
 The extracted figures come from ``signoff run signoff/cds_cell.toml`` at commit
-``6799a8c`` (signoff 1.6c, verdict OPEN),
+``af8d38f`` (signoff 1.6c, verdict OPEN),
 at the five locked corners (tt at 27 C, ss and ff at -20 C and 85 C, all at
 1.8 V). After extraction the benches run on the netlist that Magic extracts
 from the cell's layout, with wiring capacitance. The schematic figures come from ``signoff sim
@@ -977,7 +977,7 @@ Revision 2 splits the cell into ``cds_pixel``, which is repeated in every
 pixel, and ``cds_column``, one block at the foot of each column. Both are
 signed off for DRC, LVS and extraction only, in the same run as revision 1's
 ``cds_cell``, whose extracted netlist gives the reference capacitances. Every
-figure below comes from ``signoff run signoff/cds_cell.toml`` at ``6799a8c`` (signoff 1.6c, verdict
+figure below comes from ``signoff run signoff/cds_cell.toml`` at ``af8d38f`` (signoff 1.6c, verdict
 OPEN).
 
 The areas are the bounding boxes that LVS reports. The column block's area is
@@ -992,25 +992,26 @@ rows of the column.
      - Run
    * - ``cds_pixel``
      - 1483.3 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
    * - ``cds_column``
      - 2545.0 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
    * - ``cds_column`` per pixel, 16 rows
      - 159.1 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
    * - ``cds_pixel`` with that share, 16 rows
      - 1642.4 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
    * - ``cds_column`` per pixel, 256 rows
      - 9.9 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
    * - ``cds_pixel`` with that share, 256 rows
      - 1493.3 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
 
 This first pass of the pixel aims at 1,000 um2 or less, which
-``cds_pixel`` misses. Its width is held at 44.9 um or
+``cds_pixel`` misses
+(missed, pending). Its width is held at 44.9 um or
 more by the column block, which takes the pixel's width and whose
 difference mirror (W = 40 um, L = 4 um per side, 4 fingers each with end
 dummies, in its own ring) is one row of that length. Its height is the
@@ -1047,13 +1048,13 @@ signoff/pending.
      - 1.219 fF
      - at most 1.22 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
    * - memory 2, ``casc2`` to ``gate2``
      - 1.037 fF
      - 1.066 fF
      - at most 1.07 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
    * - pixel node, ``in``
      - 26.25 fF
        (16.45 fF wiring,
@@ -1061,4 +1062,4 @@ signoff/pending.
      - 24.24 fF
      - at least 24.24 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``6799a8c``
+     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
