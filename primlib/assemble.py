@@ -38,17 +38,15 @@ def strap(out, x, y_a, y_b):
     out.via1(x, y_b)
 
 
-def bare(core, name, ports, labels=None):
+def bare(core, name, ports):
     """A core drawn without its ring; the block that places it taps its bulk.
 
-    ports: dict name -> (layer, rect); labels: further (name, layer, rect).
+    ports: dict name -> (layer, rect).
     """
     out = Layout(name)
     out.rects.extend(core.rects)
     for net, (layer, rect) in ports.items():
         out.port(net, layer, *rect)
-    for net, layer, rect in labels or []:
-        out.label(net, layer, *rect)
     return out
 
 

@@ -80,7 +80,6 @@ VIA3 = 320                  # via3.1 with via3.4 round it, as Magic draws it
 VIA3_M3 = 30                # via3.5 beyond Magic's via3
 VIA3_M4 = 5                 # met4.3 beyond Magic's via3
 M4_WIDTH = 300              # met4.1
-M4_SPACE = 300              # met4.2
 TAP_CONTACT_END = 120       # licon.7
 DIFF_SPACE = 270            # diff/tap.3
 NWELL_PDIFF = 180           # diff/tap.8

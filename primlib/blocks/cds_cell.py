@@ -301,6 +301,35 @@ def _stub_ends(stub, drawn):
     return y_pin, y_track
 
 
+def draw_channel(out, channel, bottom, across=(), ends=None):
+    """A routed channel's tracks from y = bottom, then each stub from its pin's via to its track.
+
+    Tracks of the nets in across run between ends instead of their own.
+    A stub of a pin fixed on a metal 3 line is only a via2 on its track.
+    Returns each track's rectangle by segment.
+    """
+    drawn = {}
+    for track in channel.tracks:
+        y = bottom + TRACK // 2 + track.height * TRACK_PITCH
+        x0, x1 = ends if track.net in across else (track.x0, track.x1)
+        rect = (x0, y - TRACK // 2, x1, y + TRACK // 2)
+        out.add("m2", *rect)
+        drawn[track.segment] = rect
+    half = STUB // 2
+    for stub in channel.stubs:
+        if stub.pin.handle[0] == "line":
+            rect = drawn[stub.segment]
+            out.via2(stub.x, (rect[1] + rect[3]) // 2)
+            continue
+        y_pin, y_track = _stub_ends(stub, drawn)
+        if stub.pin.handle[0] == "ring":
+            out.via1(stub.x, y_pin, along="x")
+        out.add("m3", stub.x - half, min(y_pin, y_track) - half, stub.x + half, max(y_pin, y_track) + half)
+        out.via2(stub.x, y_pin)
+        out.via2(stub.x, y_track)
+    return drawn
+
+
 def layout(cell, sizes, parts):
     """The block; parts maps each role to its primitive module, parameters and layout."""
     layouts, nets, rows = instances(sizes, parts)
@@ -340,21 +369,8 @@ def layout(cell, sizes, parts):
     for p in placed.values():
         out.place(p.layout, p.dx, p.dy, p.flip)
 
-    # tracks, then stubs from each pin's via up or down to its track
-    drawn = {}
-    for track in channel.tracks:
-        y = bottom + TRACK // 2 + track.height * TRACK_PITCH
-        rect = (track.x0, y - TRACK // 2, track.x1, y + TRACK // 2)
-        out.add("m2", *rect)
-        drawn[track.segment] = rect
+    drawn = draw_channel(out, channel, bottom)
     half = STUB // 2
-    for stub in channel.stubs:
-        y_pin, y_track = _stub_ends(stub, drawn)
-        if stub.pin.handle[0] == "ring":
-            out.via1(stub.x, y_pin, along="x")
-        out.add("m3", stub.x - half, min(y_pin, y_track) - half, stub.x + half, max(y_pin, y_track) + half)
-        out.via2(stub.x, y_pin)
-        out.via2(stub.x, y_track)
 
     # storage shields, from their vss track to the storage pin's end, with
     # no via there

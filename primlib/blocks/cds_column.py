@@ -4,8 +4,8 @@
 
 from .. import params, rules
 from . import cds_cell, roles
-from .cds_cell import RING_VIA, ROW_CLEAR, Placed, _nwell_edge, pins_of, place_row
-from .channel import STUB, STUB_PITCH, TRACK, TRACK_PITCH, Pin, route
+from .cds_cell import ROW_CLEAR, Placed, _nwell_edge, draw_channel, pins_of, place_row
+from .channel import STUB, STUB_PITCH, TRACK_PITCH, Pin, route
 from ..device import Row
 from ..layout import Layout
 
@@ -238,28 +238,8 @@ def layout(cell, sizes, parts):
         if tier_edge(tier, layouts) == 0:
             _wells_to_sides(out, [placed[name] for name in tier], width)
 
-    # tracks, then stubs from each pin's via up or down to its track
-    drawn = {}
-    for track in channel.tracks:
-        y = bottom + TRACK // 2 + track.height * TRACK_PITCH
-        rect = (track.x0, y - TRACK // 2, track.x1, y + TRACK // 2)
-        out.add("m2", *rect)
-        drawn[track.segment] = rect
+    drawn = draw_channel(out, channel, bottom)
     half = STUB // 2
-    for stub in channel.stubs:
-        rect = drawn[stub.segment]
-        y_track = (rect[1] + rect[3]) // 2
-        kind, owner, local = stub.pin.handle
-        if kind == "line":
-            out.via2(stub.x, y_track)
-            continue
-        y_pin = owner.y(local)
-        if kind == "ring":
-            y_pin += RING_VIA if y_track > y_pin else -RING_VIA
-            out.via1(stub.x, y_pin, along="x")
-        out.add("m3", stub.x - half, min(y_pin, y_track) - half, stub.x + half, max(y_pin, y_track) + half)
-        out.via2(stub.x, y_pin)
-        out.via2(stub.x, y_track)
 
     # column lines over the block's full height
     _, y0, _, y1 = out.bbox()

@@ -8,8 +8,8 @@ from ..device import Row, bus_above, bus_below, row_width
 from ..layout import Layout
 from ..ring import draw_ring
 from . import roles
-from .cds_cell import Placed, _bus_pin, _stub_ends
-from .channel import STUB, STUB_PITCH, TRACK, TRACK_PITCH, RouteError, route
+from .cds_cell import Placed, _bus_pin, draw_channel
+from .channel import STUB, STUB_PITCH, TRACK_PITCH, RouteError, route
 
 ROLES = {
     "core":    "mirror_ncas",
@@ -181,15 +181,15 @@ def _centre(rect):
 
 def _well_right(layout):
     """Right edge of the n-well of a bare switch's p half."""
-    wells = [r for r in layout.rects if r.layer == rules.LAYER["nwell"]]
+    wells = [r.x1 for r in layout.rects if r.layer == rules.LAYER["nwell"]]
     if not wells:
         raise RouteError(f"{layout.name}: no n-well to tap")
-    return max(r.x1 for r in wells), min(r.y0 for r in wells), max(r.y1 for r in wells)
+    return max(wells)
 
 
 def switch_tap(switch, p_half):
     """A tap right of a bare switch's p half, in the switch's own coordinates."""
-    right, _, _ = _well_right(switch)
+    right = _well_right(switch)
     return well_tap(right - rules.NWELL_NTAP + TAP_CLEAR, 0, p_half.width)
 
 
@@ -262,7 +262,7 @@ def layout(cell, sizes, parts):
 
     right_inner = max(lower_end, x_store2 + widths["xstore2"])
     left, right = -(LINE_CLEAR + LINE + LINE_CLEAR), right_inner + LINE_CLEAR + LINE + LINE_CLEAR
-    channel = route(pins, 0, right_inner, SPANNING, (), "vss", {}, first=("casc1", "casc2"))
+    channel = route(pins, 0, right_inner, SPANNING, (), "vss", {})
     bottom = ROW_CLEAR
     top = bottom + channel.heights * TRACK_PITCH - rules.M2_SPACE
     base = top + ROW_CLEAR
@@ -285,22 +285,7 @@ def layout(cell, sizes, parts):
             out.place(item.layout, item.dx, item.dy, item.flip)
 
     # bus tracks across the whole pixel, local tracks where their stubs are
-    drawn = {}
-    for track in channel.tracks:
-        y = bottom + TRACK // 2 + track.height * TRACK_PITCH
-        if track.net in SPANNING:
-            x0, x1 = left - RING_WIDTH, right + RING_WIDTH
-        else:
-            x0, x1 = track.x0, track.x1
-        rect = (x0, y - TRACK // 2, x1, y + TRACK // 2)
-        out.add("m2", *rect)
-        drawn[track.segment] = rect
-    half = STUB // 2
-    for stub in channel.stubs:
-        y_pin, y_track = _stub_ends(stub, drawn)
-        out.add("m3", stub.x - half, min(y_pin, y_track) - half, stub.x + half, max(y_pin, y_track) + half)
-        out.via2(stub.x, y_pin)
-        out.via2(stub.x, y_track)
+    drawn = draw_channel(out, channel, bottom, SPANNING, (left - RING_WIDTH, right + RING_WIDTH))
 
     _join_wells(out, placed["xpark_tap"], placed["xnode"])
     _band_tap(out, channel, drawn, left, right)

@@ -350,7 +350,7 @@ def _shield_columns(stubs, tracks, storage, shield, left, right):
     return shields, unshielded
 
 
-def route(pins, left, right, spanning, storage, shield, edges=None, first=()):
+def route(pins, left, right, spanning, storage, shield, edges=None):
     """Stubs and tracks for the pins of one channel.
 
     spanning: nets whose track runs from left to right, bottom to top, the
@@ -358,8 +358,7 @@ def route(pins, left, right, spanning, storage, shield, edges=None, first=()):
     storage: nets that get a shield track on both sides, and a shield
     column beside each stub; edges: spans of storage buses in the rows that
     face the channel's bottom and top edges, which get a shield track on
-    the edge's height; first: further nets whose stubs are placed before
-    the rest and keep their places.
+    the edge's height.
     """
     edges = edges or {}
     by_net = {}
@@ -379,7 +378,7 @@ def route(pins, left, right, spanning, storage, shield, edges=None, first=()):
         else:
             wanted = meeting_point(group)
         stubs += [Stub(p, net, x) for p, x in zip(group, wanted)]
-    place_stubs(stubs, first=tuple(storage) + tuple(first), storage=storage)
+    place_stubs(stubs, first=storage, storage=storage)
 
     # storage tracks, a shield height over each storage height, and the
     # edges' shields
