@@ -55,7 +55,7 @@ The sizes below are those of the runs in section 2.
 ======
 
 The extracted figures come from ``signoff run signoff/cds_cell.toml`` at commit
-``af8d38f`` (signoff 1.6c, verdict OPEN),
+``9450137`` (signoff 1.6c, verdict OPEN),
 at the five locked corners (tt at 27 C, ss and ff at -20 C and 85 C, all at
 1.8 V). After extraction the benches run on the netlist that Magic extracts
 from the cell's layout, with wiring capacitance. The schematic figures come from ``signoff sim
@@ -977,7 +977,7 @@ Revision 2 splits the cell into ``cds_pixel``, which is repeated in every
 pixel, and ``cds_column``, one block at the foot of each column. Both are
 signed off for DRC, LVS and extraction only, in the same run as revision 1's
 ``cds_cell``, whose extracted netlist gives the reference capacitances. Every
-figure below comes from ``signoff run signoff/cds_cell.toml`` at ``af8d38f`` (signoff 1.6c, verdict
+figure below comes from ``signoff run signoff/cds_cell.toml`` at ``9450137`` (signoff 1.6c, verdict
 OPEN).
 
 The areas are the bounding boxes that LVS reports. The column block's area is
@@ -991,23 +991,23 @@ rows of the column.
      - Area
      - Run
    * - ``cds_pixel``
-     - 1483.3 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
+     - 1502.6 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
    * - ``cds_column``
      - 2545.0 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
+     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
    * - ``cds_column`` per pixel, 16 rows
      - 159.1 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
+     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
    * - ``cds_pixel`` with that share, 16 rows
-     - 1642.4 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
+     - 1661.6 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
    * - ``cds_column`` per pixel, 256 rows
      - 9.9 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
+     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
    * - ``cds_pixel`` with that share, 256 rows
-     - 1493.3 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
+     - 1512.5 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
 
 This first pass of the pixel aims at 1,000 um2 or less, which
 ``cds_pixel`` misses
@@ -1015,7 +1015,7 @@ This first pass of the pixel aims at 1,000 um2 or less, which
 more by the column block, which takes the pixel's width and whose
 difference mirror (W = 40 um, L = 4 um per side, 4 fingers each with end
 dummies, in its own ring) is one row of that length. Its height is the
-lower switch row, the 17 buses with two more heights of local tracks, and
+lower switch row, the 17 buses with the heights of local tracks beside them, and
 the storage tier, where the memories and cascodes (15 um) stand beside the
 storage arrays with their sample switches under them (16.9 um). The primitives keep their own
 metal 2 buses, so the pixel's buses run beside them and not over them.
@@ -1044,22 +1044,22 @@ signoff/pending.
      - Verdict
      - Run
    * - memory 1, ``casc1`` to ``gate1``
-     - 1.052 fF
+     - 1.009 fF
      - 1.219 fF
      - at most 1.22 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
+     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
    * - memory 2, ``casc2`` to ``gate2``
-     - 1.037 fF
+     - 1.001 fF
      - 1.066 fF
      - at most 1.07 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
+     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
    * - pixel node, ``in``
-     - 26.25 fF
-       (16.45 fF wiring,
+     - 25.43 fF
+       (15.63 fF wiring,
        9.796 fF capacitor)
      - 24.24 fF
      - at least 24.24 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``af8d38f``
+     - ``signoff run signoff/cds_cell.toml`` at ``9450137``

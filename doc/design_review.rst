@@ -19,7 +19,7 @@ Its sign-off run d7f78c7 passed DRC, LVS and extraction and ran every row of
 the specification except the array's pattern row on the extracted netlist at
 the five corners. Every row that was run is met except the stretch row on
 area (6846 um2 against 400 um2), and the run ended OPEN only on the items of
-signoff/pending. The sign-off run at 6799a8c gave the same figures for every
+signoff/pending. The sign-off run at 9450137 gave the same figures for every
 row, and doc/cds_cell_results.rst reports it with the same benches on the
 schematic. Each state below names the run or the test that
 closes the finding.
@@ -288,10 +288,11 @@ below, with the run that closes it.
 4 Findings of the review of revision 2
 ======================================
 
-Revision 2 splits the cell into ``cds_pixel`` and ``cds_column``. Its
-review read that plan against revision 1's extracted figures and worked its
-cases by hand. Its findings are listed below with the runs and tests that
-cover them so far. Both blocks are signed off for DRC, LVS and extraction in
+Revision 2 splits the cell into ``cds_pixel`` and ``cds_column``. By the
+review's own account (the design review document, section 5), one reviewer
+read that plan against revision 1's extracted figures and worked its cases
+by hand. Its findings are listed below with the runs and tests that cover
+them so far. Both blocks are signed off for DRC, LVS and extraction in
 CI, and their rows have not been run yet, so every finding that a row closes
 stays open until the revision 2 rows are run on the extracted blocks.
 
@@ -319,8 +320,8 @@ stays open until the revision 2 rows are run on the extracted blocks.
      - The figures printed by ``python3 -m primlib.measure.coupling`` in
        ``make signoff``, and the ``droop`` and ``residual`` rows on the
        extracted blocks.
-     - Printed figures within revision 1's: 1.052 fF (memory 1) and
-       1.037 fF (memory 2) against 1.22 fF and 1.07 fF (run 6799a8c). The
+     - Printed figures within revision 1's: 1.009 fF (memory 1) and
+       1.001 fF (memory 2) against 1.22 fF and 1.07 fF (run 9450137). The
        rows are not run yet.
    * - 5.2 Two CDS blocks in CI exceed the time budget
      - serious
@@ -348,16 +349,16 @@ stays open until the revision 2 rows are run on the extracted blocks.
        leaves off.
      - The printed pixel node capacitance, and ``vin_min_empty`` on the
        extracted blocks at ff_hot.
-     - Printed 26.25 fF (16.45 fF of wiring and 9.8 fF of capacitor)
-       against revision 1's 24.24 fF (run 6799a8c). The row is not run yet.
+     - Printed 25.43 fF (15.63 fF of wiring and 9.8 fF of capacitor)
+       against revision 1's 24.24 fF (run 9450137). The row is not run yet.
    * - 5.5 The memory row as drawn does not fit a 20 um pitch
      - minor
      - Two two-finger memories with end dummies and both cascodes are about
        27.6 um long.
      - One finger per memory and no end dummies (``mirror_ncas_pixel``).
      - The pixel's bounding box against the area row.
-     - Open: 1483.3 um2 against the 400 um2 row and the first pass's aim of
-       1,000 um2 (``tests:revision2:pixel_area``, run 6799a8c). The column block's
+     - Open: 1502.6 um2 against the 400 um2 row and the first pass's aim of
+       1,000 um2 (``tests:revision2:pixel_area``, run 9450137). The column block's
        mirror holds the shared width at 44.9 um or more.
    * - 5.6 Checked and found within budget
      - none
@@ -366,10 +367,10 @@ stays open until the revision 2 rows are run on the extracted blocks.
        and the area estimate.
      - None needed.
      - The revision 2 rows, and the extracted column lines.
-     - The extracted pixel puts 7.1 fF on ``col1`` and 7.2 fF on ``out``,
-       so 15 idle pixels put about 110 fF on each, against about 3.7 pF of
-       compensation (run 6799a8c). The buses take 7.84 um of the pixel's
+     - The extracted pixel puts 7.25 fF on ``col1`` and on ``out``, so 15
+       idle pixels put about 110 fF on each, against about 3.7 pF of
+       compensation (run 9450137). The buses take 8.26 um of the pixel's
        height, more than the 4.8 um estimate, because the pixel's local
-       tracks take two more heights in the band. Leakage, supply current
+       tracks take three more heights in the band. Leakage, supply current
        and headroom wait for the revision 2 rows.
 

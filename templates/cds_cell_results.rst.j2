@@ -378,7 +378,7 @@ This first pass of the pixel aims at {{ "{:,}".format(pixel.area_aim.bound) }} u
 more by the column block, which takes the pixel's width and whose
 difference mirror (W = 40 um, L = 4 um per side, 4 fingers each with end
 dummies, in its own ring) is one row of that length. Its height is the
-lower switch row, the 17 buses with two more heights of local tracks, and
+lower switch row, the 17 buses with the heights of local tracks beside them, and
 the storage tier, where the memories and cascodes (15 um) stand beside the
 storage arrays with their sample switches under them (16.9 um). The primitives keep their own
 metal 2 buses, so the pixel's buses run beside them and not over them.
