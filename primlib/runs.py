@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import json
 import tomllib
 from pathlib import Path
 
@@ -16,6 +17,20 @@ def load_toml(path, error):
             return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as cause:
         raise error(f"{path}: {cause}") from cause
+
+
+def report(path, error, *keys):
+    """A run's report.json; each key names a table it must hold, such as "figures"."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as cause:
+        raise error(f"{path}: not a sign-off report ({cause})") from cause
+    if not isinstance(data, dict):
+        raise error(f"{path}: not a sign-off report (no table at its top)")
+    for key in keys:
+        if not isinstance(data.get(key), dict):
+            raise error(f"{path}: not a sign-off report (no {key} table)")
+    return data
 
 
 def values_table(path, error):

@@ -43,3 +43,21 @@ def test_a_commit_file_names_one_commit(tmp_path, text, good):
 def test_a_missing_commit_file_fails(tmp_path):
     with pytest.raises(Refused, match="no record"):
         runs.commit(tmp_path / "none.txt", Refused)
+
+
+def test_a_report_holds_the_tables_asked_for(tmp_path):
+    (tmp_path / "report.json").write_text('{"figures": {"a.area_um2": 1.0}, "checks": {}}')
+    data = runs.report(tmp_path / "report.json", Refused, "figures", "checks")
+    assert data["figures"] == {"a.area_um2": 1.0}
+
+
+@pytest.mark.parametrize("text", ['{"figures": [1, 2]}', '{"checks": {}}', "[1]", "{figures", ""])
+def test_a_report_without_its_figures_or_garbled_fails(tmp_path, text):
+    (tmp_path / "report.json").write_text(text)
+    with pytest.raises(Refused, match="not a sign-off report"):
+        runs.report(tmp_path / "report.json", Refused, "figures")
+
+
+def test_a_missing_report_fails(tmp_path):
+    with pytest.raises(Refused, match="not a sign-off report"):
+        runs.report(tmp_path / "report.json", Refused)
