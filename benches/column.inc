@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* column.inc    pixel model, column bias and supplies of a CDS bench
+* column.inc    pixel model, column bias and supplies
 * ----------------------------------------------------------------------------
 
 .param vcasc     = 1.45

@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------------
-.. design_review.rst    review findings and the runs that close them
+.. design_review.rst    review findings and their closing runs
 .. ------------------------------------------------------------------------
 
 =============

@@ -1,5 +1,5 @@
 {#- ------------------------------------------------------------------------ -#}
-{#- cds_bias.spice.j2    column bias replicas behind vbn and vpb            -#}
+{#- cds_bias.spice.j2    column bias replicas for vbn and vpb                -#}
 {#- ------------------------------------------------------------------------ -#}
 {%- set nfet = "sky130_fd_pr__nfet_01v8" %}
 {%- set pfet = "sky130_fd_pr__pfet_01v8" %}

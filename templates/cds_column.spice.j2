@@ -1,5 +1,5 @@
 {#- ------------------------------------------------------------------------ -#}
-{#- cds_column.spice.j2    difference mirror block at a column's foot        -#}
+{#- cds_column.spice.j2    difference mirror block of a column               -#}
 {#- ------------------------------------------------------------------------ -#}
 {%- set nfet = "sky130_fd_pr__nfet_01v8" %}
 {%- set pfet = "sky130_fd_pr__pfet_01v8" -%}

@@ -1,5 +1,5 @@
 {#- ------------------------------------------------------------------------ -#}
-{#- cds_pixel.spice.j2    in-pixel part of the CDS cell, revision 2          -#}
+{#- cds_pixel.spice.j2    in-pixel part of the CDS cell                      -#}
 {#- ------------------------------------------------------------------------ -#}
 {%- set nfet = "sky130_fd_pr__nfet_01v8" %}
 {%- set pfet = "sky130_fd_pr__pfet_01v8" -%}

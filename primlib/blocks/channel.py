@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# channel.py    metal 3 stubs and metal 2 tracks between two rows
+# channel.py    stubs and tracks between two rows
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field

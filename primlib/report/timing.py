@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# timing.py    time spent on the Monte Carlo runs of a sign-off
+# timing.py    time spent on a sign-off's Monte Carlo runs
 # ----------------------------------------------------------------------------
 
 import sys

@@ -1,5 +1,5 @@
 {#- ------------------------------------------------------------------------ -#}
-{#- mirror_ncas.rst.j2    datasheet text of the cascoded NMOS mirror         -#}
+{#- mirror_ncas.rst.j2    datasheet text, cascoded NMOS mirror               -#}
 {#- ------------------------------------------------------------------------ -#}
 
 {% macro design() -%}

@@ -1,5 +1,5 @@
 {#- ------------------------------------------------------------------------ -#}
-{#- switch_dummy.rst.j2    datasheet text of the switch with its dummy      -#}
+{#- switch_dummy.rst.j2    datasheet text, switch with its dummy             -#}
 {#- ------------------------------------------------------------------------ -#}
 
 {% macro design() -%}
