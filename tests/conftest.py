@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# conftest.py    shared fixtures of the primitive tests
+# conftest.py    shared fixtures and helpers of the tests
 # ----------------------------------------------------------------------------
 
+import copy
 import subprocess
 import sys
 import tomllib
@@ -13,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
-from primlib.report import results as report  # noqa: E402  (needs ROOT on the path)
+from primlib import PRIMITIVES  # noqa: E402  (needs ROOT on the path)
+from primlib.report import results as report  # noqa: E402
 from primlib.study import sizing as study  # noqa: E402
 
 
@@ -22,12 +24,43 @@ def load_case(name):
         return tomllib.load(handle)
 
 
+# ============================================================================
+# the CDS cell's list and its blocks' parts
+# ============================================================================
+
+def listing():
+    with open(ROOT / "cells" / "cds_cell.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def entry_of(kind):
+    """A copy of the list's one block of this kind."""
+    found = [entry for entry in listing()["block"] if entry["block"] == kind]
+    assert len(found) == 1
+    return copy.deepcopy(found[0])
+
+
+def known():
+    """Primitive and parameters of each cell of the list, by name."""
+    return {entry["name"]: (entry["primitive"], entry["params"]) for entry in listing()["cell"]}
+
+
+def parts_of(entry):
+    """Each role's primitive module, checked parameters and layout, for the block's cells only."""
+    found = known()
+    parts = {}
+    for role, name in entry["cells"].items():
+        primitive, values = found[name]
+        module = PRIMITIVES[primitive]
+        p = module.check(name, values)
+        parts[role] = (module, p, module.layout(name, p)[0])
+    return parts
+
+
 @pytest.fixture
 def instances():
     """The primitive instances of the CDS cell, by name."""
-    with open(ROOT / "cells" / "cds_cell.toml", "rb") as handle:
-        listing = tomllib.load(handle)
-    return {entry["name"]: entry for entry in listing["cell"]}
+    return {entry["name"]: entry for entry in listing()["cell"]}
 
 
 # ============================================================================

@@ -2,13 +2,11 @@
 # test_cds_cell.py    CDS cell netlist and its block parameters
 # ----------------------------------------------------------------------------
 
-import copy
 import math
-import tomllib
 from collections import Counter
 
 import pytest
-from conftest import ROOT
+from conftest import ROOT, entry_of, known, listing
 from shapes import subcircuits
 
 from primlib import build, netlist
@@ -19,11 +17,6 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 PORTS = ("in out w1 w1_b s1 s1_b w2 w2_b s2 s2_b park park_b r1 r1_b r2 r2_b "
          "vcasc vbn vpb vdd vss").split()
-
-
-def listing():
-    with open(ROOT / "cells" / "cds_cell.toml", "rb") as handle:
-        return tomllib.load(handle)
 
 
 def rendered():
@@ -129,14 +122,7 @@ def test_bias_replicates_the_cell():
 # ============================================================================
 
 def block_entry():
-    return copy.deepcopy(listing()["block"][0])
-
-
-def known():
-    found = {}
-    for entry in listing()["cell"]:
-        found[entry["name"]] = (entry["primitive"], entry["params"])
-    return found
+    return entry_of("cds_cell")
 
 
 def past_limits(spec):

@@ -2,18 +2,16 @@
 # test_cds_column.py    column block: ports, roles, width and lines
 # ----------------------------------------------------------------------------
 
-import copy
 import math
 import re
-import tomllib
 from collections import Counter
 from pathlib import Path
 
 import pytest
-from conftest import ROOT
+from conftest import ROOT, entry_of, known, parts_of
 from shapes import covered, gates, subcircuits
 
-from primlib import PRIMITIVES, build
+from primlib import build
 from primlib.blocks import cds_column
 from primlib.blocks.channel import STUB, STUB_PITCH
 from primlib.layout import tcl
@@ -24,31 +22,8 @@ MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 M3_SPACE = 300
 
 
-def listing():
-    with open(ROOT / "cells" / "cds_cell.toml", "rb") as handle:
-        return tomllib.load(handle)
-
-
 def block_entry():
-    found = [entry for entry in listing()["block"] if entry["block"] == "cds_column"]
-    assert len(found) == 1
-    return copy.deepcopy(found[0])
-
-
-def known():
-    return {entry["name"]: (entry["primitive"], entry["params"]) for entry in listing()["cell"]}
-
-
-def parts_of(entry):
-    """Each role's primitive module, checked parameters and layout, for the block's cells only."""
-    found = known()
-    parts = {}
-    for role, name in entry["cells"].items():
-        primitive, values = found[name]
-        module = PRIMITIVES[primitive]
-        p = module.check(name, values)
-        parts[role] = (module, p, module.layout(name, p)[0])
-    return parts
+    return entry_of("cds_column")
 
 
 def draw(entry):

@@ -2,14 +2,11 @@
 # test_cds_pixel.py    pixel block: ports, roles, matrix element, coupling
 # ----------------------------------------------------------------------------
 
-import copy
-import tomllib
-
 import pytest
-from conftest import ROOT
+from conftest import entry_of, known, parts_of
 from shapes import subcircuits
 
-from primlib import PRIMITIVES, build, rules
+from primlib import build
 from primlib.blocks import cds_column, cds_pixel
 from primlib.layout import tcl
 from primlib.params import ParameterError
@@ -17,32 +14,6 @@ from primlib.params import ParameterError
 PORTS = ("in col1 out w1 w1_b s1 s1_b w2 w2_b s2 s2_b park park_b r1 r1_b r2 r2_b "
          "vcasc vdd vss").split()
 CONTROLS = PORTS[3:17]
-
-
-def listing():
-    with open(ROOT / "cells" / "cds_cell.toml", "rb") as handle:
-        return tomllib.load(handle)
-
-
-def entry_of(kind):
-    found = [entry for entry in listing()["block"] if entry["block"] == kind]
-    assert len(found) == 1
-    return copy.deepcopy(found[0])
-
-
-def known():
-    return {entry["name"]: (entry["primitive"], entry["params"]) for entry in listing()["cell"]}
-
-
-def parts_of(entry):
-    found = known()
-    parts = {}
-    for role, name in entry["cells"].items():
-        primitive, values = found[name]
-        module = PRIMITIVES[primitive]
-        p = module.check(name, values)
-        parts[role] = (module, p, module.layout(name, p)[0])
-    return parts
 
 
 @pytest.fixture(scope="module")
@@ -262,7 +233,7 @@ def test_node_capacitor_is_a_pfet_of_the_listed_size():
 
 
 def test_join_wells_refuses_wells_that_do_not_face():
-    from primlib.blocks.cds_cell import Placed
+    from primlib.blocks.placement import Placed
     from primlib.layout import Layout
     from primlib.blocks.channel import RouteError
     left, right = Layout("a"), Layout("b")

@@ -2,16 +2,14 @@
 # cds_cell.py    dual current-memory CDS cell block
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass
-
 from .. import params, rules
 from . import roles
 from ..assemble import RING_WIDTH, draw_buses, place_rows, wrap
-from .channel import STUB, TRACK, TRACK_END, TRACK_PITCH, Pin, route
+from .channel import STUB, TRACK_PITCH, route
 from ..device import Row, bus_above, bus_below, row_width
 from ..layout import Layout
-from ..ring import strips
 from ..primitives.switch_dummy import GROUP_GAP
+from .placement import ROW_CLEAR, Placed, draw_channel, pins_of, place_row, stub_ends
 
 # primitive instance each role of the block is built from
 ROLES = {
@@ -99,31 +97,21 @@ OWN_INNER = ("follower_drain", "sink_drain")
 # row; vss is last, next to the storage tracks, as their lower shield
 SPANNING = [net for net in PORTS[2:] if net != "vss"] + ["vss"]
 
-ROW_CLEAR = rules.M2_SPACE
-
-# A ring's metal 1 strip is narrower than via1. The via moves towards the
-# channel until its inner edge meets the strip's, so that it leaves no notch
-# against the ring's sides inside.
-RING_VIA = (rules.VIA1 - rules.CONTACT - 2 * rules.MCON_M1) // 2
-
-# the shortest stub runs from a ring on the row's edge to the nearest track
-rules.require(STUB * (RING_WIDTH // 2 - RING_VIA + ROW_CLEAR + TRACK // 2 + STUB) >= rules.M3_AREA,
-              "metal 3 area of the shortest stub")
-
 
 # ============================================================================
 # Own devices
 # ============================================================================
 
-def device_groups(s):
+def device_groups(sizes):
     """Rows of the NMOS group and of the PMOS group; the load is diode-connected in li."""
     nmos = [
-        Row("n", s["w_load"], s["l_load"], ["load", "vss"], ["load"], tie="load"),
-        Row("n", s["w_follower"], s["l_follower"], ["follower_drain", "mirror_gate"], ["mirror_in"], top="mirror_in"),
-        Row("n", s["w_sink"], s["l_sink"], ["mirror_gate", "sink_drain"], ["vbn"], top="vbn"),
-        Row("n", s["w_enable"], s["l_enable"], ["sink_drain", "vss"], ["r1"], top="r1"),
+        Row("n", sizes["w_load"], sizes["l_load"], ["load", "vss"], ["load"], tie="load"),
+        Row("n", sizes["w_follower"], sizes["l_follower"], ["follower_drain", "mirror_gate"], ["mirror_in"],
+            top="mirror_in"),
+        Row("n", sizes["w_sink"], sizes["l_sink"], ["mirror_gate", "sink_drain"], ["vbn"], top="vbn"),
+        Row("n", sizes["w_enable"], sizes["l_enable"], ["sink_drain", "vss"], ["r1"], top="r1"),
     ]
-    pmos = [Row("p", s["w_enable"], s["l_enable"], ["follower_drain", "vdd"], ["r1_b"], top="r1_b")]
+    pmos = [Row("p", sizes["w_enable"], sizes["l_enable"], ["follower_drain", "vdd"], ["r1_b"], top="r1_b")]
     return [("ptap", nmos), ("ntap", pmos)]
 
 
@@ -176,81 +164,8 @@ def devices(cell, sizes, groups=None):
 
 
 # ============================================================================
-# Placement
+# Channel edges
 # ============================================================================
-
-@dataclass
-class Placed:
-    name: str
-    layout: Layout
-    dx: int
-    dy: int
-    flip: bool
-    ports: dict
-
-    def rect(self, r):
-        x0, y0, x1, y1 = r
-        if self.flip:
-            return (x0 + self.dx, self.dy - y1, x1 + self.dx, self.dy - y0)
-        return (x0 + self.dx, y0 + self.dy, x1 + self.dx, y1 + self.dy)
-
-    def y(self, y):
-        return self.dy - y if self.flip else self.dy + y
-
-
-def _nwell_edge(layout, side):
-    box = layout.bbox()
-    wells = [r for r in layout.rects if r.layer == rules.LAYER["nwell"]]
-    if side == "left":
-        return any(r.x0 == box[0] for r in wells)
-    return any(r.x1 == box[2] for r in wells)
-
-
-def gap(left, right):
-    """Space between neighbours: n-well to n-well, or a ring facing anything."""
-    if _nwell_edge(left, "right") and _nwell_edge(right, "left"):
-        return rules.NWELL_SPACE
-    return GROUP_GAP
-
-
-def place_row(names, layouts):
-    """x offset of each instance in a row, from x = 0."""
-    x, offsets, previous = 0, {}, None
-    for name in names:
-        layout = layouts[name]
-        if previous is not None:
-            x += gap(layouts[previous], layout)
-        box = layout.bbox()
-        offsets[name] = x - box[0]
-        x += box[2] - box[0]
-        previous = name
-    return offsets, x
-
-
-# ============================================================================
-# Pins
-# ============================================================================
-
-def _bus_pin(net, rect, placed, layout):
-    """A metal 2 bus: the stub's via2 sits on a via1 of the bus or clear of it, never half over it."""
-    vias = [r for r in layout.rects if r.layer == rules.LAYER["via1"]
-            and r.y0 < rect[3] and r.y1 > rect[1] and r.x0 < rect[2] and r.x1 > rect[0]]
-    clear = rules.VIA2 // 2
-    avoid = []
-    for v in vias:
-        x0, x1 = v.x0 + placed.dx, v.x1 + placed.dx
-        middle = (x0 + x1) // 2
-        avoid += [(x0 - clear, middle), (middle, x1 + clear)]
-    return Pin(net, rect[0] + placed.dx + TRACK_END, rect[2] + placed.dx - TRACK_END, avoid, placed.name,
-               ("bus", placed, (rect[1] + rect[3]) // 2))
-
-
-def _ring_pin(net, inner, placed):
-    """A ring's metal 1 strip on the channel side: the unflipped top, or the flipped one's."""
-    x0, y0, x1, y1 = strips(inner, RING_WIDTH)["top"]
-    return Pin(net, x0 + placed.dx + TRACK_END, x1 + placed.dx - TRACK_END, [], placed.name,
-               ("ring", placed, (y0 + y1) // 2))
-
 
 def facing(placed):
     """x spans of the storage buses of an instance with no metal 2 between them and the channel."""
@@ -264,19 +179,6 @@ def facing(placed):
     return spans
 
 
-def pins_of(placed):
-    found = []
-    for port, net in placed.ports.items():
-        if net in INNER:
-            continue
-        bus = [p for p in placed.layout.ports if p.name == port and p.layer == rules.LAYER["m2"]]
-        for p in bus:
-            found.append(_bus_pin(net, (p.x0, p.y0, p.x1, p.y1), placed, placed.layout))
-    for net, _, inner in placed.layout.rings:
-        found.append(_ring_pin(placed.ports.get(net, net), inner, placed))
-    return found
-
-
 # ============================================================================
 # Block
 # ============================================================================
@@ -288,46 +190,6 @@ def instances(sizes, parts):
     layouts["xdevices"] = own
     nets["xdevices"] = {p.name: p.name for p in own.ports}
     return layouts, nets, rows
-
-
-def _stub_ends(stub, drawn):
-    """y of a stub's via2 on its pin and on its track."""
-    kind, owner, local = stub.pin.handle
-    y_pin = owner.y(local)
-    rect = drawn[stub.segment]
-    y_track = (rect[1] + rect[3]) // 2
-    if kind == "ring":
-        y_pin += RING_VIA if y_track > y_pin else -RING_VIA
-    return y_pin, y_track
-
-
-def draw_channel(out, channel, bottom, across=(), ends=None):
-    """A routed channel's tracks from y = bottom, then each stub from its pin's via to its track.
-
-    Tracks of the nets in across run between ends instead of their own.
-    A stub of a pin fixed on a metal 3 line is only a via2 on its track.
-    Returns each track's rectangle by segment.
-    """
-    drawn = {}
-    for track in channel.tracks:
-        y = bottom + TRACK // 2 + track.height * TRACK_PITCH
-        x0, x1 = ends if track.net in across else (track.x0, track.x1)
-        rect = (x0, y - TRACK // 2, x1, y + TRACK // 2)
-        out.add("m2", *rect)
-        drawn[track.segment] = rect
-    half = STUB // 2
-    for stub in channel.stubs:
-        if stub.pin.handle[0] == "line":
-            rect = drawn[stub.segment]
-            out.via2(stub.x, (rect[1] + rect[3]) // 2)
-            continue
-        y_pin, y_track = _stub_ends(stub, drawn)
-        if stub.pin.handle[0] == "ring":
-            out.via1(stub.x, y_pin, along="x")
-        out.add("m3", stub.x - half, min(y_pin, y_track) - half, stub.x + half, max(y_pin, y_track) + half)
-        out.via2(stub.x, y_pin)
-        out.via2(stub.x, y_track)
-    return drawn
 
 
 def layout(cell, sizes, parts):
@@ -356,7 +218,7 @@ def layout(cell, sizes, parts):
     left, right = 0, max(lower_end, upper_end)
 
     # channel
-    pins = [pin for name in LOWER + UPPER for pin in pins_of(placed[name])]
+    pins = [pin for name in LOWER + UPPER for pin in pins_of(placed[name], INNER)]
     edges = {"bottom": [span for name in LOWER for span in facing(placed[name])],
              "top": [span for name in UPPER for span in facing(placed[name])]}
     channel = route(pins, left, right, SPANNING, STORAGE, "vss", edges)
@@ -376,7 +238,7 @@ def layout(cell, sizes, parts):
     # no via there
     landed = set()
     for shield in channel.shields:
-        y_far, _ = _stub_ends(shield.guards, drawn)
+        y_far, _ = stub_ends(shield.guards, drawn)
         rect = drawn[shield.segment]
         y_track = (rect[1] + rect[3]) // 2
         out.add("m3", shield.x - half, min(y_far, y_track) - half, shield.x + half, max(y_far, y_track) + half)

@@ -4,10 +4,10 @@
 
 from .. import params, rules
 from . import cds_cell, roles
-from .cds_cell import ROW_CLEAR, Placed, _nwell_edge, draw_channel, pins_of, place_row
 from .channel import STUB, STUB_PITCH, TRACK_PITCH, Pin, route
 from ..device import Row
 from ..layout import Layout
+from .placement import ROW_CLEAR, Placed, draw_channel, nwell_edge, pins_of, place_row
 
 # primitive instance each role of the block is built from
 ROLES = {
@@ -55,7 +55,7 @@ EDGE = -(-rules.NWELL_SPACE // (2 * rules.GRID)) * rules.GRID
 
 def tier_edge(tier, layouts):
     """Margin of a tier at each side of the block."""
-    if _nwell_edge(layouts[tier[0]], "left") and _nwell_edge(layouts[tier[-1]], "right"):
+    if nwell_edge(layouts[tier[0]], "left") and nwell_edge(layouts[tier[-1]], "right"):
         return 0
     return EDGE
 
@@ -117,14 +117,14 @@ IMPLANT = 125
 # Own devices
 # ============================================================================
 
-def device_groups(s):
+def device_groups(sizes):
     """Rows of the NMOS group and of the PMOS group."""
     nmos = [
-        Row("n", s["w_follower"], s["l_follower"], ["follower_drain", "mirror_gate"], ["col1"], top="col1"),
-        Row("n", s["w_sink"], s["l_sink"], ["mirror_gate", "sink_drain"], ["vbn"], top="vbn"),
-        Row("n", s["w_enable"], s["l_enable"], ["sink_drain", "vss"], ["rd"], top="rd"),
+        Row("n", sizes["w_follower"], sizes["l_follower"], ["follower_drain", "mirror_gate"], ["col1"], top="col1"),
+        Row("n", sizes["w_sink"], sizes["l_sink"], ["mirror_gate", "sink_drain"], ["vbn"], top="vbn"),
+        Row("n", sizes["w_enable"], sizes["l_enable"], ["sink_drain", "vss"], ["rd"], top="rd"),
     ]
-    pmos = [Row("p", s["w_enable"], s["l_enable"], ["follower_drain", "vdd"], ["rd_b"], top="rd_b")]
+    pmos = [Row("p", sizes["w_enable"], sizes["l_enable"], ["follower_drain", "vdd"], ["rd_b"], top="rd_b")]
     return [("ptap", nmos), ("ntap", pmos)]
 
 
@@ -149,8 +149,7 @@ def instances(sizes, parts):
 def _wells_to_sides(out, tier, width):
     """n-well from a tier's outer wells to the block's sides, where the next column's meets it."""
     for item, side in ((tier[0], "left"), (tier[-1], "right")):
-        wells = [item.rect((r.x0, r.y0, r.x1, r.y1)) for r in item.layout.rects
-                 if r.layer == rules.LAYER["nwell"]]
+        wells = item.wells()
         if side == "left":
             edge = min(r[0] for r in wells)
             for r in (r for r in wells if r[0] == edge):

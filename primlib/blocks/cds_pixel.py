@@ -8,8 +8,8 @@ from ..device import Row, bus_above, bus_below, row_width
 from ..layout import Layout
 from ..ring import draw_ring
 from . import roles
-from .cds_cell import Placed, _bus_pin, draw_channel
 from .channel import STUB, STUB_PITCH, TRACK_PITCH, RouteError, route
+from .placement import ROW_CLEAR, Placed, bus_pin, draw_channel, nwells
 
 ROLES = {
     "core":    "mirror_ncas",
@@ -68,9 +68,6 @@ LOCAL = {
     "xread2":   ("out",),
 }
 
-ROW_CLEAR = rules.M2_SPACE
-
-
 # between an array and the memories, room for the gate's metal 3 link
 LINK_GAP = 800
 
@@ -87,6 +84,7 @@ LINE = rules.M3_WIDTH + 2 * rules.VIA2_M3
 LINE_CLEAR = 400
 
 TAP = 410
+TAP_INSET = (TAP - rules.CONTACT) // 2 // rules.GRID * rules.GRID
 TAP_CLEAR = 300
 TAP_PAD = 1500
 
@@ -104,7 +102,7 @@ def well_tap(x0, y_low, y_high, pad=True):
     out = Layout("tap")
     half = rules.CONTACT // 2
     end = rules.TAP_CONTACT_END
-    inset = (TAP - rules.CONTACT) // 2 // rules.GRID * rules.GRID
+    inset = TAP_INSET
     out.add("ntap", x0, y_low, x0 + TAP, y_high)
     out.add("ntapc", x0 + inset, y_low + end, x0 + inset + rules.CONTACT, y_high - end)
     out.mcon(x0 + inset, y_low + end, x0 + inset + rules.CONTACT, y_high - end)
@@ -119,9 +117,9 @@ def well_tap(x0, y_low, y_high, pad=True):
 
     # the pad runs back over the strip it taps, so that its stub can move
     # clear of the switch's own
-    pad = (x - TAP_PAD, y - rules.BUS // 2, x + rules.VIA1 // 2 + rules.VIA1_END, y + rules.BUS // 2)
-    out.add("m2", *pad)
-    out.port("vdd", "m2", *pad)
+    rect = (x - TAP_PAD, y - rules.BUS // 2, x + rules.VIA1 // 2 + rules.VIA1_END, y + rules.BUS // 2)
+    out.add("m2", *rect)
+    out.port("vdd", "m2", *rect)
     return out
 
 
@@ -135,7 +133,7 @@ def load_element(sizes):
     drawn = draw_buses(out, buses, x0, x1)
     for net, rect in drawn.items():
         out.port(net, "m2", *rect)
-    return out, row
+    return out
 
 
 def node_element(sizes):
@@ -150,7 +148,7 @@ def node_element(sizes):
     out.rects.extend(tap.rects)
 
     # the tap's metal 1 runs down to the vdd bus
-    x = strip_right + TAP_CLEAR + (TAP - rules.CONTACT) // 2 // rules.GRID * rules.GRID + rules.CONTACT // 2
+    x = strip_right + TAP_CLEAR + TAP_INSET + rules.CONTACT // 2
     m1 = rules.MCON_M1 + rules.CONTACT // 2
     out.add("m1", x - m1, buses["vdd"] - rules.VIA1 // 2 - rules.VIA1_END, x + m1, rules.TAP_CONTACT_END)
     out.via1(x, buses["vdd"])
@@ -181,10 +179,10 @@ def _centre(rect):
 
 def _well_right(layout):
     """Right edge of the n-well of a bare switch's p half."""
-    wells = [r.x1 for r in layout.rects if r.layer == rules.LAYER["nwell"]]
+    wells = nwells(layout)
     if not wells:
         raise RouteError(f"{layout.name}: no n-well to tap")
-    return max(wells)
+    return max(r.x1 for r in wells)
 
 
 def switch_tap(switch, p_half):
@@ -214,7 +212,7 @@ def layout(cell, sizes, parts):
     p_half = next(switch for kind, switch, _ in switch_rows if kind == "p")
     tap = switch_tap(parts["switch"][2], p_half)
 
-    load, _ = load_element(sizes)
+    load = load_element(sizes)
     node, _ = node_element(sizes)
     layouts["xload"], nets["xload"] = load, {"load": "load", "vss": "vss"}
     layouts["xnode"], nets["xnode"] = node, {"in": "in", "vdd": "vdd"}
@@ -256,7 +254,7 @@ def layout(cell, sizes, parts):
             net = item.ports.get(port.name)
             if port.layer != rules.LAYER["m2"] or net is None or net in skip:
                 continue
-            pin = _bus_pin(net, (port.x0, port.y0, port.x1, port.y1), item, item.layout)
+            pin = bus_pin(net, (port.x0, port.y0, port.x1, port.y1), item)
             pin.avoid += [(x - STUB_PITCH, x + STUB_PITCH) for x in links]
             pins.append(pin)
 
@@ -344,29 +342,26 @@ def _storage_links(out, placed):
     return links
 
 
-def _wells(item):
-    return [item.rect((r.x0, r.y0, r.x1, r.y1)) for r in item.layout.rects if r.layer == rules.LAYER["nwell"]]
-
-
 def _join_wells(out, left_item, right_item):
     """One n-well from a tap's to the next element's, which it then serves too."""
-    a = max(_wells(left_item), key=lambda r: r[2])
-    b = min(_wells(right_item), key=lambda r: r[0])
+    a = max(left_item.wells(), key=lambda r: r[2])
+    b = min(right_item.wells(), key=lambda r: r[0])
     if min(a[3], b[3]) - max(a[1], b[1]) < rules.MIN_W or b[0] <= a[2]:
         raise RouteError(f"{left_item.name} and {right_item.name}: n-wells do not face each other")
     low, high = min(a[1], b[1]), max(a[3], b[3])
     out.add("nwell", a[0], low, b[0] + rules.NWELL_NTAP, high)
 
 
-# a p+ strip under the vss bus taps the substrate between the rows; it sits
-# below the bus's centre so that it clears the sample switches' n-wells
 # the metal 3 under each shield via3 meets the metal 3 area rule
 SHIELD_PAD = 500
 rules.require(SHIELD_PAD * SHIELD_PAD >= rules.M3_AREA, "metal 3 area under a shield via")
 
+# a p+ strip under the vss bus taps the substrate between the rows; it sits
+# below the bus's centre so that it clears the sample switches' n-wells
 BAND_TAP = 410
 BAND_TAP_DROP = 100
 BAND_TAP_END = 300
+BAND_VIA_PITCH = 5000
 
 
 def _band_tap(out, channel, tracks, left, right):
@@ -386,13 +381,12 @@ def _band_tap(out, channel, tracks, left, right):
     # via1 on the bus wherever no vss stub lands near
     taken = [s.x for s in channel.stubs if s.segment == "vss"]
     keep = rules.VIA1 + rules.VIA2
-    step = 5000
     x = x0 + keep
     while x < x1 - keep:
         if all(abs(x - t) >= keep for t in taken):
             out.via1(x, _centre(tracks["vss"]), along="x")
             out.add("m1", x - rules.VIA1 // 2, y, x + rules.VIA1 // 2, _centre(tracks["vss"]))
-            x += step
+            x += BAND_VIA_PITCH
         else:
             x += rules.GRID * 10
 
