@@ -36,7 +36,8 @@ sweep-cells:
 signoff: cds-cells
 	git describe --always --dirty > build/signoff_commit.txt 2>/dev/null || echo unknown > build/signoff_commit.txt
 	signoff run $(CONFIG)
-	$(PYTHON) -m primlib.measure.coupling build/signoff/cds_cell
+	$(PYTHON) -m primlib.measure.node --run build/signoff/cds_cell --config $(CONFIG) --out build/signoff/node_cap.csv
+	$(PYTHON) -m primlib.measure.coupling build/signoff/cds_cell --node build/signoff/node_cap.csv
 
 # the primitive sweep, then its figures against their hand calculations
 sweep: sweep-cells

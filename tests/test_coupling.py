@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 from conftest import CASES, ROOT
 
-from primlib.measure import coupling, hand, parasitics
+from primlib.measure import coupling, hand, levels, parasitics
 from primlib.measure.coupling import CouplingError
 from primlib.measure.parasitics import NetlistError
 
@@ -19,18 +19,22 @@ CASE = CASES / "coupling"
 CONFIG = "signoff/cds_cell.toml"
 
 # the case pixel: memory 1 at 1.10 fF, memory 2 at 1.05 fF, 16.5 fF of
-# wiring on in and a 1.5 um x 1.5 um node capacitor
+# wiring on in and a 1.5 um x 1.5 um node capacitor, whose node table gives
+# 15 fF at ss_cold, the least of the run's low ends
 MEMORY1_LINE = "Cw1 gate1 casc1 4.0e-16"
 MEMORY2_LINE = "Cw3 gate2 casc2 50a"
 NODE_LINE = "Cw4 in vss 5.5F"
 REFERENCE_NODE_LINE = "Cw137 in vss 14.83340e-15"
 NODE_CAPACITOR_FF = 3.9 * 8.854e-12 / 4.23e-9 * 1.5e-6 * 1.5e-6 * 1e15
+NODE_SIMULATED_FF = 15.0
+NODE_TABLE = CASE / "node_cap.csv"
 
 
-def run_folder(tmp_path, pixel=None, reference=None, pending="", figures=None):
-    """A copy of the case run with lines of its netlists replaced, and its pending file."""
+def run_folder(tmp_path, pixel=None, reference=None, pending="", figures=None, table=None):
+    """A copy of the case run with lines of its netlists replaced, its pending file and node table."""
     folder = tmp_path / "run"
     shutil.copytree(CASE / "run", folder)
+    (tmp_path / "node_cap.csv").write_text(table if table is not None else NODE_TABLE.read_text())
     for cell, changes in (("cds_pixel", pixel), ("cds_cell", reference)):
         path = folder / "netlists" / f"{cell}.spice"
         text = path.read_text()
@@ -48,7 +52,7 @@ def run_folder(tmp_path, pixel=None, reference=None, pending="", figures=None):
 
 def measured(tmp_path, **changes):
     folder = run_folder(tmp_path, **changes)
-    return coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234")
+    return coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv")
 
 
 def by_key(result):
@@ -140,10 +144,15 @@ def test_case_run_passes(tmp_path):
     assert figures["memory2"].value == pytest.approx(1.05)
     assert figures["memory2"].reference == pytest.approx(1.0661)
     assert result.wiring == pytest.approx(16.5)
-    assert result.capacitor == pytest.approx(NODE_CAPACITOR_FF)
-    assert figures["pixel_node"].value == pytest.approx(16.5 + NODE_CAPACITOR_FF)
+    assert result.capacitor.hand == pytest.approx(NODE_CAPACITOR_FF)
+    assert result.capacitor.simulated == pytest.approx(NODE_SIMULATED_FF)
+    assert (result.capacitor.corner, result.capacitor.vin) == ("ss_cold", 0.689)
+    assert figures["pixel_node"].value == pytest.approx(16.5 + NODE_SIMULATED_FF)
     assert figures["pixel_node"].bound == pytest.approx(24.2443)
-    assert [figure.verdict for figure in result.figures] == ["pass"] * 3
+    assert figures["gate1_charge"].value == pytest.approx(0.0, abs=1e-12)
+    assert figures["gate2_charge"].value == pytest.approx(0.036)
+    assert figures["gate2_charge"].reference == pytest.approx(0.045)
+    assert [figure.verdict for figure in result.figures] == ["pass"] * 5
     assert result.failed == []
 
 
@@ -152,10 +161,10 @@ def test_node_capacitor_of_the_kit_oxide():
 
 
 @pytest.mark.parametrize("key,line,value,passed", [
-    ("memory1", MEMORY1_LINE, "Cw1 gate1 casc1 0.521f", False),
+    ("memory1", MEMORY1_LINE, "Cw1 gate1 casc1 0.520f", False),
     ("memory1", MEMORY1_LINE, "Cw1 gate1 casc1 0.519f", True),
-    ("memory2", MEMORY2_LINE, "Cw3 gate2 casc2 71a", False),
-    ("memory2", MEMORY2_LINE, "Cw3 gate2 casc2 69a", True),
+    ("memory2", MEMORY2_LINE, "Cw3 gate2 casc2 67a", False),
+    ("memory2", MEMORY2_LINE, "Cw3 gate2 casc2 66a", True),
 ])
 def test_memory_just_past_its_bound(tmp_path, key, line, value, passed):
     figure = by_key(measured(tmp_path, pixel={line: value}))[key]
@@ -166,7 +175,7 @@ def test_memory_just_past_its_bound(tmp_path, key, line, value, passed):
 @pytest.mark.parametrize("offset,passed", [(-0.001, False), (0.001, True)])
 def test_node_just_past_revision_1(tmp_path, offset, passed):
     # in vss of the pixel set so the node lands offset fF from revision 1's 24.2443 fF
-    in_vss = 24.2443 + offset - (16.5 - 5.5) - NODE_CAPACITOR_FF
+    in_vss = 24.2443 + offset - (16.5 - 5.5) - NODE_SIMULATED_FF
     figure = by_key(measured(tmp_path, pixel={NODE_LINE: f"Cw4 in vss {in_vss:.6f}f"}))["pixel_node"]
     assert figure.value == pytest.approx(24.2443 + offset, abs=1e-6)
     assert figure.met is passed
@@ -185,8 +194,8 @@ def test_unequal_memories_in_either_order(tmp_path, memory1, memory2, worse):
 def test_node_without_a_capacitor_counts_wiring_only(tmp_path):
     folder = run_folder(tmp_path)
     shutil.copy(CASE / "no_capacitor.spice", folder / "netlists" / "cds_pixel.spice")
-    result = coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234")
-    assert result.capacitor == 0 and result.devices == []
+    result = coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv")
+    assert result.capacitor.simulated == 0 and result.capacitor.devices == []
     assert by_key(result)["pixel_node"].value == pytest.approx(30.0)
     assert "none drawn" in coupling.table(result)
 
@@ -229,14 +238,14 @@ def test_missing_pixel_netlist_fails(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "netlists" / "cds_pixel.spice").unlink()
     with pytest.raises(CouplingError, match="cannot read .*cds_pixel.spice"):
-        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234")
+        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv")
 
 
 def test_missing_reference_netlist_fails(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "netlists" / "cds_cell.spice").unlink()
     with pytest.raises(CouplingError, match="cannot read .*cds_cell.spice"):
-        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234")
+        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv")
 
 
 @pytest.mark.parametrize("case,message", [
@@ -247,7 +256,7 @@ def test_garbled_pixel_fails(tmp_path, case, message):
     folder = run_folder(tmp_path)
     shutil.copy(CASE / case, folder / "netlists" / "cds_pixel.spice")
     with pytest.raises(CouplingError, match=message):
-        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234")
+        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv")
 
 
 @pytest.mark.parametrize("figures,message", [
@@ -263,13 +272,13 @@ def test_missing_area_fails(tmp_path, figures, message):
 def test_run_of_another_configuration_fails(tmp_path):
     folder = run_folder(tmp_path)
     with pytest.raises(CouplingError, match="not of signoff/primlib.toml"):
-        coupling.measure(folder, tmp_path / "pending", "signoff/primlib.toml", "abc1234")
+        coupling.measure(folder, tmp_path / "pending", "signoff/primlib.toml", "abc1234", tmp_path / "node_cap.csv")
 
 
 def test_missing_pending_file_fails(tmp_path):
     folder = run_folder(tmp_path)
     with pytest.raises(CouplingError, match="cannot read"):
-        coupling.measure(folder, tmp_path / "none", CONFIG, "abc1234")
+        coupling.measure(folder, tmp_path / "none", CONFIG, "abc1234", tmp_path / "node_cap.csv")
 
 
 # ============================================================================
@@ -357,16 +366,70 @@ def test_shielded_edges_count_close_neighbours_under_the_line():
     assert coupling.shielded_edges(track, [track, far, aside], UPPER) == 0
 
 
-def test_pixel_of_the_cell_list_gives_its_wires(monkeypatch):
-    monkeypatch.chdir(ROOT)
-    line, track, shielded = coupling.pixel_wires("cells/cds_cell.toml")
-    assert shielded in (0, 1, 2)
-    assert hand.crossing_af(line, track, shielded) > 0
+def draw_pixel(path, labels=True, moved=0):
+    """A made-up pixel: col1 on metal 3 over the r2 bus, a vss bus close below it and one far above."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("cds_pixel")
+    m2, m2_label = layout.layer(69, 20), layout.layer(69, 5)
+    m3, m3_label = layout.layer(70, 20), layout.layer(70, 5)
+    cell.shapes(m3).insert(db.Box(*UPPER))
+    cell.shapes(m2).insert(db.Box(LOWER[0], LOWER[1] + moved, LOWER[2], LOWER[3] + moved))
+    cell.shapes(m2).insert(db.Box(-5000, -420, 5000, -140))
+    cell.shapes(m2).insert(db.Box(-5000, 1000, 5000, 1280))
+    names = ("col1", "r2", "vss", "vdd") if labels else ("label0x", "label1x", "label2x", "label3x")
+    cell.shapes(m3_label).insert(db.Text(names[0], 200, 4000))
+    for name, y in zip(names[1:], (150, -280, 1140)):
+        cell.shapes(m2_label).insert(db.Text(name, 4000, y))
+    layout.write(str(path))
 
 
-def test_cell_list_without_the_pixel_fails():
-    with pytest.raises(CouplingError, match="has no block cds_pixel"):
-        coupling.pixel_wires(CASE / "no_pixel.toml")
+def pixel_run(tmp_path, **changes):
+    """A run folder holding the flat pixel with renamed labels, and the layout it was given."""
+    folder = tmp_path / "run"
+    (folder / "cells" / "cds_pixel").mkdir(parents=True)
+    draw_pixel(folder / "cells" / "cds_pixel" / "flat.gds", labels=False, **changes)
+    draw_pixel(tmp_path / "cds_pixel.gds")
+    return folder, tmp_path / "cds_pixel.gds"
+
+
+def test_pixel_wires_come_from_the_runs_layout(tmp_path):
+    line, track, shielded = coupling.pixel_wires(*pixel_run(tmp_path))
+    assert line == UPPER
+    assert track == (UPPER[0] - coupling.CROSSING_REACH, 0, UPPER[2] + coupling.CROSSING_REACH, 300)
+    assert shielded == 1
+    assert hand.crossing_af(line, track, shielded) == pytest.approx(87.7968 - 0.4 * 44.43)
+
+
+def test_a_layout_other_than_the_runs_fails(tmp_path):
+    with pytest.raises(CouplingError, match="not the layout of the run"):
+        coupling.pixel_wires(*pixel_run(tmp_path, moved=10))
+
+
+def test_a_run_without_the_pixel_layout_fails(tmp_path):
+    folder, given = pixel_run(tmp_path)
+    (folder / "cells" / "cds_pixel" / "flat.gds").unlink()
+    with pytest.raises(CouplingError, match="no layout at"):
+        coupling.pixel_wires(folder, given)
+
+
+def test_a_garbled_layout_fails(tmp_path):
+    folder, given = pixel_run(tmp_path)
+    given.write_bytes(b"not a layout")
+    with pytest.raises(CouplingError, match="not a GDS file"):
+        coupling.pixel_wires(folder, given)
+
+
+def test_a_line_without_its_label_fails(tmp_path):
+    import klayout.db as db
+    folder, given = pixel_run(tmp_path)
+    layout = db.Layout()
+    layout.read(str(given))
+    layout.cell("cds_pixel").shapes(layout.layer(70, 5)).clear()
+    layout.write(str(given))
+    with pytest.raises(CouplingError, match="labels stand elsewhere|0 m3 labels named col1"):
+        coupling.pixel_wires(folder, given)
 
 
 def test_kit_holds_the_coefficients():
@@ -393,7 +456,7 @@ def test_kit_holds_the_coefficients():
 # command line
 # ============================================================================
 
-def fixed_wires(cells):
+def fixed_wires(run, given):
     return UPPER, LOWER, 0
 
 
@@ -402,11 +465,12 @@ def test_main_prints_the_run_and_passes(tmp_path, monkeypatch, capsys):
     (tmp_path / "commit.txt").write_text("abc1234\n")
     monkeypatch.setattr(coupling, "pixel_wires", fixed_wires)
     status = coupling.main([str(folder), "--pending", str(tmp_path / "pending"),
-                            "--commit", str(tmp_path / "commit.txt")])
+                            "--commit", str(tmp_path / "commit.txt"), "--node", str(tmp_path / "node_cap.csv")])
     out = capsys.readouterr().out
     assert status == 0, out
     assert "signoff run signoff/cds_cell.toml at commit abc1234" in out
-    assert "memory2" in out and "at most 1.07 fF" in out and "at least 24.24 fF" in out
+    assert "memory2" in out and "at most 1.066 fF" in out and "at least 24.24 fF" in out
+    assert "gate2_charge" in out and "magnitude at most 0.1 fC" in out
     assert "ratio 1.000" in out
 
 
@@ -421,11 +485,117 @@ def test_main_fails(tmp_path, monkeypatch, pixel, pending):
     (tmp_path / "commit.txt").write_text("abc1234\n")
     monkeypatch.setattr(coupling, "pixel_wires", fixed_wires)
     assert coupling.main([str(folder), "--pending", str(tmp_path / "pending"),
-                          "--commit", str(tmp_path / "commit.txt")]) == 1
+                          "--commit", str(tmp_path / "commit.txt"), "--node", str(tmp_path / "node_cap.csv")]) == 1
 
 
 def test_main_fails_without_a_commit(tmp_path, monkeypatch):
     folder = run_folder(tmp_path)
     monkeypatch.setattr(coupling, "pixel_wires", fixed_wires)
     assert coupling.main([str(folder), "--pending", str(tmp_path / "pending"),
-                          "--commit", str(tmp_path / "none.txt")]) == 1
+                          "--commit", str(tmp_path / "none.txt"), "--node", str(tmp_path / "node_cap.csv")]) == 1
+
+
+# ============================================================================
+# moving lines into the storage gates
+# ============================================================================
+
+# park swings +1.8 V and w1 -1.8 V from the sample to the read of either gate
+@pytest.mark.parametrize("line,passed", [
+    ("Cw20 park gate1 55.5a", True), ("Cw20 park gate1 55.6a", False),
+    ("Cw20 w1 gate1 55.5a", True), ("Cw20 w1 gate1 55.6a", False),
+])
+def test_gate_charge_just_past_its_bound_in_either_sense(tmp_path, line, passed):
+    result = measured(tmp_path, pixel={"Cw11 casc2 out 0.8f\n": f"Cw11 casc2 out 0.8f\n{line}\n"})
+    figure = by_key(result)["gate1_charge"]
+    sense = -1 if " w1 " in line else 1
+    assert figure.value == pytest.approx(sense * parasitics.value(line.split()[-1]) * 1.8e15, abs=1e-9)
+    assert figure.met is passed
+
+
+@pytest.mark.parametrize("gate1,gate2,worse", [("60a", "20a", "gate1_charge"), ("20a", "60a", "gate2_charge")])
+def test_unequal_gate_charges_in_either_order(tmp_path, gate1, gate2, worse):
+    result = measured(tmp_path, pixel={"Cw14 park gate2 20a": f"Cw14 park gate2 {gate2}\nCw21 r1 gate1 {gate1}"})
+    assert [figure.key for figure in result.failed] == [worse]
+
+
+def test_complements_cancel_only_where_they_couple_alike(tmp_path):
+    result = measured(tmp_path, pixel={"Cw13 w1_b gate1 10a": "Cw13 w1_b gate1 4a"})
+    assert by_key(result)["gate1_charge"].value == pytest.approx(-6e-3 * 1.8)
+
+
+def test_lines_are_printed_and_not_charged(tmp_path):
+    result = measured(tmp_path)
+    col1 = [item for item in result.couplings if item.line == "col1" and item.gate == "gate1"][0]
+    assert (col1.pixel, col1.reference, col1.swing) == (pytest.approx(0.03), None, None)
+    text = coupling.table(result)
+    assert "gate1  col1" in text and "r2" in text
+
+
+def test_a_control_missing_from_a_netlist_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    path = folder / "netlists" / "cds_cell.spice"
+    path.write_text(path.read_text().replace(" park park_b", ""))
+    with pytest.raises(CouplingError, match="no park net in the reference netlist"):
+        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv")
+
+
+def test_a_timing_include_without_a_control_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    timing = tmp_path / "timing.inc"
+    timing.write_text("\n".join(line for line in levels.TIMING.read_text().splitlines()
+                                if not line.startswith("br2_b")) + "\n")
+    with pytest.raises(CouplingError, match="r2_b"):
+        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv", timing)
+
+
+# ============================================================================
+# node capacitor at the run's low end
+# ============================================================================
+
+@pytest.mark.parametrize("tt,ss_cold,least", [("16.0", "15.0", ("ss_cold", 15.0)), ("14.0", "15.0", ("tt", 14.0))])
+def test_the_least_capacitance_over_the_corners_is_counted(tmp_path, tt, ss_cold, least):
+    table = NODE_TABLE.read_text().replace("tt,0.652,16.0", f"tt,0.652,{tt}").replace("ss_cold,0.689,15.0",
+                                                                                         f"ss_cold,0.689,{ss_cold}")
+    result = measured(tmp_path, table=table)
+    assert (result.capacitor.corner, result.capacitor.simulated) == least
+
+
+@pytest.mark.parametrize("ratio,agrees", [(0.599, False), (0.601, True), (1.249, True), (1.251, False),
+                                          (0.5, False), (2.0, False)])
+def test_the_simulated_capacitor_against_cox_w_l(tmp_path, ratio, agrees):
+    value = NODE_CAPACITOR_FF * ratio
+    table = NODE_TABLE.read_text().replace("16.0", f"{value + 1:.6f}").replace("17.0", f"{value + 2:.6f}") \
+        .replace("15.0", f"{value:.6f}")
+    assert measured(tmp_path, table=table).capacitor.agrees is agrees
+
+
+def test_a_node_band_that_passes_a_factor_of_2_is_absent():
+    low, high = coupling.NODE_BAND
+    assert 0.5 < low <= 1 <= high < 2
+
+
+@pytest.mark.parametrize("table,message", [
+    ("# note\ncorner,vin_v,cap_ff\ntt,0.652,16.0\nss_cold,0.689,15.0\n", "ff_hot at 0.616 V"),
+    ("# note\ncorner,vin_v,cap_ff\ntt,0.652,16.0\nss_cold,0.689,15.0\nff_hot,0.626,17\n", "not the node table"),
+    ("# note\ncorner,vin_v,cap_ff\ntt,0.652,sixteen\n", "cannot read"),
+    ("corner,vin_v,cap_ff\ntt,0.652,16.0\n", "one note line"),
+    ("# note\ncorner,vin,cap\ntt,0.652,16.0\n", "one note line"),
+    ("# note\ncorner,vin_v,cap_ff\ntt,0.652,-16.0\n", "cannot read"),
+])
+def test_a_stale_or_garbled_node_table_fails(tmp_path, table, message):
+    with pytest.raises(CouplingError, match=message):
+        measured(tmp_path, table=table)
+
+
+def test_a_missing_node_table_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    with pytest.raises(CouplingError, match="cannot read the node table"):
+        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "none.csv")
+
+
+def test_a_node_capacitor_off_its_hand_value_fails_main(tmp_path, monkeypatch):
+    folder = run_folder(tmp_path, table=NODE_TABLE.read_text().replace("15.0", "5.0"))
+    (tmp_path / "commit.txt").write_text("abc1234\n")
+    monkeypatch.setattr(coupling, "pixel_wires", fixed_wires)
+    assert coupling.main([str(folder), "--pending", str(tmp_path / "pending"),
+                          "--commit", str(tmp_path / "commit.txt"), "--node", str(tmp_path / "node_cap.csv")]) == 1

@@ -4,15 +4,13 @@
 
 import argparse
 import fnmatch
-import json
 import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import BLOCKS, build, params, runs
-from ..blocks.channel import RouteError
-from . import hand, parasitics
+from .. import runs
+from . import geometry, hand, levels, node, parasitics
 
 # ============================================================================
 # Bounds
@@ -22,17 +20,25 @@ PIXEL     = "cds_pixel"
 COLUMN    = "cds_column"
 REFERENCE = "cds_cell"     # revision 1, extracted in the same run
 
-# each memory's drain-to-gate coupling, at most revision 1's, in fF
+# each memory's drain-to-gate coupling, at most revision 1's in the same run
 MEMORIES = {
-    "memory1": ("casc1", "gate1", 1.22),
-    "memory2": ("casc2", "gate2", 1.07),
+    "memory1": ("casc1", "gate1"),
+    "memory2": ("casc2", "gate2"),
 }
 
 # the pixel node keeps at least revision 1's wiring on the same net
-NODE        = "in"
-NODE_KEY    = "pixel_node"
-NODE_MODEL  = "sky130_fd_pr__pfet_01v8"
-NODE_SUPPLY = "vdd"
+NODE       = node.NODE
+NODE_KEY   = "pixel_node"
+
+# the simulated capacitor against Cox W L; the channel is weaker than Cox
+# away from strong inversion, so the band sits low, and a factor of 2 fails
+NODE_BAND = (0.6, 1.25)
+
+# moving lines into each storage gate; the controls' net swing between a
+# sample and its read is judged as charge
+GATES        = ("gate1", "gate2")
+LINES        = ("col1", "out")
+CHARGE_BOUND = 0.1         # fC on each gate, about 0.06 % of the stored current
 
 COLUMN_ROWS = (16, 256)
 
@@ -49,6 +55,7 @@ PENDING_CHECK = "revision2"
 CROSSING_LINE = "col1"
 CROSSING_NET  = "r2"
 CROSSING_BAND = (0.75, 1.33)
+CROSSING_REACH = 1000      # nm of the bus taken on each side of the line
 
 # Magic gives most of the fringe of a bus edge to a metal 2 track this close
 # beside it, so the hand value leaves that edge's fringe out
@@ -63,16 +70,18 @@ class CouplingError(RuntimeError):
 class Figure:
     key: str
     title: str
-    value: float           # fF
-    reference: float       # fF, revision 1 in the same run
-    bound: float           # fF
-    sense: str             # "max" or "min"
+    value: float
+    reference: float       # revision 1 in the same run
+    bound: float
+    sense: str             # "max", "min", or "abs" for a magnitude at most bound
     unit: str = "fF"
     listed: bool = False
     stale: bool = False
 
     @property
     def met(self):
+        if self.sense == "abs":
+            return abs(self.value) <= self.bound
         return self.value <= self.bound if self.sense == "max" else self.value >= self.bound
 
     @property
@@ -81,6 +90,8 @@ class Figure:
 
     @property
     def bound_text(self):
+        if self.sense == "abs":
+            return f"magnitude at most {self.bound:.4g} {self.unit}"
         return f"{'at most' if self.sense == 'max' else 'at least'} {self.bound:.4g} {self.unit}"
 
     @property
@@ -91,15 +102,45 @@ class Figure:
 
 
 @dataclass
+class Coupling:
+    line: str
+    gate: str
+    pixel: float           # fF, None where the cell has no such net
+    reference: float       # fF, revision 1
+    swing: float = None    # V from the sample to the read, controls only
+
+
+@dataclass
+class NodeCapacitor:
+    devices: list
+    simulated: float       # fF, least over the corners at each corner's low end
+    corner: str
+    vin: float             # V
+    hand: float            # fF, Cox W L
+    table: dict            # (corner, vin): fF, the node table's values at the run's low ends
+    note: str
+
+    @property
+    def ratio(self):
+        return self.simulated / self.hand
+
+    @property
+    def agrees(self):
+        low, high = NODE_BAND
+        return low <= self.ratio <= high
+
+
+@dataclass
 class Measurement:
     run: dict
     figures: list
     wiring: float          # fF on the node, revision 2
-    capacitor: float       # fF of the drawn node capacitor
-    devices: list
+    capacitor: NodeCapacitor
     areas: dict
+    couplings: list = field(default_factory=list)
     shares: dict = field(default_factory=dict)
     area_aim: Figure = None
+    buses: int = 0         # the pixel's ports that cross it, every port but the node and column lines
 
     @property
     def judged(self):
@@ -127,14 +168,8 @@ def netlist(run, cell):
 
 def report(run):
     path = Path(run) / "report.json"
-    try:
-        data = json.loads(path.read_text())
-        figures = data["figures"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise CouplingError(f"{path}: not a sign-off report ({error})") from error
-    if not isinstance(figures, dict):
-        raise CouplingError(f"{path}: its figures are not a table")
-    return data, figures
+    data = runs.report(path, CouplingError, "figures")
+    return data, data["figures"]
 
 
 def area(figures, cell, path):
@@ -180,42 +215,89 @@ def mark_pending(figures, rows, path):
 # Figures
 # ============================================================================
 
-def node_capacitors(pixel):
-    """Devices drawn as the node capacitor: a pfet with its gate on the node and the rest on the supply."""
-    found = []
-    for device in pixel.devices:
-        if device.model != NODE_MODEL or len(device.terminals) != 4:
-            continue
-        drain, gate, source, body = device.terminals
-        if gate == NODE and drain == source == body == NODE_SUPPLY:
-            if device.w is None or device.l is None:
-                raise CouplingError(f"{pixel.path}:{device.line}: the node capacitor {device.name} has no w or l")
-            found.append(device)
-    return found
-
-
 def gate_ff(device):
     return hand.cox(hand.TOXE_P) * device.w * 1e-6 * device.l * 1e-6 * device.multiplier * 1e15
 
 
-def measure(run, pending, config, commit):
+def node_capacitor(run, pixel, table):
+    """The drawn node capacitor at its simulated capacitance at each corner's low end, least taken."""
+    devices = node.capacitors(pixel)
+    hand_ff = sum(gate_ff(device) for device in devices)
+    if not devices:
+        return NodeCapacitor([], 0.0, "", 0.0, 0.0, {}, "no node capacitor drawn")
+    try:
+        lows = {corner: node.rounded(value) for corner, value in node.biases(run).items()}
+        note, values = node.read_table(table, CouplingError)
+    except node.NodeError as error:
+        raise CouplingError(str(error)) from error
+    missing = [f"{corner} at {vin:g} V" for corner, vin in lows.items() if (corner, vin) not in values]
+    if missing:
+        raise CouplingError(f"{table} holds no capacitance at the run's low end for {', '.join(missing)}; "
+                            "it is not the node table of this run")
+    at = {(corner, vin): values[(corner, vin)] for corner, vin in lows.items()}
+    (corner, vin), least = min(at.items(), key=lambda item: item[1])
+    return NodeCapacitor(devices, least, corner, vin, hand_ff, at, note)
+
+
+def couplings(pixel, reference, swings):
+    """Capacitance of every moving line into each storage gate, both revisions."""
+    found = []
+    for gate in GATES:
+        for line in levels.CONTROLS + LINES:
+            values = []
+            for netlist in (pixel, reference):
+                values.append(netlist.between(line, gate) * 1e15 if line in netlist.nets else None)
+            swing = None
+            if line in levels.CONTROLS:
+                sample, read = swings[gate][line]
+                swing = read - sample
+            found.append(Coupling(line, gate, values[0], values[1], swing))
+    return found
+
+
+def charge(found, gate, side):
+    """Net charge in fC that the controls' swings put on a gate."""
+    total = 0.0
+    for item in found:
+        if item.gate == gate and item.swing is not None:
+            value = getattr(item, side)
+            if value is None:
+                raise CouplingError(f"no {item.line} net in the {side} netlist")
+            total += value * item.swing
+    return total
+
+
+def measure(run, pending, config, commit, table, timing=levels.TIMING):
     """Every figure of the revision 2 pixel and column from one sign-off run folder."""
     data, figures = report(run)
     if data.get("name") != Path(config).stem:
         raise CouplingError(f"{run} holds a run of {data.get('name')!r}, not of {config}")
     pixel, reference = netlist(run, PIXEL), netlist(run, REFERENCE)
     try:
+        swings = levels.read(timing)
+    except levels.LevelError as error:
+        raise CouplingError(str(error)) from error
+    try:
         judged = []
-        for key, (drain, gate, bound) in MEMORIES.items():
-            judged.append(Figure(key, f"{drain} to {gate}", pixel.between(drain, gate) * 1e15,
-                                 reference.between(drain, gate) * 1e15, bound, "max"))
+        for key, (drain, gate) in MEMORIES.items():
+            bound = reference.between(drain, gate) * 1e15
+            judged.append(Figure(key, f"{drain} to {gate}", pixel.between(drain, gate) * 1e15, bound, bound, "max"))
         wiring = pixel.total(NODE) * 1e15
         floor = reference.total(NODE) * 1e15
+        reference.require(*GATES)
+        pixel.require(*GATES)
+        found = couplings(pixel, reference, swings)
     except parasitics.NetlistError as error:
         raise CouplingError(str(error)) from error
-    devices = node_capacitors(pixel)
-    capacitor = sum(gate_ff(device) for device in devices)
-    judged.append(Figure(NODE_KEY, f"on {NODE}, wiring and capacitor", wiring + capacitor, floor, floor, "min"))
+    try:
+        capacitor = node_capacitor(run, pixel, table)
+    except node.NodeError as error:
+        raise CouplingError(str(error)) from error
+    judged.append(Figure(NODE_KEY, f"on {NODE}, wiring and capacitor", wiring + capacitor.simulated, floor, floor,
+                         "min"))
+    for gate in GATES:
+        judged.append(Figure(f"{gate}_charge", f"controls into {gate}", charge(found, gate, "pixel"),
+                             charge(found, gate, "reference"), CHARGE_BOUND, "abs", "fC"))
     path = Path(run) / "report.json"
     areas = {cell: area(figures, cell, path) for cell in (PIXEL, COLUMN, REFERENCE)}
     shares = {rows: areas[COLUMN] / rows for rows in COLUMN_ROWS}
@@ -223,7 +305,8 @@ def measure(run, pending, config, commit):
     mark_pending(judged + [aim], pending_rows(pending), pending)
     described = {"command": f"signoff run {config}", "commit": commit, "version": data.get("version"),
                  "verdict": data.get("verdict"), "not_run": data.get("not_run") or [], "pending": str(pending)}
-    return Measurement(described, judged, wiring, capacitor, devices, areas, shares, aim)
+    buses = len([port for port in pixel.ports if port not in (NODE,) + LINES])
+    return Measurement(described, judged, wiring, capacitor, areas, found, shares, aim, buses)
 
 
 # ============================================================================
@@ -259,29 +342,24 @@ def shielded_edges(track, tracks, line):
     return count
 
 
-def pixel_wires(cells):
-    """col1's line, the r2 track and the r2 edges shielded, drawn in memory from the cell list."""
+def pixel_wires(run, given):
+    """col1's line, the r2 bus under it and the bus edges shielded, from the run's layout of the pixel."""
     try:
-        checked, blocks = build.load(cells)
-        found = [block for block in blocks if block[0] == PIXEL]
-        if not found:
-            raise CouplingError(f"{cells} has no block {PIXEL}")
-        name, kind, roles, sizes, _ = found[0]
-        made = build.render(checked)
-        _, info = BLOCKS[kind].layout(name, sizes, build.block_parts(checked, made, roles))
-    except (build.BuildError, params.ParameterError, RouteError) as error:
-        raise CouplingError(f"{PIXEL} could not be drawn from {cells}: {error}") from error
-    try:
-        line, track = info["lines"][CROSSING_LINE], info["tracks"][CROSSING_NET]
-        tracks = list(info["tracks"].values())
-    except (KeyError, TypeError, AttributeError) as error:
-        raise CouplingError(f"{PIXEL}'s layout gives no {CROSSING_LINE} line or {CROSSING_NET} track ({error!r})") \
-            from error
-    return line, track, shielded_edges(track, tracks, line)
+        wires = geometry.named(Path(run) / "cells" / PIXEL / "flat.gds", given, PIXEL)
+        line = geometry.box(geometry.polygon_of(wires, "m3", CROSSING_LINE))
+        x0, x1 = line[0] - CROSSING_REACH, line[2] + CROSSING_REACH
+        under = [rect for rect in geometry.across(wires, "m2", x0, x1, CROSSING_NET)
+                 if rect[1] < line[3] and rect[3] > line[1]]
+        tracks = geometry.across(wires, "m2", x0, x1)
+    except geometry.GeometryError as error:
+        raise CouplingError(str(error)) from error
+    if len(under) != 1:
+        raise CouplingError(f"{PIXEL}: {len(under)} pieces of {CROSSING_NET} under {CROSSING_LINE}")
+    return line, under[0], shielded_edges(under[0], tracks, line)
 
 
-def crossing(run, cells):
-    line, track, shielded = pixel_wires(cells)
+def crossing(run, given):
+    line, track, shielded = pixel_wires(run, given)
     pixel = netlist(run, PIXEL)
     try:
         extracted = pixel.between(CROSSING_LINE, CROSSING_NET)
@@ -301,21 +379,45 @@ def run_text(run):
     return text + ")"
 
 
+def value_text(value, unit="fF", width=7):
+    return f"{'-':>{width}}   " if value is None else f"{value:>{width}.4g} {unit}"
+
+
 def table(measured):
     lines = [f"run      {run_text(measured.run)}", f"pending  {measured.run['pending']}", ""]
-    lines.append(f"{'figure':<12} {'nets':<28} {PIXEL:>10} {REFERENCE:>10}  {'bound':<20} verdict")
+    lines.append(f"{'figure':<14} {'nets':<30} {PIXEL:>10} {REFERENCE:>10}  {'bound':<28} verdict")
     for figure in measured.figures:
-        lines.append(f"{figure.key:<12} {figure.title:<28} {figure.value:>7.4g} fF {figure.reference:>7.4g} fF  "
-                     f"{figure.bound_text:<20} {figure.verdict}")
-    lines.append(f"{'':<12} {'wiring on ' + NODE:<28} {measured.wiring:>7.4g} fF")
-    if measured.devices:
+        lines.append(f"{figure.key:<14} {figure.title:<30} {value_text(figure.value, figure.unit)} "
+                     f"{value_text(figure.reference, figure.unit)}  {figure.bound_text:<28} {figure.verdict}")
+
+    node_lines = [f"{'':<14} {'wiring on ' + NODE:<30} {measured.wiring:>7.4g} fF"]
+    capacitor = measured.capacitor
+    if capacitor.devices:
         sizes = ", ".join(f"{d.name} W = {d.w:g} um L = {d.l:g} um" + (f" m = {d.multiplier:g}" if d.multiplier != 1
-                                                                          else "") for d in measured.devices)
-        lines.append(f"{'':<12} {'node capacitor':<28} {measured.capacitor:>7.4g} fF  "
-                     f"Cox W L at toxe = {measured.oxide_nm:g} nm ({sizes})")
+                                                                          else "") for d in capacitor.devices)
+        low, high = NODE_BAND
+        node_lines.append(f"{'':<14} {'node capacitor':<30} {capacitor.simulated:>7.4g} fF  least over the corners "
+                          f"at each one's vin_min, at {capacitor.corner} with {NODE} = {capacitor.vin:.3f} V "
+                          f"({sizes})")
+        for (corner, vin), value in capacitor.table.items():
+            node_lines.append(f"{'':<14} {'  at ' + corner + f', {vin:.3f} V':<30} {value:>7.4g} fF")
+        node_lines.append(f"{'':<14} {'hand, Cox W L':<30} {capacitor.hand:>7.4g} fF  toxe = {measured.oxide_nm:g} nm, "
+                          f"ratio {capacitor.ratio:.3f}, band {low:g} to {high:g}  "
+                          f"{'pass' if capacitor.agrees else 'FAIL'}")
+        node_lines.append(f"{'':<14} node table: {capacitor.note}")
     else:
-        lines.append(f"{'':<12} {'node capacitor':<28} {0:>7.4g} fF  none drawn: no {NODE_MODEL} with its gate on "
-                     f"{NODE} and {NODE_SUPPLY} on the rest")
+        node_lines.append(f"{'':<14} {'node capacitor':<30} {0:>7.4g} fF  none drawn: no {node.MODEL} with its gate "
+                          f"on {NODE} and {node.SUPPLY} on the rest")
+    lines += node_lines
+
+    lines += ["", f"{'into':<6} {'line':<8} {PIXEL + ' fF':>14} {REFERENCE + ' fF':>14} {'swing V':>9} "
+              f"{PIXEL + ' fC':>14} {REFERENCE + ' fC':>14}"]
+    for item in measured.couplings:
+        swing = "" if item.swing is None else f"{item.swing:>+9.3g}"
+        charges = ["" if item.swing is None or value is None else f"{value * item.swing:>+14.4g}"
+                   for value in (item.pixel, item.reference)]
+        lines.append(f"{item.gate:<6} {item.line:<8} {value_text(item.pixel, '', 11):>14} "
+                     f"{value_text(item.reference, '', 11):>14} {swing:>9} {charges[0]:>14} {charges[1]:>14}")
 
     lines += ["", f"{'area':<40} {'um2':>10}"]
     for cell in (PIXEL, COLUMN):
@@ -330,11 +432,11 @@ def table(measured):
     return "\n".join(lines)
 
 
-def crossing_text(result, shielded, cells):
+def crossing_text(result, shielded, run):
     expected, found, ratio, passed = result
     low, high = CROSSING_BAND
     return (f"crossing  {CROSSING_LINE} over {CROSSING_NET}: extracted {found:.4g} aF, hand {expected:.4g} aF "
-            f"({shielded} of 2 edges shielded, wires drawn from {cells} as checked out), ratio {ratio:.3f}, "
+            f"({shielded} of 2 edges shielded, wires from the layout of {run}), ratio {ratio:.3f}, "
             f"band {low:g} to {high:g}  {'pass' if passed else 'FAIL'}")
 
 
@@ -344,21 +446,26 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--config", default="signoff/cds_cell.toml", help="configuration the run was made from")
     parser.add_argument("--commit", default="build/signoff_commit.txt", help="file naming the run's commit")
-    parser.add_argument("--cells", default="cells/cds_cell.toml", help="cell list the pixel is drawn from")
+    parser.add_argument("--node", default="build/signoff/node_cap.csv",
+                        help="node table that python3 -m primlib.measure.node --run wrote for the run")
+    parser.add_argument("--layout", default=f"build/gds/{PIXEL}.gds",
+                        help="layout the run was given, whose labels name the run's wires")
     args = parser.parse_args(argv)
     try:
         commit = runs.commit(args.commit, CouplingError)
-        measured = measure(args.run, args.pending, args.config, commit)
-        compared, shielded = crossing(args.run, args.cells)
+        measured = measure(args.run, args.pending, args.config, commit, args.node)
+        compared, shielded = crossing(args.run, args.layout)
     except CouplingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(table(measured))
     print()
-    print(crossing_text(compared, shielded, args.cells))
+    print(crossing_text(compared, shielded, args.run))
     failed = [figure.key for figure in measured.failed]
     if not compared[3]:
         failed.append("crossing")
+    if measured.capacitor.devices and not measured.capacitor.agrees:
+        failed.append("node capacitor against Cox W L")
     print(f"{len(measured.judged) - len(measured.failed)} of {len(measured.judged)} figures pass or are "
           f"pending; {'failed: ' + ', '.join(failed) if failed else 'nothing failed'}")
     return 1 if failed else 0

@@ -137,10 +137,10 @@ def limit_text(row):
     return ", ".join(parts) + (f" {row.unit}" if row.unit else "")
 
 
-def revision2(folder, pending, config, commit):
+def revision2(folder, pending, config, commit, table):
     """The revision 2 pixel's capacitances and the blocks' areas, from the same run."""
     try:
-        return coupling.measure(folder, pending, config, commit)
+        return coupling.measure(folder, pending, config, commit, table)
     except coupling.CouplingError as error:
         raise ReportError(f"revision 2: {error}") from error
 
@@ -179,6 +179,7 @@ def main(argv=None):
     parser.add_argument("--also", action="append", default=[],
                         help="folder of another run (such as a signoff sim) whose values.csv is read too")
     parser.add_argument("--pending", default="signoff/pending", help="pending list for the revision 2 figures")
+    parser.add_argument("--node", default="build/signoff/node_cap.csv", help="node table of the run")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     root = Path.cwd()
@@ -200,7 +201,7 @@ def main(argv=None):
             if not name or not path:
                 raise ReportError(f"--study takes NAME=PATH, not {item!r}")
             studies[name] = read_study(path)
-        pixel = revision2(folder, args.pending, args.config, run["commit"])
+        pixel = revision2(folder, args.pending, args.config, run["commit"], args.node)
         text = render(rows, args.template, run, netlists, studies=studies, pixel=pixel)
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -3,19 +3,26 @@
 {#- ------------------------------------------------------------------------ -#}
 7 Revision 2 pixel and column
 =============================
+{%- set charge_bound = (pixel.figures | selectattr("unit", "equalto", "fC") | first).bound %}
 {%- set ran = "``" ~ pixel.run.command ~ "`` at ``" ~ pixel.run.commit ~ "``" %}
 {%- set titles = {
   "memory1": "memory 1, ``casc1`` to ``gate1``",
   "memory2": "memory 2, ``casc2`` to ``gate2``",
   "pixel_node": "pixel node, ``in``",
+  "gate1_charge": "controls into ``gate1``, net charge",
+  "gate2_charge": "controls into ``gate2``, net charge",
 } %}
 
 Revision 2 splits the cell into ``cds_pixel``, which is repeated in every
 pixel, and ``cds_column``, one block at the foot of each column. Both are
 signed off for DRC, LVS and extraction only, in the same run as revision 1's
-``cds_cell``, whose extracted netlist gives the reference capacitances. Every
-figure below comes from {{ ran }} (signoff {{ pixel.run.version }}, verdict
+``cds_cell``, whose extracted netlist gives the reference capacitances. No
+row of the specification has been run on them yet. Every figure below comes
+from {{ ran }} (signoff {{ pixel.run.version }}, verdict
 {{ pixel.run.verdict }}{% if pixel.run.not_run %}, not run: {{ pixel.run.not_run | join(", ") }}{% endif %}).
+
+7.1 Areas
+---------
 
 The areas are the bounding boxes that LVS reports. The column block's area is
 printed and not judged, and its share per pixel is its area divided by the
@@ -45,29 +52,32 @@ rows of the column.
 This first pass of the pixel aims at {{ "{:,}".format(pixel.area_aim.bound) }} um2 or less, which
 ``cds_pixel`` {{ "meets" if pixel.area_aim.met else "misses" }}
 ({{ pixel.area_aim.verdict }}).
-{%- if not pixel.area_aim.met %} Its width is held at 44.9 um or
-more by the column block, which takes the pixel's width and whose
-difference mirror (W = 40 um, L = 4 um per side, 4 fingers each with end
-dummies, in its own ring) is one row of that length. Its height is the
-lower switch row, the 17 buses with the heights of local tracks beside them, and
-the storage tier, where the memories and cascodes (15 um) stand beside the
-storage arrays with their sample switches under them (16.9 um). The primitives keep their own
-metal 2 buses, so the pixel's buses run beside them and not over them.
-Compaction towards the 400 um2 row is a later step, and it needs a narrower
-mirror arrangement in the column block as well.
+{%- if not pixel.area_aim.met %} Its width is held by the column block,
+which takes the pixel's width and whose difference mirror is one row of four
+fingers a side, each with its end dummies, in its own ring. Its height is the
+lower switch row, the band of {{ pixel.buses }} buses with the heights of local
+tracks beside them, and the storage tier, where the memories and cascodes
+stand beside the storage arrays with their sample switches under them. The
+primitives keep their own metal 2 buses, so the pixel's buses run beside them
+and not over them. Compaction towards the 400 um2 row is a later step, and it
+needs a narrower mirror arrangement in the column block as well.
 {%- endif %}
 
+7.2 Capacitances
+----------------
+
 The capacitances are wiring capacitances of Magic's extracted netlists. Each
-memory's drain-to-gate coupling is held at or below revision 1's, because the
-droop row fails at about 1.5 times that coupling. The pixel node keeps at
-least the wiring capacitance of revision 1's ``in``, and its own figure adds
-the gate capacitance of the drawn node capacitor (a pfet with its gate on
-``in``, counted as Cox W L at the oxide thickness of the kit's pfet_01v8
-models, {{ "%g" % pixel.oxide_nm }} nm). That value holds while the capacitor's channel is
-inverted, so while ``in`` stays more than a threshold below ``vdd``, which
-covers the low end of the node where ``vin_min_empty`` is judged. Near
-``vin_max`` it gives less. A figure outside its bound is listed in
-signoff/pending.
+memory's drain-to-gate coupling is held at or below revision 1's in the same
+run, because the droop row fails at about 1.5 times that coupling. The pixel
+node keeps at least the wiring capacitance of revision 1's ``in``. Its own
+figure adds the drawn node capacitor (a pfet with its gate on ``in`` and the
+rest on ``vdd``) at its small-signal capacitance at the node's low end, the
+least over the five corners. Each corner is simulated at its own ``vin_min``
+figure after extraction, taken from revision 1's ``write`` bench in the same
+run, because the node's low end is where the charge shared with an empty
+storage node dips it, and the capacitor's channel is weaker there than in
+strong inversion. Revision 2's own ``vin_min`` replaces it once its rows are
+run. A figure outside its bound is listed in signoff/pending.
 
 .. list-table:: Capacitances against revision 1
    :header-rows: 1
@@ -78,15 +88,89 @@ signoff/pending.
      - Bound
      - Verdict
      - Run
-{%- for figure in pixel.figures %}
+{%- for figure in pixel.figures if figure.unit == "fF" %}
    * - {{ titles[figure.key] }}
      - {{ "%.4g" % figure.value }} fF
 {%- if figure.key == "pixel_node" %}
        ({{ "%.4g" % pixel.wiring }} fF wiring,
-       {% if pixel.devices %}{{ "%.4g" % pixel.capacitor }} fF capacitor{% else %}no node capacitor drawn{% endif %})
+       {% if pixel.capacitor.devices %}{{ "%.4g" % pixel.capacitor.simulated }} fF capacitor at {{ pixel.capacitor.corner }}, ``in`` = {{ "%.3f" % pixel.capacitor.vin }} V{% else %}no node capacitor drawn{% endif %})
 {%- endif %}
      - {{ "%.4g" % figure.reference }} fF
      - {{ figure.bound_text }}
      - {{ figure.verdict }}
      - {{ ran }}
+{%- endfor %}
+{%- if pixel.capacitor.devices %}
+
+The node capacitor's figure comes from ``{{ pixel.capacitor.note }}``. The
+table below gives it at each corner, with the hand value Cox W L at the oxide
+thickness of the kit's pfet_01v8 models ({{ "%g" % pixel.oxide_nm }} nm), which
+holds in strong inversion only.
+
+.. list-table:: Node capacitor at each corner's low end
+   :header-rows: 1
+
+   * - Corner
+     - ``in``
+     - Simulated
+     - Cox W L
+     - Ratio
+{%- for (corner, vin), value in pixel.capacitor.table.items() %}
+   * - {{ corner }}
+     - {{ "%.3f" % vin }} V
+     - {{ "%.4g" % value }} fF
+     - {{ "%.4g" % pixel.capacitor.hand }} fF
+     - {{ "%.3f" % (value / pixel.capacitor.hand) }}
+{%- endfor %}
+{%- endif %}
+
+7.3 Moving lines into the storage gates
+---------------------------------------
+
+Every line that moves between a sample and its read couples charge into the
+storage gate, and that charge moves the stored current. The row controls swing
+between 0 V and ``vdd``, and their levels at the end of each sample and at
+the start of its read are read from the timing include of the benches. A
+control and its complement cancel only where they couple alike. The net
+charge of the controls' swings on each gate is judged against at most
+{{ "%g" % charge_bound }} fC. ``col1`` and
+``out`` move with the column, not with the timing include, so their
+capacitances are printed and not counted in the charge.
+
+.. list-table:: Net charge of the controls on each storage gate
+   :header-rows: 1
+
+   * - Figure
+     - Revision 2
+     - Revision 1
+     - Bound
+     - Verdict
+     - Run
+{%- for figure in pixel.figures if figure.unit == "fC" %}
+   * - {{ titles[figure.key] }}
+     - {{ "%.4g" % figure.value }} fC
+     - {{ "%.4g" % figure.reference }} fC
+     - {{ figure.bound_text }}
+     - {{ figure.verdict }}
+     - {{ ran }}
+{%- endfor %}
+
+The table below gives each moving line's capacitance into each gate and,
+for a control, its swing from the sample to the read. A dash stands for a net
+that the cell does not have.
+
+.. list-table:: Moving lines into the storage gates
+   :header-rows: 1
+
+   * - Gate
+     - Line
+     - Revision 2
+     - Revision 1
+     - Swing
+{%- for item in pixel.couplings %}
+   * - ``{{ item.gate }}``
+     - ``{{ item.line }}``
+     - {{ "-" if item.pixel is none else "%.3g aF" % (item.pixel * 1000) }}
+     - {{ "-" if item.reference is none else "%.3g aF" % (item.reference * 1000) }}
+     - {{ "" if item.swing is none else "%+.3g V" % item.swing }}
 {%- endfor %}

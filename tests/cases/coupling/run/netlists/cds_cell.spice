@@ -8,4 +8,6 @@ Cw32 gate2 casc2 1.0661e-15
 Cw5 casc1 in 6.74911e-15
 Cw121 in load 2.66179e-15
 Cw137 in vss 14.83340e-15
+Cw140 r2 gate2 25a
+Cw141 s1_b gate1 40a
 .ends cds_cell

@@ -22,4 +22,8 @@ Cw8 in vdd 1.5e-12m
 Cw9 col1 r2 42.13e-18
 Cw10 col1 vss 0.000000001u
 Cw11 casc2 out 0.8f
+Cw12 w1 gate1 10a
+Cw13 w1_b gate1 10a
+Cw14 park gate2 20a
+Cw15 col1 gate1 30a
 .ends cds_pixel
