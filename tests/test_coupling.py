@@ -30,7 +30,10 @@ NODE_SIMULATED_FF = 15.0
 NODE_TABLE = CASE / "node_cap.csv"
 
 
-def run_folder(tmp_path, pixel=None, reference=None, pending="", figures=None, table=None):
+STRETCH_ROW = "tests:stretch:area   6846.3 um2 against the stretch row's 400 um2\n"
+
+
+def run_folder(tmp_path, pixel=None, reference=None, pending="", figures=None, table=None, stretch=STRETCH_ROW):
     """A copy of the case run with lines of its netlists replaced, its pending file and node table."""
     folder = tmp_path / "run"
     shutil.copytree(CASE / "run", folder)
@@ -46,7 +49,7 @@ def run_folder(tmp_path, pixel=None, reference=None, pending="", figures=None, t
         data = json.loads((folder / "report.json").read_text())
         data["figures"] = figures
         (folder / "report.json").write_text(json.dumps(data))
-    (tmp_path / "pending").write_text(pending)
+    (tmp_path / "pending").write_text(pending + stretch)
     return folder
 
 
@@ -208,8 +211,8 @@ def test_areas_and_column_share(tmp_path):
     assert "cds_column per pixel, 256 rows" in text and "989.4" in text and "1130.0" in text
 
 
-def areas(pixel):
-    return {"cds_cell.area_um2": 6846.3, "cds_pixel.area_um2": pixel, "cds_column.area_um2": 2400.0}
+def areas(pixel, cell=6846.3):
+    return {"cds_cell.area_um2": cell, "cds_pixel.area_um2": pixel, "cds_column.area_um2": 2400.0}
 
 
 @pytest.mark.parametrize("pixel,pending,failed", [
@@ -599,3 +602,27 @@ def test_a_node_capacitor_off_its_hand_value_fails_main(tmp_path, monkeypatch):
     monkeypatch.setattr(coupling, "pixel_wires", fixed_wires)
     assert coupling.main([str(folder), "--pending", str(tmp_path / "pending"),
                           "--commit", str(tmp_path / "commit.txt"), "--node", str(tmp_path / "node_cap.csv")]) == 1
+
+
+# ============================================================================
+# stretch row
+# ============================================================================
+
+@pytest.mark.parametrize("cell,listed,failed", [
+    (400.0, False, False),       # at the row
+    (400.1, False, True),        # just past it, not listed
+    (400.1, True, False),        # just past it, listed
+    (399.9, True, True),         # met but still listed
+])
+def test_the_stretch_row_stays_listed_until_met(tmp_path, cell, listed, failed):
+    result = measured(tmp_path, figures=areas(900.0, cell), stretch=STRETCH_ROW if listed else "")
+    assert (result.stretch in result.failed) is failed
+    assert result.stretch.bound == 400 and result.stretch.value == cell
+
+
+def test_a_configuration_without_a_stretch_row_fails(tmp_path):
+    config = tmp_path / "cds_cell.toml"
+    config.write_text('[[spec]]\nname = "area"\nfigure = "cds_cell.area_um2"\nmax = 400\n')
+    with pytest.raises(CouplingError, match="one stretch row"):
+        coupling.stretch_row(config)
+    assert coupling.stretch_row(CONFIG) == ("cds_cell", 400.0)

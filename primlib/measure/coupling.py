@@ -47,9 +47,12 @@ AREA_KEY = "pixel_area"
 AREA_AIM = 1000
 
 # The lock admits the project's own misses under tests:*, so a figure that
-# misses its bound is listed as tests:revision2:KEY.
+# misses its bound is listed as tests:revision2:KEY, and the stretch row,
+# which signoff prints and gates nothing on, as tests:stretch:area.
 PENDING_HEAD = "tests"
 PENDING_CHECK = "revision2"
+STRETCH_CHECK = "stretch"
+STRETCH_KEY = "area"
 
 # col1 over the r2 bus against the hand value of the crossing
 CROSSING_LINE = "col1"
@@ -141,10 +144,11 @@ class Measurement:
     shares: dict = field(default_factory=dict)
     area_aim: Figure = None
     buses: int = 0         # the pixel's ports that cross it, every port but the node and column lines
+    stretch: Figure = None
 
     @property
     def judged(self):
-        return self.figures + ([self.area_aim] if self.area_aim else [])
+        return self.figures + [figure for figure in (self.area_aim, self.stretch) if figure]
 
     @property
     def failed(self):
@@ -172,6 +176,20 @@ def report(run):
     return data, data["figures"]
 
 
+def stretch_row(config):
+    """Bound and cell of the configuration's stretch row on a block's area."""
+    data = runs.load_toml(config, CouplingError)
+    rows = list(data.get("spec", []))
+    included = data.get("include")
+    if included:
+        # included paths are the project root's, as signoff reads them
+        rows += runs.load_toml(included, CouplingError).get("spec", [])
+    found = [row for row in rows if row.get("stretch") and str(row.get("figure", "")).endswith(".area_um2")]
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)):
+        raise CouplingError(f"{config}: expected one stretch row on an area with a max, found {len(found)}")
+    return found[0]["figure"].split(".")[0], float(found[0]["max"])
+
+
 def area(figures, cell, path):
     found = figures.get(f"{cell}.area_um2")
     if isinstance(found, bool) or not isinstance(found, (int, float)) or not math.isfinite(found) or found <= 0:
@@ -179,8 +197,8 @@ def area(figures, cell, path):
     return float(found)
 
 
-def pending_rows(path):
-    """Rows of the pending file under the revision 2 figures: (line, key, item pattern)."""
+def pending_rows(path, check=PENDING_CHECK):
+    """Rows of the pending file under one group of figures: (line, key, item pattern)."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -191,7 +209,7 @@ def pending_rows(path):
         if not words or words[0].startswith("#"):
             continue
         parts = words[0].split(":")
-        if len(parts) not in (2, 3) or parts[0] != PENDING_HEAD or parts[1] != PENDING_CHECK:
+        if len(parts) not in (2, 3) or parts[0] != PENDING_HEAD or parts[1] != check:
             continue
         rows.append((number, words[0], parts[2] if len(parts) == 3 else "*"))
     return rows
@@ -303,10 +321,14 @@ def measure(run, pending, config, commit, table, timing=levels.TIMING):
     shares = {rows: areas[COLUMN] / rows for rows in COLUMN_ROWS}
     aim = Figure(AREA_KEY, f"{PIXEL} bounding box", areas[PIXEL], areas[REFERENCE], AREA_AIM, "max", "um2")
     mark_pending(judged + [aim], pending_rows(pending), pending)
+    cell, bound = stretch_row(config)
+    stretch = Figure(STRETCH_KEY, f"{cell} bounding box, stretch row", area(figures, cell, path), areas[REFERENCE],
+                     bound, "max", "um2")
+    mark_pending([stretch], pending_rows(pending, STRETCH_CHECK), pending)
     described = {"command": f"signoff run {config}", "commit": commit, "version": data.get("version"),
                  "verdict": data.get("verdict"), "not_run": data.get("not_run") or [], "pending": str(pending)}
     buses = len([port for port in pixel.ports if port not in (NODE,) + LINES])
-    return Measurement(described, judged, wiring, capacitor, areas, found, shares, aim, buses)
+    return Measurement(described, judged, wiring, capacitor, areas, found, shares, aim, buses, stretch)
 
 
 # ============================================================================
@@ -429,6 +451,10 @@ def table(measured):
     if aim:
         lines.append(f"{aim.key:<12} {aim.title:<27} {aim.value:>10.1f}  {aim.bound_text} (first pass)  "
                      f"{aim.verdict}")
+    stretch = measured.stretch
+    if stretch:
+        lines.append(f"{STRETCH_CHECK:<12} {stretch.title:<27} {stretch.value:>10.1f}  {stretch.bound_text}  "
+                     f"{stretch.verdict}")
     return "\n".join(lines)
 
 
