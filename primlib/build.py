@@ -46,7 +46,7 @@ def load(path):
 
 
 def load_blocks(path, listing, checked):
-    """Blocks of a cell list, each built from instances listed as cells."""
+    """Blocks of a cell list, each built from instances or earlier blocks listed as cells."""
     entries = listing.get("block", [])
     if not isinstance(entries, list):
         raise BuildError(f"{path}: block must be a list of [[block]] tables")
@@ -66,6 +66,9 @@ def load_blocks(path, listing, checked):
             raise BuildError(f"{name}: bias must name the bench's bias cell ({bias!r})")
         sizes = BLOCKS[kind].check(name, entry, instances)
         blocks.append((name, kind, entry["cells"], sizes, bias))
+
+        # a later block may place this one; its check sees the kind and sizes
+        instances[name] = (kind, sizes)
     return blocks
 
 
@@ -80,36 +83,50 @@ def render(checked):
 
 
 def render_blocks(checked, blocks):
-    """SPICE of every block and its bench bias, each with the subcircuits it uses."""
+    """SPICE of every block and its bench bias, each with the subcircuits it uses.
+
+    A block placed by a later one is rendered there device by device, so
+    the later block's netlist holds its primitives' subcircuits, not its own.
+    """
     spice = {name: netlist.render(primitive, name, values) for name, primitive, values, _ in checked}
     values = {name: given for name, _, given, _ in checked}
-    made = []
+    earlier, made = {}, []
     for name, kind, cells, sizes, bias in blocks:
-        used = list(dict.fromkeys(cells.values()))
+        inner = {role: earlier[cell] for role, cell in cells.items() if cell in earlier}
+        used = dict.fromkeys(part for cell in cells.values()
+                             for part in (earlier[cell].values() if cell in earlier else [cell]))
         parts = [spice[cell] for cell in used]
-        made.append((name, "\n".join([netlist.render_block(kind, name, cells, sizes), *parts])))
+        made.append((name, "\n".join([netlist.render_block(kind, name, cells, sizes, inner), *parts])))
         if bias:
-            roles = {role: values[cell] for role, cell in cells.items()}
+            source = inner[BLOCKS[kind].BIAS_FROM] if inner else cells
+            roles = {role: values[cell] for role, cell in source.items()}
             made.append((bias, netlist.render_block(BLOCKS[kind].BIAS, bias, cells, sizes, roles)))
+        earlier[name] = cells
     return made
 
 
-def block_parts(checked, made, cells):
-    """Each role of a block: its instance's primitive module, parameters and layout."""
+def block_parts(checked, made, cells, earlier=None):
+    """Each role of a block: its instance's primitive module, parameters and layout.
+
+    A role filled by an earlier block gets that block's module, sizes and
+    layout from earlier, by name.
+    """
+    earlier = earlier or {}
     drawn = {name: layout for name, layout, _ in made}
     kinds = {name: (PRIMITIVES[primitive], p) for name, primitive, _, p in checked}
-    return {role: (*kinds[cell], drawn[cell]) for role, cell in cells.items()}
+    return {role: earlier[cell] if cell in earlier else (*kinds[cell], drawn[cell]) for role, cell in cells.items()}
 
 
 def draw_blocks(checked, blocks, made):
-    """Layout of every block, drawn from its instances' layouts."""
-    layouts = []
+    """Layout of every block, drawn from its instances' or earlier blocks' layouts."""
+    layouts, earlier = [], {}
     for name, kind, cells, sizes, _ in blocks:
         try:
-            layout, _ = BLOCKS[kind].layout(name, sizes, block_parts(checked, made, cells))
+            layout, _ = BLOCKS[kind].layout(name, sizes, block_parts(checked, made, cells, earlier))
         except RouteError as error:
             raise BuildError(f"{name}: {error}") from error
         layouts.append((name, layout))
+        earlier[name] = (BLOCKS[kind], sizes, layout)
     return layouts
 
 
