@@ -19,6 +19,27 @@ def load_toml(path, error):
         raise error(f"{path}: {cause}") from cause
 
 
+def configuration(path, error, root="."):
+    """A sign-off configuration with the tables of every file it includes added, includes first.
+
+    Included paths are the project root's, as signoff reads them.
+    """
+    top = load_toml(path, error)
+    included = top.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    if not isinstance(included, list) or not all(isinstance(item, str) for item in included):
+        raise error(f"{path}: include must name a file or a list of files")
+    merged = {}
+    for data in [load_toml(Path(root) / item, error) for item in included] + [top]:
+        for key, value in data.items():
+            if isinstance(value, list):
+                merged.setdefault(key, []).extend(value)
+            elif key not in merged:
+                merged[key] = value
+    return merged
+
+
 def report(path, error, *keys):
     """A run's report.json; each key names a table it must hold, such as "figures"."""
     try:

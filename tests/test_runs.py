@@ -61,3 +61,22 @@ def test_a_report_without_its_figures_or_garbled_fails(tmp_path, text):
 def test_a_missing_report_fails(tmp_path):
     with pytest.raises(Refused, match="not a sign-off report"):
         runs.report(tmp_path / "report.json", Refused)
+
+
+def test_a_configuration_adds_its_includes_first(tmp_path):
+    (tmp_path / "limits.toml").write_text('kind = "analog"\n[[spec]]\nname = "a"\n')
+    (tmp_path / "rows.toml").write_text('[[spec]]\nname = "b"\n')
+    (tmp_path / "one.toml").write_text('include = "limits.toml"\n[[spec]]\nname = "c"\n')
+    (tmp_path / "two.toml").write_text('include = ["limits.toml", "rows.toml"]\n[[spec]]\nname = "c"\n')
+    one = runs.configuration(tmp_path / "one.toml", Refused, tmp_path)
+    two = runs.configuration(tmp_path / "two.toml", Refused, tmp_path)
+    assert [row["name"] for row in one["spec"]] == ["a", "c"] and one["kind"] == "analog"
+    assert [row["name"] for row in two["spec"]] == ["a", "b", "c"]
+
+
+@pytest.mark.parametrize("include", ['"none.toml"', '["limits.toml", 3]', "4"])
+def test_a_configuration_with_a_bad_include_fails(tmp_path, include):
+    (tmp_path / "limits.toml").write_text("")
+    (tmp_path / "one.toml").write_text(f"include = {include}\n")
+    with pytest.raises(Refused):
+        runs.configuration(tmp_path / "one.toml", Refused, tmp_path)

@@ -178,12 +178,7 @@ def report(run):
 
 def stretch_row(config):
     """Bound and cell of the configuration's stretch row on a block's area."""
-    data = runs.load_toml(config, CouplingError)
-    rows = list(data.get("spec", []))
-    included = data.get("include")
-    if included:
-        # included paths are the project root's, as signoff reads them
-        rows += runs.load_toml(included, CouplingError).get("spec", [])
+    rows = runs.configuration(config, CouplingError).get("spec", [])
     found = [row for row in rows if row.get("stretch") and str(row.get("figure", "")).endswith(".area_um2")]
     if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)):
         raise CouplingError(f"{config}: expected one stretch row on an area with a max, found {len(found)}")
