@@ -2,14 +2,15 @@
 # Makefile    set-up, cell builds, tests and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/cds_cell.toml
-SWEEP   := signoff/primlib.toml
-BENCHES := cds settle write step droop loop
-STUDIES := $(foreach study,$(wildcard doc/studies/*.csv),--study $(basename $(notdir $(study)))=$(study))
-DEPENDS := $(shell $(PYTHON) -c "import shlex, tomllib; print(' '.join(shlex.quote(d) for d in tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
+PYTHON    ?= python3
+CONFIG    := signoff/cds_cell.toml
+REVISION2 := signoff/revision2.toml
+SWEEP     := signoff/primlib.toml
+BENCHES   := cds settle write step droop loop
+STUDIES   := $(foreach study,$(wildcard doc/studies/*.csv),--study $(basename $(notdir $(study)))=$(study))
+DEPENDS   := $(shell $(PYTHON) -c "import shlex, tomllib; print(' '.join(shlex.quote(d) for d in tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
-.PHONY: all setup cells cds-cells sweep-cells signoff sweep datasheet schematic report results test check clean
+.PHONY: all setup cells cds-cells sweep-cells revision2-cells signoff sweep revision2 datasheet schematic report results test check clean
 
 all: setup cells signoff
 
@@ -32,6 +33,9 @@ cds-cells:
 sweep-cells:
 	$(PYTHON) -m primlib.build cells/primlib.toml
 
+revision2-cells:
+	$(PYTHON) -m primlib.build cells/revision2.toml --out build/revision2
+
 # the report names the commit that the run started from
 signoff: cds-cells
 	git describe --always --dirty > build/signoff_commit.txt 2>/dev/null || echo unknown > build/signoff_commit.txt
@@ -44,6 +48,13 @@ sweep: sweep-cells
 	git describe --always --dirty > build/signoff_primlib_commit.txt 2>/dev/null || echo unknown > build/signoff_primlib_commit.txt
 	signoff run $(SWEEP)
 	$(PYTHON) -m primlib.measure.compare build/signoff/primlib
+
+# revision 2's rows, outside CI; its column load comes from the pixel that the
+# last make signoff extracted
+revision2: revision2-cells
+	$(PYTHON) -m primlib.testbench --pixel build/signoff/cds_cell/netlists/cds_pixel.spice --out build/revision2/benches
+	git describe --always --dirty > build/signoff_revision2_commit.txt 2>/dev/null || echo unknown > build/signoff_revision2_commit.txt
+	signoff run $(REVISION2)
 
 # rewrites the primitives' datasheet from the last sweep
 datasheet:

@@ -118,6 +118,10 @@ vr2 r2 0 pwl(0 0
 + {read2_at} 0 {read2_at+edge_time} {read2_level}
 + {read2_end} {read2_level} {read2_end+edge_time} 0)
 
+* column read enable: the column serves the pixel whose memory 1 is read,
+* so rd follows r1; only revision 2's column block has it
+brd rd 0 v = v(r1)
+
 * complements from the same edges
 bpark_b park_b 0 v = {vdd} - v(park)
 bw1_b   w1_b   0 v = {vdd} - v(w1)
@@ -126,3 +130,4 @@ bw2_b   w2_b   0 v = {vdd} - v(w2)
 bs2_b   s2_b   0 v = {vdd} - v(s2)
 br1_b   r1_b   0 v = {vdd} - v(r1)
 br2_b   r2_b   0 v = {vdd} - v(r2)
+brd_b   rd_b   0 v = {vdd} - v(rd)
