@@ -1,16 +1,54 @@
 .. --------------------------------------------------------
 .. cds_cell_results.rst    CDS cell rows, schematic and extracted
 .. --------------------------------------------------------
-.. Written by python3 -m primlib.report from templates/cds_cell_results.rst.j2
-.. and the run named in section 2; not edited.
+.. Written by python3 -m primlib.report from templates/cds_cell_results.rst.j2,
+.. the run named in section 2 and the runs quoted in doc/cds_cell_results.toml;
+.. not edited.
 {% set named = {"layout": "extracted", "schematic": "schematic"} %}
-{%- set causes = {
-  "residual": "Charge from the cascode drains into the storage gates: after shielding, 1.07 fF from casc2 to gate2 and 1.22 fF from casc1 to gate1 remain, most of it inside the sample switch, against about 630 fF on each gate. Each drain moves from its write voltage to its read voltage (the mirror input or out), so the stored currents move with vout, in the same sense as the mirror's own output conductance.",
-  "residual_mc": "The spread is the same on both netlists (sigma about 100 nA). The worst bound changed sign because the sample mean moved from -23 nA to +8 nA, about twice the scatter of a 40-sample mean (16 nA), likely because the extracted netlist orders its devices differently, so the fixed seeds draw other values for them.",
-  "step": "A 1 uA step reads 9 nA short at 1.0 V after extraction, against 4 nA long on the schematic. The cause was not traced; the coupling into gate2 that moves the droop with vout is the likely one.",
-  "droop": "The same coupling from casc2 into gate2: memory 2's drain moves from its write voltage to vout at the read, which shows as -0.36 % at 1.0 V and +0.18 % at 1.4 V.",
-  "vin_min_empty": "The routed pixel node carries more wiring capacitance, so the charge it shares with an empty storage node dips it less. On the schematic the dip reaches 0.276 V at ff_hot, below 0.3 V; the row is judged after extraction, where it is 0.314 V, so its margin is thin.",
-} %}
+{%- macro cause(row) -%}
+{%- if row.name == "residual" -%}
+Charge from the cascode drains into the storage gates. After shielding, the
+extracted netlist of this run has {{ "%.3g" % found.coupling.memory2 }} fF from casc2 to gate2 and
+{{ "%.3g" % found.coupling.memory1 }} fF from casc1 to gate1, most of it inside the sample switch,
+against the {{ "%.0f" % quoted.storage.low }} fF to {{ "%.0f" % quoted.storage.high }} fF of storage on each gate (section 1).
+Each drain moves from its write voltage to its read voltage (the mirror
+input or out), so the stored currents move with vout, in the same sense as
+the mirror's own output conductance.
+{%- elif row.name == "residual_mc" -%}
+{%- set shift = found.residual_mc -%}
+{%- set first = shift[netlists[0]] -%}{%- set second = shift[netlists[1]] -%}
+The sigma is {{ "%.3g" % first.sigma }} nA on the {{ named[netlists[0]] }} netlist and {{ "%.3g" % second.sigma }} nA
+on the {{ named[netlists[1]] }} netlist. The worst bound
+{{- " changed sign" if (row.summaries[netlists[0]].value > 0) != (row.summaries[netlists[1]].value > 0) else " moved" }}
+because the sample mean moved from {{ "%.2g" % second.mean }} nA to {{ "%.2g" % first.mean }} nA,
+{{ "%.1f" % shift.ratio }} times the scatter of a {{ shift.samples }}-sample mean ({{ "%.2g" % shift.scatter }} nA),
+likely because the extracted netlist orders its devices differently, so
+the fixed seeds draw other values for them.
+{%- elif row.name == "step" -%}
+{%- set first = found.step[netlists[0]] -%}{%- set second = found.step[netlists[1]] -%}
+At its worst point a {{ "%g" % first.step_ua }} uA step reads {{ "%.2g" % first.na }} nA {{ first.sense }} on the
+{{ named[netlists[0]] }} netlist ({{ first.point }}), against {{ "%.2g" % second.na }} nA {{ second.sense }}
+on the {{ named[netlists[1]] }} netlist ({{ second.point }}). The cause was not
+traced, and the coupling into gate2 that moves the droop with vout is the
+likely one.
+{%- elif row.name == "droop" -%}
+{%- set ends = found.droop -%}
+The same coupling from casc2 into gate2. Memory 2's drain moves from its
+write voltage to vout at the read, which shows after extraction as
+{{ "%+.2f" % ends.low.value }} % at vout = {{ "%.1f" % ends.low.vout }} V and {{ "%+.2f" % ends.high.value }} % at {{ "%.1f" % ends.high.vout }} V.
+The row's figure includes the hold step (section 3.{{ row.number }}).
+{%- elif row.name == "vin_min_empty" -%}
+{%- set first = row.summaries[netlists[0]] -%}{%- set second = row.summaries[netlists[1]] -%}
+The routed pixel node carries more wiring capacitance, so the charge it
+shares with an empty storage node dips it less. On the {{ named[netlists[1]] }} netlist
+the dip reaches {{ "%.3g" % second.value }} V at {{ second.point }}
+{%- if second.margin < 0 %}, below the limit{% endif %}. The row is judged
+after extraction, where it is {{ "%.3g" % first.value }} V at {{ first.point }}, a margin
+of {{ "%.2g" % first.margin }} V.
+{%- else -%}
+The cause was not traced.
+{%- endif -%}
+{%- endmacro %}
 =================
 CDS cell results
 =================
@@ -36,7 +74,13 @@ gate2 bus from the drain buses, and inside each switch a supply bus separates
 its two sides, because every femtofarad from a node that moves between a
 sample and its read into a storage gate shifts the stored current.
 
-The sizes below are those of the runs in section 2.
+The sizes below are those of the runs in section 2. The storage on each
+memory gate is given as the sweep's ``storage`` bench measured it on
+``{{ quoted.storage.cell }}``, which has the sizes of the cell's array, in
+``{{ quoted.storage.command }}`` at ``{{ quoted.storage.commit }}``. The figure holds the gate
+capacitance of the units and their overlaps and the array's own extracted
+wiring, {{ quoted.storage.bias }}, at every corner. The memory's own gate
+and the cell's wiring to the array are not included.
 
 .. list-table:: Main sizes
    :header-rows: 1
@@ -48,7 +92,8 @@ The sizes below are those of the runs in section 2.
    * - cascodes
      - W = 4 um, L = 0.5 um, gate at ``vcasc`` = 1.45 V
    * - storage on each memory gate
-     - 16 units of W = 2 um, L = 2 um, about 500 fF
+     - {{ quoted.storage.size.rows }} x {{ quoted.storage.size.columns }} units of W = {{ quoted.storage.size.w }} um, L = {{ quoted.storage.size.l }} um,
+       {{ "%.0f" % quoted.storage.low }} fF to {{ "%.0f" % quoted.storage.high }} fF
    * - switches
      - CMOS, nfet W = 1 um, pfet W = 2 um, L = 0.15 um, half-size dummies on side b
    * - difference mirror
@@ -109,24 +154,24 @@ of the first column. A negative margin is a miss.
      -
 {%- endif %}
 {%- endfor %}
-{%- if causes %}
+{%- if found.moved %}
 
 The rows below moved by more than a quarter of their margin between the
-schematic and the extracted netlist.
+{{ named[netlists[1]] }} and the {{ named[netlists[0]] }} netlist.
 
 .. list-table:: Rows that moved
    :header-rows: 1
 
    * - Row
      - Cause
-{%- for name, cause in causes.items() %}
-   * - ``{{ name }}``
-     - {{ cause }}
+{%- for row in found.moved %}
+   * - ``{{ row.name }}``
+     - {{ cause(row) | indent(7) }}
 {%- endfor %}
 {%- endif %}
 
 {% for row in rows if row.summaries %}
-{%- set title = "3." ~ loop.index ~ " " ~ row.name %}
+{%- set title = "3." ~ row.number ~ " " ~ row.name %}
 {{ title }}
 {{ "-" * (title | length) }}
 
@@ -157,41 +202,73 @@ the least and greatest value printed there, in {{ row.unit or "counts" }}.
 {%- endif %}
 {%- endfor %}
 {%- endfor %}
+{%- if row.name == "droop" %}
+
+The row's figure is taken against the current written into memory 2
+(``ipedestal``), so the step that this current takes when the sample switch
+opens is counted as droop, which makes it the stricter figure. The bench
+also prints that hold step against the written current
+(``hold_step_pct``) and the droop over the hold against the current held
+after the step (``after_step_pct``).
+{%- for netlist in row.unprinted %} The bench of the {{ named[netlist] }} run printed neither
+{% for name in row.beside_names %}``{{ name }}``{{ " nor " if not loop.last }}{% endfor %}.
+{%- endfor %}
+{%- endif %}
+{%- if row.beside %}
+
+The figures that the bench prints beside the row's own are listed below, in {{ row.unit }}.
+
+.. list-table:: {{ row.name }}, printed beside {{ row.figure }}
+   :header-rows: 1
+
+   * - Point
+{%- for netlist in netlists if netlist in row.beside %}
+{%- for name in row.beside_names %}
+     - ``{{ name }}``, {{ named[netlist] }}
+{%- endfor %}
+{%- endfor %}
+{%- for point in points %}
+   * - {{ point }}
+{%- for netlist in netlists if netlist in row.beside %}
+{%- for name in row.beside_names %}
+{%- set values = row.beside[netlist].get(point, {}).get(name) %}
+{%- if values %}
+     - {{ "%.4g" % (values | min) }}{% if values | length > 1 %} to {{ "%.4g" % (values | max) }}{% endif %}
+{%- else %}
+     - none
+{%- endif %}
+{%- endfor %}
+{%- endfor %}
+{%- endfor %}
+{%- endif %}
 
 {% endfor %}
 4 Studies
 =========
 
-The sizings below were tried after extraction for the droop and residual
-rows, each in a whole run of ``signoff run signoff/cds_cell.toml``. The first
-layout had 2 x 3 storage units per gate and no shields, the second added the
-vss bus between the gate2 and drain buses of the memory row, a supply bus
-between each switch's two sides and 4 x 4 storage units, and the third the
-keep-out and vss shields of the storage stubs in the channel.
+The layouts below were tried after extraction for the droop and residual
+rows, each in a whole run of ``signoff run signoff/cds_cell.toml`` at the
+commit in the first column. The first layout had 2 x 3 storage units per
+gate and no shields, the second added the vss bus between the gate2 and
+drain buses of the memory row, a supply bus between each switch's two sides
+and 4 x 4 storage units, and the third the keep-out and vss shields of the
+storage stubs in the channel.
 
 .. list-table:: Storage and shielding tried after extraction, worst corner
    :header-rows: 1
 
    * - Commit
      - Storage per gate
-     - Residual
-     - Droop
-     - Write settle
-   * - db21f72
-     - 2 x 3 units, about 270 fF with the memory
-     - +840 nA (ff_cold, 1.4 V)
-     - -1.22 % (ss_cold, 1.0 V)
-     - -0.0033 % (ss_hot)
-   * - f50e94d
-     - 4 x 4 units, about 590 fF
-     - -233 nA (ss_hot, 1.0 V)
-     - -0.517 % (ss_cold, 1.0 V)
-     - -0.0055 % (ff_hot)
-   * - 0587229
-     - 4 x 4 units, shielded stubs
-     - -160 nA (ss_hot, 1.0 V)
-     - -0.358 % (ss_cold, 1.0 V)
-     - -0.0043 % (ss_hot)
+{%- for name in quoted.layouts[0].figures %}
+     - ``{{ name }}``
+{%- endfor %}
+{%- for layout in quoted.layouts %}
+   * - {{ layout.commit }}
+     - {{ layout.storage }}
+{%- for name, figure in layout.figures.items() %}
+     - {{ "%+g" % figure.value }} {{ figure.unit }} at {{ figure.at }}
+{%- endfor %}
+{%- endfor %}
 
 The studies below were run outside CI with ``python3 -m primlib.study`` on a
 copy of the project, on the schematic. Each table is copied from the study's
@@ -268,11 +345,16 @@ margin and the slowest read. The CSV was {{ studies.mirror.note }}.
 {%- endfor %}
 
 
+{%- set margins = found.mirror %}
+{%- set took = found.residual_took %}
+
 W = 20 um, L = 2 um misses the residual over the compliance on the schematic
 already, because its output conductance is the largest. W = 30 um, L = 3 um
-meets every row with more phase margin, but leaves 50 nA of residual margin
-on the schematic, and extraction took 35 nA from the W = 40 um, L = 4 um
-mirror at the same point. W = 40 um, L = 4 um is kept.
+meets every row with more phase margin, but leaves
+{{ "%.0f" % margins["30x3"].margin }} nA of residual margin on the schematic at {{ margins["30x3"].at }}
+{%- if took %}, and extraction
+took {{ "%.0f" % took.margin }} nA of margin from the W = 40 um, L = 4 um mirror at {{ took.point }}
+in the run of section 2{% endif %}. W = 40 um, L = 4 um is kept.
 {%- endif %}
 {%- set found = rows | selectattr("name", "equalto", "residual_mc") | list %}
 {%- set mc = found[0] if found else none %}
@@ -296,9 +378,9 @@ tt and 1.2 V had a mean of {{ "%.3g" % ((low + high) / 2) }} nA and a sigma of
 5 Probes outside CI
 ===================
 
-Two probes were run once with ``signoff sim signoff/cds_cell.toml BENCH
---schematic`` on copies of the benches, to show that the benches resolve what
-they measure. They are not part of CI, and their figures are listed below.
+The probes below were each run once on a copy of the project with the bench
+changed as listed, to show that the benches resolve what they measure. They
+are not part of CI.
 
 .. list-table:: Probes of the benches
    :header-rows: 1
@@ -306,14 +388,13 @@ they measure. They are not part of CI, and their figures are listed below.
    * - Probe
      - Change to the bench
      - Figure
-   * - write settling resolves an unsettled write
-     - ``settle`` with a 10 ns write in place of 200 ns, at tt
-     - ``error_pct`` -3.95 % and -3.94 % from an empty memory, -2.30 % from
-       40 uA, against at most 0.005 % with the 200 ns write
-   * - the time step resolves the pixel node dip
-     - ``write`` with a 0.05 ns maximum step, at tt and ff_hot
-     - ``vin_min_empty_v`` 0.486 V at tt and 0.417 V at ff_hot, against
-       0.486 V and 0.418 V with the bench's own step
+     - Run
+{%- for probe in quoted.probes %}
+   * - {{ probe.shows }}
+     - {{ probe.change }}
+     - {{ probe.figure }}
+     - ``{{ probe.command }}`` at ``{{ probe.commit }}``
+{%- endfor %}
 
 6 Rows not measured
 ===================

@@ -27,10 +27,24 @@ schematic come from one parameter set through separate code. No kit macro or
 device PCell is used. Devices are ``sky130_fd_pr__nfet_01v8`` and
 ``sky130_fd_pr__pfet_01v8``.
 
-Every primitive is drawn inside its own guard ring, which is the only tap of
-its bulk, so a cell placed alone is tapped and a missing ring shows in LVS.
-Ports are labelled on metal 2 buses that cross the whole cell, and the ring
-is the supply port on metal 1.
+Every primitive is drawn inside its own guard ring by default, and the ring
+is then the only tap of its bulk, so a cell placed alone is tapped and a
+missing ring shows in LVS. Ports are labelled on metal 2 buses that cross
+the whole cell, and the ring is the supply port on metal 1.
+
+``mirror_ncas``, ``switch_dummy`` and ``storage_array`` take a ``ring``
+parameter. ``ring = own``, the default, draws the ring as above, and
+``ring = none`` leaves it out, so that the taps of the block that places the
+cell serve its devices. That block must place its taps so that every
+diffusion of the bare cell lies within 15 um of a tap of its type (LU.2 and
+LU.3). A bare cell has no tap of its own, so it cannot pass DRC or LVS
+alone, and it is signed off only inside the block that places it. The 17
+sweep variants of these three primitives were redrawn with ``ring = none``
+and signed off alone for DRC and LVS on a copy of the project at commit
+62d6f73 (``signoff run`` with ``--only drc,lvs``), and every one failed.
+Each broke LU.2 or LU.3, and LVS found each body on a net of its own, or no
+drawn shape for the supply port where the ring had been its only shape.
+Every sweep variant in this datasheet keeps its own ring.
 
 Parameters are checked before anything is drawn or written. Lengths are in
 um on the {{ grid }} nm grid. A value below the kit's minimum, off the grid or
@@ -41,20 +55,28 @@ Every figure in this datasheet comes from one run of ``{{ run.command }}``
 at commit {{ run.commit }} (signoff {{ run.version }}, verdict
 {{ run.verdict }}), which signs off every sweep variant for DRC, LVS and
 extraction and runs each characterisation bench on the extracted
-netlist at the five corners below. Mismatch figures are taken at tt over 40
+netlist at the corners below. Mismatch figures are taken at tt over 40
 fixed-seed samples.
 
-The corners of every row are listed in the table below.
+The corners of the run are listed in the table below.
 
-=========  =======  ======  ========  ==========  =========
-Corner     Process  Supply  Temp      Resistors   Capacitors
-=========  =======  ======  ========  ==========  =========
-tt         tt       1.8 V   27 C      typical     typical
-ss_cold    ss       1.8 V   -20 C     high        high
-ss_hot     ss       1.8 V   85 C      high        high
-ff_cold    ff       1.8 V   -20 C     low         low
-ff_hot     ff       1.8 V   85 C      low         low
-=========  =======  ======  ========  ==========  =========
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors
+     - Capacitors
+{%- for corner in corner_rows %}
+   * - {{ corner.name }}
+     - {{ corner.process }}
+     - {{ "%g" % corner.vdd }} V
+     - {{ "%g" % corner.temp }} C
+     - {{ corner.res }}
+     - {{ corner.cap }}
+{%- endfor %}
 
 Each figure's limit is the value this datasheet guarantees. It was set from
 the hand calculation of its section before the corner runs and is never
@@ -106,7 +128,8 @@ upper end of the range gives.
 {{ "-" * ((number | string | length) + 17) }}
 
 The variants below were signed off in the run of section 1. Width and height
-are those of the drawn cell, ring included.
+are those of the layout the run flattened and extracted, ring included, and
+the area is the one the run reports.
 
 .. list-table::
    :header-rows: 1

@@ -4,6 +4,8 @@
 
 import json
 import shutil
+import struct
+import tomllib
 
 import pytest
 from conftest import CASES, ROOT
@@ -14,8 +16,38 @@ from primlib.report import datasheet
 from primlib.report.datasheet import DatasheetError
 
 CASE = CASES / "datasheet"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 STORAGE = compare.Comparison("storage_cap", "tt vgate=1.4",
                              lambda p: compare.hand.storage_cap_ff(p["w"], p["l"], p["rows"], p["columns"]), 0.8, 1.1)
+
+
+def gds_real(value):
+    exponent = 64
+    while value >= 1:
+        value, exponent = value / 16, exponent + 1
+    while value < 1 / 16:
+        value, exponent = value * 16, exponent - 1
+    return bytes([exponent]) + int(value * 2 ** 56).to_bytes(7, "big")
+
+
+def record(kind, kind_of_data, body=b""):
+    return struct.pack(">HBB", 4 + len(body), kind, kind_of_data) + body
+
+
+def write_gds(path, boxes, labels):
+    """A flattened GDS file of boxes and labels on a 1 nm grid."""
+    date = struct.pack(">12h", *([2026, 1, 1, 0, 0, 0] * 2))
+    data = record(0x00, 2, struct.pack(">h", 600)) + record(0x01, 2, date) + record(0x02, 6, b"LIB\0")
+    data += record(0x03, 5, gds_real(1e-3) + gds_real(1e-9)) + record(0x05, 2, date) + record(0x06, 6, b"flat")
+    for x0, y0, x1, y1 in boxes:
+        data += record(0x08, 0) + record(0x0D, 2, struct.pack(">h", 65)) + record(0x0E, 2, struct.pack(">h", 20))
+        data += record(0x10, 3, struct.pack(">10i", x0, y0, x1, y0, x1, y1, x0, y1, x0, y0)) + record(0x11, 0)
+    for x, y, text in labels:
+        name = text.encode() + b"\0" * (len(text) % 2)
+        data += record(0x0C, 0) + record(0x0D, 2, struct.pack(">h", 68)) + record(0x16, 2, struct.pack(">h", 16))
+        data += record(0x10, 3, struct.pack(">2i", x, y)) + record(0x19, 6, name) + record(0x11, 0)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(data + record(0x07, 0) + record(0x04, 0))
 
 
 def run_folder(tmp_path, values=None, report=None):
@@ -29,12 +61,26 @@ def run_folder(tmp_path, values=None, report=None):
         shutil.copy(CASE / "report.json", folder / "report.json")
     else:
         (folder / "report.json").write_text(json.dumps(report))
+    with open(CASE / "layouts.toml", "rb") as handle:
+        for name, layout in tomllib.load(handle).items():
+            write_gds(folder / "cells" / name / "flat.gds", layout["boxes"], layout["labels"])
     return folder
 
 
 def gathered(tmp_path, **changes):
     return datasheet.gather(CASE / "config.toml", CASE / "cells.toml", run_folder(tmp_path, **changes), "abc1234",
-                            [STORAGE])
+                            [STORAGE], root=ROOT)
+
+
+def case_report():
+    return json.loads((CASE / "report.json").read_text())
+
+
+def with_corners(report, text):
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "corners":
+            item["text"] = text
+    return report
 
 
 # ============================================================================
@@ -50,12 +96,12 @@ def test_numbers_keep_four_figures(value, text):
 @pytest.mark.parametrize("where, place", [("tt vgate=1.4", ("tt", "vgate=1.4")), ("ff_hot", ("ff_hot", "")),
                                           ("tt, 3sigma of 40 samples", ("tt", "3sigma of 40 samples"))])
 def test_places_split_into_corner_and_point(where, place):
-    assert datasheet.split_where(where) == place
+    assert datasheet.split_where(where, CORNERS) == place
 
 
 def test_an_unknown_corner_fails():
     with pytest.raises(DatasheetError, match="unknown corner"):
-        datasheet.split_where("sf vgate=1.4")
+        datasheet.split_where("sf vgate=1.4", CORNERS)
 
 
 # ============================================================================
@@ -90,7 +136,7 @@ def test_values_just_past_the_range(spec, value):
 # ============================================================================
 
 def test_values_are_kept_by_row_point_and_corner(tmp_path):
-    values = datasheet.by_corner(compare.read_values(run_folder(tmp_path) / "spec" / "values.csv"))
+    values = datasheet.by_corner(compare.read_values(run_folder(tmp_path) / "spec" / "values.csv"), CORNERS)
     assert values["storage_cap"]["vgate=1.4"]["tt"] == [521.897]
     assert values["storage_cap"]["vgate=1.0"] == {"tt": [508.394]}
 
@@ -99,10 +145,11 @@ def test_values_are_kept_by_row_point_and_corner(tmp_path):
                                    ["x,tt,2.5,mV,layout", "x,tt,-1.5,mV,layout"]])
 def test_a_spread_reads_low_to_high_in_either_order(tmp_path, lines):
     folder = run_folder(tmp_path, values="row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
-    values = datasheet.by_corner(compare.read_values(folder / "spec" / "values.csv"))
+    values = datasheet.by_corner(compare.read_values(folder / "spec" / "values.csv"), CORNERS)
     config = tmp_path / "config.toml"
     config.write_text('[[spec]]\nname = "x"\nfigure = "b.x_mv"\ncell = "c"\nmin = -3\nmax = 3\n')
-    rows = datasheet.figure_rows(config, {"c": "pair_inter"}, values, {"x": {"status": "pass", "text": "met"}})
+    rows = datasheet.figure_rows(config, {"c": "pair_inter"}, values, {"x": {"status": "pass", "text": "met"}},
+                                 CORNERS)
     assert rows["pair_inter"][0]["points"][0]["corners"]["tt"] == "-1.500 to 2.500"
 
 
@@ -126,7 +173,9 @@ def test_a_failed_check_shows_in_the_variant_table(tmp_path):
     ({"values": "row,where,value\nstorage_cap,tt,1\n"}, "columns"),
     ({"values": "row,where,value,unit,netlist\nother,tt vgate=1.4,1,fF,layout\n"}, "no extracted value"),
     ({"report": {"checks": {}}}, "not a sign-off report"),
-    ({"report": {"figures": {}, "checks": {"drc": {"items": []}}}}, "no area"),
+    ({"report": {"figures": {}, "checks": {"drc": {"items": []}}}}, "no spec check"),
+    ({"report": {"figures": {}, "checks": {"spec": {"items": [{"name": "corners", "text": ", ".join(CORNERS)}]}}}},
+     "no area"),
 ])
 def test_missing_or_garbled_runs_fail(tmp_path, change, message):
     with pytest.raises((DatasheetError, compare.CompareError), match=message):
@@ -140,11 +189,19 @@ def test_a_missing_check_item_fails(tmp_path):
         gathered(tmp_path, report=report)
 
 
+def test_a_garbled_report_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "report.json").write_text('{"figures": {')
+    with pytest.raises(DatasheetError, match="not a sign-off report"):
+        datasheet.gather(CASE / "config.toml", CASE / "cells.toml", folder, "abc1234", [STORAGE], root=ROOT)
+
+
 def test_a_row_on_a_cell_outside_the_sweep_fails(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text('[[spec]]\nname = "storage_cap"\nfigure = "s.c"\ncell = "cds_cell"\nmin = 1\n')
     with pytest.raises(DatasheetError, match="not a sweep variant"):
-        datasheet.figure_rows(config, {"storage_array_memory": "storage_array"}, {"storage_cap": {"": {"tt": [1.0]}}}, {})
+        datasheet.figure_rows(config, {"storage_array_memory": "storage_array"},
+                              {"storage_cap": {"": {"tt": [1.0]}}}, {}, CORNERS)
 
 
 def test_main_fails_without_a_commit(tmp_path, monkeypatch):
@@ -171,6 +228,108 @@ def test_each_row_carries_its_verdict(tmp_path, status, words):
 @pytest.mark.parametrize("items", [[], [{"name": "storage_cap", "status": "skipped", "text": ""}]])
 def test_a_row_without_a_verdict_fails(tmp_path, items):
     report = json.loads((CASE / "report.json").read_text())
-    report["checks"]["spec"]["items"] = items
+    report["checks"]["spec"]["items"] = items + [{"name": "corners", "status": "pass", "text": ", ".join(CORNERS)}]
     with pytest.raises(DatasheetError, match="no verdict"):
         gathered(tmp_path, report=report)
+
+
+# ============================================================================
+# corners of the run
+# ============================================================================
+
+@pytest.mark.parametrize("text, order", [("tt, ss_cold, ss_hot, ff_cold, ff_hot", CORNERS),
+                                         ("ff_hot, ff_cold, ss_hot, ss_cold, tt", CORNERS[::-1])])
+def test_corners_come_from_the_run_in_its_order(tmp_path, text, order):
+    context = gathered(tmp_path, report=with_corners(case_report(), text))
+    assert context["corners"] == order
+    assert [corner["name"] for corner in context["corner_rows"]] == order
+    rows = {corner["name"]: corner for corner in context["corner_rows"]}
+    assert rows["tt"] == {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "res": "typical", "cap": "typical"}
+    assert (rows["ss_cold"]["temp"], rows["ss_cold"]["res"]) == (-20, "high")
+    text = datasheet.render(context)
+    assert text.index("   * - " + order[0] + "\n") < text.index("   * - " + order[-1] + "\n")
+
+
+def test_a_value_at_a_corner_the_run_does_not_name_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="unknown corner in 'ff_hot vgate=1.4'"):
+        gathered(tmp_path, report=with_corners(case_report(), "tt, ss_cold, ss_hot, ff_cold"))
+
+
+@pytest.mark.parametrize("text", ["", "tt, , ff_hot", "tt, tt, ss_cold, ss_hot, ff_cold, ff_hot", None])
+def test_a_garbled_list_of_corners_fails(tmp_path, text):
+    report = with_corners(case_report(), text)
+    with pytest.raises(DatasheetError, match="no list of corners"):
+        gathered(tmp_path, report=report)
+
+
+def test_a_run_without_corners_fails(tmp_path):
+    report = case_report()
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"]
+                                         if item["name"] != "corners"]
+    with pytest.raises(DatasheetError, match="no list of corners"):
+        gathered(tmp_path, report=report)
+
+
+def test_a_corner_without_its_supply_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
+    with pytest.raises(DatasheetError, match="corner tt of .* lacks a number"):
+        datasheet.corner_rows(config, ["tt"], ROOT)
+
+
+def test_a_run_corner_missing_from_the_configuration_fails(tmp_path):
+    report = with_corners(case_report(), "tt, ss_cold, ss_hot, ff_cold, ff_hot, sf_hot")
+    with pytest.raises(DatasheetError, match="corner sf_hot is not in"):
+        gathered(tmp_path, report=report)
+
+
+# ============================================================================
+# sizes of the run's layouts
+# ============================================================================
+
+def test_sizes_come_from_the_run_layout_without_its_labels(tmp_path):
+    context = gathered(tmp_path)
+    variants = {variant["name"]: variant for section in context["primitives"].values()
+                for variant in section["variants"]}
+    memory, ring = variants["storage_array_memory"], variants["guard_ring_p"]
+    assert (memory["width"], memory["height"], memory["area"]) == (pytest.approx(12.19), pytest.approx(17.99), 219.3)
+    assert (ring["width"], ring["height"]) == (pytest.approx(31.07), pytest.approx(13.07))
+    assert "12.19 x 17.99" in datasheet.render(context)
+
+
+@pytest.mark.parametrize("area, passes", [(219.2981 * 1.0009, True), (219.2981 * 1.0011, False),
+                                          (219.2981 * 0.9991, True), (219.2981 * 0.9989, False)])
+def test_the_layout_must_agree_with_the_reported_area(tmp_path, area, passes):
+    report = case_report()
+    report["figures"]["storage_array_memory.area_um2"] = area
+    if passes:
+        gathered(tmp_path, report=report)
+    else:
+        with pytest.raises(DatasheetError, match="storage_array_memory: the run's layout is 12.19 um x 17.99 um"):
+            gathered(tmp_path, report=report)
+
+
+def garble(path, change):
+    data = path.read_bytes()
+    if change == "truncated":
+        path.write_bytes(data[:-30])
+    elif change == "reference":
+        at = data.index(bytes([0x00, 0x04, 0x08, 0x00]))
+        path.write_bytes(data[:at] + bytes([0x00, 0x04, 0x0A, 0x00]) + data[at + 4:])
+    elif change == "text":
+        path.write_text("flat.gds written by hand\n")
+    elif change == "empty":
+        path.write_bytes(b"")
+    else:
+        path.unlink()
+
+
+@pytest.mark.parametrize("change, message", [("truncated", "not a GDS file|end of library"),
+                                             ("reference", "not a flattened layout"),
+                                             ("text", "not a GDS file"), ("empty", "end of library"),
+                                             ("missing", "cannot read")])
+def test_a_missing_or_garbled_layout_fails(tmp_path, change, message):
+    folder = run_folder(tmp_path)
+    garble(folder / "cells" / "guard_ring_p" / "flat.gds", change)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.gather(CASE / "config.toml", CASE / "cells.toml", folder, "abc1234", [STORAGE], root=ROOT)

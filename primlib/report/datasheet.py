@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import json
 import math
+import struct
 import sys
 from pathlib import Path
 
@@ -14,8 +14,10 @@ from .. import PRIMITIVES, params, rules, runs
 from ..measure import compare, hand, switch_hand
 from ..netlist import environment
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CHECKS = ["drc", "lvs", "pex"]
+
+# the run's area and the box of its flattened layout agree to this fraction
+AREA_TOLERANCE = 1e-3
 
 
 class DatasheetError(RuntimeError):
@@ -70,13 +72,38 @@ def parameter_rows(primitive, base):
 # ============================================================================
 
 def read_report(path):
-    try:
-        report = json.loads(Path(path).read_text())
-        checks = report["checks"]
-        figures = report["figures"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise DatasheetError(f"{path}: not a sign-off report ({error})") from error
-    return report, checks, figures
+    report = runs.report(path, DatasheetError, "figures", "checks")
+    return report, report["checks"], report["figures"]
+
+
+def run_corners(checks):
+    """Corners of the run's spec check, in its order."""
+    spec = checks.get("spec")
+    items = spec.get("items") if isinstance(spec, dict) else None
+    if not isinstance(items, list):
+        raise DatasheetError("the run has no spec check")
+    named = [item for item in items if isinstance(item, dict) and item.get("name") == "corners"]
+    text = named[0].get("text") if named else None
+    corners = [word.strip() for word in text.split(",")] if isinstance(text, str) else []
+    if not corners or not all(corners) or len(set(corners)) != len(corners):
+        raise DatasheetError(f"the run's spec check names no list of corners (found {text!r})")
+    return corners
+
+
+def corner_rows(config, corners, root):
+    """Process, supply, temperature and parasitics of each run corner, from the configuration."""
+    entries = {entry.get("name"): entry for entry in runs.configuration(config, DatasheetError, root).get("corner", [])}
+    made = []
+    for name in corners:
+        entry = entries.get(name)
+        if entry is None:
+            raise DatasheetError(f"the run's corner {name} is not in {config} or its include")
+        if not all(isinstance(entry.get(key), (int, float)) for key in ("vdd", "temp")):
+            raise DatasheetError(f"corner {name} of {config} lacks a number for vdd or temp")
+        made.append({"name": name, "process": entry.get("process", "-"), "vdd": entry.get("vdd"),
+                     "temp": entry.get("temp"), "res": entry.get("res", "typical"),
+                     "cap": entry.get("cap", "typical")})
+    return made
 
 
 def cell_checks(checks, name):
@@ -90,21 +117,83 @@ def cell_checks(checks, name):
     return found
 
 
-def split_where(where):
+def split_where(where, corners):
     """Corner and point of a values.csv place, such as 'tt vgate=1.4'."""
     corner, _, point = where.replace(",", " ", 1).partition(" ")
-    if corner not in CORNERS:
-        raise DatasheetError(f"unknown corner in {where!r}")
+    if corner not in corners:
+        raise DatasheetError(f"unknown corner in {where!r}; the run's corners are {', '.join(corners)}")
     return corner, point.strip()
 
 
-def by_corner(found):
+def by_corner(found, corners):
     """Values of compare.read_values regrouped by row, point and corner."""
     values = {}
     for (row, where), numbers in found.items():
-        corner, point = split_where(where)
+        corner, point = split_where(where, corners)
         values.setdefault(row, {}).setdefault(point, {}).setdefault(corner, []).extend(numbers)
     return values
+
+
+# ============================================================================
+# Drawn boxes
+# ============================================================================
+
+HEADER, ENDLIB, UNITS, STRUCTURE = 0x00, 0x04, 0x03, 0x05
+BOUNDARY, PATH, SREF, AREF, TEXT, BOX = 0x08, 0x09, 0x0A, 0x0B, 0x0C, 0x2D
+XY, ENDEL = 0x10, 0x11
+
+
+def gds_real(data):
+    """An eight-byte GDSII real: sign, excess-64 power of 16, 56-bit fraction."""
+    sign = -1 if data[0] & 0x80 else 1
+    return sign * int.from_bytes(data[1:8], "big") / 2 ** 56 * 16.0 ** ((data[0] & 0x7F) - 64)
+
+
+def drawn_box(path):
+    """Width and height in um of the shapes of a flattened GDS file, labels left out."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+    unit, element, structures, ended = None, None, 0, False
+    xs, ys = [], []
+    offset = 0
+    while offset < len(data) and not ended:
+        length, kind = struct.unpack(">HB", data[offset:offset + 3]) if offset + 4 <= len(data) else (0, None)
+        if length < 4 or offset + length > len(data) or (offset == 0 and kind != HEADER):
+            raise DatasheetError(f"{path}: not a GDS file (record at byte {offset})")
+        body = data[offset + 4:offset + length]
+        if kind == UNITS and len(body) == 16:
+            unit = gds_real(body[8:16]) * 1e6
+        elif kind == STRUCTURE:
+            structures += 1
+        elif kind in (SREF, AREF, PATH):
+            raise DatasheetError(f"{path}: holds references or paths, so it is not a flattened layout of boundaries")
+        elif kind in (BOUNDARY, BOX, TEXT):
+            element = kind
+        elif kind == XY and element in (BOUNDARY, BOX):
+            points = struct.unpack(f">{len(body) // 4}i", body[:len(body) // 4 * 4])
+            xs.extend(points[0::2])
+            ys.extend(points[1::2])
+        elif kind == ENDEL:
+            element = None
+        ended = kind == ENDLIB
+        offset += length
+    if not ended or unit is None or structures != 1 or not xs:
+        raise DatasheetError(f"{path}: expected one structure of shapes with its units and an end of library")
+    return (max(xs) - min(xs)) * unit, (max(ys) - min(ys)) * unit
+
+
+def cell_size(run, figures, name):
+    """Width, height and area of one variant as the run signed it off."""
+    area = figures.get(f"{name}.area_um2")
+    if isinstance(area, bool) or not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
+        raise DatasheetError(f"the run gives no area for {name}")
+    width, height = drawn_box(Path(run) / "cells" / name / "flat.gds")
+    if abs(width * height - area) > AREA_TOLERANCE * area:
+        raise DatasheetError(f"{name}: the run's layout is {width:g} um x {height:g} um, "
+                             f"{width * height:g} um2, where its report gives {area:g} um2")
+    return width, height, area
 
 
 def commit(path):
@@ -124,7 +213,7 @@ def limit_text(entry):
     return ", ".join(parts) + (f" {entry['unit']}" if entry.get("unit") else "")
 
 
-def figure_rows(config, kinds, values, verdicts):
+def figure_rows(config, kinds, values, verdicts, corners):
     """Own rows of the configuration with their values and verdicts, by primitive."""
     made = {}
     for entry in load_toml(config).get("spec", []):
@@ -138,9 +227,9 @@ def figure_rows(config, kinds, values, verdicts):
         if verdict is None or verdict.get("status") not in ("pass", "fail"):
             raise DatasheetError(f"row {entry['name']} has no verdict in the run's spec check")
         points = []
-        for point, by_corner in found.items():
-            texts = {corner: " to ".join(number(v) for v in sorted(by_corner[corner])) if corner in by_corner
-                     else "" for corner in CORNERS}
+        for point, spread in found.items():
+            texts = {corner: " to ".join(number(v) for v in sorted(spread[corner])) if corner in spread
+                     else "" for corner in corners}
             points.append({"point": point or "-", "corners": texts})
         made.setdefault(kinds[cell], []).append({"name": entry["name"], "cell": cell, "about": entry.get("about", ""),
                                                  "limit": limit_text(entry), "points": points,
@@ -148,31 +237,26 @@ def figure_rows(config, kinds, values, verdicts):
     return made
 
 
-def gather(config, cells, run, commit_name, comparisons=None):
+def gather(config, cells, run, commit_name, comparisons=None, root=None):
     listing = load_toml(cells).get("cell", [])
     report, checks, figures = read_report(Path(run) / "report.json")
+    corners = run_corners(checks)
     kinds = {entry["name"]: entry["primitive"] for entry in listing}
     found = compare.read_values(Path(run) / "spec" / "values.csv")
-    values = by_corner(found)
+    values = by_corner(found, corners)
 
     primitives = {}
     for entry in listing:
         name, kind, given = entry["name"], entry["primitive"], entry["params"]
-        module = PRIMITIVES[kind]
-        layout, _ = module.layout(name, module.check(name, given))
-        x0, y0, x1, y1 = layout.bbox()
-        area = figures.get(f"{name}.area_um2")
-        if isinstance(area, bool) or not isinstance(area, (int, float)):
-            raise DatasheetError(f"the run gives no area for {name}")
+        width, height, area = cell_size(run, figures, name)
         section = primitives.setdefault(kind, {"variants": [], "parameters": parameter_rows(kind, given)})
         section["variants"].append({
             "name": name, "params": ", ".join(f"{key} = {value}" for key, value in given.items()),
-            "width": (x1 - x0) / 1000, "height": (y1 - y0) / 1000, "area": area,
-            "checks": cell_checks(checks, name),
+            "width": width, "height": height, "area": area, "checks": cell_checks(checks, name),
         })
 
     verdicts = {item.get("name"): item for item in checks.get("spec", {}).get("items", [])}
-    rows = figure_rows(config, kinds, values, verdicts)
+    rows = figure_rows(config, kinds, values, verdicts, corners)
     owners = compare.row_cells(config)
     judged = compare.judge(compare.COMPARISONS if comparisons is None else comparisons, owners,
                            compare.cell_params(cells), found)
@@ -188,8 +272,9 @@ def gather(config, cells, run, commit_name, comparisons=None):
 
     run_text = {"command": f"signoff run {config}", "commit": commit_name, "version": report.get("version"),
                 "verdict": report.get("verdict")}
-    return {"primitives": primitives, "run": run_text, "corners": CORNERS, "grid": rules.GRID, "hand": hand,
-            "switch": switch_hand}
+    return {"primitives": primitives, "run": run_text, "corners": corners,
+            "corner_rows": corner_rows(config, corners, Path.cwd() if root is None else root),
+            "grid": rules.GRID, "hand": hand, "switch": switch_hand}
 
 
 def render(context, template="primitives.rst.j2"):

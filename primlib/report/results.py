@@ -4,7 +4,8 @@
 
 import argparse
 import csv
-import json
+import math
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,8 +13,17 @@ from pathlib import Path
 import jinja2
 
 from .. import runs
-from ..measure import coupling
+from ..measure import coupling, parasitics
 from ..netlist import environment
+
+# revision 1's cell and its drain-to-gate pairs, as the residual's cause quotes them
+REFERENCE = "cds_cell"
+COUPLINGS = {"memory1": ("casc1", "gate1"), "memory2": ("casc2", "gate2")}
+
+# figures a bench prints beside a row's own, read from each point's log
+BESIDE = {"droop": ("hold_step_pct", "after_step_pct")}
+
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class ReportError(RuntimeError):
@@ -32,6 +42,7 @@ class Row:
     runs: dict = field(default_factory=dict)
     signed: float = None
     status: str = ""
+    samples: int = None
 
     def points(self, netlist):
         """Values by point for one netlist kind."""
@@ -62,13 +73,12 @@ def load_toml(path):
 
 
 def rows_of(config, root):
-    """Spec rows of a configuration and the limits file it includes, in order."""
-    top = load_toml(config)
-    included = load_toml(Path(root) / top["include"]) if "include" in top else {}
+    """Spec rows of a configuration and the files it includes, in order."""
     rows = []
-    for entry in included.get("spec", []) + top.get("spec", []):
+    for entry in runs.configuration(config, ReportError, root).get("spec", []):
         rows.append(Row(entry["name"], entry["figure"], entry.get("about", ""), entry.get("unit", ""),
-                        entry.get("min"), entry.get("max"), entry.get("stretch", False)))
+                        entry.get("min"), entry.get("max"), entry.get("stretch", False),
+                        samples=entry.get("samples")))
     if not rows:
         raise ReportError(f"{config}: no [[spec]] rows")
     return rows
@@ -92,13 +102,15 @@ def read_values(path, rows, netlist=None):
 
 def read_report(path, rows, netlist):
     """The figure and status signoff gave each row."""
+    report = runs.report(path, ReportError, "figures", "checks")
+    spec = report["checks"].get("spec")
     try:
-        report = json.loads(Path(path).read_text())
-        spec = report["checks"]["spec"]
         items = {item["name"]: item for item in spec["items"]}
         figures = spec["figures"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise ReportError(f"{path}: no spec check in the report ({error})") from error
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{path}: no spec check in the report ({error!r})") from error
+    if not isinstance(figures, dict):
+        raise ReportError(f"{path}: no spec check in the report (its figures are not a table)")
     suffix = "/schematic" if netlist == "schematic" else ""
     for row in rows:
         item = items.get(row.name + suffix) or items.get(row.name)
@@ -128,6 +140,247 @@ def read_study(path):
     return {"note": notes[0], "header": table[0], "rows": table[1:]}
 
 
+# ============================================================================
+# Figures quoted from other runs
+# ============================================================================
+
+def text_of(entry, key, where):
+    found = entry.get(key) if isinstance(entry, dict) else None
+    if not isinstance(found, str) or not found.strip():
+        raise ReportError(f"{where}: no {key}")
+    return found
+
+
+def number_of(entry, key, where):
+    found = entry.get(key) if isinstance(entry, dict) else None
+    if isinstance(found, bool) or not isinstance(found, (int, float)) or not math.isfinite(found):
+        raise ReportError(f"{where}: {key} is not a number ({found!r})")
+    return float(found)
+
+
+def read_quoted(path, rows):
+    """The storage figure, the probes and the layouts tried, each with the run that made it."""
+    data = load_toml(path)
+    storage = data.get("storage")
+    where = f"{path} [storage]"
+    quoted = {"storage": {key: text_of(storage, key, where)
+                          for key in ("cell", "cells", "instance", "bias", "command", "commit")}}
+    quoted["storage"].update(low=number_of(storage, "low_ff", where), high=number_of(storage, "high_ff", where))
+    if quoted["storage"]["low"] > quoted["storage"]["high"]:
+        raise ReportError(f"{where}: low_ff is above high_ff")
+
+    quoted["probes"] = []
+    for number, probe in enumerate(data.get("probe", []), start=1):
+        where = f"{path} probe {number}"
+        quoted["probes"].append({key: text_of(probe, key, where)
+                                 for key in ("shows", "change", "figure", "command", "commit")})
+    if not quoted["probes"]:
+        raise ReportError(f"{path}: no [[probe]]")
+
+    names = {row.name: row for row in rows}
+    quoted["layouts"] = []
+    for number, layout in enumerate(data.get("layout", []), start=1):
+        where = f"{path} layout {number}"
+        figures = layout.get("figures") if isinstance(layout, dict) else None
+        if not isinstance(figures, dict) or not figures:
+            raise ReportError(f"{where}: no figures")
+        made = {}
+        for name, figure in figures.items():
+            if name not in names:
+                raise ReportError(f"{where}: {name} is not a row of the configuration")
+            made[name] = {"value": number_of(figure, "value", f"{where} {name}"),
+                          "at": text_of(figure, "at", f"{where} {name}"), "unit": names[name].unit}
+        quoted["layouts"].append({"commit": text_of(layout, "commit", where),
+                                  "storage": text_of(layout, "storage", where), "figures": made})
+    if not quoted["layouts"]:
+        raise ReportError(f"{path}: no [[layout]]")
+    if len({tuple(layout["figures"]) for layout in quoted["layouts"]}) != 1:
+        raise ReportError(f"{path}: the layouts give figures of different rows")
+    return quoted
+
+
+def cell_entry(path, name):
+    for entry in load_toml(path).get("cell", []):
+        if entry.get("name") == name:
+            return entry
+    raise ReportError(f"{path} has no cell {name}")
+
+
+def storage_size(cells, storage):
+    """The cell's storage array, which must be the array whose figure is quoted."""
+    drawn = cell_entry(cells, storage["instance"]).get("params", {})
+    measured = cell_entry(storage["cells"], storage["cell"]).get("params", {})
+    if drawn != measured:
+        raise ReportError(f"the storage figure is of {storage['cell']} ({measured}), which is not "
+                          f"{storage['instance']} of {cells} ({drawn})")
+    return drawn
+
+
+# ============================================================================
+# Figures from the run
+# ============================================================================
+
+def couplings(folder):
+    """Drain-to-gate wiring capacitance of each memory in revision 1's extracted netlist, in fF."""
+    try:
+        netlist = parasitics.read(Path(folder) / "netlists" / f"{REFERENCE}.spice")
+        return {key: netlist.between(drain, gate) * 1e15 for key, (drain, gate) in COUPLINGS.items()}
+    except parasitics.NetlistError as error:
+        raise ReportError(str(error)) from error
+
+
+def printed(path):
+    """Figures a log prints as 'name = number', each name with its values in order."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error}") from error
+    found = {}
+    for line in lines:
+        match = PRINTED.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+def point_folder(point):
+    """Folder of one point of a bench in a run, such as ss_cold_vout_1.0 for 'ss_cold vout=1.0'."""
+    return re.sub(r"[ =,]+", "_", point.strip())
+
+
+def read_beside(row, sources):
+    """Figures the row's bench prints beside its own, by netlist and point.
+
+    Each point's log must print the row's own value as values.csv has it, so a
+    log is never matched to the wrong point. A run whose bench printed none of
+    the figures is listed in row.unprinted.
+    """
+    names = BESIDE.get(row.name, ())
+    row.beside, row.unprinted, row.beside_names = {}, [], names
+    if not names:
+        return
+    bench, _, own = row.figure.partition(".")
+    for netlist, folders in sources.items():
+        points = row.points(netlist)
+        if not points:
+            continue
+        found = {}
+        for point, values in points.items():
+            logs = [Path(folder) / "spec" / bench / point_folder(point) / "run.log" for folder in folders]
+            logs = [log for log in logs if log.is_file()]
+            if len(logs) != 1:
+                raise ReportError(f"row {row.name}: {len(logs)} logs of {bench} at {point} on the {netlist} "
+                                  f"netlist, where one was expected")
+            figures = printed(logs[0])
+            mine = sorted(figures.get(own, []))
+            if len(mine) != len(values) or not all(math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-12)
+                                                   for a, b in zip(mine, sorted(values))):
+                raise ReportError(f"row {row.name}: {logs[0]} prints {own} = {mine}, values.csv {values} at {point}")
+            found[point] = {name: figures[name] for name in names if name in figures}
+        given = [point for point, figures in found.items() if figures]
+        if not given:
+            row.unprinted.append(netlist)
+        elif len(given) != len(found) or any(len(figures) != len(names) for figures in found.values()):
+            raise ReportError(f"row {row.name}: the {netlist} run printed {', '.join(names)} at some points only")
+        else:
+            row.beside[netlist] = found
+
+
+def settings(point):
+    """Corner and settings of a point, such as ('ss_hot', {'step_ua': '1', 'vout': '1.0'})."""
+    words = point.replace(",", " ").split()
+    pairs = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    return (words[0] if words else ""), pairs
+
+
+def setting(point, key, row):
+    try:
+        return float(settings(point)[1][key])
+    except (KeyError, ValueError) as error:
+        raise ReportError(f"row {row.name}: the point {point!r} gives no number for {key}") from error
+
+
+def step_reading(row, netlist):
+    """The worst step error as a current: how far, short or long, and where."""
+    summary = row.summaries[netlist]
+    step = setting(summary["point"], "step_ua", row)
+    return {"na": abs(summary["value"]) / 100 * abs(step) * 1000, "sense": "short" if summary["value"] < 0 else "long",
+            "step_ua": step, "vout": setting(summary["point"], "vout", row), "point": summary["point"]}
+
+
+def ends(row, netlist):
+    """The value of greatest magnitude at the lowest and at the highest vout."""
+    by_vout = {}
+    for point, values in row.points(netlist).items():
+        by_vout.setdefault(setting(point, "vout", row), []).extend(values)
+    if len(by_vout) < 2:
+        raise ReportError(f"row {row.name} has fewer than two output voltages on the {netlist} netlist")
+    low, high = min(by_vout), max(by_vout)
+    return {"low": {"vout": low, "value": max(by_vout[low], key=abs)},
+            "high": {"vout": high, "value": max(by_vout[high], key=abs)}}
+
+
+def spread(row, netlist):
+    """Mean and sigma of a row judged as mean +- 3 sigma, from its two bounds."""
+    points = list(row.points(netlist).values())
+    if len(points) != 1 or len(points[0]) != 2:
+        raise ReportError(f"row {row.name}: expected the two bounds of mean +- 3 sigma at one point "
+                          f"on the {netlist} netlist")
+    low, high = sorted(points[0])
+    return {"mean": (low + high) / 2, "sigma": (high - low) / 6}
+
+
+def mean_shift(row, netlists):
+    """How far the sample mean moved between two netlists, in scatters of the mean."""
+    first, second = (spread(row, netlist) for netlist in netlists[:2])
+    if not row.samples or row.samples < 2:
+        raise ReportError(f"row {row.name} gives no sample count")
+    scatter = first["sigma"] / math.sqrt(row.samples)
+    return {netlists[0]: first, netlists[1]: second, "scatter": scatter, "samples": row.samples,
+            "ratio": abs(first["mean"] - second["mean"]) / scatter}
+
+
+def moved(rows, netlists):
+    """Rows whose worst figure moved by more than a quarter of its margin between the two netlists."""
+    if len(netlists) < 2:
+        return []
+    made = []
+    for row in rows:
+        first, second = (row.summaries.get(netlist) for netlist in netlists[:2])
+        if first and second and abs(first["value"] - second["value"]) > abs(first["margin"]) / 4:
+            made.append(row)
+    return made
+
+
+def extraction_took(row, netlists):
+    """Margin the first netlist lost against the second at the first netlist's worst point."""
+    if len(netlists) < 2 or not row.summaries.get(netlists[0]):
+        return None
+    point = row.summaries[netlists[0]]["point"]
+    other = row.points(netlists[1]).get(point)
+    if not other:
+        return None
+    return {"point": point, "margin": min(row.margin(value) for value in other) - row.summaries[netlists[0]]["margin"]}
+
+
+def study_margins(study, row):
+    """Margin of each size of a mirror study to the residual row, by 'WxL'."""
+    header = study["header"]
+    try:
+        width, length, residual = header.index("w_um"), header.index("l_um"), header.index("residual_na")
+    except ValueError as error:
+        raise ReportError(f"the mirror study has no {error}") from error
+    made = {}
+    for line in study["rows"]:
+        try:
+            value = float(line[residual])
+        except ValueError as error:
+            raise ReportError(f"the mirror study: {error}") from error
+        place = line[residual + 1] if residual + 1 < len(line) and header[residual + 1] == "where" else ""
+        made[f"{line[width]}x{line[length]}"] = {"margin": row.margin(value), "at": place}
+    return made
+
+
 def limit_text(row):
     parts = []
     if row.low is not None:
@@ -145,7 +398,9 @@ def revision2(folder, pending, config, commit, table):
         raise ReportError(f"revision 2: {error}") from error
 
 
-def render(rows, template, run, netlists, causes=None, studies=None, pixel=None):
+def summarise(rows, netlists):
+    """Worst value, point and margin of each row on each netlist, and its section number."""
+    number = 0
     for row in rows:
         row.summaries = {}
         for netlist in netlists:
@@ -155,10 +410,36 @@ def render(rows, template, run, netlists, causes=None, studies=None, pixel=None)
                 row.summaries[netlist] = {"value": value, "point": point, "margin": row.margin(value)}
         row.summary = row.summaries.get(netlists[0])
         row.limit = limit_text(row)
+        number += bool(row.summaries)
+        row.number = number if row.summaries else None
+        if not hasattr(row, "beside"):
+            row.beside, row.unprinted, row.beside_names = {}, [], ()
+
+
+def run_figures(rows, netlists, folder, studies):
+    """What the causes and the studies quote from this run, for the rows and studies it has."""
+    by_name = {row.name: row for row in rows}
+    found = {"coupling": couplings(folder), "moved": moved(rows, netlists)}
+    for row in found["moved"]:
+        if row.name == "step":
+            found["step"] = {netlist: step_reading(row, netlist) for netlist in netlists}
+        elif row.name == "droop":
+            found["droop"] = ends(row, netlists[0])
+        elif row.name == "residual_mc":
+            found["residual_mc"] = mean_shift(row, netlists)
+    if "residual" in by_name:
+        found["residual_took"] = extraction_took(by_name["residual"], netlists)
+        if "mirror" in studies:
+            found["mirror"] = study_margins(studies["mirror"], by_name["residual"])
+    return found
+
+
+def render(rows, template, run, netlists, studies=None, pixel=None, quoted=None, found=None):
+    """The report of rows that summarise() has filled."""
     try:
         return environment().get_template(template).render(rows=rows, run=run, netlists=netlists,
-                                                            causes=causes or {}, studies=studies or {},
-                                                            pixel=pixel)
+                                                            studies=studies or {}, pixel=pixel,
+                                                            quoted=quoted or {}, found=found or {})
     except jinja2.TemplateError as error:
         raise ReportError(f"template {template}: {error}") from error
 
@@ -180,6 +461,9 @@ def main(argv=None):
                         help="folder of another run (such as a signoff sim) whose values.csv is read too")
     parser.add_argument("--pending", default="signoff/pending", help="pending list for the revision 2 figures")
     parser.add_argument("--node", default="build/signoff/node_cap.csv", help="node table of the run")
+    parser.add_argument("--cells", default="cells/cds_cell.toml", help="cell list the run's cells were built from")
+    parser.add_argument("--quoted", default="doc/cds_cell_results.toml",
+                        help="figures the report quotes from other runs, each with its run")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     root = Path.cwd()
@@ -195,14 +479,23 @@ def main(argv=None):
         run = {"command": f"signoff run {args.config}", "commit": commit(args.commit), "version": report.get("version"),
                "verdict": report.get("verdict"), "netlist": args.netlist, "others": others}
         netlists = [args.netlist] + (["schematic"] if args.also and args.netlist != "schematic" else [])
+        sources = {args.netlist: [folder]}
+        if len(netlists) > 1:
+            sources["schematic"] = [Path(other) for other in args.also]
+        for row in rows:
+            read_beside(row, sources)
         studies = {}
         for item in args.study:
             name, _, path = item.partition("=")
             if not name or not path:
                 raise ReportError(f"--study takes NAME=PATH, not {item!r}")
             studies[name] = read_study(path)
+        quoted = read_quoted(args.quoted, rows)
+        quoted["storage"]["size"] = storage_size(args.cells, quoted["storage"])
+        summarise(rows, netlists)
+        found = run_figures(rows, netlists, folder, studies)
         pixel = revision2(folder, args.pending, args.config, run["commit"], args.node)
-        text = render(rows, args.template, run, netlists, studies=studies, pixel=pixel)
+        text = render(rows, args.template, run, netlists, studies=studies, pixel=pixel, quoted=quoted, found=found)
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

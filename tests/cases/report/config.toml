@@ -10,3 +10,10 @@ figure = "write.vin_min_v"
 min    = 0.3
 unit   = "V"
 about  = "lowest pixel node voltage"
+
+[[spec]]
+name    = "area"
+figure  = "cds_cell.area_um2"
+max     = 400
+unit    = "um2"
+stretch = true
