@@ -5,6 +5,7 @@ cds: supply, residual, drain shift, idle currents and read settling of the CDS c
 
 .include $ROOT/benches/timing.inc
 .include $ROOT/benches/column.inc
+.include $ROOT/benches/dut.inc
 .option method=gear reltol=1e-4
 
 * frame times for the measurements

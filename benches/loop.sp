@@ -5,6 +5,7 @@ loop: phase margin of the mirror loop from its closed-loop step response
 
 .include $ROOT/benches/timing.inc
 .include $ROOT/benches/column.inc
+.include $ROOT/benches/dut.inc
 .option method=gear reltol=1e-4
 
 * memory 1 holds the pedestal and is read alone for 2 us; 0.3 us into the

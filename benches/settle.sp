@@ -5,6 +5,7 @@ settle: current stored by a 200 ns write against a 2 us write, both memories
 
 .include $ROOT/benches/timing.inc
 .include $ROOT/benches/column.inc
+.include $ROOT/benches/dut.inc
 .option method=gear reltol=1e-4
 
 * an empty memory starts with its gate at 0 V; a full one is written with

@@ -5,6 +5,7 @@ step: output change for a signal step between the two samples
 
 .include $ROOT/benches/timing.inc
 .include $ROOT/benches/column.inc
+.include $ROOT/benches/dut.inc
 .option method=gear reltol=1e-4
 
 .param step_ua = 1

@@ -5,6 +5,7 @@ write: pixel node range over the CDS frame, full and empty memories
 
 .include $ROOT/benches/timing.inc
 .include $ROOT/benches/column.inc
+.include $ROOT/benches/dut.inc
 .option method=gear reltol=1e-4
 
 * gates start at 0 V, so only the previous frame fills the memories

@@ -9,20 +9,31 @@ Design review
 1 Review
 ========
 
-The plan of the CDS cell was reviewed once, before any cell was drawn, by
-reviewers who had no part in it. They checked it against the requirements and
-the locked limits of the specification. The figures of the failing cases come
-from their schematic probes and are not sign-off figures.
+The plan of the CDS cell was reviewed three times, and the three reviews are
+listed in sections 2 to 4. The first was made before any cell was drawn, by
+three reviewers who had no part in the plan, against the requirements and the
+locked limits of the specification. The second read the plan and the
+specification again before the cell was built. The third, by one reviewer,
+read the plan of revision 2 against revision 1's extracted figures.
+
+The first and third reviews are recorded in the plan's review, "Design review
+of the CDS cell plan" (sections 2 to 4 for the first, section 5 for the
+third). Each finding below keeps its section number there, so findings 2.1
+to 4.4 are the first review's and 5.1 to 5.6 the third's, and each failing
+case restates the finding in brief. The figures of the failing cases are the
+plan review's own. Those of the first review come from the reviewers'
+schematic probes, and those of the third from hand work on revision 1's
+figures, so none of them is a sign-off figure.
 
 Revision 1 of the CDS cell is built, laid out whole from the five primitives.
 Its sign-off run d7f78c7 passed DRC, LVS and extraction and ran every row of
 the specification except the array's pattern row on the extracted netlist at
 the five corners. Every row that was run is met except the stretch row on
 area (6846 um2 against 400 um2), and the run ended OPEN only on the items of
-signoff/pending. The sign-off run at 9450137 gave the same figures for every
-row, and doc/cds_cell_results.rst reports it with the same benches on the
-schematic. Each state below names the run or the test that
-closes the finding.
+signoff/pending. The sign-off runs at 9450137 and at 7d72865 gave the same
+worst figures for every row. A run named by a commit alone (run d7f78c7) is
+``signoff run signoff/cds_cell.toml`` at that commit, and each state below
+names the run or the test that closes the finding.
 
 2 Findings of the design review
 ===============================
@@ -48,7 +59,10 @@ by the same rows after extraction. Every row is judged at the five corners.
        -1.67 % of droop against the 0.5 % limit.
      - Each memory has its own read control (``r1``, ``r2``). With ``r1`` low
        the mirror adds no current to ``out``, and the droop bench reads
-       memory 2 alone with ``r2``.
+       memory 2 alone with ``r2``. The review compared that read with the
+       current that flowed in memory 2 when ``s2`` fell. The bench compares
+       it with the written pedestal, which also counts the hold step and so
+       is stricter, and prints the step and the droop after it beside that.
      - ``droop``, and a schematic droop run with memory 1 at 0 A and at
        40 uA whose figures must agree within 0.05 %.
      - Closed on the schematic by tests/test_review_runs.py, which runs the
@@ -72,8 +86,9 @@ by the same rows after extraction. Every row is judged at the five corners.
        output voltages.
      - Closed after extraction. The ``cascode_short`` fault (memory 2's
        cascode drain joined to its source in the schematic and the layout)
-       moved the droop to -1.41 % to +1.23 %, 11 of 15 points outside, on a
-       patched copy; signoff's faults check runs it in CI.
+       moved the droop to -1.413 % to +1.226 %, 11 of 15 points outside, in
+       the faults check of run 7d72865, which plants it in a copy of the
+       project. CI runs that check on every sign-off.
    * - 2.3 Halved memory width not caught by the residual
      - serious
      - The cascode holds the memory drain within 1.5 mV to 5.3 mV, so the
@@ -89,8 +104,9 @@ by the same rows after extraction. Every row is judged at the five corners.
      - Measured after extraction and not caught, so it is listed in
        signoff/pending. With memory 1's W halved (in the layout and the
        schematic, by the ``memory_w_halved`` patch) the residual lay between
-       -99 nA and +194 nA on a patched copy, against -160 nA to +152 nA for
-       the healthy cell (run d7f78c7), inside the 200 nA limit.
+       -98.6 nA and +193.8 nA in the faults check of run 7d72865, against
+       -160.2 nA to +152.0 nA for the healthy cell in the same run, inside
+       the 200 nA limit.
    * - 2.4 Break-before-make park switching lets the pixel node fly
      - serious
      - In the 10 ns gaps between the park and write switches the 20 uA pixel
@@ -118,9 +134,10 @@ by the same rows after extraction. Every row is judged at the five corners.
        ``write_settle`` read through the settled mirror.
      - Closed on the schematic. With the gate held at ``vpb``, a sink of
        3 uA from its replica and 3.7 pF of compensation, the read of
-       memory 1 settled within 236 ns at worst on the schematic and within
-       231 ns after extraction (ss_hot; 198 ns at ss_cold). The write-settle
-       error was at most 0.0043 % after extraction (run d7f78c7).
+       memory 1 settled within 236 ns at worst on the schematic (ss_cold,
+       the ``cds`` bench with ``--schematic`` at 9450137) and within 231 ns
+       after extraction (ss_hot; 198 ns at ss_cold). The write-settle error
+       was at most 0.0043 % after extraction (run d7f78c7).
    * - 3.2 Read settling set against a final value near zero
      - serious
      - With equal samples the final value is the residual (tens of nA), so a
@@ -155,10 +172,12 @@ by the same rows after extraction. Every row is judged at the five corners.
        its read to 20 mV. The residual is still printed.
      - ``cascode1_short`` (must fail ``drain_shift``), and own row
        ``drain_shift``.
-     - Closed after extraction by the ``cascode1_short`` fault, which on a
-       patched copy moved the drain shift to 129 mV at tt while the residual
-       stayed between -164 nA and +68 nA; signoff's faults check runs it in
-       CI.
+     - Closed after extraction by the ``cascode1_short`` fault. In the
+       faults check of run 7d72865 it moved memory 1's drain shift to
+       -29.5 mV at ss_cold and 121.6 mV to 210.7 mV at the other corners
+       (129.1 mV at tt), outside 20 mV at every corner, while the residual at
+       ``vout`` = 1.2 V stayed between -132.8 nA and +9.1 nA. CI runs that
+       check on every sign-off.
    * - 3.5 Writing into an empty memory dips the pixel node below 0.3 V
      - serious
      - With ``previous_ua`` = 0 the pixel node (about 80 fF) shares its charge
@@ -172,12 +191,16 @@ by the same rows after extraction. Every row is judged at the five corners.
        ``previous_ua`` = 0.
      - Closed after extraction, with a thin margin. With 4 x 4 storage
        units per gate the write into an empty memory dips the pixel node to
-       0.314 V after extraction (ff_hot, run d7f78c7), so
-       ``vin_min_empty`` is met and is not a listed miss. On the schematic
-       the same write dips to 0.276 V, because the routed pixel node's
-       wiring capacitance is missing there. With 2 x 3 units the schematic
-       gave 0.418 V, and a run at tt with a 0.05 ns step gave 0.486 V
-       against 0.486 V, so the bench's step resolves the dip.
+       0.314 V after extraction (ff_hot, run d7f78c7, and the same in run
+       7d72865), so ``vin_min_empty`` is met and is not a listed miss. On the
+       schematic the same write dips to 0.276 V (``signoff sim
+       signoff/cds_cell.toml write --schematic`` at 9450137), because the
+       routed pixel node's wiring capacitance is missing there. With 2 x 3
+       units the schematic gave 0.418 V at ff_hot (run 9b4a496, on the
+       schematic before the cell had a layout). At that commit the ``write``
+       bench on the schematic with a 0.05 ns maximum step gave 0.486 V at tt
+       against 0.486 V with its own step, so the bench's step resolves the
+       dip.
    * - 4.1 The mirror loop oscillates at the size the mismatch budget asks for
      - serious
      - The loop crosses over near 4 Grad/s, far above the gate pole at about
@@ -192,10 +215,11 @@ by the same rows after extraction. Every row is judged at the five corners.
        loop-break simulation on the schematic.
      - Closed after extraction. With 3.7 pF of compensation and a 3 uA
        sink the loop bench (overshoot of a 0.5 uA step into the mirror
-       input during a read) gave 53.0 to 54.0 degrees (run d7f78c7). At tt
-       on the schematic a loop-broken AC run (voltage injection at the
-       follower gate) gave 52.7 degrees against 53.5 degrees from the step,
-       in tests/test_loop_compare.py.
+       input during a read) gave 53.0 to 54.0 degrees (run d7f78c7, and the
+       same in run 7d72865). At tt on the schematic a loop-broken AC run
+       (voltage injection at the follower gate) gave 52.7 degrees against
+       53.5 degrees from the step, in tests/test_loop_compare.py at 89d05c6
+       and again at a049217.
    * - 4.2 The read does not settle at ss_cold with the gate held at vdd
      - serious
      - With the compensation in place and ``vbn`` fixed at 0.7 V, the sink
@@ -230,17 +254,24 @@ by the same rows after extraction. Every row is judged at the five corners.
      - Write settling takes about 6 ns with 300 fF. The ff_hot droop is a
        +0.29 % hold step against -0.19 % of leakage. The mismatch is about
        530 nA at 3 sigma, and the supply 40 uA plus at most 2 uA of sink.
-       CI time was only estimated (15 to 35 minutes).
-     - None needed. The CI time is measured on the built cell.
+       CI time was estimated, not measured.
+     - None needed. The CI time is measured on the built cell against the
+       budget of 45 minutes on two cores, beyond which a landing is a
+       defect (argpixel-primlib architecture, section 5.6).
      - ``write_settle``, ``droop``, ``residual_mc`` and ``supply_current``,
        and the duration that CI prints.
      - Closed after extraction (run d7f78c7): write settling -0.0043 % at
        worst, droop -0.358 % to +0.180 %, residual mean +- 3 sigma -293 nA
-       to +309 nA over 40 samples, supply 43.16 uA. A whole CI run of
-       .ci/run at 20d23d1, faults included, took 529 s on eight cores with
-       52 minutes of processor time. At 9ae9ef9 on a clean clone held to two
-       cores (taskset), .ci/run took 1525 s, of which the 40 Monte Carlo
-       runs spanned 388 s, within the 45 minutes budgeted.
+       to +309 nA over 40 samples, supply 43.16 uA. The droop bench's split
+       (``signoff sim signoff/cds_cell.toml droop`` at a049217 with the
+       present bench, whose ``droop_pct`` figures equal run 7d72865's) puts
+       the hold step between -0.352 % (ss_cold, 1.0 V) and +0.184 %
+       (ff_cold, 1.4 V) and the droop after it between -0.0023 % (ss_hot)
+       and -0.093 % (ff_hot). A whole CI run of .ci/run at 20d23d1, faults
+       included, took 529 s on eight cores with 52 minutes of processor
+       time. At 9ae9ef9 on a clean clone held to two cores (taskset),
+       .ci/run took 1525 s, of which the 40 Monte Carlo runs spanned 388 s,
+       within the 45-minute budget.
 
 3 Cases of the second review
 ============================
@@ -289,9 +320,9 @@ below, with the run that closes it.
 ======================================
 
 Revision 2 splits the cell into ``cds_pixel`` and ``cds_column``. By the
-review's own account (the design review document, section 5), one reviewer
-read that plan against revision 1's extracted figures and worked its cases
-by hand. Its findings are listed below with the runs and tests that cover
+review's own account (Design review of the CDS cell plan, section 5), one
+reviewer read that plan against revision 1's extracted figures and worked its
+cases by hand. Its findings are listed below with the runs and tests that cover
 them so far. Both blocks are signed off for DRC, LVS and extraction in
 CI, and their rows have not been run yet, so every finding that a row closes
 stays open until the revision 2 rows are run on the extracted blocks.
@@ -308,15 +339,20 @@ stays open until the revision 2 rows are run on the extracted blocks.
      - State
    * - 5.1 Drain-to-gate coupling in a dense pixel eats the droop margin
      - serious
-     - 1.07 fF from ``casc2`` into ``gate2`` moved the ss_cold droop from
-       -0.057 % to -0.358 %, and the row fails at about 1.47 times that
-       coupling.
+     - Revision 1's 1.07 fF from ``casc2`` into ``gate2`` moved the droop
+       at ss_cold and ``vout`` = 1.0 V from -0.057 % on the schematic to
+       -0.358 % after extraction (the droop bench at d7f78c7 with
+       ``--schematic``, and run d7f78c7). Scaled by hand, the droop row
+       fails at about 1.47 times that coupling (Design review of the CDS
+       cell plan, section 5.1).
      - ``casc1``, ``casc2`` and ``in`` are kept from the gate nets by vss
        outside the sample switches, and no stub comes within a metal 3
        pitch of the gate links. The bare sample switch's a bus stops at its
-       last a riser, so that fewer gate-side risers cross it (0.999 fF to
-       0.889 fF between a and b of the bare switch alone, extracted by
-       Magic outside sign-off).
+       last a riser, so that fewer gate-side risers cross it. Between a and
+       b of ``switch_dummy_pixel`` alone that gives 0.889 fF against
+       0.999 fF with the whole bus, extracted by Magic with the sign-off's
+       settings at a049217 and on a copy of a049217 with the bus drawn
+       whole, outside sign-off.
      - The figures printed by ``python3 -m primlib.measure.coupling`` in
        ``make signoff``, and the ``droop`` and ``residual`` rows on the
        extracted blocks.
@@ -325,12 +361,18 @@ stays open until the revision 2 rows are run on the extracted blocks.
        rows are not run yet.
    * - 5.2 Two CDS blocks in CI exceed the time budget
      - serious
-     - Two block configurations with all rows would take about 72 minutes.
+     - Two block configurations with all rows would take about 72 minutes,
+       against the 45-minute budget.
      - One block configuration runs in CI. ``cds_pixel`` and ``cds_column``
        are signed off there for DRC, LVS and extraction only.
      - The duration that CI prints on two cores.
-     - Closed for this landing by the CI time in the closing note of the
-       issue that drew the blocks.
+     - Closed for this landing by CI's steps timed one by one on a clone of
+       a049217 with the present droop bench, held to two cores (taskset) on
+       a machine shared with other runs. .ci/run stopped after 159 s,
+       because three tests of tests/test_report.py fail at that commit.
+       ``make signoff`` then took 1507 s (verdict OPEN, coupling check
+       passed) and ``make sweep`` 84 s, about 1750 s in all, within the
+       45-minute budget. The 40 Monte Carlo runs spanned 371 s.
    * - 5.3 The fallback release cell had no array
      - serious
      - If revision 2 missed a row, revision 1 would have no array for the
@@ -344,13 +386,14 @@ stays open until the revision 2 rows are run on the extracted blocks.
      - minor
      - Without the channel's wiring on ``in`` the ff_hot dip would reach
        about 0.285 V against the 0.3 V row.
-     - A pfet node capacitor (W = 1 um, L = 1.2 um) with its gate on ``in``
-       and its channel on ``vdd`` makes up the wiring the dense pixel
-       leaves off.
+     - A pfet node capacitor with its gate on ``in`` and its channel on
+       ``vdd`` makes up the wiring the dense pixel leaves off. It was drawn
+       at W = 1 um, L = 1.2 um, and at W = 1.4 um since 484b7ad.
      - The printed pixel node capacitance, and ``vin_min_empty`` on the
        extracted blocks at ff_hot.
-     - Printed 25.43 fF (15.63 fF of wiring and 9.8 fF of capacitor)
-       against revision 1's 24.24 fF (run 9450137). The row is not run yet.
+     - Printed 25.43 fF (15.63 fF of wiring and 9.8 fF of capacitor at
+       W = 1 um, counted at Cox W L) against revision 1's 24.24 fF (run
+       9450137). The row is not run yet.
    * - 5.5 The memory row as drawn does not fit a 20 um pitch
      - minor
      - Two two-finger memories with end dummies and both cascodes are about

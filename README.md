@@ -16,19 +16,23 @@ The second is the 4-bit double-ramp column ADC.
 
 ## 1 Commands
 
-Two commands do all the set-up on a fresh machine, from the root of a clone.
+Two commands do all the set-up on a fresh machine, from the root of a clone:
+`make` and `make check`. The others below build, test or sign off one part
+at a time.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds every cell into `build/` and runs `signoff run signoff/cds_cell.toml` |
+| `make` | installs the Python packages, builds every cell into `build/` and runs `make signoff` |
 | `make check` | installs the Python packages, runs the pytest tests and both sign-off runs, the CDS cell's and then the primitive sweep's, exactly as CI does (`.ci/run`) |
-
-`make cells` builds the layouts and netlists alone, and `make test` runs the
-tests alone. `make sweep` signs off the primitive sweep and compares its
-figures with their hand calculations, and `make datasheet` then rewrites
-doc/primitives.rst from that run. `make results` signs off, runs every bench once more on the
-schematic and writes doc/cds_cell_results.rst; `make report` rewrites that
-file from the last runs.
+| `make signoff` | builds the CDS cell's list, runs `signoff run signoff/cds_cell.toml`, then the node capacitor's AC runs and the coupling and crossing check of revision 2 (section 4.2) |
+| `python3 -m primlib.measure.coupling build/signoff/cds_cell` | the coupling and crossing check alone, on the run and the node table that the last `make signoff` left |
+| `signoff sim signoff/cds_cell.toml BENCH` | one bench at the five corners, not a sign-off (section 5.2) |
+| `make cells` | builds the layouts and netlists alone |
+| `make test` | runs the tests alone |
+| `make sweep` | signs off the primitive sweep and compares its figures with their hand calculations |
+| `make datasheet` | rewrites doc/primitives.rst from the last sweep run |
+| `make results` | signs off, runs every bench once more on the schematic and writes doc/cds_cell_results.rst |
+| `make report` | rewrites doc/cds_cell_results.rst from the last runs |
 
 ## 2 Sign-off
 
@@ -38,10 +42,35 @@ each of which includes the locked file of its name. `signoff/cds_cell.toml`
 signs off the CDS cell and its primitive instances against the locked
 specification `signoff/cds_cell.limits.toml`. `signoff/primlib.toml` signs
 off the primitive sweep at the locked corners of `signoff/primlib.limits.toml`
-and holds the primitives' own characterisation rows. CI runs both whole and
-fails when either fails. Only a run whose last line is `SIGNOFF PASS`
-is signed off. While any item is open the run ends in `SIGNOFF OPEN`, and each
-open item is a row of `signoff/pending` with its reason, which CI prints.
+and holds the primitives' own characterisation rows. Every row is judged on
+the extracted netlists at the five locked corners. CI runs both
+configurations whole and fails when either fails.
+
+### 2.1 Reading the verdict
+
+The last line of `signoff run` is its verdict. The verdicts are listed below.
+
+| Last line | Meaning | Exit status |
+|---|---|---|
+| `SIGNOFF PASS` | every check passed or had nothing to judge | 0 |
+| `SIGNOFF OPEN` | every failure is a row of `signoff/pending`, with its reason | 0 |
+| `SIGNOFF FAIL` | a check failed that `signoff/pending` does not list | 1 |
+| `SIGNOFF ERROR` | the configuration could not be read | 2 |
+
+Only `SIGNOFF PASS` is signed off. CI prints `signoff/pending` at its end. A
+run of `signoff/cds_cell.toml` empties `build/signoff/cds_cell/` first and
+leaves there `report.json` (the verdict, every figure and each check's
+items), the specification table `spec/table.md`, every row's values
+`spec/values.csv`, and each tool's script and log.
+
+`make` and `make signoff` do not end on the verdict. Their last lines are the
+coupling summary of revision 2, printed by
+`python3 -m primlib.measure.coupling build/signoff/cds_cell`: the revision 2
+capacitances, the node capacitance, the gate couplings, the areas and the
+crossing check, closed by a line that counts the figures that pass or are
+pending and names any that failed. The verdict stands above them and above
+the lines of the node capacitor's AC runs. When the sign-off ends in
+`SIGNOFF FAIL`, `make` stops there and prints neither.
 
 ## 3 Tools
 
@@ -50,7 +79,7 @@ The tools below must be on the machine. The Python packages are listed in
 
 | Tool | Use |
 |---|---|
-| Python 3.11 with jinja2, numpy and pytest | generator, templates, tests |
+| Python 3.11 with jinja2, klayout, numpy and pytest | generator, templates, layout reads of the coupling check, tests |
 | Magic 8.3 | draws each cell from the generated Tcl and writes GDS |
 | `signoff` | DRC, LVS, extraction and the specification table |
 | ngspice 45, netgen, KLayout | run by `signoff` |
@@ -109,7 +138,7 @@ switch control comes from the row drivers as a pair of complementary levels,
 | Port | Direction | Meaning | Level or range |
 |---|---|---|---|
 | `in` | input | pixel current into the cell | 20 uA pedestal in the benches, node between 0.3 V and 1.6 V |
-| `out` | output | difference current I2 - I1, positive into the cell | held by the column at 1.2 V, compliance 1.0 V to 1.4 V |
+| `out` | output | difference current I2 - I1, positive into the cell | held by the column, compliance 1.0 V to 1.4 V; the benches hold it at `vout` = 1.2 V |
 | `w1`, `w1_b` | input | input switch, pixel to memory 1 | 0 V or `vdd` |
 | `s1`, `s1_b` | input | sample switch of memory 1, whose falling edge ends the write | 0 V or `vdd` |
 | `w2`, `w2_b` | input | input switch, pixel to memory 2 | 0 V or `vdd` |
@@ -132,8 +161,10 @@ switches, the park load and a pixel node capacitor. `cds_column` sits once at
 the foot of each column and holds revision 1's difference mirror, its input
 and output switches, the gate hold, the level-shift follower with its sink
 and enables, and the compensation array, now on `col1`. Both are `[[cell]]`
-entries of `signoff/cds_cell.toml`, so CI signs them off for DRC, LVS and
-extraction. Their benches are not in CI, and their rows are run outside it.
+entries of `signoff/cds_cell.toml`, so every sign-off run checks their DRC,
+LVS and extraction. They are signed off for those three only. No row of the
+specification has been run on either block yet, and `signoff/pending` lists
+that as `tests:not_run:revision2`.
 
 The pixel is a matrix element. Its primitives are drawn without their rings
 (`ring = "none"`) and placed as subcells under one p+ ring, with an n-tap in
@@ -147,14 +178,54 @@ parameters, and a test keeps them equal to the drawn pixel's.
 `tests/test_abutment.py` runs Magic's DRC over two columns of two pixels on
 their blocks.
 
-`python3 -m primlib.measure.coupling build/signoff/cds_cell`, which
-`make signoff` runs, prints each memory's drain-to-gate capacitance and the
-capacitance on `in` from the extracted pixel against revision 1's extracted
-cell in the same run, the two areas, and the column's share per pixel for
-columns of 16 and 256 rows, and the pixel's area against the first pass's
-aim of 1,000 um2. It fails when a figure misses its bound and
-`signoff/pending` does not list it as `tests:revision2:FIGURE`, and when such
-a row names a figure that meets its bound.
+The sizes of the three blocks are listed below. They are the bounding boxes
+of the layouts in the sign-off run at 7d72865 (`signoff run
+signoff/cds_cell.toml`, at the commit that `build/signoff_commit.txt`
+named). That run's `report.json` gives each block's area (`CELL.area_um2`)
+but no width or height figure, so the widths and heights were read with
+KLayout from the run's layouts (`build/signoff/cds_cell/cells/CELL/flat.gds`),
+and their products are the areas.
+
+| Block | Width | Height | Area |
+|---|---|---|---|
+| `cds_cell` | 124.955 um | 54.790 um | 6846.3 um2 |
+| `cds_pixel` | 45.810 um | 32.800 um | 1502.6 um2 |
+| `cds_column` | 45.560 um | 55.860 um | 2545.0 um2 |
+
+The pixel's implant runs 0.125 um past its pitch on every side, so pixels
+abut at a pitch of 45.56 um by 32.55 um, the step at which
+`tests/test_abutment.py` places them. `cds_column` is drawn at that 45.56 um
+width.
+
+Until its rows are run, revision 2 is checked after the sign-off by two steps
+of `make signoff`. `python3 -m primlib.measure.node` runs the drawn node
+capacitor alone (the `node` bench, through `signoff sim`) in an AC run with
+`in` at the run's extracted `vin_min` figure of each of the five corners, and
+writes `build/signoff/node_cap.csv`. Then
+`python3 -m primlib.measure.coupling build/signoff/cds_cell` compares the
+extracted pixel with revision 1's extracted cell in the same run and prints
+the figures below.
+
+- Each memory's drain-to-gate capacitance, at most revision 1's.
+- The capacitance on `in`, the pixel's wiring plus the node capacitor counted
+  at its simulated capacitance at the node's low end, the least over the five
+  corners. It must be at least revision 1's. Cox W L of the capacitor is
+  printed beside it as the hand check, and the simulated value must lie
+  between 0.6 and 1.25 times that.
+- The extracted capacitance from every row control, `col1` and `out` into
+  `gate1` and `gate2`, for both revisions, and the net charge that the
+  controls' swings between each sample and its read put on each gate, at most
+  0.1 fC on each gate.
+- The two areas, the column's share per pixel for columns of 16 and 256
+  rows, the pixel's area against the first pass's aim of 1,000 um2, and the
+  area of the stretch row's cell against its 400 um2.
+- The crossing of `col1` over the `r2` bus, extracted against its hand value,
+  within 0.75 to 1.33 times.
+
+The check fails when a figure misses its bound and `signoff/pending` does not
+list it as `tests:revision2:FIGURE` (`tests:stretch:area` for the stretch
+row), when such a row names a figure that meets its bound, and when the node
+capacitor or the crossing lies outside its band.
 
 The ports of `cds_pixel` are those of `cds_cell` without `vbn` and `vpb`,
 with `col1` added after `in`: `in col1 out w1 w1_b s1 s1_b w2 w2_b s2 s2_b
@@ -176,7 +247,9 @@ below, with those of `cds_column` (`col1 out rd rd_b vbn vpb vdd vss`).
 The benches are plain ngspice decks in `benches/`, run by `signoff` at the five
 locked corners. They share `timing.inc` (the row timing of the frame,
 make-before-break with 2 ns edges, behind a shortened previous frame) and
-`column.inc` (the pixel current source, the column bias and the supplies).
+`column.inc` (the pixel current source, the column bias and the supplies). In
+`column.inc` an ideal source stands in for the column and holds `out` at
+`vout`, 1.2 V unless a row's points set 1.0 V or 1.4 V.
 
 | Bench | Figures |
 |---|---|
@@ -184,8 +257,19 @@ make-before-break with 2 ns edges, behind a shortened previous frame) and
 | `settle` | `error_pct` of each memory, a 200 ns write against a 2 us write, at `previous_ua` = 0 and 40 |
 | `write` | `vin_min_v`, `vin_max_v` and `vin_min_empty_v`, the pixel node range over the frame |
 | `step` | `error_pct`, the output change for a step of `step_ua` between the samples, residual subtracted |
-| `droop` | `droop_pct`, the current memory 2 alone delivers after `t_hold` (10 us) against the current it held |
+| `droop` | `droop_pct`, the current memory 2 alone delivers after `t_hold` (10 us) against the written pedestal `ipedestal`; `hold_step_pct` and `after_step_pct`, its split at the hold step |
 | `loop` | `phase_margin_deg`, from the overshoot of a 0.5 uA step into the mirror input during a read, computed by `python3 -m primlib.measure loop` |
+
+The droop row judges `droop_pct`. It is taken against the written current,
+so the hold step (the change of memory 2's current when its sample switch
+opens) counts as droop, which is stricter than taking it from the current
+held once the switch has opened. A read during the hold would disturb it, so
+the bench runs the same sample a second time with `t_hold` cut to 0.2 us.
+`hold_step_pct` is that early read against `ipedestal`, and `after_step_pct`
+is the 10 us read against the early read, the droop from the held current.
+Both reads are taken onto `out` at `vout`, so the hold step also holds the
+memory's change of drain voltage from its write to its read. No row judges
+the two split figures.
 
 The primitives' characterisation benches are in `benches/primitives/`, each
 run on the extracted netlist of one named sweep variant.
@@ -201,24 +285,83 @@ run on the extracted netlist of one named sweep variant.
 ### 5.1 Frame timing
 
 The frame of the CDS benches, set in `benches/timing.inc`, is listed below.
-Starts are counted from `frame_start`, 1.3 us into the run, and every edge
-takes 2 ns (`edge_time`). Before the frame, a shortened previous frame writes
-memory 1 at 0.10 us and memory 2 at 0.50 us into the run, for 200 ns each,
-and reads both at 0.80 us for 0.40 us. The input and sample switches of a
-write close 10 ns before `park` opens. At the end of a write the sample switch
-opens, `park` closes 10 ns later and the input switch opens 10 ns after that.
-The `settle`, `droop` and `loop` benches move some of these phases in their
-own decks. The probe window, which closes the input switch of memory 1 and
-opens the park switch during a read, is off unless a bench sets
-`probe_enable`, and the `loop` bench opens it at 13.5 us for 1.7 us.
+Every time in this section is counted from the start of the run, the time
+axis of the waveforms. The parameters of the previous frame are counted the
+same way. Those of the frame itself are counted from `frame_start`, which is
+1.30 us, so `write1_start` = 0.10 us puts write 1 at 1.40 us. Every edge
+takes 2 ns (`edge_time`).
 
 | Phase | Start | Length | Parameters |
 |---|---|---|---|
-| write 1 | 0.10 us | 200 ns | `write1_start`, `write_length` |
-| hold | 0.30 us | 12.60 us | |
-| write 2 | 12.90 us | 200 ns | `write2_start`, `write_length` |
-| gap | 13.10 us | 0.10 us | |
-| read 1 and read 2 | 13.20 us | 1 us | `read1_start`, `read1_length`, `read2_start`, `read2_length` |
+| previous write 1 | 0.10 us | 200 ns | `previous_write1_start`, `previous_write_length` |
+| previous write 2 | 0.50 us | 200 ns | `previous_write2_start`, `previous_write_length` |
+| previous read 1 and read 2 | 0.80 us | 0.40 us | `previous_read_start`, `previous_read_length` |
+| write 1 | 1.40 us | 200 ns | `frame_start`, `write1_start`, `write_length` |
+| hold | 1.60 us | 12.60 us | |
+| write 2 | 14.20 us | 200 ns | `write2_start`, `write_length` |
+| gap | 14.40 us | 0.10 us | |
+| read 1 and read 2 | 14.50 us | 1 us | `read1_start`, `read1_length`, `read2_start`, `read2_length` |
+
+A write starts when `park` opens. Its input and sample switches close 10 ns
+earlier. At the end of the write the sample switch opens, `park` closes 10 ns
+later and the input switch opens 10 ns after that. The pixel current is that
+of the previous frame (`iprev`) until 1.29 us and the frame's (`ipix`) from
+1.30 us. The `step` bench steps it by `step_ua` at 7.80 us (`t_step`), between
+the two writes.
+
+The `settle`, `droop` and `loop` benches move some of these phases in their
+own decks. The `droop` bench reads memory 2 alone at 24.40 us, 10 us after its
+write ends, and at 14.60 us in its second run. The probe window, which closes
+the input switch of memory 1 and opens the park switch during a read, is off
+unless a bench sets `probe_enable`. The `loop` bench reads memory 1 alone from
+14.50 us for 2 us and opens the probe window at 14.80 us for 1.7 us.
+
+### 5.2 Running a bench
+
+`signoff sim` runs one bench while designing and prints every figure that
+the bench prints. It is not a sign-off. The decks need the cell netlists,
+models, corners and parameters that `signoff` supplies, so plain ngspice on a
+deck fails (`Cannot read environmental variable ROOT`). Build the cells
+first, then give the configuration, the bench and, where wanted, a corner and
+a point. The example below runs the droop bench at tt with `out` at 1.2 V.
+
+```
+make cds-cells
+signoff sim signoff/cds_cell.toml droop --corner tt --at vout=1.2
+```
+
+On a fresh clone of a049217 with the present droop bench, the second command
+printed the lines below after about 25 s. `signoff sim` extracts the cell from
+`build/gds/` itself, so the figures are those of the extracted netlist.
+
+```
+droop tt vout=1.2: delivered=-1.9989e-05, droop_pct=-0.0548, delivered_short=-1.999e-05, hold_step_pct=-0.0497, after_step_pct=-0.0051025
+row droop, met: -0.0548 % (at least -0.5, at most 0.5) at tt vout=1.2
+Not a sign-off. Extracted netlists; runs in build/signoff/cds_cell.sim.droop/spec
+```
+
+Without `--corner` the bench runs at the five corners, and without `--at` at
+every point of its rows. `--schematic` runs it on the schematic netlists in
+place of the extracted ones, and `--samples N` sets the number of mismatch
+samples of the rows that have any. The runs land in
+`build/signoff/cds_cell.sim.BENCH/`, which each run empties first. `spec/table.md` holds the rows' table and
+`spec/values.csv` every value, and each run's deck and log are in
+`spec/BENCH/CORNER_POINT/` (`run.sp`, `run.log`). Only `signoff run` writes
+`report.json`.
+
+### 5.3 Adding a bench
+
+A bench is a deck in `benches/` and a `[[bench]]` entry in
+`signoff/cds_cell.toml` that names it. The deck begins with a title line,
+includes `$ROOT/benches/timing.inc` and `$ROOT/benches/column.inc` (which
+places the cell as `xdut`), and prints each figure as `name = number` from
+its `.control` block. A figure that is to be judged also needs a `[[spec]]`
+row in `signoff/cds_cell.toml` with the figure as `BENCH.NAME`, its limits
+and its unit. The locked limits file is never changed. A printed figure that no
+row judges is listed by `signoff sim` and gates nothing. Inner nets are
+probed as in the schematic (`v(xdut.drain1)`), and device currents
+(`@m...`) only with `--schematic`, because extraction renumbers the
+devices.
 
 ## 6 Repository
 
