@@ -164,7 +164,7 @@ def test_messages_follow_a_changed_window(monkeypatch):
 
 
 def test_read_settle_row_quotes_the_band():
-    with open(ROOT / "signoff" / "cds_cell.toml", "rb") as handle:
+    with open(ROOT / "signoff" / "cds_cell.rows.toml", "rb") as handle:
         rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
     assert f"within {measure.band_text()} of its final value" in rows["read_settle"]["about"]
 
