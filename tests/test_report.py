@@ -618,3 +618,38 @@ def test_an_older_droop_run_is_said_to_lack_the_hold_step(tmp_path, monkeypatch)
     assert "The bench of the extracted run printed neither" in section
     assert "The bench of the schematic run printed neither" in section
     assert "printed beside" not in section
+
+
+# ============================================================================
+# revision 2's rows beside revision 1's
+# ============================================================================
+
+def test_revision_2_rows_stand_beside_revision_1s(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    folder = copy_run(tmp_path)
+    other = copy_run(tmp_path / "revision2")
+    values = other / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("supply,tt,47.0,uA,layout", "supply,tt,44.9,uA,layout"))
+    data = json.loads((other / "report.json").read_text())
+    data["checks"]["spec"]["figures"]["spec.supply"]["value"] = 44.9
+    (other / "report.json").write_text(json.dumps(data))
+    (other / "commit.txt").write_text("def5678\n")
+    text = written(folder, tmp_path / "report.rst", "--netlist", "layout", "--revision2", CONFIG, "--revision2-run", str(other),
+                   "--revision2-commit", str(other / "commit.txt"))
+    table = text.split(".. list-table:: Rows of both revisions after extraction")[1].split("\n\n")[1]
+    rows = table.split("   * - ")[2:]
+    supply = [row for row in rows if row.startswith("``supply``")][0]
+    assert "at ``def5678``" in text
+    assert "     - 47 uA at tt\n     - -2 uA\n     - 44.9 uA at tt\n     - 0.1 uA\n" in supply
+
+
+def test_revision_2_rows_not_run_say_so(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = written(copy_run(tmp_path), tmp_path / "report.rst")
+    assert "No row has been run on revision 2 yet" in text
+
+
+def test_a_missing_revision_2_run_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert written(copy_run(tmp_path), tmp_path / "report.rst", "--revision2", CONFIG, "--revision2-run",
+                   str(tmp_path / "none"), "--revision2-commit", str(tmp_path / "none.txt")) is None

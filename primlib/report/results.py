@@ -398,6 +398,19 @@ def revision2(folder, pending, config, commit, table):
         raise ReportError(f"revision 2: {error}") from error
 
 
+def revision2_rows(config, root, folder, commit_file):
+    """Revision 2's rows after extraction from its own run, or None where it has not been run."""
+    if config is None:
+        return None
+    rows = rows_of(config, root)
+    read_values(Path(folder) / "spec" / "values.csv", rows, "layout")
+    report = read_report(Path(folder) / "report.json", rows, "layout")
+    summarise(rows, ["layout"])
+    run = {"command": f"signoff run {config}", "commit": commit(commit_file), "version": report.get("version"),
+           "verdict": report.get("verdict"), "not_run": report.get("not_run") or []}
+    return {"rows": {row.name: row for row in rows}, "run": run}
+
+
 def summarise(rows, netlists):
     """Worst value, point and margin of each row on each netlist, and its section number."""
     number = 0
@@ -434,12 +447,13 @@ def run_figures(rows, netlists, folder, studies):
     return found
 
 
-def render(rows, template, run, netlists, studies=None, pixel=None, quoted=None, found=None):
-    """The report of rows that summarise() has filled."""
+def render(rows, template, run, netlists, studies=None, pixel=None, quoted=None, found=None, pair=None):
+    """The report of rows that summarise() has filled; pair holds revision 2's rows where they were run."""
     try:
         return environment().get_template(template).render(rows=rows, run=run, netlists=netlists,
                                                             studies=studies or {}, pixel=pixel,
-                                                            quoted=quoted or {}, found=found or {})
+                                                            quoted=quoted or {}, found=found or {},
+                                                            pair=pair)
     except jinja2.TemplateError as error:
         raise ReportError(f"template {template}: {error}") from error
 
@@ -464,6 +478,11 @@ def main(argv=None):
     parser.add_argument("--cells", default="cells/cds_cell.toml", help="cell list the run's cells were built from")
     parser.add_argument("--quoted", default="doc/cds_cell_results.toml",
                         help="figures the report quotes from other runs, each with its run")
+    parser.add_argument("--revision2", default=None,
+                        help="revision 2's configuration, such as signoff/revision2.toml, whose last run is reported")
+    parser.add_argument("--revision2-run", default=None, help="its run folder; default build/signoff/NAME")
+    parser.add_argument("--revision2-commit", default="build/signoff_revision2_commit.txt",
+                        help="file naming that run's commit")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     root = Path.cwd()
@@ -495,7 +514,13 @@ def main(argv=None):
         summarise(rows, netlists)
         found = run_figures(rows, netlists, folder, studies)
         pixel = revision2(folder, args.pending, args.config, run["commit"], args.node)
-        text = render(rows, args.template, run, netlists, studies=studies, pixel=pixel, quoted=quoted, found=found)
+        pair = None
+        if args.revision2:
+            name = runs.configuration(args.revision2, ReportError, root).get("name", Path(args.revision2).stem)
+            pair = revision2_rows(args.revision2, root, Path(args.revision2_run) if args.revision2_run
+                                    else root / "build" / "signoff" / name, args.revision2_commit)
+        text = render(rows, args.template, run, netlists, studies=studies, pixel=pixel, quoted=quoted, found=found,
+                      pair=pair)
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

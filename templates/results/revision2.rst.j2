@@ -174,3 +174,44 @@ that the cell does not have.
      - {{ "-" if item.reference is none else "%.3g aF" % (item.reference * 1000) }}
      - {{ "" if item.swing is none else "%+.3g V" % item.swing }}
 {%- endfor %}
+
+7.4 Rows on the pixel and its column block
+------------------------------------------
+{%- if pair %}
+{%- set ran2 = "``" ~ pair.run.command ~ "`` at ``" ~ pair.run.commit ~ "``" %}
+
+Revision 2's rows run on ``cds_pair``, the pixel placed on its column block
+and signed off as revision 2's ``cds_cell``, after extraction at the five
+locked corners, with revision 1's benches. The column lines carry the
+capacitance that 15 idle pixels put on them, from the extracted pixel. The
+table below gives each row's worst figure and margin beside revision 1's.
+Revision 2's figures come from {{ ran2 }} (signoff {{ pair.run.version }},
+verdict {{ pair.run.verdict }}{% if pair.run.not_run %}, not run: {{ pair.run.not_run | join(", ") }}{% endif %}),
+and revision 1's from {{ "``" ~ run.command ~ "`` at ``" ~ run.commit ~ "``" }}.
+
+.. list-table:: Rows of both revisions after extraction
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Revision 1, worst
+     - Margin
+     - Revision 2, worst
+     - Margin
+     - Revision 2's status
+{%- for row in rows %}
+{%- set other = pair.rows.get(row.name) %}
+{%- set mine = row.summaries.get("layout") %}
+{%- set theirs = other.summaries.get("layout") if other else none %}
+   * - ``{{ row.name }}``{{ " (stretch)" if row.stretch else "" }}
+     - {{ row.limit }}
+     - {% if mine %}{{ "%.4g" % mine.value }} {{ row.unit }} at {{ mine.point }}{% else %}not measured{% endif %}
+     - {% if mine %}{{ "%.4g" % mine.margin }} {{ row.unit }}{% endif %}
+     - {% if theirs %}{{ "%.4g" % theirs.value }} {{ row.unit }} at {{ theirs.point }}{% else %}not measured{% endif %}
+     - {% if theirs %}{{ "%.4g" % theirs.margin }} {{ row.unit }}{% endif %}
+     - {{ other.status if other else "not in the configuration" }}
+{%- endfor %}
+{%- else %}
+
+No row has been run on revision 2 yet. ``make revision2`` runs them.
+{%- endif %}
