@@ -634,8 +634,8 @@ def test_revision_2_rows_stand_beside_revision_1s(tmp_path, monkeypatch):
     data["checks"]["spec"]["figures"]["spec.supply"]["value"] = 44.9
     (other / "report.json").write_text(json.dumps(data))
     (other / "commit.txt").write_text("def5678\n")
-    text = written(folder, tmp_path / "report.rst", "--netlist", "layout", "--revision2", CONFIG, "--revision2-run", str(other),
-                   "--revision2-commit", str(other / "commit.txt"))
+    text = written(folder, tmp_path / "report.rst", "--netlist", "layout", "--revision2", CONFIG,
+                   "--revision2-run", str(other), "--revision2-commit", str(other / "commit.txt"))
     table = text.split(".. list-table:: Rows of both revisions after extraction")[1].split("\n\n")[1]
     rows = table.split("   * - ")[2:]
     supply = [row for row in rows if row.startswith("``supply``")][0]
