@@ -69,10 +69,12 @@ schematic: cds-cells
 	    if [ $$status -ne 0 ] && ! grep -q "missed on the schematic" build/sim_$$bench.txt; then exit 1; fi; \
 	done
 
-# reads the last sign-off run and the schematic runs in build/signoff
+# reads the last sign-off run and the schematic runs in build/signoff, and
+# revision 2's last run where make revision2 left one
 report:
 	$(PYTHON) -m primlib.report $(CONFIG) cds_cell_results.rst.j2 --netlist layout \
 	    $(foreach bench,$(BENCHES),--also build/signoff/cds_cell.sim.$(bench)) $(STUDIES) \
+	    $(if $(wildcard build/signoff/cds_cell-revision2/report.json),--revision2 $(REVISION2)) \
 	    --out doc/cds_cell_results.rst
 
 results: signoff schematic
