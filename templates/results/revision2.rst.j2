@@ -15,10 +15,11 @@
 
 Revision 2 splits the cell into ``cds_pixel``, which is repeated in every
 pixel, and ``cds_column``, one block at the foot of each column. Both are
-signed off for DRC, LVS and extraction only, in the same run as revision 1's
-``cds_cell``, whose extracted netlist gives the reference capacitances. No
-row of the specification has been run on them yet. Every figure below comes
-from {{ ran }} (signoff {{ pixel.run.version }}, verdict
+signed off for DRC, LVS and extraction in the same run as revision 1's
+``cds_cell``, whose extracted netlist gives the reference capacitances.
+{%- if pair %} The rows of the specification run on the pair outside CI, and
+section 7.4 gives them.{% else %} No row of the specification has been run on
+them yet.{% endif %} Every figure in sections 7.1 to 7.3 comes from {{ ran }} (signoff {{ pixel.run.version }}, verdict
 {{ pixel.run.verdict }}{% if pixel.run.not_run %}, not run: {{ pixel.run.not_run | join(", ") }}{% endif %}).
 
 7.1 Areas

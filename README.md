@@ -33,6 +33,7 @@ at a time.
 | `make datasheet` | rewrites doc/primitives.rst from the last sweep run |
 | `make results` | signs off, runs every bench once more on the schematic and writes doc/cds_cell_results.rst |
 | `make report` | rewrites doc/cds_cell_results.rst from the last runs |
+| `make revision2` | builds revision 2's pair, renders its benches and runs `signoff run signoff/revision2.toml`, outside CI (section 4.3) |
 
 ## 2 Sign-off
 
@@ -162,9 +163,7 @@ the foot of each column and holds revision 1's difference mirror, its input
 and output switches, the gate hold, the level-shift follower with its sink
 and enables, and the compensation array, now on `col1`. Both are `[[cell]]`
 entries of `signoff/cds_cell.toml`, so every sign-off run checks their DRC,
-LVS and extraction. They are signed off for those three only. No row of the
-specification has been run on either block yet, and `signoff/pending` lists
-that as `tests:not_run:revision2`.
+LVS and extraction. Their rows run outside CI (section 4.3).
 
 The pixel is a matrix element. Its primitives are drawn without their rings
 (`ring = "none"`) and placed as subcells under one p+ ring, with an n-tap in
@@ -197,8 +196,8 @@ abut at a pitch of 45.56 um by 32.55 um, the step at which
 `tests/test_abutment.py` places them. `cds_column` is drawn at that 45.56 um
 width.
 
-Until its rows are run, revision 2 is checked after the sign-off by two steps
-of `make signoff`. `python3 -m primlib.measure.node` runs the drawn node
+In CI, revision 2 is checked after the sign-off by two steps of
+`make signoff`. `python3 -m primlib.measure.node` runs the drawn node
 capacitor alone (the `node` bench, through `signoff sim`) in an AC run with
 `in` at the run's extracted `vin_min` figure of each of the five corners, and
 writes `build/signoff/node_cap.csv`. Then
@@ -241,6 +240,36 @@ below, with those of `cds_column` (`col1 out rd rd_b vbn vpb vdd vss`).
 | `cds_column` | `out` | output | the mirrored current of memory 1, delivered onto `out` |
 | `cds_column` | `rd`, `rd_b` | input | high while memory 1 of any pixel of the column is read; enables the mirror, follower and sink, and opens the gate hold |
 | `cds_column` | `vbn`, `vpb` | bias input | as on `cds_cell` |
+
+### 4.3 Revision 2's rows
+
+Revision 2's rows run on `cds_pair`, one pixel placed on its column block as
+subcells, with the column's `col1` and `out` lines on the pixel's and a
+metal 4 strap that joins each supply. Its schematic holds both blocks'
+devices in one subcircuit, so the benches probe the pixel's inner nets
+(`drain1`, `gate1`) as on revision 1. `cells/revision2.toml` builds it into
+`build/revision2/` under the name `cds_cell`, so that the specification's
+rows, which name `cds_cell`, hold it, and `signoff/revision2.toml` signs it
+off against the same locked limits and own rows (`signoff/cds_cell.rows.toml`)
+under the run name `cds_cell-revision2`. Its ports are those of `cds_pixel`
+with `rd rd_b` before `vcasc` and `vbn vpb` after it.
+
+`make revision2` builds the list, renders revision 1's six decks into
+`build/revision2/benches/` with the pair in place of revision 1's cell
+(`python3 -m primlib.testbench`), and runs the configuration. The rendered
+decks put on `col1` and `out` the capacitance of 15 idle pixels, 15 times the
+total that the pixel extracted by the last `make signoff` puts on each line
+(108.8 fF and 108.7 fF in the run at 7bebb48), and `rd` follows `r1` in the
+timing include. Its spec check took 204 s on 8 cores. The run is not part of CI,
+and leaves its results in `build/signoff/cds_cell-revision2/`. `make report`
+adds its rows to the results report when that folder holds a run.
+
+The run of `signoff/revision2.toml` at ffd29dd met every row that revision 1
+meets, at the five corners after extraction and in 40 Monte Carlo samples at
+tt. The pattern row is open on both revisions, because the array is not built.
+signoff keys a pending row on the run's name and the lock admits no other
+name, so revision 2's open pattern row stands in `signoff/pending` as a
+`tool:` row, and that run ends in `SIGNOFF FAIL` on it alone.
 
 ## 5 Benches
 
@@ -367,17 +396,17 @@ devices.
 
 | Path | Contents |
 |---|---|
-| `primlib/` | rules, Tcl writer, device rows, netlist rendering and the build entry point |
+| `primlib/` | rules, Tcl writer, device rows, netlist rendering, the build entry point and the rendering of revision 2's benches (`testbench.py`) |
 | `primlib/primitives/` | one module per primitive |
-| `primlib/blocks/` | the CDS cell, the revision 2 pixel and column blocks, and the channel router |
+| `primlib/blocks/` | the CDS cell, the revision 2 pixel and column blocks and their pair, what blocks share (`placement.py`), and the channel router |
 | `primlib/measure/` | figures computed from bench output, the hand calculations and their comparison with a run |
 | `primlib/report/` | the CDS cell's results report, the primitives' datasheet and the Monte Carlo timing |
 | `primlib/study/` | the sizing studies run outside CI |
-| `templates/` | Jinja2 SPICE templates, one per primitive and block, and the report and datasheet templates |
+| `templates/` | Jinja2 SPICE templates, one per primitive and block (the revision 2 blocks' bodies in `templates/blocks/`), revision 2's bench include, and the report and datasheet templates |
 | `benches/` | ngspice decks of the CDS cell and their shared includes, and in `benches/primitives/` those of the primitives |
 | `cells/` | parameter sets of the cells that are built |
-| `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `doc/` | the design review table, the CDS cell's results report, the primitives' datasheet and the studies' tables in `doc/studies/` |
+| `signoff/` | sign-off configurations, the locked limits, the own rows of the CDS cell and `pending` |
+| `doc/` | the design review table, the CDS cell's results report with the figures it quotes from other runs (`cds_cell_results.toml`), the primitives' datasheet and the studies' tables in `doc/studies/` |
 | `tests/` | pytest tests, with the inputs written here in `tests/cases/` and the fault patches in `tests/faults/` |
 
 Built files go to `build/`. GDS, extracted netlists and waveforms are never
