@@ -323,9 +323,12 @@ Revision 2 splits the cell into ``cds_pixel`` and ``cds_column``. By the
 review's own account (Design review of the CDS cell plan, section 5), one
 reviewer read that plan against revision 1's extracted figures and worked its
 cases by hand. Its findings are listed below with the runs and tests that cover
-them so far. Both blocks are signed off for DRC, LVS and extraction in
-CI, and their rows have not been run yet, so every finding that a row closes
-stays open until the revision 2 rows are run on the extracted blocks.
+them. Both blocks are signed off for DRC, LVS and extraction in CI, and the
+rows of the specification were run on the pixel placed on its column block
+(``cds_pair``) after extraction at the five corners and in 40 Monte Carlo
+samples, outside CI, in the run of ``signoff run signoff/revision2.toml`` at
+ffd29dd (run ffd29dd below). Revision 1's figures beside them come from run
+7bebb48.
 
 .. list-table:: Findings of the review of revision 2
    :header-rows: 1
@@ -356,9 +359,14 @@ stays open until the revision 2 rows are run on the extracted blocks.
      - The figures printed by ``python3 -m primlib.measure.coupling`` in
        ``make signoff``, and the ``droop`` and ``residual`` rows on the
        extracted blocks.
-     - Printed figures within revision 1's: 1.009 fF (memory 1) and
-       1.001 fF (memory 2) against 1.22 fF and 1.07 fF (run 9450137). The
-       rows are not run yet.
+     - Closed. Printed figures within revision 1's: 1.009 fF (memory 1)
+       and 1.001 fF (memory 2) against 1.219 fF and 1.066 fF (run 7bebb48).
+       On the pair the droop row's worst is -0.314 % at ss_cold and
+       ``vout`` = 1.0 V against revision 1's -0.358 %, and the residual's
+       -162.1 nA at ss_hot and 1.0 V against -160.2 nA (run ffd29dd and
+       run 7bebb48). The controls put no net charge on either storage gate
+       of the pixel (0 fC against revision 1's -0.011 fC and -0.0015 fC,
+       run 7bebb48).
    * - 5.2 Two CDS blocks in CI exceed the time budget
      - serious
      - Two block configurations with all rows would take about 72 minutes,
@@ -391,9 +399,13 @@ stays open until the revision 2 rows are run on the extracted blocks.
        at W = 1 um, L = 1.2 um, and at W = 1.4 um since 484b7ad.
      - The printed pixel node capacitance, and ``vin_min_empty`` on the
        extracted blocks at ff_hot.
-     - Printed 25.43 fF (15.63 fF of wiring and 9.8 fF of capacitor at
-       W = 1 um, counted at Cox W L) against revision 1's 24.24 fF (run
-       9450137). The row is not run yet.
+     - Closed. Counted at its small-signal capacitance at each corner's
+       ``vin_min``, the capacitor gave 7.38 fF at W = 1 um (ss_cold,
+       0.689 V), so the node held 23.02 fF against revision 1's 24.24 fF
+       (the node bench on the pixel of run 7d72865). At W = 1.4 um it gives
+       10.14 fF and the node 25.84 fF (run 7bebb48). ``vin_min_empty`` on the pair
+       is 0.3195 V at ff_hot against revision 1's 0.3138 V (run ffd29dd and
+       run 7bebb48).
    * - 5.5 The memory row as drawn does not fit a 20 um pitch
      - minor
      - Two two-finger memories with end dummies and both cascodes are about
@@ -410,10 +422,13 @@ stays open until the revision 2 rows are run on the extracted blocks.
        and the area estimate.
      - None needed.
      - The revision 2 rows, and the extracted column lines.
-     - The extracted pixel puts 7.25 fF on ``col1`` and on ``out``, so 15
-       idle pixels put about 110 fF on each, against about 3.7 pF of
-       compensation (run 9450137). The buses take 8.26 um of the pixel's
-       height, more than the 4.8 um estimate, because the pixel's local
-       tracks take three more heights in the band. Leakage, supply current
-       and headroom wait for the revision 2 rows.
+     - Closed. The extracted pixel puts 7.25 fF on ``col1`` and on ``out``,
+       so 15 idle pixels put 108.8 fF and 108.7 fF on them, against about
+       3.7 pF of compensation (run 7bebb48), and the pair's benches carry
+       that load. On the pair the idle current into ``vdd`` is at most
+       0.020 uA, the supply current 43.15 uA at ss_hot against 45 uA, and
+       the loop's phase margin 53.7 degrees at ff_cold (run ffd29dd). The
+       buses take 8.26 um of the pixel's height, more than the 4.8 um
+       estimate, because the pixel's local tracks take three more heights
+       in the band.
 
