@@ -9,21 +9,24 @@ Design review
 1 Review
 ========
 
-The plan of the CDS cell was reviewed three times, and the three reviews are
-listed in sections 2 to 4. The first was made before any cell was drawn, by
+The plan of the CDS cell was reviewed four times, and the four reviews are
+listed in sections 2 to 5. The first was made before any cell was drawn, by
 three reviewers who had no part in the plan, against the requirements and the
 locked limits of the specification. The second read the plan and the
 specification again before the cell was built. The third, by one reviewer,
-read the plan of revision 2 against revision 1's extracted figures.
+read the plan of revision 2 against revision 1's extracted figures, and the
+fourth, by one reviewer, the plan of the compact pixel and of the column
+block at the pixel's pitch.
 
-The first and third reviews are recorded in the plan's review, "Design review
-of the CDS cell plan" (sections 2 to 4 for the first, section 5 for the
-third). Each finding below keeps its section number there, so findings 2.1
-to 4.4 are the first review's and 5.1 to 5.6 the third's, and each failing
-case restates the finding in brief. The figures of the failing cases are the
-plan review's own. Those of the first review come from the reviewers'
-schematic probes, and those of the third from hand work on revision 1's
-figures, so none of them is a sign-off figure.
+The first, third and fourth reviews are recorded in the plan's review,
+"Design review of the CDS cell plan" (sections 2 to 4 for the first, section
+5 for the third, section 7 for the fourth). Each finding below keeps its
+section number there, so findings 2.1 to 4.4 are the first review's, 5.1 to
+5.6 the third's and 7.1 to 7.5 the fourth's, and each failing case restates
+the finding in brief. The figures of the failing cases are the plan review's
+own. Those of the first review come from the reviewers' schematic probes, and
+those of the third and fourth from hand work, so none of them is a sign-off
+figure.
 
 Revision 1 of the CDS cell is built, laid out whole from the five primitives.
 Its sign-off run d7f78c7 passed DRC, LVS and extraction and ran every row of
@@ -431,4 +434,87 @@ ffd29dd (run ffd29dd below). Revision 1's figures beside them come from run
        buses take 8.26 um of the pixel's height, more than the 4.8 um
        estimate, because the pixel's local tracks take three more heights
        in the band.
+
+5 Findings of the review of the compact pixel and the column block
+==================================================================
+
+The fourth review read the plan of the compact pixel and of the column block
+at the pixel's pitch (Design review of the CDS cell plan, section 7). Its
+findings are listed below. The compact pixel and the column block at the
+pixel's pitch are not built yet, so a finding whose covering run needs them
+stays open with the work that builds it.
+
+.. list-table:: Findings of the review of the compact pixel and the column block
+   :header-rows: 1
+   :widths: 14 8 26 26 16 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Change to the design
+     - Covered by
+     - State
+   * - 7.1 The switch row has no contacted p-tap within reach
+     - serious
+     - The compact floorplan's only p-tap was a half strip at the tier's
+       edge, 13 um to 20 um from the switch row's n halves, so the full DRC
+       of the pixel flags every n and p diffusion (LU.2, LU.3).
+     - A whole contacted p-tap strip and a whole n-tap on the switch row's
+       outer edge, counted in the floorplan.
+     - The DRC of ``cds_pixel`` in CI and the abutment DRC of
+       ``tests/test_abutment.py``.
+     - Open until the compact pixel is drawn. The first-pass pixel, with a
+       p+ strip under the vss bus and an n-tap beside each PMOS half, is
+       clean in both (run 7bebb48).
+   * - 7.2 The area row judges the bounding box, not the pitch
+     - serious
+     - The estimate's 399.4 um2 was the pitch, and the box runs 0.125 um of
+       implant past it on every side, so the same pixel's box is about
+       409.5 um2.
+     - The box is budgeted at 20 um x 20 um, leaving about 19.3 um of
+       pitch height.
+     - The area row of the compact pixel's sign-off, which reads the
+       bounding box.
+     - Open until the compact pixel is drawn. The first-pass pixel's box is
+       1502.6 um2 for a pitch of 45.56 um x 32.55 um (run 7bebb48).
+   * - 7.3 Row controls and ``col1`` reach the storage gates
+     - serious
+     - One uncancelled 35 aF crossing of a control that swings 1.8 V
+       between a sample and its read moves the stored current by about
+       0.04 %, and the droop margin is 0.14 % to 0.19 %.
+     - The sample switches keep their gate side under ``vdd`` or ``vss``,
+       ``col1`` runs clear of the arrays, and every moving line's
+       capacitance into ``gate1`` and ``gate2`` is printed with the
+       controls' net charge on each gate held to 0.1 fC.
+     - The coupling figures of ``make signoff`` (``gate1_charge``,
+       ``gate2_charge`` and the table of moving lines), and the droop and
+       residual rows of the compact pixel after extraction.
+     - Met for the first-pass pixel: no control couples to either gate
+       except its own sample switch's, which does not move between the
+       sample and the read, so the net charge is 0 fC on each gate, and
+       ``col1`` puts 38 aF on ``gate1`` (run 7bebb48). Open for the compact
+       pixel.
+   * - 7.4 The folded mirror's finger count doubled each side
+     - serious
+     - A side of W = 40 um drawn as 16 fingers of W = 5 um is 80 um wide,
+       which doubles the mirror's gate capacitance and takes the loop's
+       phase margin from 53.5 degrees to about 26 to 34 degrees against 45.
+     - 8 fingers of W = 5 um a side, 16 in all, in four rows.
+     - A test that each side's gate area is 160 um2 at every row count of
+       ``pair_inter``, and the loop row on the pair with the folded column
+       after extraction.
+     - Open until the folded column is built.
+   * - 7.5 The node capacitor was sized at Cox
+     - minor
+     - The capacitor's simulated capacitance at 0.6 V is 0.85 of Cox W L,
+       so a capacitor sized at Cox leaves the node short.
+     - The capacitor is counted and sized at its simulated capacitance at
+       the node's low end, and the ``in`` net's total after extraction is
+       printed.
+     - The node capacitance figure of ``make signoff`` at each corner's
+       ``vin_min``, and the ``vin_min_empty`` row after extraction.
+     - Closed for the first-pass pixel: counted at 10.14 fF (0.74 of
+       Cox W L) at ss_cold and 0.689 V, the node holds 25.84 fF against
+       revision 1's 24.24 fF (run 7bebb48), and ``vin_min_empty`` on the
+       pair is 0.3195 V at ff_hot (run ffd29dd). Open for the compact pixel.
 
