@@ -37,14 +37,18 @@ class Count:
 
 @dataclass(frozen=True)
 class Choice:
-    """One of a list of settings; a choice with a default may be left out."""
+    """One of a list of settings, words or whole numbers; a choice with a default may be left out."""
     name: str
     options: tuple
-    default: str = None
+    default: object = None
+
+    def accepts(self, value):
+        # True and 2.0 compare equal to 1 and 2, so the type must match too
+        return any(type(value) is type(option) and value == option for option in self.options)
 
     def allowed(self):
-        text = "one of " + ", ".join(self.options)
-        return text + (f" (default {self.default})" if self.default else "")
+        text = "one of " + ", ".join(str(option) for option in self.options)
+        return text + (f" (default {self.default})" if self.default is not None else "")
 
 
 def fail(cell, parameter, value, reason, allowed):
@@ -82,7 +86,7 @@ def check(cell, schema, values):
             raise ParameterError(f"{cell}: parameter {spec.name} is missing; allowed: {spec.allowed()}")
         value = values[spec.name]
         if isinstance(spec, Choice):
-            if value not in spec.options:
+            if not spec.accepts(value):
                 fail(cell, spec.name, value, "is not a known setting", spec.allowed())
             checked[spec.name] = value
         elif isinstance(spec, Count):

@@ -259,7 +259,7 @@ def test_pair_split_fingers_follow_sequence(case):
 
 
 @pytest.mark.parametrize("pattern", ["ABBA", "ABAB"])
-@pytest.mark.parametrize("fingers", range(1, 9))
+@pytest.mark.parametrize("fingers", range(1, 17))
 def test_pair_sequence(fingers, pattern):
     sides, diffusions = sequence(fingers, pattern)
     assert sides.count("a") == sides.count("b") == fingers

@@ -67,6 +67,8 @@ def test_just_past_each_limit(primitive, parameter, value):
     ("pair_inter", {"w": 0.42, "fingers": 1}), ("pair_inter", {"w": 80, "fingers": 8}),
     ("pair_inter", {"w": 10, "fingers": 1}), ("pair_inter", {"l": 0.15}), ("pair_inter", {"l": 20}),
     ("pair_inter", {"dummies": 0}), ("pair_inter", {"dummies": 2}),
+    ("pair_inter", {"w": 16, "fingers": 16}), ("pair_inter", {"w": 6.72, "fingers": 16}),
+    ("pair_inter", {"rows": 2}), ("pair_inter", {"rows": 4}), ("pair_inter", {"w": 32, "fingers": 16, "rows": 4}),
     ("storage_array", {"w": 0.42}), ("storage_array", {"w": 10}),
     ("storage_array", {"l": 0.15}), ("storage_array", {"l": 20}),
     ("storage_array", {"rows": 1, "columns": 1}), ("storage_array", {"rows": 8}), ("storage_array", {"columns": 16}),
@@ -147,6 +149,13 @@ def test_pair_fingers_width():
     assert "wider" in message
     message = refuse("pair_inter", dict(GOOD["pair_inter"], w=1.6, fingers=4), "w")
     assert "kit's minimum" in message
+
+
+def test_pair_fingers_split_into_rows():
+    message = refuse("pair_inter", dict(GOOD["pair_inter"], fingers=6, w=24, rows=4), "fingers")
+    assert message.endswith("allowed: 4, 8, 12, 16 at rows = 4")
+    refuse("pair_inter", dict(GOOD["pair_inter"], rows=3), "rows")
+    refuse("pair_inter", dict(GOOD["pair_inter"], rows=True), "rows")
 
 
 def test_pair_below_kit_minimum_is_named():

@@ -4,7 +4,7 @@
 
 {% macro design() -%}
 The pair holds two devices of one type, side a and side b, interdigitated
-in one finger row with a common source. A drain always lies between two
+in a finger row with a common source. A drain always lies between two
 fingers of one side, and sources and drains alternate. ABBA is mirror
 symmetric, so common-centroid, for every even finger count: in two-finger
 units (AABBBBAA) when the count is a multiple of four, which ends on the
@@ -17,6 +17,20 @@ the body and share the row's end diffusions.
 An NMOS pair sits in a p+ ring and a PMOS pair in an n-well ring. With
 ``gates = common`` both sides share one gate, as in a mirror; with
 ``gates = split`` each side has its own.
+
+With ``rows`` = 2 or 4 the fingers are folded into a stack of rows, and
+``w`` stays the total width of a side, so the gate area of a side is W x L
+at every row count. Each row holds an equal share of both sides' fingers,
+laid out as above with its own end dummies, and every second row exchanges
+side a and side b (ABBA over BAAB), which puts the centroids of both sides
+at the middle of the stack in x and in y. A finger count that does not
+divide into the rows is refused. The rows go in pairs that share the gate
+and body buses between them, and each row keeps its diffusion buses on its
+outer side. Metal 1 straps join the copies of each bus. They run over the
+middle of gate fingers where the finger pitch is at least 0.8 um, and
+beside the rows otherwise. The ring joins the body buses. A stack that is
+more than 28 um across inside its ring in both directions is refused, so
+that every device stays within 15 um of a tap.
 {%- endmacro %}
 
 {% macro pins() -%}
@@ -44,6 +58,11 @@ current over 19, 20 and 21 uA. It is positive when side b conducts more at
 equal gate and drain voltages, which for a threshold mismatch is
 abs(Vth_a) - abs(Vth_b). Each row takes 40 fixed-seed mismatch samples at
 every corner and judges the mean minus and plus 3 sigma.
+
+The bench ``pair_p_rows4`` runs the same test on ``pair_inter_p_rows4``,
+which folds the gate area of ``pair_inter_p_cds`` into four rows: 8 fingers
+of W = 5 um a side, with 1 dummy at each end of each row. Its row has the
+same limit as ``pair_p``.
 {%- endmacro %}
 
 {% macro hand(hand, switch) -%}
