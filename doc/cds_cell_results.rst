@@ -1,8 +1,9 @@
 .. --------------------------------------------------------
 .. cds_cell_results.rst    CDS cell rows, schematic and extracted
 .. --------------------------------------------------------
-.. Written by python3 -m primlib.report from templates/cds_cell_results.rst.j2
-.. and the run named in section 2; not edited.
+.. Written by python3 -m primlib.report from templates/cds_cell_results.rst.j2,
+.. the run named in section 2 and the runs quoted in doc/cds_cell_results.toml;
+.. not edited.
 
 =================
 CDS cell results
@@ -29,7 +30,13 @@ gate2 bus from the drain buses, and inside each switch a supply bus separates
 its two sides, because every femtofarad from a node that moves between a
 sample and its read into a storage gate shifts the stored current.
 
-The sizes below are those of the runs in section 2.
+The sizes below are those of the runs in section 2. The storage on each
+memory gate is given as the sweep's ``storage`` bench measured it on
+``storage_array_memory``, which has the sizes of the cell's array, in
+``signoff run signoff/primlib.toml`` at ``9bddb04``. The figure holds the gate
+capacitance of the units and their overlaps and the array's own extracted
+wiring, in inversion (gate at 1.0 V and 1.4 V), at every corner. The memory's own gate
+and the cell's wiring to the array are not included.
 
 .. list-table:: Main sizes
    :header-rows: 1
@@ -41,7 +48,8 @@ The sizes below are those of the runs in section 2.
    * - cascodes
      - W = 4 um, L = 0.5 um, gate at ``vcasc`` = 1.45 V
    * - storage on each memory gate
-     - 16 units of W = 2 um, L = 2 um, about 500 fF
+     - 4 x 4 units of W = 2 um, L = 2 um,
+       503 fF to 525 fF
    * - switches
      - CMOS, nfet W = 1 um, pfet W = 2 um, L = 0.15 um, half-size dummies on side b
    * - difference mirror
@@ -55,7 +63,7 @@ The sizes below are those of the runs in section 2.
 ======
 
 The extracted figures come from ``signoff run signoff/cds_cell.toml`` at commit
-``9450137`` (signoff 1.6c, verdict OPEN),
+``7bebb48`` (signoff 1.6c, verdict OPEN),
 at the five locked corners (tt at 27 C, ss and ff at -20 C and 85 C, all at
 1.8 V). After extraction the benches run on the netlist that Magic extracts
 from the cell's layout, with wiring capacitance. The schematic figures come from ``signoff sim
@@ -173,15 +181,37 @@ schematic and the extracted netlist.
    * - Row
      - Cause
    * - ``residual``
-     - Charge from the cascode drains into the storage gates: after shielding, 1.07 fF from casc2 to gate2 and 1.22 fF from casc1 to gate1 remain, most of it inside the sample switch, against about 630 fF on each gate. Each drain moves from its write voltage to its read voltage (the mirror input or out), so the stored currents move with vout, in the same sense as the mirror's own output conductance.
+     - Charge from the cascode drains into the storage gates. After shielding, the
+       extracted netlist of this run has 1.07 fF from casc2 to gate2 and
+       1.22 fF from casc1 to gate1, most of it inside the sample switch,
+       against the 503 fF to 525 fF of storage on each gate (section 1).
+       Each drain moves from its write voltage to its read voltage (the mirror
+       input or out), so the stored currents move with vout, in the same sense as
+       the mirror's own output conductance.
    * - ``residual_mc``
-     - The spread is the same on both netlists (sigma about 100 nA). The worst bound changed sign because the sample mean moved from -23 nA to +8 nA, about twice the scatter of a 40-sample mean (16 nA), likely because the extracted netlist orders its devices differently, so the fixed seeds draw other values for them.
+     - The sigma is 100 nA on the extracted netlist and 111 nA
+       on the schematic netlist. The worst bound changed sign
+       because the sample mean moved from -23 nA to 7.7 nA,
+       1.9 times the scatter of a 40-sample mean (16 nA),
+       likely because the extracted netlist orders its devices differently, so
+       the fixed seeds draw other values for them.
    * - ``step``
-     - A 1 uA step reads 9 nA short at 1.0 V after extraction, against 4 nA long on the schematic. The cause was not traced; the coupling into gate2 that moves the droop with vout is the likely one.
+     - At its worst point a 1 uA step reads 9.1 nA short on the
+       extracted netlist (ss_hot step_ua=1 vout=1.0), against 3.9 nA long
+       on the schematic netlist (ff_hot step_ua=1 vout=1.4). The cause was not
+       traced, and the coupling into gate2 that moves the droop with vout is the
+       likely one.
    * - ``droop``
-     - The same coupling from casc2 into gate2: memory 2's drain moves from its write voltage to vout at the read, which shows as -0.36 % at 1.0 V and +0.18 % at 1.4 V.
+     - The same coupling from casc2 into gate2. Memory 2's drain moves from its
+       write voltage to vout at the read, which shows after extraction as
+       -0.36 % at vout = 1.0 V and +0.18 % at 1.4 V.
+       The row's figure includes the hold step (section 3.6).
    * - ``vin_min_empty``
-     - The routed pixel node carries more wiring capacitance, so the charge it shares with an empty storage node dips it less. On the schematic the dip reaches 0.276 V at ff_hot, below 0.3 V; the row is judged after extraction, where it is 0.314 V, so its margin is thin.
+     - The routed pixel node carries more wiring capacitance, so the charge it
+       shares with an empty storage node dips it less. On the schematic netlist
+       the dip reaches 0.276 V at ff_hot, below the limit. The row is judged
+       after extraction, where it is 0.314 V at ff_hot, a margin
+       of 0.014 V.
 
 
 3.1 supply_current
@@ -495,6 +525,99 @@ the least and greatest value printed there, in %.
      - 0.01035
      - 0.01065
 
+The row's figure is taken against the current written into memory 2
+(``ipedestal``), so the step that this current takes when the sample switch
+opens is counted as droop, which makes it the stricter figure. The bench
+also prints that hold step against the written current
+(``hold_step_pct``) and the droop over the hold against the current held
+after the step (``after_step_pct``).
+
+The figures that the bench prints beside the row's own are listed below, in %.
+
+.. list-table:: droop, printed beside droop.droop_pct
+   :header-rows: 1
+
+   * - Point
+     - ``hold_step_pct``, extracted
+     - ``after_step_pct``, extracted
+     - ``hold_step_pct``, schematic
+     - ``after_step_pct``, schematic
+   * - tt vout=1.0
+     - -0.2549
+     - -0.005063
+     - -0.0009
+     - -0.0055
+   * - tt vout=1.2
+     - -0.0497
+     - -0.005103
+     - 0.03585
+     - -0.005498
+   * - tt vout=1.4
+     - 0.1266
+     - -0.005094
+     - 0.0551
+     - -0.005497
+   * - ss_cold vout=1.0
+     - -0.3523
+     - -0.005469
+     - -0.05155
+     - -0.005853
+   * - ss_cold vout=1.2
+     - -0.2211
+     - -0.005412
+     - -0.02385
+     - -0.005901
+   * - ss_cold vout=1.4
+     - 0.1243
+     - -0.005443
+     - 0.01175
+     - -0.005849
+   * - ss_hot vout=1.0
+     - -0.2989
+     - -0.002257
+     - -0.00465
+     - -0.0084
+   * - ss_hot vout=1.2
+     - -0.0826
+     - -0.002302
+     - 0.0744
+     - -0.008394
+   * - ss_hot vout=1.4
+     - 0.0805
+     - -0.002298
+     - 0.1109
+     - -0.008441
+   * - ff_cold vout=1.0
+     - -0.2284
+     - -0.003658
+     - -0.01955
+     - -0.004001
+   * - ff_cold vout=1.2
+     - -0.01765
+     - -0.003701
+     - 0.00205
+     - -0.004
+   * - ff_cold vout=1.4
+     - 0.1835
+     - -0.003693
+     - 0.01585
+     - -0.003999
+   * - ff_hot vout=1.0
+     - -0.2207
+     - -0.09285
+     - 0.0379
+     - -0.106
+   * - ff_hot vout=1.2
+     - -0.05165
+     - -0.0928
+     - 0.0865
+     - -0.1061
+   * - ff_hot vout=1.4
+     - 0.1032
+     - -0.0928
+     - 0.1168
+     - -0.1061
+
 
 3.7 area
 --------
@@ -748,36 +871,37 @@ the least and greatest value printed there, in uA.
 4 Studies
 =========
 
-The sizings below were tried after extraction for the droop and residual
-rows, each in a whole run of ``signoff run signoff/cds_cell.toml``. The first
-layout had 2 x 3 storage units per gate and no shields, the second added the
-vss bus between the gate2 and drain buses of the memory row, a supply bus
-between each switch's two sides and 4 x 4 storage units, and the third the
-keep-out and vss shields of the storage stubs in the channel.
+The layouts below were tried after extraction for the droop and residual
+rows, each in a whole run of ``signoff run signoff/cds_cell.toml`` at the
+commit in the first column. The first layout had 2 x 3 storage units per
+gate and no shields, the second added the vss bus between the gate2 and
+drain buses of the memory row, a supply bus between each switch's two sides
+and 4 x 4 storage units, and the third the keep-out and vss shields of the
+storage stubs in the channel.
 
 .. list-table:: Storage and shielding tried after extraction, worst corner
    :header-rows: 1
 
    * - Commit
      - Storage per gate
-     - Residual
-     - Droop
-     - Write settle
+     - ``residual``
+     - ``droop``
+     - ``write_settle``
    * - db21f72
-     - 2 x 3 units, about 270 fF with the memory
-     - +840 nA (ff_cold, 1.4 V)
-     - -1.22 % (ss_cold, 1.0 V)
-     - -0.0033 % (ss_hot)
+     - 2 x 3 units
+     - +840 nA at ff_cold vout=1.4
+     - -1.22 % at ss_cold vout=1.0
+     - -0.0033 % at ss_hot
    * - f50e94d
-     - 4 x 4 units, about 590 fF
-     - -233 nA (ss_hot, 1.0 V)
-     - -0.517 % (ss_cold, 1.0 V)
-     - -0.0055 % (ff_hot)
+     - 4 x 4 units
+     - -233 nA at ss_hot vout=1.0
+     - -0.517 % at ss_cold vout=1.0
+     - -0.0055 % at ff_hot
    * - 0587229
      - 4 x 4 units, shielded stubs
-     - -160 nA (ss_hot, 1.0 V)
-     - -0.358 % (ss_cold, 1.0 V)
-     - -0.0043 % (ss_hot)
+     - -160 nA at ss_hot vout=1.0
+     - -0.358 % at ss_cold vout=1.0
+     - -0.0043 % at ss_hot
 
 The studies below were run outside CI with ``python3 -m primlib.study`` on a
 copy of the project, on the schematic. Each table is copied from the study's
@@ -915,12 +1039,12 @@ margin and the slowest read. The CSV was written by python3 -m primlib.study mir
      - 236
      - ss_cold
 
-
 W = 20 um, L = 2 um misses the residual over the compliance on the schematic
 already, because its output conductance is the largest. W = 30 um, L = 3 um
-meets every row with more phase margin, but leaves 50 nA of residual margin
-on the schematic, and extraction took 35 nA from the W = 40 um, L = 4 um
-mirror at the same point. W = 40 um, L = 4 um is kept.
+meets every row with more phase margin, but leaves
+50 nA of residual margin on the schematic at ss_hot vout=1.0, and extraction
+took 35 nA of margin from the W = 40 um, L = 4 um mirror at ss_hot vout=1.0
+in the run of section 2. W = 40 um, L = 4 um is kept.
 
 4.4 Monte Carlo
 ----------------
@@ -938,9 +1062,9 @@ tt and 1.2 V had a mean of -22.9 nA and a sigma of
 5 Probes outside CI
 ===================
 
-Two probes were run once with ``signoff sim signoff/cds_cell.toml BENCH
---schematic`` on copies of the benches, to show that the benches resolve what
-they measure. They are not part of CI, and their figures are listed below.
+The probes below were each run once on a copy of the project with the bench
+changed as listed, to show that the benches resolve what they measure. They
+are not part of CI.
 
 .. list-table:: Probes of the benches
    :header-rows: 1
@@ -948,14 +1072,15 @@ they measure. They are not part of CI, and their figures are listed below.
    * - Probe
      - Change to the bench
      - Figure
+     - Run
    * - write settling resolves an unsettled write
      - ``settle`` with a 10 ns write in place of 200 ns, at tt
-     - ``error_pct`` -3.95 % and -3.94 % from an empty memory, -2.30 % from
-       40 uA, against at most 0.005 % with the 200 ns write
+     - ``error_pct`` -35.8 % and -38.1 % from an empty memory, -5.01 % and -5.02 % from 40 uA, against -0.0001 % to 0.0002 % with the 200 ns write
+     - ``signoff sim signoff/cds_cell.toml settle --schematic --corner tt`` at ``62d6f73``
    * - the time step resolves the pixel node dip
      - ``write`` with a 0.05 ns maximum step, at tt and ff_hot
-     - ``vin_min_empty_v`` 0.486 V at tt and 0.417 V at ff_hot, against
-       0.486 V and 0.418 V with the bench's own step
+     - ``vin_min_empty_v`` 0.3248 V at tt and 0.2755 V at ff_hot, against 0.3249 V and 0.2757 V with the bench's own step
+     - ``signoff sim signoff/cds_cell.toml write --schematic --corner tt,ff_hot`` at ``62d6f73``
 
 6 Rows not measured
 ===================
@@ -975,10 +1100,13 @@ The rows below have no figure in the run. Each is listed in signoff/pending.
 
 Revision 2 splits the cell into ``cds_pixel``, which is repeated in every
 pixel, and ``cds_column``, one block at the foot of each column. Both are
-signed off for DRC, LVS and extraction only, in the same run as revision 1's
-``cds_cell``, whose extracted netlist gives the reference capacitances. Every
-figure below comes from ``signoff run signoff/cds_cell.toml`` at ``9450137`` (signoff 1.6c, verdict
+signed off for DRC, LVS and extraction in the same run as revision 1's
+``cds_cell``, whose extracted netlist gives the reference capacitances. The rows of the specification run on the pair outside CI, and
+section 7.4 gives them. Every figure in sections 7.1 to 7.3 comes from ``signoff run signoff/cds_cell.toml`` at ``7bebb48`` (signoff 1.6c, verdict
 OPEN).
+
+7.1 Areas
+---------
 
 The areas are the bounding boxes that LVS reports. The column block's area is
 printed and not judged, and its share per pixel is its area divided by the
@@ -992,47 +1120,50 @@ rows of the column.
      - Run
    * - ``cds_pixel``
      - 1502.6 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
+     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
    * - ``cds_column``
      - 2545.0 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
+     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
    * - ``cds_column`` per pixel, 16 rows
      - 159.1 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
+     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
    * - ``cds_pixel`` with that share, 16 rows
      - 1661.6 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
+     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
    * - ``cds_column`` per pixel, 256 rows
      - 9.9 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
+     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
    * - ``cds_pixel`` with that share, 256 rows
      - 1512.5 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
+     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
 
 This first pass of the pixel aims at 1,000 um2 or less, which
 ``cds_pixel`` misses
-(missed, pending). Its width is held at 44.9 um or
-more by the column block, which takes the pixel's width and whose
-difference mirror (W = 40 um, L = 4 um per side, 4 fingers each with end
-dummies, in its own ring) is one row of that length. Its height is the
-lower switch row, the 17 buses with the heights of local tracks beside them, and
-the storage tier, where the memories and cascodes (15 um) stand beside the
-storage arrays with their sample switches under them (16.9 um). The primitives keep their own
-metal 2 buses, so the pixel's buses run beside them and not over them.
-Compaction towards the 400 um2 row is a later step, and it needs a narrower
-mirror arrangement in the column block as well.
+(missed, pending). Its width is held by the column block,
+which takes the pixel's width and whose difference mirror is one row of four
+fingers a side, each with its end dummies, in its own ring. Its height is the
+lower switch row, the band of 17 buses with the heights of local
+tracks beside them, and the storage tier, where the memories and cascodes
+stand beside the storage arrays with their sample switches under them. The
+primitives keep their own metal 2 buses, so the pixel's buses run beside them
+and not over them. Compaction towards the 400 um2 row is a later step, and it
+needs a narrower mirror arrangement in the column block as well.
+
+7.2 Capacitances
+----------------
 
 The capacitances are wiring capacitances of Magic's extracted netlists. Each
-memory's drain-to-gate coupling is held at or below revision 1's, because the
-droop row fails at about 1.5 times that coupling. The pixel node keeps at
-least the wiring capacitance of revision 1's ``in``, and its own figure adds
-the gate capacitance of the drawn node capacitor (a pfet with its gate on
-``in``, counted as Cox W L at the oxide thickness of the kit's pfet_01v8
-models, 4.23 nm). That value holds while the capacitor's channel is
-inverted, so while ``in`` stays more than a threshold below ``vdd``, which
-covers the low end of the node where ``vin_min_empty`` is judged. Near
-``vin_max`` it gives less. A figure outside its bound is listed in
-signoff/pending.
+memory's drain-to-gate coupling is held at or below revision 1's in the same
+run, because the droop row fails at about 1.5 times that coupling. The pixel
+node keeps at least the wiring capacitance of revision 1's ``in``. Its own
+figure adds the drawn node capacitor (a pfet with its gate on ``in`` and the
+rest on ``vdd``) at its small-signal capacitance at the node's low end, the
+least over the five corners. Each corner is simulated at its own ``vin_min``
+figure after extraction, taken from revision 1's ``write`` bench in the same
+run, because the node's low end is where the charge shared with an empty
+storage node dips it, and the capacitor's channel is weaker there than in
+strong inversion. Revision 2's own ``vin_min`` replaces it once its rows are
+run. A figure outside its bound is listed in signoff/pending.
 
 .. list-table:: Capacitances against revision 1
    :header-rows: 1
@@ -1046,20 +1177,406 @@ signoff/pending.
    * - memory 1, ``casc1`` to ``gate1``
      - 1.009 fF
      - 1.219 fF
-     - at most 1.22 fF
+     - at most 1.219 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
+     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
    * - memory 2, ``casc2`` to ``gate2``
      - 1.001 fF
      - 1.066 fF
-     - at most 1.07 fF
+     - at most 1.066 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
+     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
    * - pixel node, ``in``
-     - 25.43 fF
-       (15.63 fF wiring,
-       9.796 fF capacitor)
+     - 25.84 fF
+       (15.69 fF wiring,
+       10.14 fF capacitor at ss_cold, ``in`` = 0.689 V)
      - 24.24 fF
      - at least 24.24 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``9450137``
+     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+
+The node capacitor's figure comes from ``signoff sim signoff/cds_cell.toml node --at vin=0.616,0.649,0.651,0.658,0.689, biases from the vin_min figures of build/signoff/cds_cell at commit 7bebb48``. The
+table below gives it at each corner, with the hand value Cox W L at the oxide
+thickness of the kit's pfet_01v8 models (4.23 nm), which
+holds in strong inversion only.
+
+.. list-table:: Node capacitor at each corner's low end
+   :header-rows: 1
+
+   * - Corner
+     - ``in``
+     - Simulated
+     - Cox W L
+     - Ratio
+   * - tt
+     - 0.651 V
+     - 11.23 fF
+     - 13.71 fF
+     - 0.819
+   * - ss_cold
+     - 0.689 V
+     - 10.14 fF
+     - 13.71 fF
+     - 0.740
+   * - ss_hot
+     - 0.658 V
+     - 11.35 fF
+     - 13.71 fF
+     - 0.828
+   * - ff_cold
+     - 0.649 V
+     - 11.06 fF
+     - 13.71 fF
+     - 0.806
+   * - ff_hot
+     - 0.616 V
+     - 11.76 fF
+     - 13.71 fF
+     - 0.857
+
+7.3 Moving lines into the storage gates
+---------------------------------------
+
+Every line that moves between a sample and its read couples charge into the
+storage gate, and that charge moves the stored current. The row controls swing
+between 0 V and ``vdd``, and their levels at the end of each sample and at
+the start of its read are read from the timing include of the benches. A
+control and its complement cancel only where they couple alike. The net
+charge of the controls' swings on each gate is judged against at most
+0.1 fC. ``col1`` and
+``out`` move with the column, not with the timing include, so their
+capacitances are printed and not counted in the charge.
+
+.. list-table:: Net charge of the controls on each storage gate
+   :header-rows: 1
+
+   * - Figure
+     - Revision 2
+     - Revision 1
+     - Bound
+     - Verdict
+     - Run
+   * - controls into ``gate1``, net charge
+     - 0 fC
+     - -0.01093 fC
+     - magnitude at most 0.1 fC
+     - pass
+     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+   * - controls into ``gate2``, net charge
+     - 0 fC
+     - -0.001476 fC
+     - magnitude at most 0.1 fC
+     - pass
+     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+
+The table below gives each moving line's capacitance into each gate and,
+for a control, its swing from the sample to the read. A dash stands for a net
+that the cell does not have.
+
+.. list-table:: Moving lines into the storage gates
+   :header-rows: 1
+
+   * - Gate
+     - Line
+     - Revision 2
+     - Revision 1
+     - Swing
+   * - ``gate1``
+     - ``w1``
+     - 0 aF
+     - 38.8 aF
+     - -1.8 V
+   * - ``gate1``
+     - ``w1_b``
+     - 0 aF
+     - 32.8 aF
+     - +1.8 V
+   * - ``gate1``
+     - ``s1``
+     - 93 aF
+     - 181 aF
+     - +0 V
+   * - ``gate1``
+     - ``s1_b``
+     - 67 aF
+     - 126 aF
+     - +0 V
+   * - ``gate1``
+     - ``w2``
+     - 0 aF
+     - 30.3 aF
+     - +0 V
+   * - ``gate1``
+     - ``w2_b``
+     - 0 aF
+     - 32 aF
+     - +0 V
+   * - ``gate1``
+     - ``s2``
+     - 0 aF
+     - 30.5 aF
+     - +0 V
+   * - ``gate1``
+     - ``s2_b``
+     - 0 aF
+     - 30.5 aF
+     - +0 V
+   * - ``gate1``
+     - ``park``
+     - 0 aF
+     - 30.6 aF
+     - +1.8 V
+   * - ``gate1``
+     - ``park_b``
+     - 0 aF
+     - 30.6 aF
+     - -1.8 V
+   * - ``gate1``
+     - ``r1``
+     - 0 aF
+     - 30.7 aF
+     - +1.8 V
+   * - ``gate1``
+     - ``r1_b``
+     - 0 aF
+     - 30.4 aF
+     - -1.8 V
+   * - ``gate1``
+     - ``r2``
+     - 0 aF
+     - 30.7 aF
+     - +1.8 V
+   * - ``gate1``
+     - ``r2_b``
+     - 0 aF
+     - 31.1 aF
+     - -1.8 V
+   * - ``gate1``
+     - ``col1``
+     - 38.4 aF
+     - -
+     - 
+   * - ``gate1``
+     - ``out``
+     - 0 aF
+     - 0 aF
+     - 
+   * - ``gate2``
+     - ``w1``
+     - 0 aF
+     - 31.1 aF
+     - +0 V
+   * - ``gate2``
+     - ``w1_b``
+     - 0 aF
+     - 25.8 aF
+     - +0 V
+   * - ``gate2``
+     - ``s1``
+     - 0 aF
+     - 25.5 aF
+     - +0 V
+   * - ``gate2``
+     - ``s1_b``
+     - 0 aF
+     - 25.4 aF
+     - +0 V
+   * - ``gate2``
+     - ``w2``
+     - 0 aF
+     - 25.8 aF
+     - -1.8 V
+   * - ``gate2``
+     - ``w2_b``
+     - 0 aF
+     - 25.6 aF
+     - +1.8 V
+   * - ``gate2``
+     - ``s2``
+     - 93.4 aF
+     - 166 aF
+     - +0 V
+   * - ``gate2``
+     - ``s2_b``
+     - 68.3 aF
+     - 115 aF
+     - +0 V
+   * - ``gate2``
+     - ``park``
+     - 0 aF
+     - 25.7 aF
+     - +1.8 V
+   * - ``gate2``
+     - ``park_b``
+     - 0 aF
+     - 25.8 aF
+     - -1.8 V
+   * - ``gate2``
+     - ``r1``
+     - 0 aF
+     - 25.4 aF
+     - +1.8 V
+   * - ``gate2``
+     - ``r1_b``
+     - 0 aF
+     - 25.6 aF
+     - -1.8 V
+   * - ``gate2``
+     - ``r2``
+     - 0 aF
+     - 25.9 aF
+     - +1.8 V
+   * - ``gate2``
+     - ``r2_b``
+     - 0 aF
+     - 26.3 aF
+     - -1.8 V
+   * - ``gate2``
+     - ``col1``
+     - 0 aF
+     - -
+     - 
+   * - ``gate2``
+     - ``out``
+     - 37.3 aF
+     - 0 aF
+     - 
+
+7.4 Rows on the pixel and its column block
+------------------------------------------
+
+Revision 2's rows run on ``cds_pair``, the pixel placed on its column block
+and signed off as revision 2's ``cds_cell``, after extraction at the five
+locked corners, with revision 1's benches. The column lines carry the
+capacitance that 15 idle pixels put on them, from the extracted pixel. The
+table below gives each row's worst figure and margin beside revision 1's.
+Revision 2's figures come from ``signoff run signoff/revision2.toml`` at ``ffd29dd`` (signoff 1.6c,
+verdict FAIL),
+and revision 1's from ``signoff run signoff/cds_cell.toml`` at ``7bebb48``.
+A row that the run left unmeasured gives its state in the last column. The
+area row there reads the pair's bounding box, one pixel with a whole column
+block, and section 7.1 gives the pixel alone and the column's share per pixel.
+
+.. list-table:: Rows of both revisions after extraction
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Revision 1, worst
+     - Margin
+     - Revision 2, worst
+     - Margin
+     - Revision 2
+   * - ``supply_current``
+     - at most 45 uA
+     - 43.16 uA at ss_hot
+     - 1.839 uA
+     - 43.15 uA at ss_hot
+     - 1.846 uA
+     - met
+   * - ``write_settle``
+     - at least -1, at most 1 %
+     - -0.004303 % at ss_hot previous_ua=40
+     - 0.9957 %
+     - -0.003351 % at ss_hot previous_ua=0
+     - 0.9966 %
+     - met
+   * - ``residual``
+     - at least -200, at most 200 nA
+     - -160.2 nA at ss_hot vout=1.0
+     - 39.83 nA
+     - -162.1 nA at ss_hot vout=1.0
+     - 37.95 nA
+     - met
+   * - ``residual_mc``
+     - at least -1000, at most 1000 nA
+     - 308.8 nA at tt, 3sigma of 40 samples
+     - 691.2 nA
+     - -320.7 nA at tt, 3sigma of 40 samples
+     - 679.3 nA
+     - met
+   * - ``step``
+     - at least -5, at most 5 %
+     - -0.9076 % at ss_hot step_ua=1 vout=1.0
+     - 4.092 %
+     - -0.697 % at ss_hot step_ua=1 vout=1.0
+     - 4.303 %
+     - met
+   * - ``droop``
+     - at least -0.5, at most 0.5 %
+     - -0.3578 % at ss_cold vout=1.0
+     - 0.1422 %
+     - -0.3139 % at ss_cold vout=1.0
+     - 0.1861 %
+     - met
+   * - ``pattern``
+     - at least 0, at most 0
+     - not measured
+     - 
+     - not measured
+     - 
+     - there is no [[bench]] named pattern yet
+   * - ``area`` (stretch)
+     - at most 400 um2
+     - 6846 um2 at the bounding box of cds_cell
+     - -6446 um2
+     - 4050 um2 at the bounding box of cds_cell
+     - -3650 um2
+     - missed (stretch)
+   * - ``read_settle``
+     - at most 700 ns
+     - 231 ns at ss_hot
+     - 469 ns
+     - 233 ns at ss_hot
+     - 467 ns
+     - met
+   * - ``drain_shift``
+     - at least -20, at most 20 mV
+     - 2.242 mV at ff_hot
+     - 17.76 mV
+     - 2.43 mV at ff_hot
+     - 17.57 mV
+     - met
+   * - ``vin_min``
+     - at least 0.3 V
+     - 0.6165 V at ff_hot
+     - 0.3165 V
+     - 0.6144 V at ff_hot
+     - 0.3144 V
+     - met
+   * - ``vin_max``
+     - at most 1.6 V
+     - 1.324 V at ss_hot
+     - 0.2762 V
+     - 1.278 V at ss_cold
+     - 0.3219 V
+     - met
+   * - ``vin_min_empty``
+     - at least 0.3 V
+     - 0.3138 V at ff_hot
+     - 0.0138 V
+     - 0.3195 V at ff_hot
+     - 0.01948 V
+     - met
+   * - ``loop``
+     - at least 45 deg
+     - 53 deg at ff_cold
+     - 8.002 deg
+     - 53.67 deg at ff_cold
+     - 8.671 deg
+     - met
+   * - ``idle_vdd``
+     - at most 0.1 uA
+     - 0.02016 uA at ff_hot
+     - 0.07984 uA
+     - 0.02014 uA at ff_hot
+     - 0.07986 uA
+     - met
+   * - ``idle_vpb``
+     - at least -0.1, at most 0.1 uA
+     - -0.01125 uA at ff_hot
+     - 0.08875 uA
+     - -0.01125 uA at ff_hot
+     - 0.08875 uA
+     - met
+

@@ -189,6 +189,9 @@ table below gives each row's worst figure and margin beside revision 1's.
 Revision 2's figures come from {{ ran2 }} (signoff {{ pair.run.version }},
 verdict {{ pair.run.verdict }}{% if pair.run.not_run %}, not run: {{ pair.run.not_run | join(", ") }}{% endif %}),
 and revision 1's from {{ "``" ~ run.command ~ "`` at ``" ~ run.commit ~ "``" }}.
+A row that the run left unmeasured gives its state in the last column. The
+area row there reads the pair's bounding box, one pixel with a whole column
+block, and section 7.1 gives the pixel alone and the column's share per pixel.
 
 .. list-table:: Rows of both revisions after extraction
    :header-rows: 1
@@ -199,7 +202,7 @@ and revision 1's from {{ "``" ~ run.command ~ "`` at ``" ~ run.commit ~ "``" }}.
      - Margin
      - Revision 2, worst
      - Margin
-     - Revision 2's status
+     - Revision 2
 {%- for row in rows %}
 {%- set other = pair.rows.get(row.name) %}
 {%- set mine = row.summaries.get("layout") %}
@@ -210,7 +213,7 @@ and revision 1's from {{ "``" ~ run.command ~ "`` at ``" ~ run.commit ~ "``" }}.
      - {% if mine %}{{ "%.4g" % mine.margin }} {{ row.unit }}{% endif %}
      - {% if theirs %}{{ "%.4g" % theirs.value }} {{ row.unit }} at {{ theirs.point }}{% else %}not measured{% endif %}
      - {% if theirs %}{{ "%.4g" % theirs.margin }} {{ row.unit }}{% endif %}
-     - {{ other.status if other else "not in the configuration" }}
+     - {% if not other %}not in the configuration{% elif theirs and row.stretch %}{{ "met" if theirs.margin >= 0 else "missed" }} (stretch){% elif theirs %}{{ "met" if theirs.margin >= 0 else "missed" }}{% else %}{{ other.status }}{% endif %}
 {%- endfor %}
 {%- else %}
 
