@@ -19,10 +19,24 @@ schematic come from one parameter set through separate code. No kit macro or
 device PCell is used. Devices are ``sky130_fd_pr__nfet_01v8`` and
 ``sky130_fd_pr__pfet_01v8``.
 
-Every primitive is drawn inside its own guard ring, which is the only tap of
-its bulk, so a cell placed alone is tapped and a missing ring shows in LVS.
-Ports are labelled on metal 2 buses that cross the whole cell, and the ring
-is the supply port on metal 1.
+Every primitive is drawn inside its own guard ring by default, and the ring
+is then the only tap of its bulk, so a cell placed alone is tapped and a
+missing ring shows in LVS. Ports are labelled on metal 2 buses that cross
+the whole cell, and the ring is the supply port on metal 1.
+
+``mirror_ncas``, ``switch_dummy`` and ``storage_array`` take a ``ring``
+parameter. ``ring = own``, the default, draws the ring as above, and
+``ring = none`` leaves it out, so that the taps of the block that places the
+cell serve its devices. That block must place its taps so that every
+diffusion of the bare cell lies within 15 um of a tap of its type (LU.2 and
+LU.3). A bare cell has no tap of its own, so it cannot pass DRC or LVS
+alone, and it is signed off only inside the block that places it. The 17
+sweep variants of these three primitives were redrawn with ``ring = none``
+and signed off alone for DRC and LVS on a copy of the project at commit
+62d6f73 (``signoff run`` with ``--only drc,lvs``), and every one failed.
+Each broke LU.2 or LU.3, and LVS found each body on a net of its own, or no
+drawn shape for the supply port where the ring had been its only shape.
+Every sweep variant in this datasheet keeps its own ring.
 
 Parameters are checked before anything is drawn or written. Lengths are in
 um on the 5 nm grid. A value below the kit's minimum, off the grid or
@@ -30,23 +44,53 @@ outside the generator's range stops the build with an error that names the
 cell, the parameter and the allowed range, and no file is written.
 
 Every figure in this datasheet comes from one run of ``signoff run signoff/primlib.toml``
-at commit 9bddb04 (signoff 1.6c, verdict
+at commit 63567b2 (signoff 1.6c, verdict
 OPEN), which signs off every sweep variant for DRC, LVS and
 extraction and runs each characterisation bench on the extracted
-netlist at the five corners below. Mismatch figures are taken at tt over 40
+netlist at the corners below. Mismatch figures are taken at tt over 40
 fixed-seed samples.
 
-The corners of every row are listed in the table below.
+The corners of the run are listed in the table below.
 
-=========  =======  ======  ========  ==========  =========
-Corner     Process  Supply  Temp      Resistors   Capacitors
-=========  =======  ======  ========  ==========  =========
-tt         tt       1.8 V   27 C      typical     typical
-ss_cold    ss       1.8 V   -20 C     high        high
-ss_hot     ss       1.8 V   85 C      high        high
-ff_cold    ff       1.8 V   -20 C     low         low
-ff_hot     ff       1.8 V   85 C      low         low
-=========  =======  ======  ========  ==========  =========
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors
+     - Capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+     - typical
+   * - ss_cold
+     - ss
+     - 1.8 V
+     - -20 C
+     - high
+     - high
+   * - ss_hot
+     - ss
+     - 1.8 V
+     - 85 C
+     - high
+     - high
+   * - ff_cold
+     - ff
+     - 1.8 V
+     - -20 C
+     - low
+     - low
+   * - ff_hot
+     - ff
+     - 1.8 V
+     - 85 C
+     - low
+     - low
 
 Each figure's limit is the value this datasheet guarantees. It was set from
 the hand calculation of its section before the corner runs and is never
@@ -152,7 +196,8 @@ Pin                      Function
 ------------------
 
 The variants below were signed off in the run of section 1. Width and height
-are those of the drawn cell, ring included.
+are those of the layout the run flattened and extracted, ring included, and
+the area is the one the run reports.
 
 .. list-table::
    :header-rows: 1
@@ -166,42 +211,42 @@ are those of the drawn cell, ring included.
      - Extraction
    * - ``mirror_ncas_min``
      - w_mem = 0.42, l_mem = 0.15, w_cas = 0.42, l_cas = 0.15, fingers = 1, dummies = 0, gates = common
-     - 4.87 x 9.80
+     - 5.12 x 10.05
      - 51.5
      - pass
      - pass
      - pass
    * - ``mirror_ncas_common``
      - w_mem = 3, l_mem = 4, w_cas = 4, l_cas = 0.5, fingers = 2, dummies = 1, gates = common
-     - 28.50 x 12.46
+     - 28.75 x 12.71
      - 365.4
      - pass
      - pass
      - pass
    * - ``mirror_ncas_odd``
      - w_mem = 1.26, l_mem = 0.15, w_cas = 1.26, l_cas = 0.15, fingers = 3, dummies = 2, gates = split
-     - 8.02 x 10.26
+     - 8.27 x 10.51
      - 86.9
      - pass
      - pass
      - pass
    * - ``mirror_ncas_four``
      - w_mem = 8, l_mem = 2, w_cas = 8, l_cas = 1, fingers = 4, dummies = 1, gates = common
-     - 25.62 x 12.96
+     - 25.87 x 13.21
      - 341.7
      - pass
      - pass
      - pass
    * - ``mirror_ncas_tall``
      - w_mem = 10, l_mem = 20, w_cas = 10, l_cas = 4, fingers = 1, dummies = 2, gates = split
-     - 124.90 x 29.42
+     - 125.15 x 29.67
      - 3713.2
      - pass
      - pass
      - pass
    * - ``mirror_ncas_large``
      - w_mem = 40, l_mem = 20, w_cas = 40, l_cas = 4, fingers = 8, dummies = 2, gates = split
-     - 408.82 x 19.42
+     - 409.07 x 19.67
      - 8046.4
      - pass
      - pass
@@ -328,7 +373,7 @@ on the run of section 1.
 ----------
 
 The pair holds two devices of one type, side a and side b, interdigitated
-in one finger row with a common source. A drain always lies between two
+in a finger row with a common source. A drain always lies between two
 fingers of one side, and sources and drains alternate. ABBA is mirror
 symmetric, so common-centroid, for every even finger count: in two-finger
 units (AABBBBAA) when the count is a multiple of four, which ends on the
@@ -341,6 +386,20 @@ the body and share the row's end diffusions.
 An NMOS pair sits in a p+ ring and a PMOS pair in an n-well ring. With
 ``gates = common`` both sides share one gate, as in a mirror; with
 ``gates = split`` each side has its own.
+
+With ``rows`` = 2 or 4 the fingers are folded into a stack of rows, and
+``w`` stays the total width of a side, so the gate area of a side is W x L
+at every row count. Each row holds an equal share of both sides' fingers,
+laid out as above with its own end dummies, and every second row exchanges
+side a and side b (ABBA over BAAB), which puts the centroids of both sides
+at the middle of the stack in x and in y. A finger count that does not
+divide into the rows is refused. The rows go in pairs that share the gate
+and body buses between them, and each row keeps its diffusion buses on its
+outer side. Metal 1 straps join the copies of each bus. They run over the
+middle of gate fingers where the finger pitch is at least 0.8 um, and
+beside the rows otherwise. The ring joins the body buses. A stack that is
+more than 28 um across inside its ring in both directions is refused, so
+that every device stays within 15 um of a tap.
 
 3.2 Parameters
 --------------
@@ -373,9 +432,9 @@ upper end of the range gives.
      - parameter l = 20.005 is outside the generator's range; allowed: 0.15 um to 20 um on the 5 nm grid
    * - ``fingers``
      - -
-     - whole numbers 1 to 8
-     - 9
-     - parameter fingers = 9 is outside the generator's range; allowed: whole numbers 1 to 8
+     - whole numbers 1 to 16
+     - 17
+     - parameter fingers = 17 is outside the generator's range; allowed: whole numbers 1 to 16
    * - ``pattern``
      - -
      - one of ABBA, ABAB
@@ -391,6 +450,11 @@ upper end of the range gives.
      - one of common, split
      - other
      - parameter gates = 'other' is not a known setting; allowed: one of common, split
+   * - ``rows``
+     - -
+     - one of 1, 2, 4 (default 1)
+     - other
+     - parameter rows = 'other' is not a known setting; allowed: one of 1, 2, 4 (default 1)
 
 3.3 Pins
 --------
@@ -411,7 +475,8 @@ Pin                          Function
 ------------------
 
 The variants below were signed off in the run of section 1. Width and height
-are those of the drawn cell, ring included.
+are those of the layout the run flattened and extracted, ring included, and
+the area is the one the run reports.
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +490,7 @@ are those of the drawn cell, ring included.
      - Extraction
    * - ``pair_inter_min``
      - type = n, w = 0.42, l = 0.15, fingers = 1, pattern = ABBA, dummies = 0, gates = common
-     - 2.70 x 5.08
+     - 2.95 x 5.33
      - 15.7
      - pass
      - pass
@@ -439,7 +504,7 @@ are those of the drawn cell, ring included.
      - pass
    * - ``pair_inter_n_split``
      - type = n, w = 40, l = 4, fingers = 4, pattern = ABBA, dummies = 1, gates = split
-     - 44.94 x 15.58
+     - 45.19 x 15.83
      - 715.4
      - pass
      - pass
@@ -453,7 +518,7 @@ are those of the drawn cell, ring included.
      - pass
    * - ``pair_inter_odd5``
      - type = n, w = 7.5, l = 1, fingers = 5, pattern = ABBA, dummies = 1, gates = common
-     - 17.10 x 6.62
+     - 17.35 x 6.87
      - 119.2
      - pass
      - pass
@@ -467,8 +532,36 @@ are those of the drawn cell, ring included.
      - pass
    * - ``pair_inter_large``
      - type = n, w = 80, l = 20, fingers = 8, pattern = ABBA, dummies = 2, gates = split
-     - 407.74 x 15.58
+     - 407.99 x 15.83
      - 6458.5
+     - pass
+     - pass
+     - pass
+   * - ``pair_inter_p_rows2``
+     - type = p, w = 40, l = 4, fingers = 8, pattern = ABBA, dummies = 1, gates = common, rows = 2
+     - 44.90 x 18.40
+     - 826.2
+     - pass
+     - pass
+     - pass
+   * - ``pair_inter_p_rows4``
+     - type = p, w = 40, l = 4, fingers = 8, pattern = ABBA, dummies = 1, gates = common, rows = 4
+     - 27.78 x 35.16
+     - 976.7
+     - pass
+     - pass
+     - pass
+   * - ``pair_inter_n_rows2``
+     - type = n, w = 12, l = 1, fingers = 6, pattern = ABAB, dummies = 2, gates = split, rows = 2
+     - 15.19 x 13.21
+     - 200.7
+     - pass
+     - pass
+     - pass
+   * - ``pair_inter_n_rows4``
+     - type = n, w = 16, l = 0.5, fingers = 16, pattern = ABAB, dummies = 1, gates = split, rows = 4
+     - 12.25 x 20.89
+     - 255.9
      - pass
      - pass
      - pass
@@ -486,6 +579,11 @@ current over 19, 20 and 21 uA. It is positive when side b conducts more at
 equal gate and drain voltages, which for a threshold mismatch is
 abs(Vth_a) - abs(Vth_b). Each row takes 40 fixed-seed mismatch samples at
 every corner and judges the mean minus and plus 3 sigma.
+
+The bench ``pair_p_rows4`` runs the same test on ``pair_inter_p_rows4``,
+which folds the gate area of ``pair_inter_p_cds`` into four rows: 8 fingers
+of W = 5 um a side, with 1 dummy at each end of each row. Its row has the
+same limit as ``pair_p``.
 
 Row ``pair_p_offset`` on ``pair_inter_p_cds``: input offset, side a as a 20 uA diode, drains equal. Limit: at least -2.8, at most 2.8 mV.
 Met at every point. The worst figure: 2.608842 mV (at least -2.8, at most 2.8) at ss_hot, 3sigma of 40 samples; 10 values from -2.4147 to 2.6088.
@@ -505,6 +603,25 @@ Met at every point. The worst figure: 2.608842 mV (at least -2.8, at most 2.8) a
      - -2.415 to 2.609
      - -2.381 to 2.573
      - -2.412 to 2.606
+
+Row ``pair_p_rows4_offset`` on ``pair_inter_p_rows4``: input offset of the four-row pair, side a as a 20 uA diode, drains equal. Limit: at least -2.8, at most 2.8 mV.
+Met at every point. The worst figure: 2.196774 mV (at least -2.8, at most 2.8) at ss_hot, 3sigma of 40 samples; 10 values from -2.1765 to 2.1968.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 3sigma of 40 samples
+     - -2.157 to 2.177
+     - -2.146 to 2.166
+     - -2.176 to 2.197
+     - -2.143 to 2.163
+     - -2.174 to 2.194
 
 Row ``pair_n_offset`` on ``pair_inter_n_split``: input offset, gates tied, side a as a 20 uA diode, drains equal. Limit: at least -1.6, at most 1.6 mV.
 Met at every point. The worst figure: -1.192641 mV (at least -1.6, at most 1.6) at ss_cold, 3sigma of 40 samples; 10 values from -1.1926 to 1.1273.
@@ -657,7 +774,8 @@ Pin                 Function
 ------------------
 
 The variants below were signed off in the run of section 1. Width and height
-are those of the drawn cell, ring included.
+are those of the layout the run flattened and extracted, ring included, and
+the area is the one the run reports.
 
 .. list-table::
    :header-rows: 1
@@ -671,14 +789,14 @@ are those of the drawn cell, ring included.
      - Extraction
    * - ``switch_dummy_n_min``
      - type = n, w = 0.84, l = 0.15
-     - 3.79 x 5.96
+     - 4.04 x 6.21
      - 25.1
      - pass
      - pass
      - pass
    * - ``switch_dummy_n``
      - type = n, w = 1, l = 0.15
-     - 3.79 x 6.12
+     - 4.04 x 6.37
      - 25.7
      - pass
      - pass
@@ -692,14 +810,14 @@ are those of the drawn cell, ring included.
      - pass
    * - ``switch_dummy_cmos``
      - type = cmos, w = 1, l = 0.15
-     - 8.41 x 7.48
+     - 8.54 x 7.48
      - 63.8
      - pass
      - pass
      - pass
    * - ``switch_dummy_cmos_large``
      - type = cmos, w = 10, l = 2
-     - 15.61 x 25.48
+     - 15.74 x 25.48
      - 400.9
      - pass
      - pass
@@ -1009,7 +1127,8 @@ Pin        Function
 ------------------
 
 The variants below were signed off in the run of section 1. Width and height
-are those of the drawn cell, ring included.
+are those of the layout the run flattened and extracted, ring included, and
+the area is the one the run reports.
 
 .. list-table::
    :header-rows: 1
@@ -1023,42 +1142,42 @@ are those of the drawn cell, ring included.
      - Extraction
    * - ``storage_array_min``
      - w = 0.42, l = 0.15, rows = 1, columns = 1, plate = vss
-     - 3.30 x 4.16
+     - 3.55 x 4.41
      - 15.7
      - pass
      - pass
      - pass
    * - ``storage_array_memory``
      - w = 2, l = 2, rows = 4, columns = 4, plate = vss
-     - 11.94 x 17.74
+     - 12.19 x 17.99
      - 219.3
      - pass
      - pass
      - pass
    * - ``storage_array_odd``
      - w = 1, l = 1, rows = 5, columns = 7, plate = pin
-     - 11.78 x 16.74
+     - 12.03 x 16.99
      - 204.4
      - pass
      - pass
      - pass
    * - ``storage_array_long``
      - w = 3, l = 20, rows = 1, columns = 1, plate = pin
-     - 23.10 x 6.74
+     - 23.35 x 6.99
      - 163.2
      - pass
      - pass
      - pass
    * - ``storage_array_edge``
      - w = 5, l = 4, rows = 3, columns = 16, plate = vss
-     - 71.30 x 22.74
+     - 71.55 x 22.99
      - 1644.9
      - pass
      - pass
      - pass
    * - ``storage_array_large``
      - w = 10, l = 0.5, rows = 8, columns = 16, plate = pin
-     - 15.30 x 97.74
+     - 15.55 x 97.99
      - 1523.7
      - pass
      - pass
@@ -1231,7 +1350,8 @@ Pin                 Function
 ------------------
 
 The variants below were signed off in the run of section 1. Width and height
-are those of the drawn cell, ring included.
+are those of the layout the run flattened and extracted, ring included, and
+the area is the one the run reports.
 
 .. list-table::
    :header-rows: 1
@@ -1252,14 +1372,14 @@ are those of the drawn cell, ring included.
      - pass
    * - ``guard_ring_p``
      - ring = ptap, inner_w = 30, inner_h = 12, width = 0.41
-     - 30.82 x 12.82
+     - 31.07 x 13.07
      - 406.1
      - pass
      - pass
      - pass
    * - ``guard_ring_p_long``
      - ring = ptap, inner_w = 200, inner_h = 5, width = 0.29
-     - 200.58 x 5.58
+     - 200.83 x 5.83
      - 1170.8
      - pass
      - pass
@@ -1273,7 +1393,7 @@ are those of the drawn cell, ring included.
      - pass
    * - ``guard_ring_p_large``
      - ring = ptap, inner_w = 28, inner_h = 200, width = 2
-     - 32.00 x 204.00
+     - 32.25 x 204.25
      - 6587.1
      - pass
      - pass
