@@ -47,8 +47,8 @@ Every figure in this datasheet comes from one run of ``signoff run signoff/priml
 at commit 63567b2 (signoff 1.6c, verdict
 OPEN), which signs off every sweep variant for DRC, LVS and
 extraction and runs each characterisation bench on the extracted
-netlist at the corners below. Mismatch figures are taken at tt over 40
-fixed-seed samples.
+netlist at the corners below. Each mismatch row draws its fixed-seed samples
+at every corner it lists, and its section gives the count.
 
 The corners of the run are listed in the table below.
 
