@@ -96,7 +96,7 @@ variant is checked only inside the block that places it. A guard ring is signed 
 minimum device whose bulk only the ring taps, so LVS shows that the ring
 works as a tap. Their parameters, ranges, pins, sweep variants and measured
 figures are in the primitives' datasheet, doc/primitives.rst, written by
-`make datasheet` from a sweep run. The 29 sweep variants are listed in
+`make datasheet` from a sweep run. The 33 sweep variants are listed in
 `cells/primlib.toml`.
 
 | Primitive | Parameters | Instance for the CDS cell |
@@ -104,7 +104,7 @@ figures are in the primitives' datasheet, doc/primitives.rst, written by
 | `mirror_ncas` | `w_mem`, `l_mem`, `w_cas`, `l_cas`, `fingers`, `dummies`, `gates` (`common` or `split`) | `mirror_ncas_cds`: memories W = 3 um, L = 4 um, cascodes W = 4 um, L = 0.5 um, 2 fingers, 1 dummy each end, split gates |
 | `switch_dummy` | `type` (`n`, `p` or `cmos`), `w`, `l` | `switch_dummy_cds`: cmos, W = 1 um, L = 0.15 um |
 | `guard_ring` | `ring` (`ptap` or `ntap`), `inner_w`, `inner_h`, `width` | none, because every instance carries its own ring. `guard_ring_cds_n` and `guard_ring_cds_p` are sign-off samples at the sizes of the area estimate |
-| `pair_inter` | `type` (`n` or `p`), `w`, `l`, `fingers`, `pattern` (`ABBA` or `ABAB`), `dummies`, `gates` | `pair_inter_cds`: the PMOS difference mirror, W = 40 um, L = 4 um per side in 4 fingers, ABBA, common gate |
+| `pair_inter` | `type` (`n` or `p`), `w`, `l`, `fingers`, `pattern` (`ABBA` or `ABAB`), `dummies`, `gates`, `rows` (1, 2 or 4, alternate rows with the sides swapped) | `pair_inter_cds`: the PMOS difference mirror, W = 40 um, L = 4 um per side in 4 fingers, ABBA, common gate |
 | `storage_array` | `w`, `l`, `rows`, `columns`, `plate` (`vss` or `pin`) | `storage_array_cds`: 4 x 4 units of W = 2 um, L = 2 um on each memory gate; `storage_array_comp`: 2 x 6 units of W = 10 um, L = 4 um on the mirror input |
 
 The CDS cell (`cds_cell`) is built from these instances. Its schematic is
