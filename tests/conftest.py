@@ -33,9 +33,9 @@ def listing():
         return tomllib.load(handle)
 
 
-def entry_of(kind):
-    """A copy of the list's one block of this kind."""
-    found = [entry for entry in listing()["block"] if entry["block"] == kind]
+def entry_of(name):
+    """A copy of the list's block of this name."""
+    found = [entry for entry in listing()["block"] if entry["name"] == name]
     assert len(found) == 1
     return copy.deepcopy(found[0])
 

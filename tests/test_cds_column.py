@@ -2,13 +2,14 @@
 # test_cds_column.py    column block: ports, roles, width and lines
 # ----------------------------------------------------------------------------
 
+import copy
 import math
 import re
 from collections import Counter
 from pathlib import Path
 
 import pytest
-from conftest import ROOT, entry_of, known, parts_of
+from conftest import ROOT, known, listing, parts_of
 from shapes import covered, gates, subcircuits
 
 from primlib import build
@@ -22,8 +23,11 @@ MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 M3_SPACE = 300
 
 
-def block_entry():
-    return entry_of("cds_column")
+def block_entry(name="cds_column"):
+    """A copy of the list's column block of this name; the list holds one for each pitch."""
+    found = [entry for entry in listing()["block"] if entry["name"] == name]
+    assert len(found) == 1
+    return copy.deepcopy(found[0])
 
 
 def draw(entry):
@@ -238,8 +242,8 @@ def test_least_width_is_the_widest_tier_on_either_side(block, monkeypatch):
     mirror = layouts["xmirror"].bbox()
     assert cds_column.tier_edge(["xmirror"], layouts) == 0
     assert info["least_width"] == mirror[2] - mirror[0]
-    monkeypatch.setattr(cds_column, "LOWER", [["xcomp"]])
-    monkeypatch.setattr(cds_column, "UPPER", [["xconnect", "xdevices", "xhold", "xdeliver"], ["xmirror"]])
+    flipped = [([["xcomp"]], [["xconnect", "xdevices", "xhold", "xdeliver"], ["xmirror"]])]
+    monkeypatch.setattr(cds_column, "ARRANGEMENTS", [flipped])
     assert cds_column.least_width(layouts) == info["least_width"]
 
 

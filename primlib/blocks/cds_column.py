@@ -93,10 +93,25 @@ INSTANCES = {
     "xcomp":    ("compensation", ["col1", "vss"]),
 }
 
-# Tiers of each side of the one channel, nearest first. The upper tiers
-# are flipped to face it, and the far tier's stubs cross the near one.
-LOWER = [["xmirror"]]
-UPPER = [["xconnect", "xdevices", "xhold", "xdeliver"], ["xcomp"]]
+# Arrangements in order of preference, the first whose tiers fit the width
+# being drawn. Each is a list of channels from the bottom up, with the tiers
+# below and above each channel, nearest first. Every instance faces its
+# channel, and a far tier's stubs cross the near ones.
+WIDE = [
+    ([["xmirror"]], [["xconnect", "xdevices", "xhold", "xdeliver"], ["xcomp"]]),
+]
+
+# At a narrow pitch the switches and own devices are split into tiers. A
+# channel 20 um wide has room for about 30 stubs at the stub pitch, fewer
+# than the block's 32 pins and two lines, so a second channel serves the
+# hold switch, the own devices and the compensation. The nets that both
+# channels carry run between them on metal 3 risers.
+NARROW = [
+    ([["xmirror"]], [["xconnect", "xdeliver"]]),
+    ([["xdevices"], ["xhold"]], [["xcomp"]]),
+]
+
+ARRANGEMENTS = [WIDE, NARROW]
 
 
 # col1, out and the read pair belong to one column, so their tracks stop
@@ -162,9 +177,24 @@ def _wells_to_sides(out, tier, width):
                     out.add("nwell", edge, r[1], width, r[3])
 
 
+def tiers(plan):
+    """Every tier of an arrangement, channel by channel, lower tiers first."""
+    return [tier for lower, upper in plan for tier in lower + upper]
+
+
+def widest(plan, layouts):
+    """Widest tier of an arrangement in nm, with its side margins."""
+    return max(place_row(tier, layouts)[1] + 2 * tier_edge(tier, layouts) for tier in tiers(plan))
+
+
 def least_width(layouts):
-    """Narrowest block in nm: its widest tier with the side margins."""
-    return max(place_row(tier, layouts)[1] + 2 * tier_edge(tier, layouts) for tier in LOWER + UPPER)
+    """Narrowest block in nm: the widest tier of the narrowest arrangement."""
+    return min(widest(plan, layouts) for plan in ARRANGEMENTS)
+
+
+def arrangement(layouts, width):
+    """The first arrangement whose tiers all fit the width, or None."""
+    return next((plan for plan in ARRANGEMENTS if widest(plan, layouts) <= width), None)
 
 
 def _centred(tier, layouts, width):
@@ -173,6 +203,30 @@ def _centred(tier, layouts, width):
     edge = tier_edge(tier, layouts)
     shift = edge + (width - 2 * edge - extent) // (2 * rules.GRID) * rules.GRID
     return {name: dx + shift for name, dx in offsets.items()}
+
+
+def faces_bottom(layout):
+    """True when every metal 2 port of an instance lies below its middle, which then faces the channel."""
+    _, y0, _, y1 = layout.bbox()
+    buses = [p for p in layout.ports if p.layer == rules.LAYER["m2"]]
+    return bool(buses) and all(p.y0 + p.y1 < y0 + y1 for p in buses)
+
+
+def _face(placed, edge, below):
+    """Move a placed instance so that its channel side lies on edge, the instance below or above it."""
+    box = placed.layout.bbox()
+    bottom = faces_bottom(placed.layout)
+    placed.flip = bottom == below
+    if below:
+        placed.dy = edge + box[1] if bottom else edge - box[3]
+    else:
+        placed.dy = edge - box[1] if bottom else edge + box[3]
+
+
+def _extent(placed):
+    """Lowest and highest y of a placed instance."""
+    _, y0, _, y1 = placed.rect(placed.layout.bbox())
+    return y0, y1
 
 
 def _line_pin(net, x):
@@ -191,54 +245,124 @@ def _check_lines(cell, pins, sizes):
                             f"at least {STUB_PITCH / 1000:g} um off {pin.low / 1000:g} um to {pin.high / 1000:g} um")
 
 
+def _riser_pin(net, low, high):
+    """A riser as a pin: free over a range in the first channel it joins, fixed at its x in the others."""
+    return Pin(net, low, high, [], "riser", ("line", None, 0))
+
+
+def _route(pins, sizes, width):
+    """Each channel routed in turn from its pins, and the x of every riser.
+
+    A net with pins in more than one channel gets a riser, which the first
+    of them places among its stubs and the others take at that x. The riser
+    keeps a stub pitch off every pin of the channels above that is too
+    narrow to make room for it. Lines and risers that cross a channel
+    without a pin of their net there are holes in every pin of that channel.
+    """
+    nets = [{pin.net for pin in found} for found in pins]
+    shared = [net for net in dict.fromkeys(pin.net for found in pins for pin in found)
+              if net not in LINES and sum(net in group for group in nets) > 1]
+    channels, risers = [], {}
+    for k, found in enumerate(pins):
+        found = list(found)
+        holes = []
+        for net in LINES:
+            x = sizes[f"{net}_x"]
+            if net in nets[k]:
+                found.append(_line_pin(net, x))
+            else:
+                holes.append(x)
+        for net in shared:
+            joined = [j for j, group in enumerate(nets) if net in group]
+            if not joined[0] <= k <= joined[-1]:
+                continue
+            if net not in risers:
+                riser = _riser_pin(net, LINE_EDGE, width - LINE_EDGE)
+                riser.avoid = [(pin.low - STUB_PITCH, pin.high + STUB_PITCH) for j in range(k + 1, joined[-1] + 1)
+                               for pin in pins[j] if pin.high - pin.low < 2 * STUB_PITCH]
+                found.append(riser)
+            elif net in nets[k]:
+                found.append(_riser_pin(net, risers[net], risers[net]))
+            else:
+                holes.append(risers[net])
+        for pin in found:
+            pin.avoid = pin.avoid + [(x - STUB_PITCH, x + STUB_PITCH) for x in holes]
+
+        spanning = [net for net in SPANNING if net in nets[k]]
+        channel = route(found, 0, width, spanning, (), "vss")
+        for stub in channel.stubs:
+            if stub.pin.owner == "riser":
+                risers.setdefault(stub.pin.net, stub.x)
+        channels.append(channel)
+    return channels, risers
+
+
 def layout(cell, sizes, parts):
     """The block; parts maps each role to its primitive module, parameters and layout."""
     layouts, nets, rows = instances(sizes, parts)
     width = sizes["width"]
     least = least_width(layouts)
-    if width < least:
+    plan = arrangement(layouts, width)
+    if plan is None:
         params.fail(cell, "width", width / 1000, "is narrower than the block's widest tier",
                     f"at least {least / 1000:g} um")
 
-    # lower tiers downwards from y = 0, the near tier's top on it
+    # tiers centred in x, each instance facing its channel with the side that holds its pins
     placed = {}
+    for tier in tiers(plan):
+        offsets = _centred(tier, layouts, width)
+        for name in tier:
+            placed[name] = Placed(name, layouts[name], offsets[name], 0, False, nets[name])
+    sides = {name: "bottom" if faces_bottom(layouts[name]) else "top" for name in placed}
+
+    # channels, with the column lines as pins at their own x
+    pins = [[pin for tier in lower + upper for name in tier for pin in pins_of(placed[name], side=sides[name])]
+            for lower, upper in plan]
+    _check_lines(cell, [pin for found in pins for pin in found], sizes)
+    channels, risers = _route(pins, sizes, width)
+
+    # first channel's lower tiers downwards from y = 0, the near tier's top on it
     edge = 0
-    for tier in LOWER:
-        offsets = _centred(tier, layouts, width)
+    for tier in plan[0][0]:
         for name in tier:
-            placed[name] = Placed(name, layouts[name], offsets[name], edge - layouts[name].bbox()[3], False,
-                                  nets[name])
-        edge = min(p.dy + p.layout.bbox()[1] for p in placed.values()) - TIER_GAP
-    for tier in UPPER:
-        offsets = _centred(tier, layouts, width)
-        for name in tier:
-            placed[name] = Placed(name, layouts[name], offsets[name], 0, True, nets[name])
+            _face(placed[name], edge, below=True)
+        edge = min(_extent(placed[name])[0] for name in tier) - TIER_GAP
 
-    # channel; the column lines are pins at their own x
-    names = [name for tier in LOWER + UPPER for name in tier]
-    pins = [pin for name in names for pin in pins_of(placed[name])]
-    _check_lines(cell, pins, sizes)
-    pins += [_line_pin(net, sizes[f"{net}_x"]) for net in LINES]
-    channel = route(pins, 0, width, SPANNING, (), "vss")
-    bottom = ROW_CLEAR
-    top = bottom + channel.heights * TRACK_PITCH - rules.M2_SPACE
-
-    # upper tiers upwards from the channel, each flipped about its own top
-    edge = top + ROW_CLEAR
-    for tier in UPPER:
-        for name in tier:
-            placed[name].dy = edge + layouts[name].bbox()[3]
-        edge = max(placed[name].dy - layouts[name].bbox()[1] for name in tier) + TIER_GAP
+    # each channel over its lower tiers, its upper tiers upwards from it
+    spans = []
+    for k, ((lower, upper), channel) in enumerate(zip(plan, channels)):
+        bottom = ROW_CLEAR
+        if k:
+            for tier in reversed(lower):
+                top = edge + max(layouts[name].bbox()[3] - layouts[name].bbox()[1] for name in tier)
+                for name in tier:
+                    _face(placed[name], top, below=True)
+                edge = top + TIER_GAP
+            bottom = edge - TIER_GAP + ROW_CLEAR
+        top = bottom + channel.heights * TRACK_PITCH - rules.M2_SPACE
+        spans.append((bottom, top))
+        edge = top + ROW_CLEAR
+        for tier in upper:
+            for name in tier:
+                _face(placed[name], edge, below=False)
+            edge = max(_extent(placed[name])[1] for name in tier) + TIER_GAP
 
     out = Layout(cell)
     for p in placed.values():
         out.place(p.layout, p.dx, p.dy, p.flip)
-    for tier in LOWER + UPPER:
+    for tier in tiers(plan):
         if tier_edge(tier, layouts) == 0:
             _wells_to_sides(out, [placed[name] for name in tier], width)
 
-    drawn = draw_channel(out, channel, bottom)
+    drawn = [draw_channel(out, channel, bottom) for channel, (bottom, _) in zip(channels, spans)]
     half = STUB // 2
+
+    # risers from track to track
+    rises = {}
+    for net, x in risers.items():
+        heights = [(tracks[net][1] + tracks[net][3]) // 2 for tracks in drawn if net in tracks]
+        rises[net] = (x - half, min(heights) - half, x + half, max(heights) + half)
+        out.add("m3", *rises[net])
 
     # column lines over the block's full height
     _, y0, _, y1 = out.bbox()
@@ -248,16 +372,19 @@ def layout(cell, sizes, parts):
         lines[net] = (x - half, y0 - IMPLANT, x + half, y1 + IMPLANT)
         out.add("m3", *lines[net])
 
-    # ports in the schematic's order, inner nets as plain labels
+    # ports in the schematic's order, each on the lowest channel with its
+    # net, and inner nets as plain labels
     for net in PORTS:
         if net in lines:
             out.port(net, "m3", *lines[net])
         else:
-            out.port(net, "m2", *drawn[net])
-    for track in channel.tracks:
-        if track.net not in PORTS:
-            out.label(track.net, "m2", *drawn[track.segment])
+            out.port(net, "m2", *next(tracks[net] for tracks in drawn if net in tracks))
+    for channel, tracks in zip(channels, drawn):
+        for track in channel.tracks:
+            if track.net not in PORTS:
+                out.label(track.net, "m2", *tracks[track.segment])
 
-    info = {"rows": rows, "channel": channel, "placed": placed, "tracks": drawn, "lines": lines,
-            "channel_y": (bottom, top), "least_width": least}
+    info = {"rows": rows, "channel": channels[0], "channels": channels, "placed": placed, "tracks": drawn[0],
+            "channel_tracks": drawn, "lines": lines, "risers": rises, "channel_y": spans[0], "channel_spans": spans,
+            "arrangement": plan, "least_width": least}
     return out, info

@@ -102,15 +102,18 @@ def bus_pin(net, rect, placed):
                ("bus", placed, (rect[1] + rect[3]) // 2))
 
 
-def ring_pin(net, inner, placed):
-    """A ring's metal 1 strip on the channel side: the unflipped top, or the flipped one's."""
-    x0, y0, x1, y1 = strips(inner, RING_WIDTH)["top"]
+def ring_pin(net, inner, placed, side="top"):
+    """A ring's metal 1 strip on the side of the layout that faces the channel, flipped or not."""
+    x0, y0, x1, y1 = strips(inner, RING_WIDTH)[side]
     return Pin(net, x0 + placed.dx + TRACK_END, x1 + placed.dx - TRACK_END, [], placed.name,
                ("ring", placed, (y0 + y1) // 2))
 
 
-def pins_of(placed, inner=()):
-    """Pins of an instance's metal 2 buses and rings; a bus on a net of inner has none."""
+def pins_of(placed, inner=(), side="top"):
+    """Pins of an instance's metal 2 buses and rings; a bus on a net of inner has none.
+
+    side is the side of the layout that faces the channel, where the rings' pins are.
+    """
     found = []
     for port, net in placed.ports.items():
         if net in inner:
@@ -119,7 +122,7 @@ def pins_of(placed, inner=()):
         for p in bus:
             found.append(bus_pin(net, (p.x0, p.y0, p.x1, p.y1), placed))
     for net, _, ring in placed.layout.rings:
-        found.append(ring_pin(placed.ports.get(net, net), ring, placed))
+        found.append(ring_pin(placed.ports.get(net, net), ring, placed, side))
     return found
 
 
