@@ -205,14 +205,23 @@ def test_node_without_a_capacitor_counts_wiring_only(tmp_path):
 
 def test_areas_and_column_share(tmp_path):
     result = measured(tmp_path)
-    assert result.areas == {"cds_pixel": 980.0, "cds_column": 2400.0, "cds_cell": 6846.3}
-    assert result.shares == {16: 150.0, 256: 9.375}
+    assert result.areas == {"cds_pixel": 980.0, "cds_column": 2400.0, "cds_column_20": 1600.0, "cds_cell": 6846.3}
+    assert result.shares == {"cds_column": {16: 150.0, 256: 9.375}, "cds_column_20": {16: 100.0, 256: 6.25}}
     text = coupling.table(result)
     assert "cds_column per pixel, 256 rows" in text and "989.4" in text and "1130.0" in text
+    assert "cds_column_20 per pixel, 16 rows" in text and "100.0" in text
+
+
+def test_a_run_without_the_narrow_column_fails(tmp_path):
+    figures = areas(980.0)
+    del figures["cds_column_20.area_um2"]
+    with pytest.raises(CouplingError, match="no cds_column_20.area_um2"):
+        measured(tmp_path, figures=figures)
 
 
 def areas(pixel, cell=6846.3):
-    return {"cds_cell.area_um2": cell, "cds_pixel.area_um2": pixel, "cds_column.area_um2": 2400.0}
+    return {"cds_cell.area_um2": cell, "cds_pixel.area_um2": pixel, "cds_column.area_um2": 2400.0,
+            "cds_column_20.area_um2": 1600.0}
 
 
 @pytest.mark.parametrize("pixel,pending,failed", [

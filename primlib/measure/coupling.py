@@ -17,7 +17,8 @@ from . import geometry, hand, levels, node, parasitics
 # ============================================================================
 
 PIXEL     = "cds_pixel"
-COLUMN    = "cds_column"
+COLUMN    = "cds_column"      # at the pixel's width
+NARROW    = "cds_column_20"   # at the 20 um pitch
 REFERENCE = "cds_cell"     # revision 1, extracted in the same run
 
 # each memory's drain-to-gate coupling, at most revision 1's in the same run
@@ -141,7 +142,7 @@ class Measurement:
     capacitor: NodeCapacitor
     areas: dict
     couplings: list = field(default_factory=list)
-    shares: dict = field(default_factory=dict)
+    shares: dict = field(default_factory=dict)      # column: {rows: um2 per pixel}
     area_aim: Figure = None
     buses: int = 0         # the pixel's ports that cross it, every port but the node and column lines
     stretch: Figure = None
@@ -312,8 +313,8 @@ def measure(run, pending, config, commit, table, timing=levels.TIMING):
         judged.append(Figure(f"{gate}_charge", f"controls into {gate}", charge(found, gate, "pixel"),
                              charge(found, gate, "reference"), CHARGE_BOUND, "abs", "fC"))
     path = Path(run) / "report.json"
-    areas = {cell: area(figures, cell, path) for cell in (PIXEL, COLUMN, REFERENCE)}
-    shares = {rows: areas[COLUMN] / rows for rows in COLUMN_ROWS}
+    areas = {cell: area(figures, cell, path) for cell in (PIXEL, COLUMN, NARROW, REFERENCE)}
+    shares = {column: {rows: areas[column] / rows for rows in COLUMN_ROWS} for column in (COLUMN, NARROW)}
     aim = Figure(AREA_KEY, f"{PIXEL} bounding box", areas[PIXEL], areas[REFERENCE], AREA_AIM, "max", "um2")
     mark_pending(judged + [aim], pending_rows(pending), pending)
     cell, bound = stretch_row(config)
@@ -437,11 +438,13 @@ def table(measured):
                      f"{value_text(item.reference, '', 11):>14} {swing:>9} {charges[0]:>14} {charges[1]:>14}")
 
     lines += ["", f"{'area':<40} {'um2':>10}"]
-    for cell in (PIXEL, COLUMN):
+    for cell in (PIXEL, COLUMN, NARROW):
         lines.append(f"{cell:<40} {measured.areas[cell]:>10.1f}")
-    for rows, share in measured.shares.items():
-        lines.append(f"{f'{COLUMN} per pixel, {rows} rows':<40} {share:>10.1f}")
-        lines.append(f"{f'{PIXEL} with that share':<40} {measured.areas[PIXEL] + share:>10.1f}")
+    for column, shares in measured.shares.items():
+        for rows, share in shares.items():
+            lines.append(f"{f'{column} per pixel, {rows} rows':<40} {share:>10.1f}")
+            if column == COLUMN:
+                lines.append(f"{f'{PIXEL} with that share':<40} {measured.areas[PIXEL] + share:>10.1f}")
     aim = measured.area_aim
     if aim:
         lines.append(f"{aim.key:<12} {aim.title:<27} {aim.value:>10.1f}  {aim.bound_text} (first pass)  "

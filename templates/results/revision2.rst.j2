@@ -25,9 +25,12 @@ them yet.{% endif %} Every figure in sections 7.1 to 7.3 comes from {{ ran }} (s
 7.1 Areas
 ---------
 
-The areas are the bounding boxes that LVS reports. The column block's area is
-printed and not judged, and its share per pixel is its area divided by the
-rows of the column.
+The areas are the bounding boxes that LVS reports. Two column blocks are
+signed off: ``cds_column`` at the first-pass pixel's width, with its
+difference mirror in one row, and ``cds_column_20`` at a 20 um pitch, with
+the mirror folded into four rows and the compensation array into four rows
+of three units. A column block's area is printed and not judged, and its
+share per pixel is its area divided by the rows of the column.
 
 .. list-table:: Areas of revision 2
    :header-rows: 1
@@ -38,16 +41,20 @@ rows of the column.
    * - ``cds_pixel``
      - {{ "%.1f" % pixel.areas.cds_pixel }} um2
      - {{ ran }}
-   * - ``cds_column``
-     - {{ "%.1f" % pixel.areas.cds_column }} um2
+{%- for column, shares in pixel.shares.items() %}
+   * - ``{{ column }}``
+     - {{ "%.1f" % pixel.areas[column] }} um2
      - {{ ran }}
-{%- for rows, share in pixel.shares.items() %}
-   * - ``cds_column`` per pixel, {{ rows }} rows
+{%- for rows, share in shares.items() %}
+   * - ``{{ column }}`` per pixel, {{ rows }} rows
      - {{ "%.1f" % share }} um2
      - {{ ran }}
+{%- if column == "cds_column" %}
    * - ``cds_pixel`` with that share, {{ rows }} rows
      - {{ "%.1f" % (pixel.areas.cds_pixel + share) }} um2
      - {{ ran }}
+{%- endif %}
+{%- endfor %}
 {%- endfor %}
 
 This first pass of the pixel aims at {{ "{:,}".format(pixel.area_aim.bound) }} um2 or less, which
