@@ -5,6 +5,7 @@
 PYTHON    ?= python3
 CONFIG    := signoff/cds_cell.toml
 REVISION2 := signoff/revision2.toml
+PAIR      ?= revision2
 SWEEP     := signoff/primlib.toml
 BENCHES   := cds settle write step droop loop
 STUDIES   := $(foreach study,$(wildcard doc/studies/*.csv),--study $(basename $(notdir $(study)))=$(study))
@@ -34,7 +35,7 @@ sweep-cells:
 	$(PYTHON) -m primlib.build cells/primlib.toml
 
 revision2-cells:
-	$(PYTHON) -m primlib.build cells/revision2.toml --out build/revision2
+	$(PYTHON) -m primlib.build cells/$(PAIR).toml --out build/$(PAIR)
 
 # the report names the commit that the run started from
 signoff: cds-cells
@@ -49,12 +50,14 @@ sweep: sweep-cells
 	signoff run $(SWEEP)
 	$(PYTHON) -m primlib.measure.compare build/signoff/primlib
 
-# revision 2's rows, outside CI; its column load comes from the pixel that the
-# last make signoff extracted
+# revision 2's rows, outside CI, on the pair that cells/$(PAIR).toml builds
+# (PAIR=revision2_20 for the column at the 20 um pitch); the column load
+# comes from the pixel that the last make signoff extracted
 revision2: revision2-cells
-	$(PYTHON) -m primlib.testbench --pixel build/signoff/cds_cell/netlists/cds_pixel.spice --out build/revision2/benches
-	git describe --always --dirty > build/signoff_revision2_commit.txt 2>/dev/null || echo unknown > build/signoff_revision2_commit.txt
-	signoff run $(REVISION2)
+	$(PYTHON) -m primlib.testbench --pixel build/signoff/cds_cell/netlists/cds_pixel.spice \
+	    --out build/$(PAIR)/benches --build build/$(PAIR)
+	git describe --always --dirty > build/signoff_$(PAIR)_commit.txt 2>/dev/null || echo unknown > build/signoff_$(PAIR)_commit.txt
+	signoff run $(REVISION2) -D build=$(PAIR)
 
 # rewrites the primitives' datasheet from the last sweep
 datasheet:

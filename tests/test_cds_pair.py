@@ -109,8 +109,9 @@ def test_inner_nets_are_the_pairs_own(revision2):
     assert not set(INNER) & set(PORTS)
 
 
-def test_blocks_are_those_of_the_cds_cell_list():
-    mine, theirs = read(LISTING), read(ROOT / "cells" / "cds_cell.toml")
+@pytest.mark.parametrize("listing", [LISTING, ROOT / "cells" / "revision2_20.toml"])
+def test_blocks_are_those_of_the_cds_cell_list(listing):
+    mine, theirs = read(listing), read(ROOT / "cells" / "cds_cell.toml")
     blocks = {entry["name"]: entry for entry in theirs["block"]}
     for entry in mine["block"]:
         if entry["block"] != "cds_pair":
@@ -281,7 +282,8 @@ def test_each_supply_strapped_from_bus_to_bus(revision2):
     assert set(infos["cds_cell"]["straps"]) == set(cds_pair.SUPPLIES) == {"vdd", "vss"}
     x0, _, x1, _ = pair.bbox()
     reach = rules.VIA2 // 2 + rules.VIA2_M2_END
-    for net, strap in infos["cds_cell"]["straps"].items():
+    for net, pieces in infos["cds_cell"]["straps"].items():
+        (strap,) = pieces
         x = (strap[0] + strap[2]) // 2
         buses = [cds_pair.port(pixel, net)[1], cds_pair.port(column, net, dx, dy)[1]]
         for bus in buses:
@@ -291,7 +293,7 @@ def test_each_supply_strapped_from_bus_to_bus(revision2):
             assert strap[1] < y < strap[3]
         assert any(r.layer == "m4" and (r.x0, r.y0, r.x1, r.y1) == strap for r in pair.rects)
         assert strap[0] - x0 >= cds_pair.SIDE and x1 - strap[2] >= cds_pair.SIDE
-    left, right = infos["cds_cell"]["straps"]["vdd"], infos["cds_cell"]["straps"]["vss"]
+    (left,), (right,) = infos["cds_cell"]["straps"]["vdd"], infos["cds_cell"]["straps"]["vss"]
     assert right[0] - left[2] >= cds_pair.M4_SPACE
 
 
@@ -403,3 +405,45 @@ def test_build_writes_the_pair_after_its_blocks(tmp_path):
     saved = (out / "mag" / "cds_cell.mag").read_text()
     assert sorted(re.findall(r"^use (\w+)", saved, re.MULTILINE)) == ["cds_column", "cds_pixel"]
     assert {p.name for p in (out / "spice").iterdir()} >= {"cds_cell.spice", "cds_bias.spice"}
+
+
+# ============================================================================
+# Pair with the column block at the 20 um pitch
+# ============================================================================
+
+def overlap(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+@pytest.fixture(scope="module")
+def narrow():
+    """Every block of the 20 um list drawn in memory, with its drawing's info."""
+    checked, blocks = build.load(ROOT / "cells" / "revision2_20.toml")
+    made = build.render(checked)
+    drawn, earlier = {}, {}
+    for name, kind, cells, sizes, _ in blocks:
+        layout, info = BLOCKS[kind].layout(name, sizes, build.block_parts(checked, made, cells, earlier))
+        drawn[name] = (layout, info)
+        earlier[name] = (BLOCKS[kind], sizes, layout)
+    return drawn
+
+
+def test_narrow_column_lines_are_carried_across_the_gap(narrow):
+    pair, info = narrow["cds_cell"]
+    upper, lower = info["lines"]["out"]
+    assert (upper[0] + upper[2]) // 2 != (lower[0] + lower[2]) // 2
+    for net, parts in info["jogs"].items():
+        assert all(overlap(a, b) for a, b in zip(parts, parts[1:])), net
+        assert overlap(parts[0], info["lines"][net][0]) and overlap(parts[-1], info["lines"][net][1]), net
+    assert len(info["jogs"]["out"]) == 3 and len(info["jogs"]["col1"]) == 2
+
+
+def test_narrow_supply_straps_join_and_keep_apart(narrow):
+    _, info = narrow["cds_cell"]
+    straps = info["straps"]
+    for net, pieces in straps.items():
+        assert len(pieces) == 3 and all(overlap(a, b) for a, b in zip(pieces, pieces[1:])), net
+    vdd, vss = straps["vdd"], straps["vss"]
+    grown = [(r[0] - cds_pair.M4_SPACE, r[1] - cds_pair.M4_SPACE, r[2] + cds_pair.M4_SPACE,
+              r[3] + cds_pair.M4_SPACE) for r in vdd]
+    assert not any(overlap(a, b) for a in grown for b in vss)

@@ -27,6 +27,7 @@ PORTS = ["in", "col1", "out", "w1", "w1_b", "s1", "s1_b", "w2", "w2_b", "s2", "s
 # the substrate, which LVS does not tell from metal.
 LINES = ("col1", "out")
 SUPPLIES = {"vdd": "left", "vss": "right"}
+OTHER_SIDE = {"left": "right", "right": "left"}
 
 # strap width, and the metal 3 under each via stack, square for met3.6
 STRAP = 500
@@ -41,6 +42,17 @@ VIA_CLEAR = 200
 # Straps keep half the metal 3 and metal 4 spacing off the pair's sides, so
 # that pairs abut side by side.
 SIDE = max(rules.M3_SPACE, M4_SPACE) // 2
+
+# A column block narrower than the pixel sits under the pixel's left side,
+# its col1 line on the pixel's, and its out line is joined by a metal 3 jog
+# in a gap between the blocks, where neither block has metal.
+JOG_GAP = 2000
+
+# the supplies' straps run along the gap on metal 4 at these heights from
+# its middle, one strap's width and spacing apart
+SUPPLY_RUN = {"vdd": -400, "vss": 400}
+rules.require(SUPPLY_RUN["vss"] - SUPPLY_RUN["vdd"] >= STRAP + M4_SPACE, "metal 4 between the two runs")
+rules.require(JOG_GAP >= 2 * max(abs(v) for v in SUPPLY_RUN.values()) + STRAP, "the runs inside the gap")
 
 
 def check(cell, values, instances):
@@ -137,14 +149,94 @@ def strap_x(net, buses, metal3, vias, metal4, side):
     raise RouteError(f"{net}: no room for a strap between the pixel's bus and the column's")
 
 
-def _draw_strap(out, x, strap, buses):
-    for bus in buses:
+def stack_x(net, bus, metal3, vias, metal4, side, low, high):
+    """x of a via stack on one bus whose metal 4 may run from low to high, the first from its side."""
+    ends = [(centre_y(bus), near(metal3, bus[1] - PAD, bus[3] + PAD), near(vias, bus[1], bus[3]))]
+    candidates = range(bus[0] + PAD // 2 + SIDE, bus[2] - PAD // 2 - SIDE + 1, rules.GRID)
+    for x in candidates if side == "left" else reversed(candidates):
+        strap = (x - STRAP // 2, low, x + STRAP // 2, high)
+        if not touches(strap, metal4, M4_SPACE) and _fits(x, ends):
+            return x, strap
+    raise RouteError(f"{net}: no room for a via stack on the bus at y = {centre_y(bus)} nm")
+
+
+def jogged_strap(net, buses, metal3, vias, metal4, side, y_gap):
+    """A strap in three pieces: down from the pixel's bus, along the gap, down to the column's bus."""
+    upper, lower = sorted(buses, key=centre_y, reverse=True)
+    half = STRAP // 2
+    x_upper, down = stack_x(net, upper, metal3, vias, metal4, side, y_gap - half, centre_y(upper) + PAD // 2)
+    x_lower, up = stack_x(net, lower, metal3, vias, metal4, side, centre_y(lower) - PAD // 2, y_gap + half)
+    along = (min(x_upper, x_lower) - half, y_gap - half, max(x_upper, x_lower) + half, y_gap + half)
+    if touches(along, metal4, M4_SPACE):
+        raise RouteError(f"{net}: the strap's run along the gap meets other metal 4")
+    return (x_upper, x_lower), [down, along, up]
+
+
+def _draw_strap(out, places, pieces, buses):
+    """Via stacks at each bus's x and the strap's metal 4 pieces."""
+    for x, bus in zip(places, buses):
         y = centre_y(bus)
         pad, _ = _stack(x, y)
         out.add("m3", *pad)
         out.via2(x, y)
         out.via3(x, y)
-    out.add("m4", *strap)
+    for piece in pieces:
+        out.add("m4", *piece)
+
+
+def _try_straps(pixel, column, dx, dy, narrower, y_gap, found, sides):
+    metal3, vias, metal4 = found
+    straps = {}
+    for net, side in sides.items():
+        buses = [port(pixel, net)[1], port(column, net, dx, dy)[1]]
+        drawn = [Rect(rules.LAYER["m4"], *piece) for _, pieces, _ in straps.values() for piece in pieces]
+        if narrower:
+            places, pieces = jogged_strap(net, buses, metal3, vias, metal4 + drawn, side, y_gap + SUPPLY_RUN[net])
+        else:
+            x, strap = strap_x(net, buses, metal3, vias, metal4 + drawn, side)
+            places, pieces = (x, x), [strap]
+        straps[net] = (places, pieces, buses)
+    return straps
+
+
+def _straps(out, pixel, column, dx, dy, narrower, y_gap, found):
+    """Each supply strapped from the pixel's bus to the column's; returns each strap's metal 4.
+
+    Under a narrower column the straps may have to start from the other
+    sides, so that their runs along the gap do not cross.
+    """
+    orders = [SUPPLIES] + ([{net: OTHER_SIDE[side] for net, side in SUPPLIES.items()}] if narrower else [])
+    for number, sides in enumerate(orders):
+        try:
+            straps = _try_straps(pixel, column, dx, dy, narrower, y_gap, found, sides)
+            break
+        except RouteError:
+            if number == len(orders) - 1:
+                raise
+    for places, pieces, buses in straps.values():
+        _draw_strap(out, places, pieces, buses)
+    return {net: pieces for net, (_, pieces, _) in straps.items()}
+
+
+# ============================================================================
+# Column lines across the gap
+# ============================================================================
+
+def _join_lines(out, lines):
+    """Each column line carried across the gap under the pixel, jogged where its x differs."""
+    drawn = {}
+    for net, (upper, lower) in lines.items():
+        x_upper, x_lower = centre_x(upper), centre_x(lower)
+        y = (upper[1] + lower[3]) // 2 // rules.GRID * rules.GRID
+        half = (upper[2] - upper[0]) // 2
+        parts = [(x_upper - half, y - half, x_upper + half, upper[1] + half)]
+        if x_upper != x_lower:
+            parts.append((min(x_upper, x_lower) - half, y - half, max(x_upper, x_lower) + half, y + half))
+        parts.append((x_lower - half, lower[3] - half, x_lower + half, y + half))
+        for rect in parts:
+            out.add("m3", *rect)
+        drawn[net] = parts
+    return drawn
 
 
 # ============================================================================
@@ -155,38 +247,37 @@ def layout(cell, sizes, parts):
     """The pair; parts maps each role to its block module, sizes and layout."""
     pixel, column = parts["pixel"][2], parts["column"][2]
 
-    # the column under the pixel, its lines on the pixel's and its drawn
+    # the column under the pixel, its col1 line on the pixel's and its drawn
     # top on the pixel's bottom, as the blocks are tiled
     _, pixel_col1 = port(pixel, "col1")
     _, column_col1 = port(column, "col1")
     dx = centre_x(pixel_col1) - centre_x(column_col1)
     dy = pixel.bbox()[1] - (column.bbox()[3] - IMPLANT)
+    narrower = column.bbox()[2] - column.bbox()[0] < pixel.bbox()[2] - pixel.bbox()[0]
+    if narrower:
+        dy -= JOG_GAP
     lines = {}
     for net in LINES:
         _, upper = port(pixel, net)
         _, lower = port(column, net, dx, dy)
-        if centre_x(upper) != centre_x(lower):
+        if centre_x(upper) != centre_x(lower) and not narrower:
             raise RouteError(f"{net}: the column's line is at x = {centre_x(lower)} nm, the pixel's at "
                              f"{centre_x(upper)} nm")
-        if lower[3] < upper[1]:
+        if lower[3] < upper[1] and not narrower:
             raise RouteError(f"{net}: the column's line stops below the pixel's")
         lines[net] = (upper, lower)
 
     out = Layout(cell)
     out.instance(pixel, 0, 0)
     out.instance(column, dx, dy)
+    jogs = _join_lines(out, lines) if narrower else {}
 
     # supply straps, clear of everything on metal 3 and 4 in both blocks
     metal3 = flat(pixel, "m3") + flat(column, "m3", dx, dy)
     vias = [r for layer in ("via1", "via2") for r in flat(pixel, layer) + flat(column, layer, dx, dy)]
     metal4 = flat(pixel, "m4") + flat(column, "m4", dx, dy)
-    straps = {}
-    for net, side in SUPPLIES.items():
-        buses = [port(pixel, net)[1], port(column, net, dx, dy)[1]]
-        drawn = [Rect(rules.LAYER["m4"], *s) for s in straps.values()]
-        x, strap = strap_x(net, buses, metal3, vias, metal4 + drawn, side)
-        _draw_strap(out, x, strap, buses)
-        straps[net] = strap
+    y_gap = (pixel.bbox()[1] + column.bbox()[3] + dy) // 2 // rules.GRID * rules.GRID
+    straps = _straps(out, pixel, column, dx, dy, narrower, y_gap, (metal3, vias, metal4))
 
     # the extraction reads only the top cell's labels, so each port is
     # labelled here, on a copy of its block's metal
@@ -199,5 +290,5 @@ def layout(cell, sizes, parts):
         out.add(layer, *rect)
         out.port(net, layer, *rect)
 
-    info = {"offsets": {"pixel": (0, 0), "column": (dx, dy)}, "lines": lines, "straps": straps}
+    info = {"offsets": {"pixel": (0, 0), "column": (dx, dy)}, "lines": lines, "straps": straps, "jogs": jogs}
     return out, info
