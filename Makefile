@@ -77,7 +77,9 @@ schematic: cds-cells
 report:
 	$(PYTHON) -m primlib.report $(CONFIG) cds_cell_results.rst.j2 --netlist layout \
 	    $(foreach bench,$(BENCHES),--also build/signoff/cds_cell.sim.$(bench)) $(STUDIES) \
-	    $(if $(wildcard build/signoff/cds_cell-revision2/report.json),--revision2 $(REVISION2)) \
+	    $(if $(wildcard build/signoff/cds_cell-revision2*/report.json),--revision2 $(REVISION2)) \
+	    $(foreach pair,$(patsubst build/signoff/cds_cell-%/report.json,%,$(wildcard build/signoff/cds_cell-revision2*/report.json)),\
+	        --revision2-run build/signoff/cds_cell-$(pair) --revision2-commit build/signoff_$(pair)_commit.txt) \
 	    --out doc/cds_cell_results.rst
 
 results: signoff schematic

@@ -640,7 +640,12 @@ def test_revision_2_rows_stand_beside_revision_1s(tmp_path, monkeypatch):
     rows = table.split("   * - ")[2:]
     supply = [row for row in rows if row.startswith("``supply``")][0]
     assert "at ``def5678``" in text
-    assert "     - 47 uA at tt\n     - -2 uA\n     - 44.9 uA at tt\n     - 0.1 uA\n" in supply
+    assert "     - 47 uA at tt (-2 uA)\n     - 44.9 uA at tt (0.1 uA, met)" in supply
+
+
+def test_revision_2_runs_need_their_commits(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert written(copy_run(tmp_path), tmp_path / "report.rst", "--revision2", CONFIG) is None
 
 
 def test_revision_2_rows_not_run_say_so(tmp_path, monkeypatch):

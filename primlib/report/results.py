@@ -407,7 +407,7 @@ def revision2_rows(config, root, folder, commit_file):
     report = read_report(Path(folder) / "report.json", rows, "layout")
     summarise(rows, ["layout"])
     run = {"command": f"signoff run {config}", "commit": commit(commit_file), "version": report.get("version"),
-           "verdict": report.get("verdict"), "not_run": report.get("not_run") or []}
+           "verdict": report.get("verdict"), "not_run": report.get("not_run") or [], "name": report.get("name")}
     return {"rows": {row.name: row for row in rows}, "run": run}
 
 
@@ -447,13 +447,13 @@ def run_figures(rows, netlists, folder, studies):
     return found
 
 
-def render(rows, template, run, netlists, studies=None, pixel=None, quoted=None, found=None, pair=None):
-    """The report of rows that summarise() has filled; pair holds revision 2's rows where they were run."""
+def render(rows, template, run, netlists, studies=None, pixel=None, quoted=None, found=None, pairs=()):
+    """The report of rows that summarise() has filled; pairs holds revision 2's runs, if any."""
     try:
         return environment().get_template(template).render(rows=rows, run=run, netlists=netlists,
                                                             studies=studies or {}, pixel=pixel,
                                                             quoted=quoted or {}, found=found or {},
-                                                            pair=pair)
+                                                            pairs=list(pairs))
     except jinja2.TemplateError as error:
         raise ReportError(f"template {template}: {error}") from error
 
@@ -479,10 +479,11 @@ def main(argv=None):
     parser.add_argument("--quoted", default="doc/cds_cell_results.toml",
                         help="figures the report quotes from other runs, each with its run")
     parser.add_argument("--revision2", default=None,
-                        help="revision 2's configuration, such as signoff/revision2.toml, whose last run is reported")
-    parser.add_argument("--revision2-run", default=None, help="its run folder; default build/signoff/NAME")
-    parser.add_argument("--revision2-commit", default="build/signoff_revision2_commit.txt",
-                        help="file naming that run's commit")
+                        help="revision 2's configuration, such as signoff/revision2.toml, whose runs are reported")
+    parser.add_argument("--revision2-run", action="append", default=[],
+                        help="a run folder of it, such as build/signoff/cds_cell-revision2; once for each run")
+    parser.add_argument("--revision2-commit", action="append", default=[],
+                        help="the file naming that run's commit, in the same order")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     root = Path.cwd()
@@ -514,13 +515,14 @@ def main(argv=None):
         summarise(rows, netlists)
         found = run_figures(rows, netlists, folder, studies)
         pixel = revision2(folder, args.pending, args.config, run["commit"], args.node)
-        pair = None
+        pairs = []
         if args.revision2:
-            name = runs.configuration(args.revision2, ReportError, root).get("name", Path(args.revision2).stem)
-            pair = revision2_rows(args.revision2, root, Path(args.revision2_run) if args.revision2_run
-                                    else root / "build" / "signoff" / name, args.revision2_commit)
+            if not args.revision2_run or len(args.revision2_run) != len(args.revision2_commit):
+                raise ReportError("give each revision 2 run folder with the file naming its commit")
+            pairs = [revision2_rows(args.revision2, root, Path(folder), commit_file)
+                     for folder, commit_file in zip(args.revision2_run, args.revision2_commit)]
         text = render(rows, args.template, run, netlists, studies=studies, pixel=pixel, quoted=quoted, found=found,
-                      pair=pair)
+                      pairs=pairs)
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

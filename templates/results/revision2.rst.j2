@@ -17,7 +17,7 @@ Revision 2 splits the cell into ``cds_pixel``, which is repeated in every
 pixel, and ``cds_column``, one block at the foot of each column. Both are
 signed off for DRC, LVS and extraction in the same run as revision 1's
 ``cds_cell``, whose extracted netlist gives the reference capacitances.
-{%- if pair %} The rows of the specification run on the pair outside CI, and
+{%- if pairs %} The rows of the specification run on the pair outside CI, and
 section 7.4 gives them.{% else %} No row of the specification has been run on
 them yet.{% endif %} Every figure in sections 7.1 to 7.3 comes from {{ ran }} (signoff {{ pixel.run.version }}, verdict
 {{ pixel.run.verdict }}{% if pixel.run.not_run %}, not run: {{ pixel.run.not_run | join(", ") }}{% endif %}).
@@ -185,42 +185,53 @@ that the cell does not have.
 
 7.4 Rows on the pixel and its column block
 ------------------------------------------
-{%- if pair %}
-{%- set ran2 = "``" ~ pair.run.command ~ "`` at ``" ~ pair.run.commit ~ "``" %}
+{%- if pairs %}
 
-Revision 2's rows run on ``cds_pair``, the pixel placed on its column block
-and signed off as revision 2's ``cds_cell``, after extraction at the five
-locked corners, with revision 1's benches. The column lines carry the
-capacitance that 15 idle pixels put on them, from the extracted pixel. The
-table below gives each row's worst figure and margin beside revision 1's.
-Revision 2's figures come from {{ ran2 }} (signoff {{ pair.run.version }},
-verdict {{ pair.run.verdict }}{% if pair.run.not_run %}, not run: {{ pair.run.not_run | join(", ") }}{% endif %}),
-and revision 1's from {{ "``" ~ run.command ~ "`` at ``" ~ run.commit ~ "``" }}.
-A row that the run left unmeasured gives its state in the last column. The
-area row there reads the pair's bounding box, one pixel with a whole column
-block, and section 7.1 gives the pixel alone and the column's share per pixel.
+Revision 2's rows run on ``cds_pair``, the pixel placed on a column block and
+signed off as revision 2's ``cds_cell``, after extraction at the five locked
+corners, with revision 1's benches. The column lines carry the capacitance
+that 15 idle pixels put on them, from the extracted pixel. The runs are listed
+below.
+
+.. list-table:: Runs of revision 2
+   :header-rows: 1
+
+   * - Run name
+     - Column block
+     - Run
+{%- for pair in pairs %}
+   * - ``{{ pair.run.name }}``
+     - {{ "``cds_column_20``, the mirror folded into four rows, at the 20 um pitch, its ``out`` line jogged to the pixel's" if pair.run.name.endswith("_20") else "``cds_column``, the mirror in one row, at the pixel's width" }}
+     - ``{{ pair.run.command }}`` at ``{{ pair.run.commit }}`` (signoff {{ pair.run.version }}, verdict {{ pair.run.verdict }})
+{%- endfor %}
+
+The table below gives each row's worst figure and margin beside revision 1's,
+from {{ "``" ~ run.command ~ "`` at ``" ~ run.commit ~ "``" }}. A row that a
+run left unmeasured gives its state instead. The area row there reads the
+pair's bounding box, one pixel with a whole column block, and section 7.1
+gives the pixel alone and each column's share per pixel. Each revision 2 run
+ends in ``SIGNOFF FAIL`` on the pattern row alone, which ``signoff/pending``
+lists as a ``tool:`` row, because the lock admits no other run name.
 
 .. list-table:: Rows of both revisions after extraction
    :header-rows: 1
 
    * - Row
      - Limit
-     - Revision 1, worst
-     - Margin
-     - Revision 2, worst
-     - Margin
-     - Revision 2
+     - Revision 1, worst (margin)
+{%- for pair in pairs %}
+     - ``{{ pair.run.name }}``, worst (margin)
+{%- endfor %}
 {%- for row in rows %}
-{%- set other = pair.rows.get(row.name) %}
 {%- set mine = row.summaries.get("layout") %}
-{%- set theirs = other.summaries.get("layout") if other else none %}
    * - ``{{ row.name }}``{{ " (stretch)" if row.stretch else "" }}
      - {{ row.limit }}
-     - {% if mine %}{{ "%.4g" % mine.value }} {{ row.unit }} at {{ mine.point }}{% else %}not measured{% endif %}
-     - {% if mine %}{{ "%.4g" % mine.margin }} {{ row.unit }}{% endif %}
-     - {% if theirs %}{{ "%.4g" % theirs.value }} {{ row.unit }} at {{ theirs.point }}{% else %}not measured{% endif %}
-     - {% if theirs %}{{ "%.4g" % theirs.margin }} {{ row.unit }}{% endif %}
-     - {% if not other %}not in the configuration{% elif theirs and row.stretch %}{{ "met" if theirs.margin >= 0 else "missed" }} (stretch){% elif theirs %}{{ "met" if theirs.margin >= 0 else "missed" }}{% else %}{{ other.status }}{% endif %}
+     - {% if mine %}{{ "%.4g" % mine.value }} {{ row.unit }} at {{ mine.point }} ({{ "%.4g" % mine.margin }} {{ row.unit }}){% else %}not measured{% endif %}
+{%- for pair in pairs %}
+{%- set other = pair.rows.get(row.name) %}
+{%- set theirs = other.summaries.get("layout") if other else none %}
+     - {% if not other %}not in the configuration{% elif theirs %}{{ "%.4g" % theirs.value }} {{ row.unit }} at {{ theirs.point }} ({{ "%.4g" % theirs.margin }} {{ row.unit }}, {{ "met" if theirs.margin >= 0 else "missed" }}){% else %}{{ other.status }}{% endif %}
+{%- endfor %}
 {%- endfor %}
 {%- else %}
 
