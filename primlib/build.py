@@ -64,6 +64,8 @@ def load_blocks(path, listing, checked):
         bias = entry.get("bias")
         if bias is not None and (not isinstance(bias, str) or not bias.isidentifier()):
             raise BuildError(f"{name}: bias must name the bench's bias cell ({bias!r})")
+        if bias is not None and not hasattr(BLOCKS[kind], "BIAS"):
+            raise BuildError(f"{name}: a {kind} block has no bench bias to render as {bias}")
         sizes = BLOCKS[kind].check(name, entry, instances)
         blocks.append((name, kind, entry["cells"], sizes, bias))
 

@@ -26,7 +26,8 @@ def render(primitive, name, values):
 def render_block(template, name, cells, sizes, roles=None):
     """Netlist of a block from its roles and its own sizes in nm.
 
-    roles maps each role to the parameters of its instance, in um.
+    roles maps each role to the parameters of its instance, in um, or, for a
+    block that places earlier blocks, to the cells of each placed block.
     """
     values = {key: value / 1000 if isinstance(value, int) else value for key, value in sizes.items()}
     return environment().get_template(f"{template}.spice.j2").render(name=name, cells=cells, roles=roles or {},

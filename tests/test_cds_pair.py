@@ -447,3 +447,11 @@ def test_narrow_supply_straps_join_and_keep_apart(narrow):
     grown = [(r[0] - cds_pair.M4_SPACE, r[1] - cds_pair.M4_SPACE, r[2] + cds_pair.M4_SPACE,
               r[3] + cds_pair.M4_SPACE) for r in vdd]
     assert not any(overlap(a, b) for a in grown for b in vss)
+
+
+def test_a_bias_on_a_block_without_one_is_refused():
+    listing = read(LISTING)
+    checked = build.load(LISTING)[0]
+    entries = [dict(entry, bias="cds_bias") if entry["name"] == "cds_pixel" else entry for entry in listing["block"]]
+    with pytest.raises(build.BuildError, match="no bench bias"):
+        build.load_blocks(LISTING, {"block": entries}, checked)
