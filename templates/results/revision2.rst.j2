@@ -209,9 +209,9 @@ The table below gives each row's worst figure and margin beside revision 1's,
 from {{ "``" ~ run.command ~ "`` at ``" ~ run.commit ~ "``" }}. A row that a
 run left unmeasured gives its state instead. The area row there reads the
 pair's bounding box, one pixel with a whole column block, and section 7.1
-gives the pixel alone and each column's share per pixel. Each revision 2 run
-ends in ``SIGNOFF FAIL`` on the pattern row alone, which ``signoff/pending``
-lists as a ``tool:`` row, because the lock admits no other run name.
+gives the pixel alone and each column's share per pixel. The pattern row of
+the revision 2 runs stands in ``signoff/pending`` as a ``tool:`` row, because
+the lock admits no other run name.
 
 .. list-table:: Rows of both revisions after extraction
    :header-rows: 1

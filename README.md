@@ -264,12 +264,19 @@ timing include. Its spec check took 204 s on 8 cores. The run is not part of CI,
 and leaves its results in `build/signoff/cds_cell-revision2/`. `make report`
 adds its rows to the results report when that folder holds a run.
 
-The run of `signoff/revision2.toml` at ffd29dd met every row that revision 1
-meets, at the five corners after extraction and in 40 Monte Carlo samples at
-tt. The pattern row is open on both revisions, because the array is not built.
-signoff keys a pending row on the run's name and the lock admits no other
-name, so revision 2's open pattern row stands in `signoff/pending` as a
-`tool:` row, and that run ends in `SIGNOFF FAIL` on it alone.
+`make revision2 PAIR=revision2_20` runs the same rows on the pixel placed on
+`cds_column_20`, the column block at the 20 um pitch (`cells/revision2_20.toml`).
+The column sits under the pixel's left side with its `col1` line on the
+pixel's, and the pixel's `out` line and both supply straps are jogged to the
+column's in a 2 um gap between the blocks. Its run is named
+`cds_cell-revision2_20`.
+
+Both pairs meet every row that revision 1 meets, at the five corners after
+extraction and in 40 Monte Carlo samples at tt. The results report gives the
+runs and their figures beside revision 1's. The pattern row is open on both
+revisions, because the array is not built. signoff keys a pending row on the
+run's name and the lock admits no other name, so revision 2's open pattern
+row stands in `signoff/pending` as a `tool:` row.
 
 ## 5 Benches
 
