@@ -330,8 +330,8 @@ them. Both blocks are signed off for DRC, LVS and extraction in CI, and the
 rows of the specification were run on the pixel placed on its column block
 (``cds_pair``) after extraction at the five corners and in 40 Monte Carlo
 samples, outside CI, in the run of ``signoff run signoff/revision2.toml`` at
-ffd29dd (run ffd29dd below). Revision 1's figures beside them come from run
-7bebb48.
+ffd29dd (run ffd29dd below), and again at 4895690 with the same figures.
+Revision 1's figures beside them come from run 7bebb48.
 
 .. list-table:: Findings of the review of revision 2
    :header-rows: 1
@@ -503,7 +503,13 @@ stays open with the work that builds it.
      - A test that each side's gate area is 160 um2 at every row count of
        ``pair_inter``, and the loop row on the pair with the folded column
        after extraction.
-     - Open until the folded column is built.
+     - Closed. ``pair_inter`` keeps each side's gate area at W x L at 1, 2
+       and 4 rows (``tests/test_pair_rows.py``, and
+       ``tests/test_cds_column_pitch.py`` for ``cds_column_20``). On the
+       pixel placed on ``cds_column_20`` the loop's phase margin is
+       53.67 degrees at ff_cold, against 53.67 degrees with the one-row
+       column (``signoff run signoff/revision2.toml -D build=revision2_20``
+       at 06244b8, and run 4895690 of the same configuration).
    * - 7.5 The node capacitor was sized at Cox
      - minor
      - The capacitor's simulated capacitance at 0.6 V is 0.85 of Cox W L,
