@@ -63,7 +63,7 @@ and the cell's wiring to the array are not included.
 ======
 
 The extracted figures come from ``signoff run signoff/cds_cell.toml`` at commit
-``7bebb48`` (signoff 1.6c, verdict OPEN),
+``06244b8`` (signoff 1.6c, verdict OPEN),
 at the five locked corners (tt at 27 C, ss and ff at -20 C and 85 C, all at
 1.8 V). After extraction the benches run on the netlist that Magic extracts
 from the cell's layout, with wiring capacitance. The schematic figures come from ``signoff sim
@@ -1102,15 +1102,18 @@ Revision 2 splits the cell into ``cds_pixel``, which is repeated in every
 pixel, and ``cds_column``, one block at the foot of each column. Both are
 signed off for DRC, LVS and extraction in the same run as revision 1's
 ``cds_cell``, whose extracted netlist gives the reference capacitances. The rows of the specification run on the pair outside CI, and
-section 7.4 gives them. Every figure in sections 7.1 to 7.3 comes from ``signoff run signoff/cds_cell.toml`` at ``7bebb48`` (signoff 1.6c, verdict
+section 7.4 gives them. Every figure in sections 7.1 to 7.3 comes from ``signoff run signoff/cds_cell.toml`` at ``06244b8`` (signoff 1.6c, verdict
 OPEN).
 
 7.1 Areas
 ---------
 
-The areas are the bounding boxes that LVS reports. The column block's area is
-printed and not judged, and its share per pixel is its area divided by the
-rows of the column.
+The areas are the bounding boxes that LVS reports. Two column blocks are
+signed off: ``cds_column`` at the first-pass pixel's width, with its
+difference mirror in one row, and ``cds_column_20`` at a 20 um pitch, with
+the mirror folded into four rows and the compensation array into four rows
+of three units. A column block's area is printed and not judged, and its
+share per pixel is its area divided by the rows of the column.
 
 .. list-table:: Areas of revision 2
    :header-rows: 1
@@ -1120,22 +1123,31 @@ rows of the column.
      - Run
    * - ``cds_pixel``
      - 1502.6 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
    * - ``cds_column``
      - 2545.0 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
    * - ``cds_column`` per pixel, 16 rows
      - 159.1 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
    * - ``cds_pixel`` with that share, 16 rows
      - 1661.6 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
    * - ``cds_column`` per pixel, 256 rows
      - 9.9 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
    * - ``cds_pixel`` with that share, 256 rows
      - 1512.5 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
+   * - ``cds_column_20``
+     - 2350.2 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
+   * - ``cds_column_20`` per pixel, 16 rows
+     - 146.9 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
+   * - ``cds_column_20`` per pixel, 256 rows
+     - 9.2 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
 
 This first pass of the pixel aims at 1,000 um2 or less, which
 ``cds_pixel`` misses
@@ -1179,13 +1191,13 @@ run. A figure outside its bound is listed in signoff/pending.
      - 1.219 fF
      - at most 1.219 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
    * - memory 2, ``casc2`` to ``gate2``
      - 1.001 fF
      - 1.066 fF
      - at most 1.066 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
    * - pixel node, ``in``
      - 25.84 fF
        (15.69 fF wiring,
@@ -1193,9 +1205,9 @@ run. A figure outside its bound is listed in signoff/pending.
      - 24.24 fF
      - at least 24.24 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
 
-The node capacitor's figure comes from ``signoff sim signoff/cds_cell.toml node --at vin=0.616,0.649,0.651,0.658,0.689, biases from the vin_min figures of build/signoff/cds_cell at commit 7bebb48``. The
+The node capacitor's figure comes from ``signoff sim signoff/cds_cell.toml node --at vin=0.616,0.649,0.651,0.658,0.689, biases from the vin_min figures of build/signoff/cds_cell at commit 06244b8``. The
 table below gives it at each corner, with the hand value Cox W L at the oxide
 thickness of the kit's pfet_01v8 models (4.23 nm), which
 holds in strong inversion only.
@@ -1261,13 +1273,13 @@ capacitances are printed and not counted in the charge.
      - -0.01093 fC
      - magnitude at most 0.1 fC
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
    * - controls into ``gate2``, net charge
      - 0 fC
      - -0.001476 fC
      - magnitude at most 0.1 fC
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``7bebb48``
+     - ``signoff run signoff/cds_cell.toml`` at ``06244b8``
 
 The table below gives each moving line's capacitance into each gate and,
 for a control, its swing from the sample to the read. A dash stands for a net
@@ -1445,138 +1457,119 @@ that the cell does not have.
 7.4 Rows on the pixel and its column block
 ------------------------------------------
 
-Revision 2's rows run on ``cds_pair``, the pixel placed on its column block
-and signed off as revision 2's ``cds_cell``, after extraction at the five
-locked corners, with revision 1's benches. The column lines carry the
-capacitance that 15 idle pixels put on them, from the extracted pixel. The
-table below gives each row's worst figure and margin beside revision 1's.
-Revision 2's figures come from ``signoff run signoff/revision2.toml`` at ``ffd29dd`` (signoff 1.6c,
-verdict FAIL),
-and revision 1's from ``signoff run signoff/cds_cell.toml`` at ``7bebb48``.
-A row that the run left unmeasured gives its state in the last column. The
-area row there reads the pair's bounding box, one pixel with a whole column
-block, and section 7.1 gives the pixel alone and the column's share per pixel.
+Revision 2's rows run on ``cds_pair``, the pixel placed on a column block and
+signed off as revision 2's ``cds_cell``, after extraction at the five locked
+corners, with revision 1's benches. The column lines carry the capacitance
+that 15 idle pixels put on them, from the extracted pixel. The runs are listed
+below.
+
+.. list-table:: Runs of revision 2
+   :header-rows: 1
+
+   * - Run name
+     - Column block
+     - Run
+   * - ``cds_cell-revision2``
+     - ``cds_column``, the mirror in one row, at the pixel's width
+     - ``signoff run signoff/revision2.toml`` at ``4895690`` (signoff 1.6c, verdict OPEN)
+   * - ``cds_cell-revision2_20``
+     - ``cds_column_20``, the mirror folded into four rows, at the 20 um pitch, its ``out`` line jogged to the pixel's
+     - ``signoff run signoff/revision2.toml -D build=revision2_20`` at ``06244b8`` (signoff 1.6c, verdict OPEN)
+
+The table below gives each row's worst figure and margin beside revision 1's,
+from ``signoff run signoff/cds_cell.toml`` at ``06244b8``. A row that a
+run left unmeasured gives its state instead. The area row there reads the
+pair's bounding box, one pixel with a whole column block, and section 7.1
+gives the pixel alone and each column's share per pixel. The pattern row of
+the revision 2 runs stands in ``signoff/pending`` as a ``tool:`` row, because
+the lock admits no other run name.
 
 .. list-table:: Rows of both revisions after extraction
    :header-rows: 1
 
    * - Row
      - Limit
-     - Revision 1, worst
-     - Margin
-     - Revision 2, worst
-     - Margin
-     - Revision 2
+     - Revision 1, worst (margin)
+     - ``cds_cell-revision2``, worst (margin)
+     - ``cds_cell-revision2_20``, worst (margin)
    * - ``supply_current``
      - at most 45 uA
-     - 43.16 uA at ss_hot
-     - 1.839 uA
-     - 43.15 uA at ss_hot
-     - 1.846 uA
-     - met
+     - 43.16 uA at ss_hot (1.839 uA)
+     - 43.15 uA at ss_hot (1.846 uA, met)
+     - 43.16 uA at ss_hot (1.841 uA, met)
    * - ``write_settle``
      - at least -1, at most 1 %
-     - -0.004303 % at ss_hot previous_ua=40
-     - 0.9957 %
-     - -0.003351 % at ss_hot previous_ua=0
-     - 0.9966 %
-     - met
+     - -0.004303 % at ss_hot previous_ua=40 (0.9957 %)
+     - -0.003351 % at ss_hot previous_ua=0 (0.9966 %, met)
+     - -0.003501 % at ss_hot previous_ua=0 (0.9965 %, met)
    * - ``residual``
      - at least -200, at most 200 nA
-     - -160.2 nA at ss_hot vout=1.0
-     - 39.83 nA
-     - -162.1 nA at ss_hot vout=1.0
-     - 37.95 nA
-     - met
+     - -160.2 nA at ss_hot vout=1.0 (39.83 nA)
+     - -162.1 nA at ss_hot vout=1.0 (37.95 nA, met)
+     - -168.3 nA at ss_hot vout=1.0 (31.72 nA, met)
    * - ``residual_mc``
      - at least -1000, at most 1000 nA
-     - 308.8 nA at tt, 3sigma of 40 samples
-     - 691.2 nA
-     - -320.7 nA at tt, 3sigma of 40 samples
-     - 679.3 nA
-     - met
+     - 308.8 nA at tt, 3sigma of 40 samples (691.2 nA)
+     - -320.7 nA at tt, 3sigma of 40 samples (679.3 nA, met)
+     - -373.9 nA at tt, 3sigma of 40 samples (626.1 nA, met)
    * - ``step``
      - at least -5, at most 5 %
-     - -0.9076 % at ss_hot step_ua=1 vout=1.0
-     - 4.092 %
-     - -0.697 % at ss_hot step_ua=1 vout=1.0
-     - 4.303 %
-     - met
+     - -0.9076 % at ss_hot step_ua=1 vout=1.0 (4.092 %)
+     - -0.697 % at ss_hot step_ua=1 vout=1.0 (4.303 %, met)
+     - -0.6959 % at ss_hot step_ua=1 vout=1.0 (4.304 %, met)
    * - ``droop``
      - at least -0.5, at most 0.5 %
-     - -0.3578 % at ss_cold vout=1.0
-     - 0.1422 %
-     - -0.3139 % at ss_cold vout=1.0
-     - 0.1861 %
-     - met
+     - -0.3578 % at ss_cold vout=1.0 (0.1422 %)
+     - -0.3139 % at ss_cold vout=1.0 (0.1861 %, met)
+     - -0.3139 % at ss_cold vout=1.0 (0.1861 %, met)
    * - ``pattern``
      - at least 0, at most 0
      - not measured
-     - 
-     - not measured
-     - 
+     - there is no [[bench]] named pattern yet
      - there is no [[bench]] named pattern yet
    * - ``area`` (stretch)
      - at most 400 um2
-     - 6846 um2 at the bounding box of cds_cell
-     - -6446 um2
-     - 4050 um2 at the bounding box of cds_cell
-     - -3650 um2
-     - missed (stretch)
+     - 6846 um2 at the bounding box of cds_cell (-6446 um2)
+     - 4050 um2 at the bounding box of cds_cell (-3650 um2, missed)
+     - 6966 um2 at the bounding box of cds_cell (-6566 um2, missed)
    * - ``read_settle``
      - at most 700 ns
-     - 231 ns at ss_hot
-     - 469 ns
-     - 233 ns at ss_hot
-     - 467 ns
-     - met
+     - 231 ns at ss_hot (469 ns)
+     - 233 ns at ss_hot (467 ns, met)
+     - 235 ns at ss_hot (465 ns, met)
    * - ``drain_shift``
      - at least -20, at most 20 mV
-     - 2.242 mV at ff_hot
-     - 17.76 mV
-     - 2.43 mV at ff_hot
-     - 17.57 mV
-     - met
+     - 2.242 mV at ff_hot (17.76 mV)
+     - 2.43 mV at ff_hot (17.57 mV, met)
+     - 2.532 mV at ff_hot (17.47 mV, met)
    * - ``vin_min``
      - at least 0.3 V
-     - 0.6165 V at ff_hot
-     - 0.3165 V
-     - 0.6144 V at ff_hot
-     - 0.3144 V
-     - met
+     - 0.6165 V at ff_hot (0.3165 V)
+     - 0.6144 V at ff_hot (0.3144 V, met)
+     - 0.6145 V at ff_hot (0.3145 V, met)
    * - ``vin_max``
      - at most 1.6 V
-     - 1.324 V at ss_hot
-     - 0.2762 V
-     - 1.278 V at ss_cold
-     - 0.3219 V
-     - met
+     - 1.324 V at ss_hot (0.2762 V)
+     - 1.278 V at ss_cold (0.3219 V, met)
+     - 1.278 V at ss_cold (0.3219 V, met)
    * - ``vin_min_empty``
      - at least 0.3 V
-     - 0.3138 V at ff_hot
-     - 0.0138 V
-     - 0.3195 V at ff_hot
-     - 0.01948 V
-     - met
+     - 0.3138 V at ff_hot (0.0138 V)
+     - 0.3195 V at ff_hot (0.01948 V, met)
+     - 0.3197 V at ff_hot (0.01973 V, met)
    * - ``loop``
      - at least 45 deg
-     - 53 deg at ff_cold
-     - 8.002 deg
-     - 53.67 deg at ff_cold
-     - 8.671 deg
-     - met
+     - 53 deg at ff_cold (8.002 deg)
+     - 53.67 deg at ff_cold (8.671 deg, met)
+     - 53.67 deg at ff_cold (8.666 deg, met)
    * - ``idle_vdd``
      - at most 0.1 uA
-     - 0.02016 uA at ff_hot
-     - 0.07984 uA
-     - 0.02014 uA at ff_hot
-     - 0.07986 uA
-     - met
+     - 0.02016 uA at ff_hot (0.07984 uA)
+     - 0.02014 uA at ff_hot (0.07986 uA, met)
+     - 0.01985 uA at ff_hot (0.08015 uA, met)
    * - ``idle_vpb``
      - at least -0.1, at most 0.1 uA
-     - -0.01125 uA at ff_hot
-     - 0.08875 uA
-     - -0.01125 uA at ff_hot
-     - 0.08875 uA
-     - met
+     - -0.01125 uA at ff_hot (0.08875 uA)
+     - -0.01125 uA at ff_hot (0.08875 uA, met)
+     - -0.01105 uA at ff_hot (0.08895 uA, met)
 

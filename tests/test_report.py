@@ -658,3 +658,16 @@ def test_a_missing_revision_2_run_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     assert written(copy_run(tmp_path), tmp_path / "report.rst", "--revision2", CONFIG, "--revision2-run",
                    str(tmp_path / "none"), "--revision2-commit", str(tmp_path / "none.txt")) is None
+
+
+def test_a_revision_2_run_made_with_a_setting_names_it(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    config = tmp_path / "pair.toml"
+    config.write_text('name = "config-$build"\n' + (ROOT / CONFIG).read_text() + '\n[vars]\nbuild = "one"\n')
+    other = copy_run(tmp_path / "pair")
+    data = json.loads((other / "report.json").read_text())
+    for name, expected in (("config-two", " -D build=two"), ("config-one", "")):
+        data["name"] = name
+        (other / "report.json").write_text(json.dumps(data))
+        pair = report.revision2_rows(config, ROOT, other, other / "commit.txt")
+        assert pair["run"]["command"] == f"signoff run {config}{expected}"

@@ -406,7 +406,18 @@ def revision2_rows(config, root, folder, commit_file):
     read_values(Path(folder) / "spec" / "values.csv", rows, "layout")
     report = read_report(Path(folder) / "report.json", rows, "layout")
     summarise(rows, ["layout"])
-    run = {"command": f"signoff run {config}", "commit": commit(commit_file), "version": report.get("version"),
+    command = f"signoff run {config}"
+    settings = runs.configuration(config, ReportError, root)
+    for key, default in (settings.get("vars") or {}).items():
+        # a run made with -D key=value carries the value in its name
+        template = str(settings.get("name", ""))
+        if f"${key}" in template:
+            given = report.get("name", "")
+            prefix, _, suffix = template.partition(f"${key}")
+            value = given[len(prefix):len(given) - len(suffix)] if given.startswith(prefix) else default
+            if value != default:
+                command += f" -D {key}={value}"
+    run = {"command": command, "commit": commit(commit_file), "version": report.get("version"),
            "verdict": report.get("verdict"), "not_run": report.get("not_run") or [], "name": report.get("name")}
     return {"rows": {row.name: row for row in rows}, "run": run}
 

@@ -177,19 +177,28 @@ parameters, and a test keeps them equal to the drawn pixel's.
 `tests/test_abutment.py` runs Magic's DRC over two columns of two pixels on
 their blocks.
 
-The sizes of the three blocks are listed below. They are the bounding boxes
-of the layouts in the sign-off run at 7d72865 (`signoff run
-signoff/cds_cell.toml`, at the commit that `build/signoff_commit.txt`
-named). That run's `report.json` gives each block's area (`CELL.area_um2`)
-but no width or height figure, so the widths and heights were read with
-KLayout from the run's layouts (`build/signoff/cds_cell/cells/CELL/flat.gds`),
-and their products are the areas.
+The sizes of the blocks are listed below. They are the bounding boxes of the
+layouts in the sign-off run at 06244b8 (`signoff run signoff/cds_cell.toml`,
+at the commit that `build/signoff_commit.txt` named). That run's
+`report.json` gives each block's area (`CELL.area_um2`) but no width or
+height figure, so the widths and heights were read with KLayout from the
+run's layouts (`build/signoff/cds_cell/cells/CELL/flat.gds`), and their
+products are the areas.
 
 | Block | Width | Height | Area |
 |---|---|---|---|
 | `cds_cell` | 124.955 um | 54.790 um | 6846.3 um2 |
 | `cds_pixel` | 45.810 um | 32.800 um | 1502.6 um2 |
 | `cds_column` | 45.560 um | 55.860 um | 2545.0 um2 |
+| `cds_column_20` | 20.000 um | 117.510 um | 2350.2 um2 |
+
+`cds_column_20` is the column block at a 20 um pitch. Its mirror is folded
+into four rows of two fingers of W = 5 um a side (`pair_inter_column_folded`,
+without end dummies, so that its ring fits the pitch), its compensation into
+four rows of three units (`storage_array_column_folded`), and its own devices
+and switches into tiers under two routing channels. It is taller than the
+plan's estimate of about 67 um, because the folded mirror and compensation
+are taller than estimated and the switches need three tiers at that width.
 
 The pixel's implant runs 0.125 um past its pitch on every side, so pixels
 abut at a pitch of 45.56 um by 32.55 um, the step at which
