@@ -377,13 +377,11 @@ Revision 1's figures beside them come from run 7bebb48.
      - One block configuration runs in CI. ``cds_pixel`` and ``cds_column``
        are signed off there for DRC, LVS and extraction only.
      - The duration that CI prints on two cores.
-     - Closed for this landing by CI's steps timed one by one on a clone of
-       a049217 with the present droop bench, held to two cores (taskset) on
-       a machine shared with other runs. .ci/run stopped after 159 s,
-       because three tests of tests/test_report.py fail at that commit.
-       ``make signoff`` then took 1507 s (verdict OPEN, coupling check
-       passed) and ``make sweep`` 84 s, about 1750 s in all, within the
-       45-minute budget. The 40 Monte Carlo runs spanned 371 s.
+     - Closed for this landing. .ci/run on a clean clone of ef4ecfa with an
+       empty HOME, held to two cores (taskset), took 1671 s and exited 0,
+       within the 45-minute budget, with ``cds_column_20`` and its folded
+       instances signed off for DRC, LVS and extraction beside the other
+       blocks. Revision 2's rows run outside CI (``make revision2``).
    * - 5.3 The fallback release cell had no array
      - serious
      - If revision 2 missed a row, revision 1 would have no array for the
