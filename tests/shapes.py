@@ -68,3 +68,16 @@ def subcircuits(text):
             assert current, f"line outside a subcircuit: {line}"
             found[current][1].append(words)
     return found
+
+
+def m3_bars(layout):
+    """Metal 3 shapes that touch, merged into bars."""
+    bars = []
+    for r in sorted((r for r in layout.rects if r.layer == "m3"), key=lambda r: (r.x0, r.y0)):
+        for i, (x0, y0, x1, y1) in enumerate(bars):
+            if r.x0 <= x1 and r.x1 >= x0 and r.y0 <= y1 and r.y1 >= y0:
+                bars[i] = (min(x0, r.x0), min(y0, r.y0), max(x1, r.x1), max(y1, r.y1))
+                break
+        else:
+            bars.append((r.x0, r.y0, r.x1, r.y1))
+    return bars

@@ -10,7 +10,7 @@ from collections import Counter
 
 import pytest
 from conftest import CASES, ROOT, known, listing, parts_of
-from shapes import gates, subcircuits
+from shapes import gates, m3_bars, subcircuits
 
 from primlib import PRIMITIVES, build, netlist
 from primlib.blocks import cds_column, cds_pixel
@@ -216,14 +216,7 @@ def test_tracks_stop_short_of_the_sides_in_every_channel(columns):
 
 def test_metal3_keeps_its_spacing(columns):
     _, layout, _ = columns[FOLDED]
-    bars = []
-    for r in sorted((r for r in layout.rects if r.layer == "m3"), key=lambda r: (r.x0, r.y0)):
-        for i, (x0, y0, x1, y1) in enumerate(bars):
-            if r.x0 <= x1 and r.x1 >= x0 and r.y0 <= y1 and r.y1 >= y0:
-                bars[i] = (min(x0, r.x0), min(y0, r.y0), max(x1, r.x1), max(y1, r.y1))
-                break
-        else:
-            bars.append((r.x0, r.y0, r.x1, r.y1))
+    bars = m3_bars(layout)
     for i, a in enumerate(bars):
         for b in bars[i + 1:]:
             assert max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3]) >= M3_SPACE, (a, b)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 from conftest import ROOT
-from shapes import covered, gates, subcircuits
+from shapes import covered, gates, m3_bars, subcircuits
 
 from primlib import build
 from primlib.blocks import cds_cell
@@ -151,19 +151,6 @@ def test_every_ring_reaches_its_track(block):
                           if s.pin.handle[0] == "ring" and s.pin.handle[1] is placed)
         wanted = Counter(placed.ports.get(net, net) for net, _, _ in placed.layout.rings)
         assert reached and all(reached[net] >= count for net, count in wanted.items())
-
-
-def m3_bars(layout):
-    """Metal 3 shapes that touch, merged into bars."""
-    bars = []
-    for r in sorted((r for r in layout.rects if r.layer == "m3"), key=lambda r: (r.x0, r.y0)):
-        for i, (x0, y0, x1, y1) in enumerate(bars):
-            if r.x0 <= x1 and r.x1 >= x0 and r.y0 <= y1 and r.y1 >= y0:
-                bars[i] = (min(x0, r.x0), min(y0, r.y0), max(x1, r.x1), max(y1, r.y1))
-                break
-        else:
-            bars.append((r.x0, r.y0, r.x1, r.y1))
-    return bars
 
 
 def test_stubs_keep_metal3_spacing(block):
