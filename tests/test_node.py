@@ -156,3 +156,23 @@ def test_a_timing_include_that_does_not_simulate_fails(tmp_path):
     (tmp_path / "timing.inc").write_text("vw1 w1 0 pwl(0 0 1n\n")
     with pytest.raises(LevelError):
         levels.read(tmp_path / "timing.inc")
+
+
+# ============================================================================
+# batch runs
+# ============================================================================
+
+def test_a_deck_that_fails_raises_and_keeps_its_log(tmp_path):
+    from primlib.measure import batch
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\nvx a 0 dc\n.control\nrun\nquit 1\n.endc\n.end\n")
+    with pytest.raises(NodeError, match="broken.sp"):
+        batch.run(deck, NodeError, 60)
+    assert (tmp_path / "broken.log").is_file()
+
+
+def test_a_deck_that_runs_returns_its_output(tmp_path):
+    from primlib.measure import batch
+    deck = tmp_path / "fine.sp"
+    deck.write_text("fine deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"answer = 42\"\n.endc\n.end\n")
+    assert "answer = 42" in batch.run(deck, NodeError, 60)

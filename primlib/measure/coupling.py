@@ -303,10 +303,7 @@ def measure(run, pending, config, commit, table, timing=levels.TIMING):
         found = couplings(pixel, reference, swings)
     except parasitics.NetlistError as error:
         raise CouplingError(str(error)) from error
-    try:
-        capacitor = node_capacitor(run, pixel, table)
-    except node.NodeError as error:
-        raise CouplingError(str(error)) from error
+    capacitor = node_capacitor(run, pixel, table)
     judged.append(Figure(NODE_KEY, f"on {NODE}, wiring and capacitor", wiring + capacitor.simulated, floor, floor,
                          "min"))
     for gate in GATES:

@@ -4,12 +4,12 @@
 
 import math
 import re
-import subprocess
 import tempfile
 from pathlib import Path
 
+from . import batch
+
 TIMING     = Path(__file__).resolve().parents[2] / "benches" / "timing.inc"
-SIMULATOR  = "ngspice"
 TIME_LIMIT = 120           # s
 VDD        = 1.8
 
@@ -76,11 +76,4 @@ def read(timing=TIMING, vdd=VDD):
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "levels.sp"
         path.write_text(deck(Path(timing).resolve(), vdd))
-        try:
-            done = subprocess.run([SIMULATOR, "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                                  timeout=TIME_LIMIT)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise LevelError(f"{SIMULATOR} did not run: {error}") from error
-    if done.returncode != 0:
-        raise LevelError(f"{SIMULATOR} exited {done.returncode} on {timing}: {done.stderr.strip()[-400:]}")
-    return parse(done.stdout)
+        return parse(batch.run(path, LevelError, TIME_LIMIT))

@@ -11,13 +11,12 @@ import sys
 from pathlib import Path
 
 from .. import runs
-from . import parasitics
+from . import batch, parasitics
 
 NODE        = "in"
 SUPPLY      = "vdd"
 MODEL       = "sky130_fd_pr__pfet_01v8"
 FREQUENCY   = 1e6          # Hz, far below any pole of a lone gate
-SIMULATOR   = "ngspice"
 TIME_LIMIT  = 300          # s
 
 # the node's range in the benches, to refuse a bias outside it
@@ -99,15 +98,7 @@ def parse(text):
 def simulate(text, folder):
     path = Path(folder) / "node.sp"
     path.write_text(text)
-    try:
-        done = subprocess.run([SIMULATOR, "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                              timeout=TIME_LIMIT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise NodeError(f"{SIMULATOR} did not run: {error}") from error
-    (Path(folder) / "node.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise NodeError(f"{SIMULATOR} exited {done.returncode}; see {Path(folder) / 'node.log'}")
-    return parse(done.stdout)
+    return parse(batch.run(path, NodeError, TIME_LIMIT))
 
 
 def environment(name):
@@ -133,17 +124,17 @@ def biases(run):
     """The node's low end at each corner of a run: the least vin_min after extraction."""
     path = Path(run) / "spec" / "values.csv"
     found = {}
-    for number, line in runs.values_table(path, NodeError):
+    for at, line in runs.values_table(path, NodeError):
         if line["row"] != BIAS_ROW or line["netlist"] != BIAS_NETLIST:
             continue
         corner = line["where"].split()[0] if line["where"].split() else ""
         try:
             value = float(line["value"])
         except (TypeError, ValueError) as error:
-            raise NodeError(f"{path}:{number}: {error}") from error
+            raise NodeError(f"{path}:{at}: {error}") from error
         low, high = VIN_RANGE
         if not corner or not low <= value <= high:
-            raise NodeError(f"{path}:{number}: {BIAS_ROW} of {value!r} at {line['where']!r} is not a node voltage")
+            raise NodeError(f"{path}:{at}: {BIAS_ROW} of {value!r} at {line['where']!r} is not a node voltage")
         found[corner] = min(value, found.get(corner, value))
     if not found:
         raise NodeError(f"{path}: no {BIAS_ROW} figure after extraction")

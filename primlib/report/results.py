@@ -16,9 +16,6 @@ from .. import runs
 from ..measure import coupling, parasitics
 from ..netlist import environment
 
-# revision 1's cell and its drain-to-gate pairs, as the residual's cause quotes them
-REFERENCE = "cds_cell"
-COUPLINGS = {"memory1": ("casc1", "gate1"), "memory2": ("casc2", "gate2")}
 
 # figures a bench prints beside a row's own, read from each point's log
 BESIDE = {"droop": ("hold_step_pct", "after_step_pct")}
@@ -223,9 +220,9 @@ def storage_size(cells, storage):
 def couplings(folder):
     """Drain-to-gate wiring capacitance of each memory in revision 1's extracted netlist, in fF."""
     try:
-        netlist = parasitics.read(Path(folder) / "netlists" / f"{REFERENCE}.spice")
-        return {key: netlist.between(drain, gate) * 1e15 for key, (drain, gate) in COUPLINGS.items()}
-    except parasitics.NetlistError as error:
+        netlist = coupling.netlist(folder, coupling.REFERENCE)
+        return {key: netlist.between(drain, gate) * 1e15 for key, (drain, gate) in coupling.MEMORIES.items()}
+    except (coupling.CouplingError, parasitics.NetlistError) as error:
         raise ReportError(str(error)) from error
 
 
