@@ -5,6 +5,7 @@
 from collections import Counter
 
 DIFFUSION = {"ndiff": "n", "pdiff": "p"}
+MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 
 
 def gates(layout):
@@ -81,3 +82,17 @@ def m3_bars(layout):
         else:
             bars.append((r.x0, r.y0, r.x1, r.y1))
     return bars
+
+
+def flat_devices(cells, name):
+    """Every transistor under a subcircuit, as (kind, W nm, L nm)."""
+    found = Counter()
+    for words in cells[name][1]:
+        nets = [w for w in words[1:] if "=" not in w]
+        model = nets[-1]
+        if model in MODELS:
+            sizes = dict(w.split("=") for w in words if "=" in w)
+            found[(MODELS[model], round(float(sizes["w"]) * 1000), round(float(sizes["l"]) * 1000))] += 1
+        else:
+            found.update(flat_devices(cells, model))
+    return found

@@ -5,12 +5,11 @@
 import copy
 import math
 import re
-from collections import Counter
 from pathlib import Path
 
 import pytest
 from conftest import ROOT, known, listing, parts_of
-from shapes import covered, gates, m3_bars, subcircuits
+from shapes import covered, flat_devices, gates, m3_bars, subcircuits
 
 from primlib import build
 from primlib.blocks import cds_column
@@ -19,7 +18,6 @@ from primlib.layout import tcl
 from primlib.params import ParameterError
 
 PORTS = "col1 out rd rd_b vbn vpb vdd vss".split()
-MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 M3_SPACE = 300
 
 
@@ -42,19 +40,6 @@ def schematic(entry):
     sizes = cds_column.check("cds_column", entry, found)
     made = build.render_blocks(checked, [("cds_column", "cds_column", entry["cells"], sizes, None)])
     return dict(made)["cds_column"]
-
-
-def flat_devices(cells, name):
-    """Every transistor under a subcircuit, as (kind, W nm, L nm)."""
-    found = Counter()
-    for words in cells[name][1]:
-        nets = [w for w in words[1:] if "=" not in w]
-        if nets[-1] in MODELS:
-            sizes = dict(w.split("=") for w in words if "=" in w)
-            found[(MODELS[nets[-1]], round(float(sizes["w"]) * 1000), round(float(sizes["l"]) * 1000))] += 1
-        else:
-            found.update(flat_devices(cells, nets[-1]))
-    return found
 
 
 def refuse(entry, named, found=None):

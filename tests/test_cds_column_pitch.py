@@ -10,7 +10,7 @@ from collections import Counter
 
 import pytest
 from conftest import CASES, ROOT, known, listing, parts_of
-from shapes import gates, m3_bars, subcircuits
+from shapes import flat_devices, gates, m3_bars, subcircuits
 
 from primlib import PRIMITIVES, build, netlist
 from primlib.blocks import cds_column, cds_pixel
@@ -225,20 +225,7 @@ def test_metal3_keeps_its_spacing(columns):
 def test_devices_equal_the_schematic(columns):
     entry, layout, _ = columns[FOLDED]
     cells = subcircuits(schematic(entry, FOLDED))
-    kinds = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
-
-    def flat(name):
-        found = Counter()
-        for words in cells[name][1]:
-            nets = [w for w in words[1:] if "=" not in w]
-            if nets[-1] in kinds:
-                sizes = dict(w.split("=") for w in words if "=" in w)
-                found[(kinds[nets[-1]], round(float(sizes["w"]) * 1000), round(float(sizes["l"]) * 1000))] += 1
-            else:
-                found.update(flat(nets[-1]))
-        return found
-
-    assert gates(layout) == flat(FOLDED)
+    assert gates(layout) == flat_devices(cells, FOLDED)
 
 
 # ============================================================================

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 from conftest import ROOT
-from shapes import covered, gates, m3_bars, subcircuits
+from shapes import covered, flat_devices, gates, m3_bars, subcircuits
 
 from primlib import build
 from primlib.blocks import cds_cell
@@ -16,7 +16,6 @@ from primlib.blocks.channel import (GATE_MARGIN, KEEP_OUT, SAME_STORAGE, STUB, S
                              Stub, place_stubs, route)
 from primlib.layout import tcl
 
-MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 CONTROLS = "w1 w1_b s1 s1_b w2 w2_b s2 s2_b park park_b r1 r1_b r2 r2_b".split()
 M3_SPACE = 300
 
@@ -29,20 +28,6 @@ def block():
     layout, info = cds_cell.layout(name, sizes, build.block_parts(checked, made, cells))
     schematic = dict(build.render_blocks(checked, blocks))[name]
     return layout, info, schematic
-
-
-def flat_devices(cells, name):
-    """Every transistor under a subcircuit, as (kind, W nm, L nm)."""
-    found = Counter()
-    for words in cells[name][1]:
-        nets = [w for w in words[1:] if "=" not in w]
-        model = nets[-1]
-        if model in MODELS:
-            sizes = dict(w.split("=") for w in words if "=" in w)
-            found[(MODELS[model], round(float(sizes["w"]) * 1000), round(float(sizes["l"]) * 1000))] += 1
-        else:
-            found.update(flat_devices(cells, model))
-    return found
 
 
 # ============================================================================
