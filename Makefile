@@ -4,14 +4,13 @@
 
 PYTHON    ?= python3
 CONFIG    := signoff/cds_cell.toml
-REVISION2 := signoff/revision2.toml
-PAIR      ?= revision2
+VARIANTS  := signoff/variant.toml
 SWEEP     := signoff/primlib.toml
 BENCHES   := cds settle write step droop loop
 STUDIES   := $(foreach study,$(wildcard doc/studies/*.csv),--study $(basename $(notdir $(study)))=$(study))
 DEPENDS   := $(shell $(PYTHON) -c "import shlex, tomllib; print(' '.join(shlex.quote(d) for d in tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
-.PHONY: all setup cells cds-cells sweep-cells revision2-cells signoff sweep revision2 datasheet schematic report results test check clean
+.PHONY: all setup cells cds-cells sweep-cells signoff sweep variant datasheet schematic report results test check clean
 
 all: setup cells signoff
 
@@ -34,13 +33,11 @@ cds-cells:
 sweep-cells:
 	$(PYTHON) -m primlib.build cells/primlib.toml
 
-revision2-cells:
-	$(PYTHON) -m primlib.build cells/$(PAIR).toml --out build/$(PAIR)
-
 # the report names the commit that the run started from
 signoff: cds-cells
 	git describe --always --dirty > build/signoff_commit.txt 2>/dev/null || echo unknown > build/signoff_commit.txt
 	signoff run $(CONFIG)
+	$(PYTHON) -m primlib.testbench --cell build/signoff/cds_cell/netlists/cds_cell.spice --check benches/dut.inc
 	$(PYTHON) -m primlib.measure.node --run build/signoff/cds_cell --config $(CONFIG) --out build/signoff/node_cap.csv
 	$(PYTHON) -m primlib.measure.coupling build/signoff/cds_cell --node build/signoff/node_cap.csv
 
@@ -50,14 +47,18 @@ sweep: sweep-cells
 	signoff run $(SWEEP)
 	$(PYTHON) -m primlib.measure.compare build/signoff/primlib
 
-# revision 2's rows, outside CI, on the pair that cells/$(PAIR).toml builds
-# (PAIR=revision2_20 for the column at the 20 um pitch); the column load
-# comes from the pixel that the last make signoff extracted
-revision2: revision2-cells
-	$(PYTHON) -m primlib.testbench --pixel build/signoff/cds_cell/netlists/cds_pixel.spice \
-	    --out build/$(PAIR)/benches --build build/$(PAIR)
-	git describe --always --dirty > build/signoff_$(PAIR)_commit.txt 2>/dev/null || echo unknown > build/signoff_$(PAIR)_commit.txt
-	signoff run $(REVISION2) -D build=$(PAIR)
+# a variant of the cell and its column block, outside CI: cells/VARIANT.toml
+# is built into build/VARIANT, extracted once for its column load, then run
+# as cds_cell-VARIANT
+variant:
+	test -n "$(VARIANT)"
+	$(PYTHON) -m primlib.build cells/$(VARIANT).toml --out build/$(VARIANT)
+	git describe --always --dirty > build/signoff_$(VARIANT)_commit.txt 2>/dev/null || echo unknown > build/signoff_$(VARIANT)_commit.txt
+	signoff run $(VARIANTS) -D build=$(VARIANT) --only pex
+	cp build/signoff/cds_cell-$(VARIANT)/netlists/cds_cell.spice build/$(VARIANT)/cds_cell_extracted.spice
+	$(PYTHON) -m primlib.testbench --cell build/$(VARIANT)/cds_cell_extracted.spice --variant build/$(VARIANT)/benches \
+	    --build build/$(VARIANT) --source "signoff/variant.toml -D build=$(VARIANT) at $$(cat build/signoff_$(VARIANT)_commit.txt)"
+	signoff run $(VARIANTS) -D build=$(VARIANT)
 
 # rewrites the primitives' datasheet from the last sweep
 datasheet:

@@ -119,7 +119,7 @@ vr2 r2 0 pwl(0 0
 + {read2_end} {read2_level} {read2_end+edge_time} 0)
 
 * column read enable: the column serves the pixel whose memory 1 is read,
-* so rd follows r1; only revision 2's column block has it
+* so rd follows r1
 brd rd 0 v = v(r1)
 
 * complements from the same edges

@@ -2,7 +2,7 @@
 # __init__.py    argpixel-primlib layout primitives for sky130A
 # ----------------------------------------------------------------------------
 
-from .blocks import cds_cell, cds_column, cds_pair, cds_pixel
+from .blocks import cds_column, cds_pixel
 from .primitives import guard_ring, mirror_ncas, pair_inter, storage_array, switch_dummy
 
 PRIMITIVES = {
@@ -14,8 +14,6 @@ PRIMITIVES = {
 }
 
 BLOCKS = {
-    "cds_cell": cds_cell,
     "cds_column": cds_column,
-    "cds_pair": cds_pair,
     "cds_pixel": cds_pixel,
 }

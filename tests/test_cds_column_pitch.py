@@ -62,9 +62,9 @@ def columns():
 
 @pytest.fixture(scope="module")
 def pixel():
-    entry = [e for e in listing()["block"] if e["name"] == "cds_pixel"][0]
-    sizes = cds_pixel.check("cds_pixel", entry, known())
-    return cds_pixel.layout("cds_pixel", sizes, parts_of(entry))
+    entry = [e for e in listing()["block"] if e["name"] == "cds_cell"][0]
+    sizes = cds_pixel.check("cds_cell", entry, known())
+    return cds_pixel.layout("cds_cell", sizes, parts_of(entry))
 
 
 # ============================================================================

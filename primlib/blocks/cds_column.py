@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 
 from .. import params, rules
-from . import cds_cell, roles
+from . import roles
+from ..assemble import RING_WIDTH, draw_buses, place_rows, wrap
 from .channel import STUB, STUB_PITCH, TRACK_PITCH, Pin, route
-from ..device import Row
+from ..device import Row, bus_above, bus_below, row_width
 from ..layout import Layout
+from ..primitives.switch_dummy import GROUP_GAP
 from .placement import ROW_CLEAR, Placed, draw_channel, nwell_edge, pins_of, place_row
 
 # primitive instance each role of the block is built from
@@ -31,6 +33,9 @@ SCHEMA = [
 ]
 
 PORTS = ["col1", "out", "rd", "rd_b", "vbn", "vpb", "vdd", "vss"]
+
+# the benches' column bias replicates the sink and the mirror
+BIAS = "cds_bias"
 
 # cmos switches, a pfet mirror with one gate net and a compensation plate
 # on vss, so that the template's pin lists hold
@@ -132,6 +137,10 @@ IMPLANT = 125
 # Own devices
 # ============================================================================
 
+# the follower and sink join inside the block only
+OWN_INNER = ("follower_drain", "sink_drain")
+
+
 def device_groups(sizes):
     """Rows of the NMOS group and of the PMOS group."""
     nmos = [
@@ -144,8 +153,48 @@ def device_groups(sizes):
 
 
 def devices(cell, sizes):
-    """The block's own devices, drawn as revision 1 draws its own."""
-    return cds_cell.devices(cell, sizes, device_groups)
+    """The block's own devices, each group in its own ring, the follower drain on one bus across both."""
+    body = Layout(cell)
+    made = device_groups(sizes)
+    island_gap = 2 * rules.VIA1 + 2 * rules.M1_SPACE
+    ring_gap = 2 * (rules.CLEAR + RING_WIDTH) + rules.NWELL_NTAP + GROUP_GAP
+    diffusions = [list(dict.fromkeys(net for row in rows for net in row.diffusions)) for _, rows in made]
+    shared = [net for net in diffusions[0] if all(net in other for other in diffusions[1:])]
+    x, groups, ties, pins, rows = 0, [], [], [], []
+    for (kind, group_rows), nets in zip(made, diffusions):
+        below = shared + [net for net in nets if net not in shared]
+        above = list(dict.fromkeys(row.top for row in group_rows if row.top))
+        tallest = max(row.width for row in group_rows)
+        buses = {net: bus_below(i) for i, net in enumerate(below)}
+        buses.update({net: bus_above(tallest, i) for i, net in enumerate(above)})
+
+        # islands left to right
+        group = Layout(cell)
+        placements = []
+        for row in group_rows:
+            used = {net: y for net, y in buses.items() if net in row.diffusions or net in row.gates}
+            placements.append((row, x, 0, False, used))
+            x += row_width(row) + island_gap
+        place_rows(group, placements)
+        box = group.bbox()
+        drawn = draw_buses(group, {net: y for net, y in buses.items() if net not in shared}, box[0], box[2])
+        body.rects.extend(group.rects)
+        groups.append((kind, box))
+
+        # the body net's bus joins the ring
+        tie = {"ptap": "vss", "ntap": "vdd"}[kind]
+        ties.append((drawn[tie], kind))
+        pins += [(net, rect) for net, rect in drawn.items() if net != tie and net not in OWN_INNER]
+        rows += group_rows
+        x = x - island_gap + ring_gap
+
+    # shared buses cross the rings between the groups
+    draw_buses(body, {net: bus_below(i) for i, net in enumerate(shared)}, groups[0][1][0], groups[-1][1][2])
+
+    out = wrap(body, cell, groups, {}, ties)
+    for net, rect in pins:
+        out.port(net, "m2", *rect)
+    return out, rows
 
 
 # ============================================================================

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# coupling.py    revision 2 pixel capacitances and block areas
+# coupling.py    cell capacitances and block areas
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -10,18 +10,18 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import runs
-from . import geometry, hand, levels, node, parasitics
+from . import geometry, hand, levels, node, parasitics, revision1
 
 # ============================================================================
 # Bounds
 # ============================================================================
 
-PIXEL     = "cds_pixel"
-COLUMN    = "cds_column"      # at the pixel's width
+PIXEL     = "cds_cell"
+COLUMN    = "cds_column"      # at the cell's pitch
 NARROW    = "cds_column_20"   # at the 20 um pitch
-REFERENCE = "cds_cell"     # revision 1, extracted in the same run
+REFERENCE = "revision 1"      # its extracted figures, kept in doc/revision1.toml
 
-# each memory's drain-to-gate coupling, at most revision 1's in the same run
+# each memory's drain-to-gate coupling, at most revision 1's
 MEMORIES = {
     "memory1": ("casc1", "gate1"),
     "memory2": ("casc2", "gate2"),
@@ -43,7 +43,7 @@ CHARGE_BOUND = 0.1         # fC on each gate, about 0.06 % of the stored current
 
 COLUMN_ROWS = (16, 256)
 
-# the first pass of the pixel aims at this bounding box or less, in um2
+# the first pass of the cell aims at this bounding box or less, in um2
 AREA_KEY = "pixel_area"
 AREA_AIM = 1000
 
@@ -75,7 +75,7 @@ class Figure:
     key: str
     title: str
     value: float
-    reference: float       # revision 1 in the same run
+    reference: float       # revision 1
     bound: float
     sense: str             # "max", "min", or "abs" for a magnitude at most bound
     unit: str = "fF"
@@ -138,13 +138,13 @@ class NodeCapacitor:
 class Measurement:
     run: dict
     figures: list
-    wiring: float          # fF on the node, revision 2
+    wiring: float          # fF on the node
     capacitor: NodeCapacitor
     areas: dict
     couplings: list = field(default_factory=list)
     shares: dict = field(default_factory=dict)      # column: {rows: um2 per pixel}
     area_aim: Figure = None
-    buses: int = 0         # the pixel's ports that cross it, every port but the node and column lines
+    buses: int = 0         # the cell's ports that cross it, every port but the node and column lines
     stretch: Figure = None
 
     @property
@@ -254,7 +254,7 @@ def node_capacitor(run, pixel, table):
 
 
 def couplings(pixel, reference, swings):
-    """Capacitance of every moving line into each storage gate, both revisions."""
+    """Capacitance of every moving line into each storage gate, the cell's and revision 1's."""
     found = []
     for gate in GATES:
         for line in levels.CONTROLS + LINES:
@@ -281,12 +281,16 @@ def charge(found, gate, side):
     return total
 
 
-def measure(run, pending, config, commit, table, timing=levels.TIMING):
-    """Every figure of the revision 2 pixel and column from one sign-off run folder."""
+def measure(run, pending, config, commit, table, timing=levels.TIMING, kept=revision1.FIGURES):
+    """Every figure of the cell and its column block from one sign-off run folder."""
     data, figures = report(run)
     if data.get("name") != Path(config).stem:
         raise CouplingError(f"{run} holds a run of {data.get('name')!r}, not of {config}")
-    pixel, reference = netlist(run, PIXEL), netlist(run, REFERENCE)
+    pixel = netlist(run, PIXEL)
+    try:
+        reference = revision1.load(kept)
+    except revision1.ReferenceError as error:
+        raise CouplingError(str(error)) from error
     try:
         swings = levels.read(timing)
     except levels.LevelError as error:
@@ -310,7 +314,8 @@ def measure(run, pending, config, commit, table, timing=levels.TIMING):
         judged.append(Figure(f"{gate}_charge", f"controls into {gate}", charge(found, gate, "pixel"),
                              charge(found, gate, "reference"), CHARGE_BOUND, "abs", "fC"))
     path = Path(run) / "report.json"
-    areas = {cell: area(figures, cell, path) for cell in (PIXEL, COLUMN, NARROW, REFERENCE)}
+    areas = {cell: area(figures, cell, path) for cell in (PIXEL, COLUMN, NARROW)}
+    areas[REFERENCE] = reference.area
     shares = {column: {rows: areas[column] / rows for rows in COLUMN_ROWS} for column in (COLUMN, NARROW)}
     aim = Figure(AREA_KEY, f"{PIXEL} bounding box", areas[PIXEL], areas[REFERENCE], AREA_AIM, "max", "um2")
     mark_pending(judged + [aim], pending_rows(pending), pending)
@@ -319,7 +324,8 @@ def measure(run, pending, config, commit, table, timing=levels.TIMING):
                      bound, "max", "um2")
     mark_pending([stretch], pending_rows(pending, STRETCH_CHECK), pending)
     described = {"command": f"signoff run {config}", "commit": commit, "version": data.get("version"),
-                 "verdict": data.get("verdict"), "not_run": data.get("not_run") or [], "pending": str(pending)}
+                 "verdict": data.get("verdict"), "not_run": data.get("not_run") or [], "pending": str(pending),
+                 "reference": reference.source}
     buses = len([port for port in pixel.ports if port not in (NODE,) + LINES])
     return Measurement(described, judged, wiring, capacitor, areas, found, shares, aim, buses, stretch)
 
@@ -399,7 +405,8 @@ def value_text(value, unit="fF", width=7):
 
 
 def table(measured):
-    lines = [f"run      {run_text(measured.run)}", f"pending  {measured.run['pending']}", ""]
+    lines = [f"run      {run_text(measured.run)}", f"pending  {measured.run['pending']}",
+             f"{REFERENCE}  {measured.run['reference']}", ""]
     lines.append(f"{'figure':<14} {'nets':<30} {PIXEL:>10} {REFERENCE:>10}  {'bound':<28} verdict")
     for figure in measured.figures:
         lines.append(f"{figure.key:<14} {figure.title:<30} {value_text(figure.value, figure.unit)} "
@@ -439,7 +446,7 @@ def table(measured):
         lines.append(f"{cell:<40} {measured.areas[cell]:>10.1f}")
     for column, shares in measured.shares.items():
         for rows, share in shares.items():
-            lines.append(f"{f'{column} per pixel, {rows} rows':<40} {share:>10.1f}")
+            lines.append(f"{f'{column} per cell, {rows} rows':<40} {share:>10.1f}")
             if column == COLUMN:
                 lines.append(f"{f'{PIXEL} with that share':<40} {measured.areas[PIXEL] + share:>10.1f}")
     aim = measured.area_aim
@@ -469,12 +476,13 @@ def main(argv=None):
     parser.add_argument("--commit", default="build/signoff_commit.txt", help="file naming the run's commit")
     parser.add_argument("--node", default="build/signoff/node_cap.csv",
                         help="node table that python3 -m primlib.measure.node --run wrote for the run")
+    parser.add_argument("--kept", default=str(revision1.FIGURES), help="revision 1's kept figures")
     parser.add_argument("--layout", default=f"build/gds/{PIXEL}.gds",
                         help="layout the run was given, whose labels name the run's wires")
     args = parser.parse_args(argv)
     try:
         commit = runs.commit(args.commit, CouplingError)
-        measured = measure(args.run, args.pending, args.config, commit, args.node)
+        measured = measure(args.run, args.pending, args.config, commit, args.node, kept=args.kept)
         compared, shielded = crossing(args.run, args.layout)
     except CouplingError as error:
         print(f"error: {error}", file=sys.stderr)
