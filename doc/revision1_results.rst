@@ -1,13 +1,14 @@
 .. --------------------------------------------------------
-.. cds_cell_results.rst    CDS cell rows, schematic and extracted
+.. revision1_results.rst    revision 1 rows, kept as released
 .. --------------------------------------------------------
-.. Written by python3 -m primlib.report from templates/cds_cell_results.rst.j2,
-.. the run named in section 2 and the runs quoted in doc/cds_cell_results.toml;
-.. not edited.
+.. Written by python3 -m primlib.report from templates/cds_cell_results.rst.j2
+.. at commit ef4ecfa, from the run named in section 2 and the runs quoted in
+.. doc/cds_cell_results.toml at that commit; kept unchanged since revision 2
+.. became the release cell. Its generator is in the history at ef4ecfa.
 
-=================
-CDS cell results
-=================
+==============================
+CDS cell results, revision 1
+==============================
 
 1 Design
 ========
