@@ -7,7 +7,6 @@ CONFIG    := signoff/cds_cell.toml
 VARIANTS  := signoff/variant.toml
 SWEEP     := signoff/primlib.toml
 BENCHES   := cds settle write step droop loop
-STUDIES   := $(foreach study,$(wildcard doc/studies/*.csv),--study $(basename $(notdir $(study)))=$(study))
 DEPENDS   := $(shell $(PYTHON) -c "import shlex, tomllib; print(' '.join(shlex.quote(d) for d in tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
 .PHONY: all setup cells cds-cells sweep-cells signoff sweep variant datasheet schematic report results test check clean
@@ -73,14 +72,10 @@ schematic: cds-cells
 	    if [ $$status -ne 0 ] && ! grep -q "missed on the schematic" build/sim_$$bench.txt; then exit 1; fi; \
 	done
 
-# reads the last sign-off run and the schematic runs in build/signoff, and
-# revision 2's last run where make revision2 left one
+# reads the last sign-off run and the schematic runs in build/signoff
 report:
 	$(PYTHON) -m primlib.report $(CONFIG) cds_cell_results.rst.j2 --netlist layout \
-	    $(foreach bench,$(BENCHES),--also build/signoff/cds_cell.sim.$(bench)) $(STUDIES) \
-	    $(if $(wildcard build/signoff/cds_cell-revision2*/report.json),--revision2 $(REVISION2)) \
-	    $(foreach pair,$(patsubst build/signoff/cds_cell-%/report.json,%,$(wildcard build/signoff/cds_cell-revision2*/report.json)),\
-	        --revision2-run build/signoff/cds_cell-$(pair) --revision2-commit build/signoff_$(pair)_commit.txt) \
+	    $(foreach bench,$(BENCHES),--also build/signoff/cds_cell.sim.$(bench)) \
 	    --out doc/cds_cell_results.rst
 
 results: signoff schematic

@@ -17,6 +17,7 @@ from primlib.measure.parasitics import NetlistError
 
 CASE = CASES / "coupling"
 CONFIG = "signoff/cds_cell.toml"
+KEPT = CASE / "revision1.toml"
 
 # the case pixel: memory 1 at 1.10 fF, memory 2 at 1.05 fF, 16.5 fF of
 # wiring on in and a 1.5 um x 1.5 um node capacitor, whose node table gives
@@ -24,22 +25,27 @@ CONFIG = "signoff/cds_cell.toml"
 MEMORY1_LINE = "Cw1 gate1 casc1 4.0e-16"
 MEMORY2_LINE = "Cw3 gate2 casc2 50a"
 NODE_LINE = "Cw4 in vss 5.5F"
-REFERENCE_NODE_LINE = "Cw137 in vss 14.83340e-15"
 NODE_CAPACITOR_FF = 3.9 * 8.854e-12 / 4.23e-9 * 1.5e-6 * 1.5e-6 * 1e15
 NODE_SIMULATED_FF = 15.0
 NODE_TABLE = CASE / "node_cap.csv"
 
+# the case's kept revision 1: memory bounds of 1.2193 fF and 1.0661 fF, a
+# node floor of 24.2443 fF and an area of 6846.3 um2
+KEPT_MEMORY1 = '"casc1 gate1" = 1.2193'
+KEPT_MEMORY2 = '"casc2 gate2" = 1.0661'
+KEPT_NODE = "in = 24.2443"
 
-STRETCH_ROW = "tests:stretch:area   6846.3 um2 against the stretch row's 400 um2\n"
+
+STRETCH_ROW = "tests:stretch:area   980 um2 against the stretch row's 400 um2\n"
 
 
-def run_folder(tmp_path, pixel=None, reference=None, pending="", figures=None, table=None, stretch=STRETCH_ROW):
-    """A copy of the case run with lines of its netlists replaced, its pending file and node table."""
+def run_folder(tmp_path, pixel=None, kept=None, pending="", figures=None, table=None, stretch=STRETCH_ROW):
+    """A copy of the case run and kept figures with lines replaced, its pending file and node table."""
     folder = tmp_path / "run"
     shutil.copytree(CASE / "run", folder)
     (tmp_path / "node_cap.csv").write_text(table if table is not None else NODE_TABLE.read_text())
-    for cell, changes in (("cds_pixel", pixel), ("cds_cell", reference)):
-        path = folder / "netlists" / f"{cell}.spice"
+    shutil.copy(KEPT, tmp_path / "revision1.toml")
+    for path, changes in ((folder / "netlists" / "cds_cell.spice", pixel), (tmp_path / "revision1.toml", kept)):
         text = path.read_text()
         for old, new in (changes or {}).items():
             assert old in text
@@ -53,9 +59,20 @@ def run_folder(tmp_path, pixel=None, reference=None, pending="", figures=None, t
     return folder
 
 
+def measure(folder, tmp_path, config=CONFIG, pending="pending", table="node_cap.csv", kept="revision1.toml",
+            timing=levels.TIMING):
+    """coupling.measure on a run folder with the files that run_folder left beside it."""
+    return coupling.measure(folder, tmp_path / pending, config, "abc1234", tmp_path / table, timing,
+                            tmp_path / kept)
+
+
 def measured(tmp_path, **changes):
-    folder = run_folder(tmp_path, **changes)
-    return coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv")
+    return measure(run_folder(tmp_path, **changes), tmp_path)
+
+
+def main_arguments(folder, tmp_path, commit="commit.txt"):
+    return [str(folder), "--pending", str(tmp_path / "pending"), "--commit", str(tmp_path / commit),
+            "--node", str(tmp_path / "node_cap.csv"), "--kept", str(tmp_path / "revision1.toml")]
 
 
 def by_key(result):
@@ -81,8 +98,8 @@ def test_values_that_are_no_number_fail(text):
 
 
 def test_netlist_is_read():
-    netlist = parasitics.read(CASE / "run" / "netlists" / "cds_pixel.spice")
-    assert netlist.cell == "cds_pixel"
+    netlist = parasitics.read(CASE / "run" / "netlists" / "cds_cell.spice")
+    assert netlist.cell == "cds_cell"
     assert netlist.ports[-3:] == ("vcasc", "vdd", "vss") and len(netlist.ports) == 20
     assert netlist.between("casc1", "gate1") == pytest.approx(1.1e-15)
     assert netlist.between("gate1", "casc1") == pytest.approx(1.1e-15)
@@ -103,7 +120,7 @@ def test_missing_netlist_fails(tmp_path):
     ("garbled_c.spice", r"garbled_c.spice:4: expected C<name>"),
     ("garbled_value.spice", r"garbled_value.spice:3: '0.7fF' is not a number"),
     ("no_subckt.spice", r"no_subckt.spice:2: Cw0 before .subckt"),
-    ("no_ends.spice", r"no_ends.spice:2: cds_pixel has no .ends"),
+    ("no_ends.spice", r"no_ends.spice:2: cds_cell has no .ends"),
 ])
 def test_garbled_netlists_fail(case, message):
     with pytest.raises(NetlistError, match=message):
@@ -129,7 +146,7 @@ def test_other_garbled_lines_fail(tmp_path, text, message):
 
 def test_net_not_in_the_netlist_fails():
     netlist = parasitics.read(CASE / "no_gate2.spice")
-    with pytest.raises(NetlistError, match=r"no_gate2.spice:2: net gate2 is not in cds_pixel"):
+    with pytest.raises(NetlistError, match=r"no_gate2.spice:2: net gate2 is not in cds_cell"):
         netlist.between("casc2", "gate2")
     with pytest.raises(NetlistError, match="net vbn is not"):
         netlist.total("vbn")
@@ -157,6 +174,7 @@ def test_case_run_passes(tmp_path):
     assert figures["gate2_charge"].reference == pytest.approx(0.045)
     assert [figure.verdict for figure in result.figures] == ["pass"] * 5
     assert result.failed == []
+    assert result.run["reference"] == "made-up revision 1 extraction of the coupling tests"
 
 
 def test_node_capacitor_of_the_kit_oxide():
@@ -173,6 +191,26 @@ def test_memory_just_past_its_bound(tmp_path, key, line, value, passed):
     figure = by_key(measured(tmp_path, pixel={line: value}))[key]
     assert figure.met is passed
     assert figure.failed is not passed
+
+
+@pytest.mark.parametrize("key,line,value,passed", [
+    ("memory1", KEPT_MEMORY1, '"casc1 gate1" = 1.0999', False),
+    ("memory1", KEPT_MEMORY1, '"casc1 gate1" = 1.1001', True),
+    ("memory2", KEPT_MEMORY2, '"casc2 gate2" = 1.0499', False),
+    ("memory2", KEPT_MEMORY2, '"casc2 gate2" = 1.0501', True),
+])
+def test_memory_bound_moved_just_past_the_pixel(tmp_path, key, line, value, passed):
+    figure = by_key(measured(tmp_path, kept={line: value}))[key]
+    assert figure.bound == pytest.approx(float(value.split()[-1]))
+    assert figure.met is passed
+
+
+@pytest.mark.parametrize("offset,passed", [(-0.001, True), (0.001, False)])
+def test_node_floor_moved_just_past_the_pixel(tmp_path, offset, passed):
+    floor = 16.5 + NODE_SIMULATED_FF + offset
+    figure = by_key(measured(tmp_path, kept={KEPT_NODE: f"in = {floor:.6f}"}))["pixel_node"]
+    assert figure.bound == pytest.approx(floor)
+    assert figure.met is passed
 
 
 @pytest.mark.parametrize("offset,passed", [(-0.001, False), (0.001, True)])
@@ -196,8 +234,8 @@ def test_unequal_memories_in_either_order(tmp_path, memory1, memory2, worse):
 
 def test_node_without_a_capacitor_counts_wiring_only(tmp_path):
     folder = run_folder(tmp_path)
-    shutil.copy(CASE / "no_capacitor.spice", folder / "netlists" / "cds_pixel.spice")
-    result = coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv")
+    shutil.copy(CASE / "no_capacitor.spice", folder / "netlists" / "cds_cell.spice")
+    result = measure(folder, tmp_path)
     assert result.capacitor.simulated == 0 and result.capacitor.devices == []
     assert by_key(result)["pixel_node"].value == pytest.approx(30.0)
     assert "none drawn" in coupling.table(result)
@@ -205,11 +243,19 @@ def test_node_without_a_capacitor_counts_wiring_only(tmp_path):
 
 def test_areas_and_column_share(tmp_path):
     result = measured(tmp_path)
-    assert result.areas == {"cds_pixel": 980.0, "cds_column": 2400.0, "cds_column_20": 1600.0, "cds_cell": 6846.3}
+    assert result.areas == {"cds_cell": 980.0, "cds_column": 2400.0, "cds_column_20": 1600.0, "revision 1": 6846.3}
     assert result.shares == {"cds_column": {16: 150.0, 256: 9.375}, "cds_column_20": {16: 100.0, 256: 6.25}}
+    assert result.area_aim.reference == 6846.3
     text = coupling.table(result)
-    assert "cds_column per pixel, 256 rows" in text and "989.4" in text and "1130.0" in text
-    assert "cds_column_20 per pixel, 16 rows" in text and "100.0" in text
+    assert "cds_column per cell, 256 rows" in text and "989.4" in text and "1130.0" in text
+    assert "cds_column_20 per cell, 16 rows" in text and "100.0" in text
+
+
+def test_revision_1s_area_comes_from_the_kept_figures(tmp_path):
+    result = measured(tmp_path, kept={"area_um2 = 6846.3": "area_um2 = 7000.5"},
+                      figures=dict(areas(980.0), **{"revision 1.area_um2": 1.0}))
+    assert result.areas["revision 1"] == 7000.5
+    assert result.stretch.reference == 7000.5
 
 
 def test_a_run_without_the_narrow_column_fails(tmp_path):
@@ -219,9 +265,8 @@ def test_a_run_without_the_narrow_column_fails(tmp_path):
         measured(tmp_path, figures=figures)
 
 
-def areas(pixel, cell=6846.3):
-    return {"cds_cell.area_um2": cell, "cds_pixel.area_um2": pixel, "cds_column.area_um2": 2400.0,
-            "cds_column_20.area_um2": 1600.0}
+def areas(cell):
+    return {"cds_cell.area_um2": cell, "cds_column.area_um2": 2400.0, "cds_column_20.area_um2": 1600.0}
 
 
 @pytest.mark.parametrize("pixel,pending,failed", [
@@ -238,7 +283,7 @@ def test_pixel_area_against_the_first_pass_aim(tmp_path, pixel, pending, failed)
 
 
 def test_pending_rows_outside_the_lock_heading_are_not_read(tmp_path):
-    result = measured(tmp_path, figures=areas(1500.0), pending="cds_pixel:revision2:pixel_area   old key\n")
+    result = measured(tmp_path, figures=areas(1500.0), pending="cds_cell:revision2:pixel_area   old key\n")
     assert result.area_aim in result.failed
 
 
@@ -248,33 +293,46 @@ def test_pending_rows_outside_the_lock_heading_are_not_read(tmp_path):
 
 def test_missing_pixel_netlist_fails(tmp_path):
     folder = run_folder(tmp_path)
-    (folder / "netlists" / "cds_pixel.spice").unlink()
-    with pytest.raises(CouplingError, match="cannot read .*cds_pixel.spice"):
-        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv")
-
-
-def test_missing_reference_netlist_fails(tmp_path):
-    folder = run_folder(tmp_path)
     (folder / "netlists" / "cds_cell.spice").unlink()
     with pytest.raises(CouplingError, match="cannot read .*cds_cell.spice"):
-        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv")
+        measure(folder, tmp_path)
+
+
+def test_missing_kept_figures_fail(tmp_path):
+    folder = run_folder(tmp_path)
+    with pytest.raises(CouplingError, match="none.toml"):
+        measure(folder, tmp_path, kept="none.toml")
+
+
+@pytest.mark.parametrize("old,new,message", [
+    (KEPT_MEMORY2, "", "no casc2 gate2"),
+    (KEPT_NODE, "", "no total on in"),
+    (KEPT_MEMORY1, '"casc1 gate1" = -1.2193', "negative, not finite"),
+    (KEPT_NODE, "in = 24.2443 fF", "revision1.toml"),
+])
+def test_garbled_kept_figures_fail(tmp_path, old, new, message):
+    folder = run_folder(tmp_path, kept={old: new})
+    with pytest.raises(CouplingError, match=message):
+        measure(folder, tmp_path)
 
 
 @pytest.mark.parametrize("case,message", [
-    ("garbled_c.spice", "cds_pixel.spice:4: expected C"), ("no_subckt.spice", "cds_pixel.spice:2: Cw0 before"),
-    ("no_gate2.spice", "net gate2 is not in cds_pixel"),
+    ("garbled_c.spice", "cds_cell.spice:4: expected C"), ("no_subckt.spice", "cds_cell.spice:2: Cw0 before"),
+    ("no_gate2.spice", "net gate2 is not in cds_cell"),
 ])
 def test_garbled_pixel_fails(tmp_path, case, message):
     folder = run_folder(tmp_path)
-    shutil.copy(CASE / case, folder / "netlists" / "cds_pixel.spice")
+    shutil.copy(CASE / case, folder / "netlists" / "cds_cell.spice")
     with pytest.raises(CouplingError, match=message):
-        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv")
+        measure(folder, tmp_path)
 
 
 @pytest.mark.parametrize("figures,message", [
-    ({"cds_pixel.area_um2": 980.0}, "no cds_column.area_um2"),
-    ({"cds_pixel.area_um2": "980", "cds_column.area_um2": 2400.0}, "no cds_pixel.area_um2"),
-    ({"cds_pixel.area_um2": 0, "cds_column.area_um2": 2400.0}, "no cds_pixel.area_um2"),
+    ({"cds_cell.area_um2": 980.0}, "no cds_column.area_um2"),
+    ({"cds_cell.area_um2": "980", "cds_column.area_um2": 2400.0}, "no cds_cell.area_um2"),
+    ({"cds_cell.area_um2": 0, "cds_column.area_um2": 2400.0}, "no cds_cell.area_um2"),
+    ({"cds_pixel.area_um2": 980.0, "cds_column.area_um2": 2400.0, "cds_column_20.area_um2": 1600.0},
+     "no cds_cell.area_um2"),
 ])
 def test_missing_area_fails(tmp_path, figures, message):
     with pytest.raises(CouplingError, match=message):
@@ -284,13 +342,13 @@ def test_missing_area_fails(tmp_path, figures, message):
 def test_run_of_another_configuration_fails(tmp_path):
     folder = run_folder(tmp_path)
     with pytest.raises(CouplingError, match="not of signoff/primlib.toml"):
-        coupling.measure(folder, tmp_path / "pending", "signoff/primlib.toml", "abc1234", tmp_path / "node_cap.csv")
+        measure(folder, tmp_path, config="signoff/primlib.toml")
 
 
 def test_missing_pending_file_fails(tmp_path):
     folder = run_folder(tmp_path)
     with pytest.raises(CouplingError, match="cannot read"):
-        coupling.measure(folder, tmp_path / "none", CONFIG, "abc1234", tmp_path / "node_cap.csv")
+        measure(folder, tmp_path, pending="none")
 
 
 # ============================================================================
@@ -383,7 +441,7 @@ def draw_pixel(path, labels=True, moved=0):
     import klayout.db as db
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("cds_pixel")
+    cell = layout.create_cell("cds_cell")
     m2, m2_label = layout.layer(69, 20), layout.layer(69, 5)
     m3, m3_label = layout.layer(70, 20), layout.layer(70, 5)
     cell.shapes(m3).insert(db.Box(*UPPER))
@@ -400,10 +458,10 @@ def draw_pixel(path, labels=True, moved=0):
 def pixel_run(tmp_path, **changes):
     """A run folder holding the flat pixel with renamed labels, and the layout it was given."""
     folder = tmp_path / "run"
-    (folder / "cells" / "cds_pixel").mkdir(parents=True)
-    draw_pixel(folder / "cells" / "cds_pixel" / "flat.gds", labels=False, **changes)
-    draw_pixel(tmp_path / "cds_pixel.gds")
-    return folder, tmp_path / "cds_pixel.gds"
+    (folder / "cells" / "cds_cell").mkdir(parents=True)
+    draw_pixel(folder / "cells" / "cds_cell" / "flat.gds", labels=False, **changes)
+    draw_pixel(tmp_path / "cds_cell.gds")
+    return folder, tmp_path / "cds_cell.gds"
 
 
 def test_pixel_wires_come_from_the_runs_layout(tmp_path):
@@ -421,7 +479,7 @@ def test_a_layout_other_than_the_runs_fails(tmp_path):
 
 def test_a_run_without_the_pixel_layout_fails(tmp_path):
     folder, given = pixel_run(tmp_path)
-    (folder / "cells" / "cds_pixel" / "flat.gds").unlink()
+    (folder / "cells" / "cds_cell" / "flat.gds").unlink()
     with pytest.raises(CouplingError, match="no layout at"):
         coupling.pixel_wires(folder, given)
 
@@ -438,7 +496,7 @@ def test_a_line_without_its_label_fails(tmp_path):
     folder, given = pixel_run(tmp_path)
     layout = db.Layout()
     layout.read(str(given))
-    layout.cell("cds_pixel").shapes(layout.layer(70, 5)).clear()
+    layout.cell("cds_cell").shapes(layout.layer(70, 5)).clear()
     layout.write(str(given))
     with pytest.raises(CouplingError, match="labels stand elsewhere|0 m3 labels named col1"):
         coupling.pixel_wires(folder, given)
@@ -476,11 +534,11 @@ def test_main_prints_the_run_and_passes(tmp_path, monkeypatch, capsys):
     folder = run_folder(tmp_path, pixel={"Cw9 col1 r2 42.13e-18": "Cw9 col1 r2 87.8a"})
     (tmp_path / "commit.txt").write_text("abc1234\n")
     monkeypatch.setattr(coupling, "pixel_wires", fixed_wires)
-    status = coupling.main([str(folder), "--pending", str(tmp_path / "pending"),
-                            "--commit", str(tmp_path / "commit.txt"), "--node", str(tmp_path / "node_cap.csv")])
+    status = coupling.main(main_arguments(folder, tmp_path))
     out = capsys.readouterr().out
     assert status == 0, out
     assert "signoff run signoff/cds_cell.toml at commit abc1234" in out
+    assert "revision 1  made-up revision 1 extraction of the coupling tests" in out
     assert "memory2" in out and "at most 1.066 fF" in out and "at least 24.24 fF" in out
     assert "gate2_charge" in out and "magnitude at most 0.1 fC" in out
     assert "ratio 1.000" in out
@@ -496,15 +554,22 @@ def test_main_fails(tmp_path, monkeypatch, pixel, pending):
     folder = run_folder(tmp_path, pixel=pixel, pending=pending)
     (tmp_path / "commit.txt").write_text("abc1234\n")
     monkeypatch.setattr(coupling, "pixel_wires", fixed_wires)
-    assert coupling.main([str(folder), "--pending", str(tmp_path / "pending"),
-                          "--commit", str(tmp_path / "commit.txt"), "--node", str(tmp_path / "node_cap.csv")]) == 1
+    assert coupling.main(main_arguments(folder, tmp_path)) == 1
 
 
 def test_main_fails_without_a_commit(tmp_path, monkeypatch):
     folder = run_folder(tmp_path)
     monkeypatch.setattr(coupling, "pixel_wires", fixed_wires)
-    assert coupling.main([str(folder), "--pending", str(tmp_path / "pending"),
-                          "--commit", str(tmp_path / "none.txt"), "--node", str(tmp_path / "node_cap.csv")]) == 1
+    assert coupling.main(main_arguments(folder, tmp_path, commit="none.txt")) == 1
+
+
+def test_main_fails_without_the_kept_figures(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    (tmp_path / "commit.txt").write_text("abc1234\n")
+    (tmp_path / "revision1.toml").unlink()
+    monkeypatch.setattr(coupling, "pixel_wires", fixed_wires)
+    assert coupling.main(main_arguments(folder, tmp_path)) == 1
+    assert "revision1.toml" in capsys.readouterr().err
 
 
 # ============================================================================
@@ -543,12 +608,26 @@ def test_lines_are_printed_and_not_charged(tmp_path):
     assert "gate1  col1" in text and "r2" in text
 
 
-def test_a_control_missing_from_a_netlist_fails(tmp_path):
-    folder = run_folder(tmp_path)
-    path = folder / "netlists" / "cds_cell.spice"
-    path.write_text(path.read_text().replace(" park park_b", ""))
+PARK_KEPT = {'"park gate1" = 0\n': "", '"park_b gate1" = 0\n': "", '"park gate2" = 0\n': "",
+             '"park_b gate2" = 0\n': ""}
+
+
+def test_a_control_missing_from_the_kept_figures_fails(tmp_path):
+    folder = run_folder(tmp_path, kept=PARK_KEPT)
     with pytest.raises(CouplingError, match="no park net in the reference netlist"):
-        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv")
+        measure(folder, tmp_path)
+
+
+def test_a_control_kept_into_one_gate_only_fails(tmp_path):
+    folder = run_folder(tmp_path, kept={'"park gate2" = 0\n': ""})
+    with pytest.raises(CouplingError, match="no park gate2 capacitance is kept"):
+        measure(folder, tmp_path)
+
+
+def test_a_control_missing_from_the_pixel_fails(tmp_path):
+    folder = run_folder(tmp_path, pixel={" park park_b": "", "Cw14 park gate2 20a\n": ""})
+    with pytest.raises(CouplingError, match="no park net in the pixel netlist"):
+        measure(folder, tmp_path)
 
 
 def test_a_timing_include_without_a_control_fails(tmp_path):
@@ -557,7 +636,7 @@ def test_a_timing_include_without_a_control_fails(tmp_path):
     timing.write_text("\n".join(line for line in levels.TIMING.read_text().splitlines()
                                 if not line.startswith("br2_b")) + "\n")
     with pytest.raises(CouplingError, match="r2_b"):
-        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "node_cap.csv", timing)
+        measure(folder, tmp_path, timing=timing)
 
 
 # ============================================================================
@@ -602,15 +681,14 @@ def test_a_stale_or_garbled_node_table_fails(tmp_path, table, message):
 def test_a_missing_node_table_fails(tmp_path):
     folder = run_folder(tmp_path)
     with pytest.raises(CouplingError, match="cannot read the node table"):
-        coupling.measure(folder, tmp_path / "pending", CONFIG, "abc1234", tmp_path / "none.csv")
+        measure(folder, tmp_path, table="none.csv")
 
 
 def test_a_node_capacitor_off_its_hand_value_fails_main(tmp_path, monkeypatch):
     folder = run_folder(tmp_path, table=NODE_TABLE.read_text().replace("15.0", "5.0"))
     (tmp_path / "commit.txt").write_text("abc1234\n")
     monkeypatch.setattr(coupling, "pixel_wires", fixed_wires)
-    assert coupling.main([str(folder), "--pending", str(tmp_path / "pending"),
-                          "--commit", str(tmp_path / "commit.txt"), "--node", str(tmp_path / "node_cap.csv")]) == 1
+    assert coupling.main(main_arguments(folder, tmp_path)) == 1
 
 
 # ============================================================================
@@ -624,9 +702,10 @@ def test_a_node_capacitor_off_its_hand_value_fails_main(tmp_path, monkeypatch):
     (399.9, True, True),         # met but still listed
 ])
 def test_the_stretch_row_stays_listed_until_met(tmp_path, cell, listed, failed):
-    result = measured(tmp_path, figures=areas(900.0, cell), stretch=STRETCH_ROW if listed else "")
+    result = measured(tmp_path, figures=areas(cell), stretch=STRETCH_ROW if listed else "")
     assert (result.stretch in result.failed) is failed
     assert result.stretch.bound == 400 and result.stretch.value == cell
+    assert result.stretch.reference == 6846.3
 
 
 def test_a_configuration_without_a_stretch_row_fails(tmp_path):

@@ -9,7 +9,7 @@ from primlib.measure import levels, node, parasitics
 from primlib.measure.levels import LevelError
 from primlib.measure.node import NodeError
 
-PIXEL = CASES / "coupling" / "run" / "netlists" / "cds_pixel.spice"
+PIXEL = CASES / "coupling" / "run" / "netlists" / "cds_cell.spice"
 
 
 # ============================================================================

@@ -10,7 +10,7 @@ from conftest import CASES, ROOT
 from primlib import testbench
 from primlib.testbench import BenchError
 
-PIXEL = CASES / "coupling" / "run" / "netlists" / "cds_pixel.spice"
+PIXEL = CASES / "coupling" / "run" / "netlists" / "cds_cell.spice"
 
 # col1 of the case pixel: 42.13 aF to r2, 1 fF to vss and 30 aF to gate1;
 # out: 0.8 fF to casc2

@@ -45,8 +45,16 @@ class Frozen:
                 raise parasitics.NetlistError(f"{self.path}: net {net} is not in {self.cell}")
 
     def between(self, first, second):
+        if first == second:
+            raise parasitics.NetlistError(f"{self.path}: a capacitance between {first} and itself was asked for")
         self.require(first, second)
-        return self.pairs.get(frozenset((first, second)), 0.0)
+
+        # A pair left out of the file is not known to be zero, so it fails
+        # rather than reading as no coupling.
+        pair = frozenset((first, second))
+        if pair not in self.pairs:
+            raise parasitics.NetlistError(f"{self.path}: no {first} {second} capacitance is kept")
+        return self.pairs[pair]
 
     def total(self, net):
         if net not in self.totals:
@@ -75,17 +83,25 @@ def freeze(netlist, area, source):
     return "\n".join(lines) + "\n"
 
 
+def number(path, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ReferenceError(f"{path}: kept figure {value!r} is not a number")
+    return float(value)
+
+
 def load(path=FIGURES):
     data = runs.load_toml(path, ReferenceError)
     try:
-        source, area = data["source"], data["area_um2"]
-        totals = {net: float(value) * 1e-15 for net, value in data["total"].items()}
+        source, area = data["source"], number(path, data["area_um2"])
+        totals = {net: number(path, value) * 1e-15 for net, value in data["total"].items()}
         pairs = {}
         for key, value in data["between"].items():
             nets = key.split()
             if len(nets) != 2 or nets[0] == nets[1]:
                 raise ReferenceError(f"{path}: {key!r} does not name two nets")
-            pairs[frozenset(nets)] = float(value) * 1e-15
+            if frozenset(nets) in pairs:
+                raise ReferenceError(f"{path}: {key!r} is kept twice")
+            pairs[frozenset(nets)] = number(path, value) * 1e-15
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise ReferenceError(f"{path}: cannot read the kept figures ({error!r})") from error
     values = [area, *totals.values(), *pairs.values()]
@@ -94,7 +110,7 @@ def load(path=FIGURES):
     missing = [f"{a} {b}" for a, b in MEMORIES if frozenset((a, b)) not in pairs]
     if missing or NODE not in totals:
         raise ReferenceError(f"{path}: no {', '.join(missing) or 'total on ' + NODE}")
-    return Frozen(path, pairs, totals, float(area), source)
+    return Frozen(path, pairs, totals, area, source)
 
 
 def main(argv=None):

@@ -121,26 +121,6 @@ def read_report(path, rows, netlist):
     return report
 
 
-def read_study(path):
-    """A study's CSV: its note line, header and rows."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ReportError(f"cannot read {path}: {error}") from error
-    notes = [line[1:].strip() for line in lines if line.startswith("#")]
-    table = list(csv.reader(line for line in lines if line and not line.startswith("#")))
-    if len(notes) != 1 or len(table) < 2:
-        raise ReportError(f"{path}: expected one note line, a header and at least one row")
-    width = len(table[0])
-    if any(len(row) != width for row in table):
-        raise ReportError(f"{path}: rows of unequal length")
-    return {"note": notes[0], "header": table[0], "rows": table[1:]}
-
-
-# ============================================================================
-# Figures quoted from other runs
-# ============================================================================
-
 def text_of(entry, key, where):
     found = entry.get(key) if isinstance(entry, dict) else None
     if not isinstance(found, str) or not found.strip():
@@ -155,8 +135,23 @@ def number_of(entry, key, where):
     return float(found)
 
 
+def quoted_rows(entries, names, where):
+    """Row figures quoted from another run: each names a row and gives its value and point."""
+    made = {}
+    for number, entry in enumerate(entries, start=1):
+        here = f"{where} row {number}"
+        name = text_of(entry, "name", here)
+        if name not in names:
+            raise ReportError(f"{here}: {name} is not a row of the configuration")
+        if name in made:
+            raise ReportError(f"{here}: {name} is quoted twice")
+        made[name] = {"value": number_of(entry, "value", here), "at": text_of(entry, "at", here),
+                      "unit": names[name].unit}
+    return made
+
+
 def read_quoted(path, rows):
-    """The storage figure, the probes and the layouts tried, each with the run that made it."""
+    """The storage figure, revision 1's rows and the compact cell's attempts, each with the run that made it."""
     data = load_toml(path)
     storage = data.get("storage")
     where = f"{path} [storage]"
@@ -166,33 +161,25 @@ def read_quoted(path, rows):
     if quoted["storage"]["low"] > quoted["storage"]["high"]:
         raise ReportError(f"{where}: low_ff is above high_ff")
 
-    quoted["probes"] = []
-    for number, probe in enumerate(data.get("probe", []), start=1):
-        where = f"{path} probe {number}"
-        quoted["probes"].append({key: text_of(probe, key, where)
-                                 for key in ("shows", "change", "figure", "command", "commit")})
-    if not quoted["probes"]:
-        raise ReportError(f"{path}: no [[probe]]")
-
     names = {row.name: row for row in rows}
-    quoted["layouts"] = []
-    for number, layout in enumerate(data.get("layout", []), start=1):
-        where = f"{path} layout {number}"
-        figures = layout.get("figures") if isinstance(layout, dict) else None
-        if not isinstance(figures, dict) or not figures:
-            raise ReportError(f"{where}: no figures")
-        made = {}
-        for name, figure in figures.items():
-            if name not in names:
-                raise ReportError(f"{where}: {name} is not a row of the configuration")
-            made[name] = {"value": number_of(figure, "value", f"{where} {name}"),
-                          "at": text_of(figure, "at", f"{where} {name}"), "unit": names[name].unit}
-        quoted["layouts"].append({"commit": text_of(layout, "commit", where),
-                                  "storage": text_of(layout, "storage", where), "figures": made})
-    if not quoted["layouts"]:
-        raise ReportError(f"{path}: no [[layout]]")
-    if len({tuple(layout["figures"]) for layout in quoted["layouts"]}) != 1:
-        raise ReportError(f"{path}: the layouts give figures of different rows")
+    revision1 = data.get("revision1")
+    where = f"{path} [revision1]"
+    if not isinstance(revision1, dict):
+        raise ReportError(f"{where}: missing")
+    quoted["revision1"] = {key: text_of(revision1, key, where) for key in ("command", "commit")}
+    quoted["revision1"]["rows"] = quoted_rows(revision1.get("row", []), names, where)
+    if not quoted["revision1"]["rows"]:
+        raise ReportError(f"{where}: no row")
+
+    quoted["attempts"] = []
+    for number, attempt in enumerate(data.get("attempt", []), start=1):
+        where = f"{path} attempt {number}"
+        made = {key: text_of(attempt, key, where) for key in ("name", "command", "commit", "storage", "limit")}
+        made.update({key: number_of(attempt, key, where)
+                     for key in ("area_um2", "width_um", "height_um", "memory1_ff", "memory2_ff", "node_ff")})
+        made["rows"] = quoted_rows(attempt.get("row", []), names, where)
+        made["missed"] = [name for name, figure in made["rows"].items() if names[name].margin(figure["value"]) < 0]
+        quoted["attempts"].append(made)
     return quoted
 
 
@@ -218,9 +205,9 @@ def storage_size(cells, storage):
 # ============================================================================
 
 def couplings(folder):
-    """Drain-to-gate wiring capacitance of each memory in revision 1's extracted netlist, in fF."""
+    """Drain-to-gate wiring capacitance of each memory in the cell's extracted netlist, in fF."""
     try:
-        netlist = coupling.netlist(folder, coupling.REFERENCE)
+        netlist = coupling.netlist(folder, coupling.PIXEL)
         return {key: netlist.between(drain, gate) * 1e15 for key, (drain, gate) in coupling.MEMORIES.items()}
     except (coupling.CouplingError, parasitics.NetlistError) as error:
         raise ReportError(str(error)) from error
@@ -349,35 +336,6 @@ def moved(rows, netlists):
     return made
 
 
-def extraction_took(row, netlists):
-    """Margin the first netlist lost against the second at the first netlist's worst point."""
-    if len(netlists) < 2 or not row.summaries.get(netlists[0]):
-        return None
-    point = row.summaries[netlists[0]]["point"]
-    other = row.points(netlists[1]).get(point)
-    if not other:
-        return None
-    return {"point": point, "margin": min(row.margin(value) for value in other) - row.summaries[netlists[0]]["margin"]}
-
-
-def study_margins(study, row):
-    """Margin of each size of a mirror study to the residual row, by 'WxL'."""
-    header = study["header"]
-    try:
-        width, length, residual = header.index("w_um"), header.index("l_um"), header.index("residual_na")
-    except ValueError as error:
-        raise ReportError(f"the mirror study has no {error}") from error
-    made = {}
-    for line in study["rows"]:
-        try:
-            value = float(line[residual])
-        except ValueError as error:
-            raise ReportError(f"the mirror study: {error}") from error
-        place = line[residual + 1] if residual + 1 < len(line) and header[residual + 1] == "where" else ""
-        made[f"{line[width]}x{line[length]}"] = {"margin": row.margin(value), "at": place}
-    return made
-
-
 def limit_text(row):
     parts = []
     if row.low is not None:
@@ -387,36 +345,12 @@ def limit_text(row):
     return ", ".join(parts) + (f" {row.unit}" if row.unit else "")
 
 
-def revision2(folder, pending, config, commit, table):
-    """The revision 2 pixel's capacitances and the blocks' areas, from the same run."""
+def cell_figures(folder, pending, config, commit, table):
+    """The cell's capacitances and the blocks' areas, from the same run."""
     try:
         return coupling.measure(folder, pending, config, commit, table)
     except coupling.CouplingError as error:
-        raise ReportError(f"revision 2: {error}") from error
-
-
-def revision2_rows(config, root, folder, commit_file):
-    """Revision 2's rows after extraction from its own run, or None where it has not been run."""
-    if config is None:
-        return None
-    rows = rows_of(config, root)
-    read_values(Path(folder) / "spec" / "values.csv", rows, "layout")
-    report = read_report(Path(folder) / "report.json", rows, "layout")
-    summarise(rows, ["layout"])
-    command = f"signoff run {config}"
-    settings = runs.configuration(config, ReportError, root)
-    for key, default in (settings.get("vars") or {}).items():
-        # a run made with -D key=value carries the value in its name
-        template = str(settings.get("name", ""))
-        if f"${key}" in template:
-            given = report.get("name", "")
-            prefix, _, suffix = template.partition(f"${key}")
-            value = given[len(prefix):len(given) - len(suffix)] if given.startswith(prefix) else default
-            if value != default:
-                command += f" -D {key}={value}"
-    run = {"command": command, "commit": commit(commit_file), "version": report.get("version"),
-           "verdict": report.get("verdict"), "not_run": report.get("not_run") or [], "name": report.get("name")}
-    return {"rows": {row.name: row for row in rows}, "run": run}
+        raise ReportError(f"couplings: {error}") from error
 
 
 def summarise(rows, netlists):
@@ -437,9 +371,8 @@ def summarise(rows, netlists):
             row.beside, row.unprinted, row.beside_names = {}, [], ()
 
 
-def run_figures(rows, netlists, folder, studies):
-    """What the causes and the studies quote from this run, for the rows and studies it has."""
-    by_name = {row.name: row for row in rows}
+def run_figures(rows, netlists, folder):
+    """What the causes quote from this run, for the rows it has."""
     found = {"coupling": couplings(folder), "moved": moved(rows, netlists)}
     for row in found["moved"]:
         if row.name == "step":
@@ -448,20 +381,15 @@ def run_figures(rows, netlists, folder, studies):
             found["droop"] = ends(row, netlists[0])
         elif row.name == "residual_mc":
             found["residual_mc"] = mean_shift(row, netlists)
-    if "residual" in by_name:
-        found["residual_took"] = extraction_took(by_name["residual"], netlists)
-        if "mirror" in studies:
-            found["mirror"] = study_margins(studies["mirror"], by_name["residual"])
     return found
 
 
-def render(rows, template, run, netlists, studies=None, pixel=None, quoted=None, found=None, pairs=()):
-    """The report of rows that summarise() has filled; pairs holds revision 2's runs, if any."""
+def render(rows, template, run, netlists, pixel=None, quoted=None, found=None):
+    """The report of rows that summarise() has filled."""
     try:
         return environment().get_template(template).render(rows=rows, run=run, netlists=netlists,
-                                                            studies=studies or {}, pixel=pixel,
-                                                            quoted=quoted or {}, found=found or {},
-                                                            pairs=list(pairs))
+                                                            pixel=pixel,
+                                                            quoted=quoted or {}, found=found or {})
     except jinja2.TemplateError as error:
         raise ReportError(f"template {template}: {error}") from error
 
@@ -478,20 +406,13 @@ def main(argv=None):
     parser.add_argument("--netlist", default="schematic", choices=("schematic", "layout"))
     parser.add_argument("--run", default=None, help="run folder; default build/signoff/NAME")
     parser.add_argument("--commit", default="build/signoff_commit.txt", help="file naming the run's commit")
-    parser.add_argument("--study", action="append", default=[], help="NAME=PATH of a study's CSV")
     parser.add_argument("--also", action="append", default=[],
                         help="folder of another run (such as a signoff sim) whose values.csv is read too")
-    parser.add_argument("--pending", default="signoff/pending", help="pending list for the revision 2 figures")
+    parser.add_argument("--pending", default="signoff/pending", help="pending list for the coupling figures")
     parser.add_argument("--node", default="build/signoff/node_cap.csv", help="node table of the run")
     parser.add_argument("--cells", default="cells/cds_cell.toml", help="cell list the run's cells were built from")
     parser.add_argument("--quoted", default="doc/cds_cell_results.toml",
                         help="figures the report quotes from other runs, each with its run")
-    parser.add_argument("--revision2", default=None,
-                        help="revision 2's configuration, such as signoff/revision2.toml, whose runs are reported")
-    parser.add_argument("--revision2-run", action="append", default=[],
-                        help="a run folder of it, such as build/signoff/cds_cell-revision2; once for each run")
-    parser.add_argument("--revision2-commit", action="append", default=[],
-                        help="the file naming that run's commit, in the same order")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     root = Path.cwd()
@@ -512,25 +433,12 @@ def main(argv=None):
             sources["schematic"] = [Path(other) for other in args.also]
         for row in rows:
             read_beside(row, sources)
-        studies = {}
-        for item in args.study:
-            name, _, path = item.partition("=")
-            if not name or not path:
-                raise ReportError(f"--study takes NAME=PATH, not {item!r}")
-            studies[name] = read_study(path)
         quoted = read_quoted(args.quoted, rows)
         quoted["storage"]["size"] = storage_size(args.cells, quoted["storage"])
         summarise(rows, netlists)
-        found = run_figures(rows, netlists, folder, studies)
-        pixel = revision2(folder, args.pending, args.config, run["commit"], args.node)
-        pairs = []
-        if args.revision2:
-            if not args.revision2_run or len(args.revision2_run) != len(args.revision2_commit):
-                raise ReportError("give each revision 2 run folder with the file naming its commit")
-            pairs = [revision2_rows(args.revision2, root, Path(folder), commit_file)
-                     for folder, commit_file in zip(args.revision2_run, args.revision2_commit)]
-        text = render(rows, args.template, run, netlists, studies=studies, pixel=pixel, quoted=quoted, found=found,
-                      pairs=pairs)
+        found = run_figures(rows, netlists, folder)
+        pixel = cell_figures(folder, args.pending, args.config, run["commit"], args.node)
+        text = render(rows, args.template, run, netlists, pixel=pixel, quoted=quoted, found=found)
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-* cds_pixel without its .subckt line
+* cds_cell without its .subckt line
 Cw0 casc1 gate1 0.7f
 Cw1 casc2 gate2 1.0f
-.ends cds_pixel
+.ends cds_cell

@@ -24,7 +24,7 @@ at a time.
 |---|---|
 | `make` | installs the Python packages, builds every cell into `build/` and runs `make signoff` |
 | `make check` | installs the Python packages, runs the pytest tests and both sign-off runs, the CDS cell's and then the primitive sweep's, exactly as CI does (`.ci/run`) |
-| `make signoff` | builds the CDS cell's list, runs `signoff run signoff/cds_cell.toml`, then the node capacitor's AC runs and the coupling and crossing check of revision 2 (section 4.2) |
+| `make signoff` | builds the CDS cell's list, runs `signoff run signoff/cds_cell.toml`, then the column load check, the node capacitor's AC runs and the coupling and crossing check (section 4.2) |
 | `python3 -m primlib.measure.coupling build/signoff/cds_cell` | the coupling and crossing check alone, on the run and the node table that the last `make signoff` left |
 | `signoff sim signoff/cds_cell.toml BENCH` | one bench at the five corners, not a sign-off (section 5.2) |
 | `make cells` | builds the layouts and netlists alone |
@@ -33,14 +33,14 @@ at a time.
 | `make datasheet` | rewrites doc/primitives.rst from the last sweep run |
 | `make results` | signs off, runs every bench once more on the schematic and writes doc/cds_cell_results.rst |
 | `make report` | rewrites doc/cds_cell_results.rst from the last runs |
-| `make revision2` | builds revision 2's pair, renders its benches and runs `signoff run signoff/revision2.toml`, outside CI (section 4.3) |
+| `make variant VARIANT=NAME` | builds `cells/NAME.toml` into `build/NAME/` and runs every row on it, outside CI (section 4.3) |
 
 ## 2 Sign-off
 
 Sign-off is the `signoff` command installed on the machine, a tool that the
 project needs and does not contain. The project configures it in two files,
 each of which includes the locked file of its name. `signoff/cds_cell.toml`
-signs off the CDS cell and its primitive instances against the locked
+signs off the CDS cell, its column block and the column's instances against the locked
 specification `signoff/cds_cell.limits.toml`. `signoff/primlib.toml` signs
 off the primitive sweep at the locked corners of `signoff/primlib.limits.toml`
 and holds the primitives' own characterisation rows. Every row is judged on
@@ -65,8 +65,8 @@ items), the specification table `spec/table.md`, every row's values
 `spec/values.csv`, and each tool's script and log.
 
 `make` and `make signoff` do not end on the verdict. Their last lines are the
-coupling summary of revision 2, printed by
-`python3 -m primlib.measure.coupling build/signoff/cds_cell`: the revision 2
+coupling summary, printed by
+`python3 -m primlib.measure.coupling build/signoff/cds_cell`: the cell's
 capacitances, the node capacitance, the gate couplings, the areas and the
 crossing check, closed by a line that counts the figures that pass or are
 pending and names any that failed. The verdict stands above them and above
@@ -99,38 +99,70 @@ figures are in the primitives' datasheet, doc/primitives.rst, written by
 `make datasheet` from a sweep run. The 33 sweep variants are listed in
 `cells/primlib.toml`.
 
-| Primitive | Parameters | Instance for the CDS cell |
+| Primitive | Parameters | Instances of the CDS cell and its column block |
 |---|---|---|
-| `mirror_ncas` | `w_mem`, `l_mem`, `w_cas`, `l_cas`, `fingers`, `dummies`, `gates` (`common` or `split`) | `mirror_ncas_cds`: memories W = 3 um, L = 4 um, cascodes W = 4 um, L = 0.5 um, 2 fingers, 1 dummy each end, split gates |
-| `switch_dummy` | `type` (`n`, `p` or `cmos`), `w`, `l` | `switch_dummy_cds`: cmos, W = 1 um, L = 0.15 um |
-| `guard_ring` | `ring` (`ptap` or `ntap`), `inner_w`, `inner_h`, `width` | none, because every instance carries its own ring. `guard_ring_cds_n` and `guard_ring_cds_p` are sign-off samples at the sizes of the area estimate |
-| `pair_inter` | `type` (`n` or `p`), `w`, `l`, `fingers`, `pattern` (`ABBA` or `ABAB`), `dummies`, `gates`, `rows` (1, 2 or 4, alternate rows with the sides swapped) | `pair_inter_cds`: the PMOS difference mirror, W = 40 um, L = 4 um per side in 4 fingers, ABBA, common gate |
-| `storage_array` | `w`, `l`, `rows`, `columns`, `plate` (`vss` or `pin`) | `storage_array_cds`: 4 x 4 units of W = 2 um, L = 2 um on each memory gate; `storage_array_comp`: 2 x 6 units of W = 10 um, L = 4 um on the mirror input |
+| `mirror_ncas` | `w_mem`, `l_mem`, `w_cas`, `l_cas`, `fingers`, `dummies`, `gates` (`common` or `split`), `ring` | `mirror_ncas_pixel`: memories W = 3 um, L = 4 um, cascodes W = 4 um, L = 0.5 um, one finger, no dummies, split gates, no ring |
+| `switch_dummy` | `type` (`n`, `p` or `cmos`), `w`, `l`, `ring` | `switch_dummy_pixel` (no ring) and `switch_dummy_column`: cmos, W = 1 um, L = 0.15 um |
+| `guard_ring` | `ring` (`ptap` or `ntap`), `inner_w`, `inner_h`, `width` | none; the cell has its own ring and the column's instances carry theirs |
+| `pair_inter` | `type` (`n` or `p`), `w`, `l`, `fingers`, `pattern` (`ABBA` or `ABAB`), `dummies`, `gates`, `rows` (1, 2 or 4, alternate rows with the sides swapped) | `pair_inter_column`: the PMOS difference mirror, W = 40 um, L = 4 um per side in 4 fingers, ABBA, common gate; `pair_inter_column_folded`: the same in four rows for the 20 um pitch |
+| `storage_array` | `w`, `l`, `rows`, `columns`, `plate` (`vss` or `pin`), `ring` | `storage_array_pixel`: 1 x 2 units of W = 8 um, L = 4 um on each memory gate, no ring; `storage_array_column`: 2 x 6 units of W = 10 um, L = 4 um on `col1`; `storage_array_column_folded`: 4 x 3 of the same |
 
-The CDS cell (`cds_cell`) is built from these instances. Its schematic is
-rendered by the template `templates/cds_cell.spice.j2`, with the sizes of its
-own devices in the `[[block]]` entry of `cells/cds_cell.toml`, and its layout
-by `primlib/blocks/cds_cell.py`. The layout places every instance whole, in its own
-guard ring, in two rows that face a routing channel (`primlib/blocks/channel.py`):
-each net leaves its instance on a metal 3 stub and runs along the channel on a
-metal 2 track, and the storage nets are shielded by vss on both sides. The
-same `[[block]]` entry renders `cds_bias`, the column bias that the benches
-use (replicas behind `vbn` and `vpb`). The array `cds_array` and every item
-not built or not met are rows of `signoff/pending`.
+The CDS cell is two blocks. `cds_cell` is the part repeated in every pixel:
+the memories and cascodes, both storage arrays, the input, sample, park and
+read switches, the park load and a pixel node capacitor. `cds_column` sits
+once at the foot of each column and holds the difference mirror, its input
+and output switches, the gate hold, the level-shift follower with its sink
+and enables, and the compensation array on `col1`. Both are rendered from
+`cells/cds_cell.toml`: `cds_cell` by the block `cds_pixel`
+(`primlib/blocks/cds_pixel.py`, templates `templates/cds_pixel.spice.j2` and
+`templates/blocks/cds_pixel_body.spice.j2`) and `cds_column` by
+`primlib/blocks/cds_column.py`. The column's entry also renders `cds_bias`,
+the column bias that the benches use (replicas behind `vbn` and `vpb`).
+Revision 1, a single cell of 6,846 um2 that held the mirror and its
+compensation in every pixel, was retired when this pair met every row that it
+met. Its figures are kept in doc/revision1_results.rst and its extracted
+couplings in doc/revision1.toml.
+
+The cell is a matrix element. Its primitives are drawn without their rings
+(`ring = "none"`) and placed as subcells under one p+ ring, with an n-tap in
+the well of each PMOS switch half and a p+ strip under the vss bus. The
+memories sit between the two storage arrays, each sample switch under its
+array, all under a metal 4 vss shield. The row controls, `vcasc`, `vdd` and
+`vss` cross the cell on metal 2, and `col1` and `out` run its full height on
+metal 3, so cells abut both ways and a column abuts on its block.
+`cds_column` takes the cell's width and the x of its two lines as
+parameters, and a test keeps them equal to the drawn cell's.
+`tests/test_abutment.py` runs Magic's DRC over two columns of two cells on
+their blocks.
+
+The sizes of the blocks are listed below, the bounding boxes of the layouts
+of the sign-off run at 06244b8, read with KLayout from the run's layouts
+(`build/signoff/cds_cell/cells/CELL/flat.gds`); the cell was then named
+`cds_pixel`, with the same layout. The products are the areas that LVS
+reports (`CELL.area_um2`).
+
+| Block | Width | Height | Area |
+|---|---|---|---|
+| `cds_cell` | 45.810 um | 32.800 um | 1502.6 um2 |
+| `cds_column` | 45.560 um | 55.860 um | 2545.0 um2 |
+| `cds_column_20` | 20.000 um | 117.510 um | 2350.2 um2 |
+
+The cell's implant runs 0.125 um past its pitch on every side, so cells abut
+at a pitch of 45.56 um by 32.55 um, and `cds_column` is drawn at that width.
+`cds_column_20` is the column block at a 20 um pitch for a compact cell. Its
+mirror is folded into four rows of two fingers of W = 5 um a side, without
+end dummies so that its ring fits the pitch, and its compensation into four
+rows of three units. It is taller than the plan's estimate of about 67 um,
+because the folded mirror and compensation are taller than estimated and the
+switches need three tiers at that width.
 
 The cell's figures on the schematic and after extraction are in
 doc/cds_cell_results.rst, written by `make results` (a sign-off run, every
-bench once more on the schematic, then the report). The studies behind the
-mismatch, storage and mirror sizes are run outside CI, and their tables are
-kept in doc/studies/.
+bench once more on the schematic, then the report). The sizing studies
+behind the mismatch, storage and mirror sizes were run on revision 1 outside
+CI; their tables are kept in doc/studies/ and in revision 1's report.
 
-| Study | Command |
-|---|---|
-| residual spread by device group | `python3 -m primlib.study mismatch --out doc/studies/mismatch.csv` |
-| storage sizes | `python3 -m primlib.study storage --size 2x3 --size 4x4 --out doc/studies/storage.csv` |
-| mirror sizes | `python3 -m primlib.study mirror --size 40x4 --out doc/studies/mirror.csv` |
-
-### 4.1 Ports of cds_cell
+### 4.1 Ports
 
 The ports of `cds_cell` are listed below in the order of its subcircuit. Each
 switch control comes from the row drivers as a pair of complementary levels,
@@ -139,94 +171,59 @@ switch control comes from the row drivers as a pair of complementary levels,
 | Port | Direction | Meaning | Level or range |
 |---|---|---|---|
 | `in` | input | pixel current into the cell | 20 uA pedestal in the benches, node between 0.3 V and 1.6 V |
-| `out` | output | difference current I2 - I1, positive into the cell | held by the column, compliance 1.0 V to 1.4 V; the benches hold it at `vout` = 1.2 V |
+| `col1` | output | memory 1's current while `r1` is high, onto the column line | held by the column block's follower |
+| `out` | output | memory 2's current while `r2` is high, onto the column's output line | held by the column, compliance 1.0 V to 1.4 V; the benches hold it at `vout` = 1.2 V |
 | `w1`, `w1_b` | input | input switch, pixel to memory 1 | 0 V or `vdd` |
 | `s1`, `s1_b` | input | sample switch of memory 1, whose falling edge ends the write | 0 V or `vdd` |
 | `w2`, `w2_b` | input | input switch, pixel to memory 2 | 0 V or `vdd` |
 | `s2`, `s2_b` | input | sample switch of memory 2 | 0 V or `vdd` |
 | `park`, `park_b` | input | park switch, pixel to the park load between writes | 0 V or `vdd` |
-| `r1`, `r1_b` | input | read of memory 1 through the mirror, with the mirror, follower and sink enabled | 0 V or `vdd` |
+| `r1`, `r1_b` | input | read of memory 1 onto `col1` | 0 V or `vdd` |
 | `r2`, `r2_b` | input | read of memory 2 onto `out` | 0 V or `vdd` |
 | `vcasc` | bias input | cascode gate | 1.45 V, gate load only |
-| `vbn` | bias input | follower sink gate | from the column's replica of the sink on a 3 uA reference, gate load only |
-| `vpb` | bias input | mirror gate voltage held while `r1` is low | from the column's replica PMOS diode at twice the pedestal, leakage only while `r1` is low |
-| `vdd` | supply | positive supply | 1.8 V |
+| `vdd` | supply | n-wells of the PMOS switch halves and the node capacitor's channel | 1.8 V |
 | `vss` | supply | ground and substrate | 0 V |
 
-### 4.2 Revision 2: cds_pixel and cds_column
+The ports of `cds_column` are `col1 out rd rd_b vbn vpb vdd vss`.
 
-Revision 2 splits the cell in two blocks, developed beside `cds_cell`, which
-stays the release cell. `cds_pixel` is the part repeated in every pixel: the
-memories and cascodes, both storage arrays, the input, sample, park and read
-switches, the park load and a pixel node capacitor. `cds_column` sits once at
-the foot of each column and holds revision 1's difference mirror, its input
-and output switches, the gate hold, the level-shift follower with its sink
-and enables, and the compensation array, now on `col1`. Both are `[[cell]]`
-entries of `signoff/cds_cell.toml`, so every sign-off run checks their DRC,
-LVS and extraction. Their rows run outside CI (section 4.3).
-
-The pixel is a matrix element. Its primitives are drawn without their rings
-(`ring = "none"`) and placed as subcells under one p+ ring, with an n-tap in
-the well of each PMOS switch half and a p+ strip under the vss bus. The
-memories sit between the two storage arrays, each sample switch under its
-array, all under a metal 4 vss shield. The row controls, `vcasc`, `vdd` and
-`vss` cross the pixel on metal 2, and `col1` and `out` run its full height on
-metal 3, so pixels abut both ways and a column abuts on its block.
-`cds_column` takes the pixel's width and the x of its two lines as
-parameters, and a test keeps them equal to the drawn pixel's.
-`tests/test_abutment.py` runs Magic's DRC over two columns of two pixels on
-their blocks.
-
-The sizes of the blocks are listed below. They are the bounding boxes of the
-layouts in the sign-off run at 06244b8 (`signoff run signoff/cds_cell.toml`,
-at the commit that `build/signoff_commit.txt` named). That run's
-`report.json` gives each block's area (`CELL.area_um2`) but no width or
-height figure, so the widths and heights were read with KLayout from the
-run's layouts (`build/signoff/cds_cell/cells/CELL/flat.gds`), and their
-products are the areas.
-
-| Block | Width | Height | Area |
+| Port | Direction | Meaning | Level or range |
 |---|---|---|---|
-| `cds_cell` | 124.955 um | 54.790 um | 6846.3 um2 |
-| `cds_pixel` | 45.810 um | 32.800 um | 1502.6 um2 |
-| `cds_column` | 45.560 um | 55.860 um | 2545.0 um2 |
-| `cds_column_20` | 20.000 um | 117.510 um | 2350.2 um2 |
+| `col1` | input | the column line into the mirror, with the compensation array on it | |
+| `out` | output | the mirrored current of memory 1, delivered onto `out`; with memory 2's, I2 - I1, positive into the cell | compliance 1.0 V to 1.4 V |
+| `rd`, `rd_b` | input | high while memory 1 of any cell of the column is read; enables the mirror, follower and sink, and opens the gate hold | 0 V or `vdd` |
+| `vbn` | bias input | follower sink gate | from the replica of the sink on a 3 uA reference, gate load only |
+| `vpb` | bias input | mirror gate voltage held while `rd` is low | from the replica PMOS diode at twice the pedestal, leakage only while `rd` is low |
+| `vdd`, `vss` | supply | 1.8 V and 0 V | |
 
-`cds_column_20` is the column block at a 20 um pitch. Its mirror is folded
-into four rows of two fingers of W = 5 um a side (`pair_inter_column_folded`,
-without end dummies, so that its ring fits the pitch), its compensation into
-four rows of three units (`storage_array_column_folded`), and its own devices
-and switches into tiers under two routing channels. It is taller than the
-plan's estimate of about 67 um, because the folded mirror and compensation
-are taller than estimated and the switches need three tiers at that width.
+### 4.2 Checks after the sign-off
 
-The pixel's implant runs 0.125 um past its pitch on every side, so pixels
-abut at a pitch of 45.56 um by 32.55 um, the step at which
-`tests/test_abutment.py` places them. `cds_column` is drawn at that 45.56 um
-width.
-
-In CI, revision 2 is checked after the sign-off by two steps of
-`make signoff`. `python3 -m primlib.measure.node` runs the drawn node
+`make signoff` runs three checks after `signoff run`. The benches take the
+cell, its column block and the load of the column's 15 idle cells from
+`benches/dut.inc`, which `python3 -m primlib.testbench --write` generates from
+an extracted cell; `python3 -m primlib.testbench --check` fails when that load
+differs by more than 0.1 % from 15 times what the run's extracted cell puts
+on `col1` and `out`. `python3 -m primlib.measure.node` runs the drawn node
 capacitor alone (the `node` bench, through `signoff sim`) in an AC run with
 `in` at the run's extracted `vin_min` figure of each of the five corners, and
 writes `build/signoff/node_cap.csv`. Then
 `python3 -m primlib.measure.coupling build/signoff/cds_cell` compares the
-extracted pixel with revision 1's extracted cell in the same run and prints
-the figures below.
+extracted cell with revision 1's figures kept in doc/revision1.toml
+(`python3 -m primlib.measure.revision1` wrote them from revision 1's last
+extraction) and prints the figures below.
 
 - Each memory's drain-to-gate capacitance, at most revision 1's.
-- The capacitance on `in`, the pixel's wiring plus the node capacitor counted
+- The capacitance on `in`, the cell's wiring plus the node capacitor counted
   at its simulated capacitance at the node's low end, the least over the five
   corners. It must be at least revision 1's. Cox W L of the capacitor is
   printed beside it as the hand check, and the simulated value must lie
   between 0.6 and 1.25 times that.
 - The extracted capacitance from every row control, `col1` and `out` into
-  `gate1` and `gate2`, for both revisions, and the net charge that the
+  `gate1` and `gate2`, beside revision 1's, and the net charge that the
   controls' swings between each sample and its read put on each gate, at most
   0.1 fC on each gate.
-- The two areas, the column's share per pixel for columns of 16 and 256
-  rows, the pixel's area against the first pass's aim of 1,000 um2, and the
-  area of the stretch row's cell against its 400 um2.
+- The areas, the column's share per cell for columns of 16 and 256 rows, the
+  cell's area against the first pass's aim of 1,000 um2, and the cell's
+  area against the stretch row's 400 um2.
 - The crossing of `col1` over the `r2` bus, extracted against its hand value,
   within 0.75 to 1.33 times.
 
@@ -235,66 +232,26 @@ list it as `tests:revision2:FIGURE` (`tests:stretch:area` for the stretch
 row), when such a row names a figure that meets its bound, and when the node
 capacitor or the crossing lies outside its band.
 
-The ports of `cds_pixel` are those of `cds_cell` without `vbn` and `vpb`,
-with `col1` added after `in`: `in col1 out w1 w1_b s1 s1_b w2 w2_b s2 s2_b
-park park_b r1 r1_b r2 r2_b vcasc vdd vss`. The ports that differ are listed
-below, with those of `cds_column` (`col1 out rd rd_b vbn vpb vdd vss`).
+### 4.3 Variants outside CI
 
-| Block | Port | Direction | Meaning |
-|---|---|---|---|
-| `cds_pixel` | `col1` | output | memory 1's current while `r1` is high, onto the column line |
-| `cds_pixel` | `out` | output | memory 2's current while `r2` is high, onto the column's output line |
-| `cds_pixel` | `vdd` | supply | n-wells of the PMOS switch halves and the pixel node capacitor's channel |
-| `cds_column` | `col1` | input | the column line into the mirror, with the compensation array on it |
-| `cds_column` | `out` | output | the mirrored current of memory 1, delivered onto `out` |
-| `cds_column` | `rd`, `rd_b` | input | high while memory 1 of any pixel of the column is read; enables the mirror, follower and sink, and opens the gate hold |
-| `cds_column` | `vbn`, `vpb` | bias input | as on `cds_cell` |
-
-### 4.3 Revision 2's rows
-
-Revision 2's rows run on `cds_pair`, one pixel placed on its column block as
-subcells, with the column's `col1` and `out` lines on the pixel's and a
-metal 4 strap that joins each supply. Its schematic holds both blocks'
-devices in one subcircuit, so the benches probe the pixel's inner nets
-(`drain1`, `gate1`) as on revision 1. `cells/revision2.toml` builds it into
-`build/revision2/` under the name `cds_cell`, so that the specification's
-rows, which name `cds_cell`, hold it, and `signoff/revision2.toml` signs it
-off against the same locked limits and own rows (`signoff/cds_cell.rows.toml`)
-under the run name `cds_cell-revision2`. Its ports are those of `cds_pixel`
-with `rd rd_b` before `vcasc` and `vbn vpb` after it.
-
-`make revision2` builds the list, renders revision 1's six decks into
-`build/revision2/benches/` with the pair in place of revision 1's cell
-(`python3 -m primlib.testbench`), and runs the configuration. The rendered
-decks put on `col1` and `out` the capacitance of 15 idle pixels, 15 times the
-total that the pixel extracted by the last `make signoff` puts on each line
-(108.8 fF and 108.7 fF in the run at 7bebb48), and `rd` follows `r1` in the
-timing include. Its spec check took 204 s on 8 cores. The run is not part of CI,
-and leaves its results in `build/signoff/cds_cell-revision2/`. `make report`
-adds its rows to the results report when that folder holds a run.
-
-`make revision2 PAIR=revision2_20` runs the same rows on the pixel placed on
-`cds_column_20`, the column block at the 20 um pitch (`cells/revision2_20.toml`).
-The column sits under the pixel's left side with its `col1` line on the
-pixel's, and the pixel's `out` line and both supply straps are jogged to the
-column's in a 2 um gap between the blocks. Its run is named
-`cds_cell-revision2_20`.
-
-Both pairs meet every row that revision 1 meets, at the five corners after
-extraction and in 40 Monte Carlo samples at tt. The results report gives the
-runs and their figures beside revision 1's. The pattern row is open on both
-revisions, because the array is not built. signoff keys a pending row on the
-run's name and the lock admits no other name, so revision 2's open pattern
-row stands in `signoff/pending` as a `tool:` row.
+`make variant VARIANT=NAME` builds `cells/NAME.toml`, which must hold a
+`cds_cell` and a `cds_column`, into `build/NAME/`, extracts it once
+(`signoff run signoff/variant.toml -D build=NAME --only pex`), renders the six
+decks into `build/NAME/benches/` with that extraction's column load, and runs
+every row of the specification and the own rows as `cds_cell-NAME`. The
+compaction attempts of the cell are run this way. signoff keys a pending row
+on the run's name and the lock admits no other name, so a variant's open
+pattern row stands in `signoff/pending` as a `tool:` row.
 
 ## 5 Benches
 
 The benches are plain ngspice decks in `benches/`, run by `signoff` at the five
 locked corners. They share `timing.inc` (the row timing of the frame,
 make-before-break with 2 ns edges, behind a shortened previous frame) and
-`column.inc` (the pixel current source, the column bias and the supplies). In
-`column.inc` an ideal source stands in for the column and holds `out` at
-`vout`, 1.2 V unless a row's points set 1.0 V or 1.4 V.
+`column.inc` (the pixel current source, the column bias and the supplies), and
+take the cell on its column block from `dut.inc` (section 4.2). In
+`column.inc` an ideal source holds `out` at `vout`, 1.2 V unless a row's
+points set 1.0 V or 1.4 V.
 
 | Bench | Figures |
 |---|---|
@@ -303,7 +260,7 @@ make-before-break with 2 ns edges, behind a shortened previous frame) and
 | `write` | `vin_min_v`, `vin_max_v` and `vin_min_empty_v`, the pixel node range over the frame |
 | `step` | `error_pct`, the output change for a step of `step_ua` between the samples, residual subtracted |
 | `droop` | `droop_pct`, the current memory 2 alone delivers after `t_hold` (10 us) against the written pedestal `ipedestal`; `hold_step_pct` and `after_step_pct`, its split at the hold step |
-| `loop` | `phase_margin_deg`, from the overshoot of a 0.5 uA step into the mirror input during a read, computed by `python3 -m primlib.measure loop` |
+| `loop` | `phase_margin_deg`, from the overshoot of a 0.5 uA step into `col1` during a read, computed by `python3 -m primlib.measure loop` |
 
 The droop row judges `droop_pct`. It is taken against the written current,
 so the hold step (the change of memory 2's current when its sample switch
@@ -325,7 +282,7 @@ run on the extracted netlist of one named sweep variant.
 | `pair_p`, `pair_n` | `pair_inter_p_cds`, `pair_inter_n_split` | `offset_mv`, 40 fixed-seed mismatch samples at every corner |
 | `switch`, `switch_n` | `switch_dummy_cmos`, `switch_dummy_n` | `charge_fc` left on a 100 fF hold node at 0.6 V and 1.2 V, the NMOS dummy clocked or static |
 | `switch_ron` | `switch_dummy_cmos` | `ron_ohm` at 0.3 V, 0.9 V and 1.5 V |
-| `storage` | `storage_array_memory` | `cap_ff` at a gate voltage of 0.6 V, 1.0 V and 1.4 V |
+| `storage` | `storage_array_memory`, `storage_array_cell` | `cap_ff` and `cell_cap_ff` at a gate voltage of 0.6 V, 1.0 V and 1.4 V |
 
 ### 5.1 Frame timing
 
@@ -398,10 +355,11 @@ samples of the rows that have any. The runs land in
 
 A bench is a deck in `benches/` and a `[[bench]]` entry in
 `signoff/cds_cell.toml` that names it. The deck begins with a title line,
-includes `$ROOT/benches/timing.inc` and `$ROOT/benches/column.inc` (which
-places the cell as `xdut`), and prints each figure as `name = number` from
-its `.control` block. A figure that is to be judged also needs a `[[spec]]`
-row in `signoff/cds_cell.toml` with the figure as `BENCH.NAME`, its limits
+includes `$ROOT/benches/timing.inc`, `$ROOT/benches/column.inc` and
+`$ROOT/benches/dut.inc` (which places the cell as `xdut` and its column block
+as `xcolumn`), and prints each figure as `name = number` from its `.control`
+block. A figure that is to be judged also needs a `[[spec]]` row in
+`signoff/cds_cell.rows.toml` with the figure as `BENCH.NAME`, its limits
 and its unit. The locked limits file is never changed. A printed figure that no
 row judges is listed by `signoff sim` and gates nothing. Inner nets are
 probed as in the schematic (`v(xdut.drain1)`), and device currents
@@ -412,17 +370,17 @@ devices.
 
 | Path | Contents |
 |---|---|
-| `primlib/` | rules, Tcl writer, device rows, netlist rendering, the build entry point and the rendering of revision 2's benches (`testbench.py`) |
+| `primlib/` | rules, Tcl writer, device rows, netlist rendering, the build entry point and the benches' device include (`testbench.py`) |
 | `primlib/primitives/` | one module per primitive |
-| `primlib/blocks/` | the CDS cell, the revision 2 pixel and column blocks and their pair, what blocks share (`placement.py`), and the channel router |
+| `primlib/blocks/` | the CDS cell and its column block, what blocks share (`placement.py`), and the channel router |
 | `primlib/measure/` | figures computed from bench output, the hand calculations and their comparison with a run |
 | `primlib/report/` | the CDS cell's results report, the primitives' datasheet and the Monte Carlo timing |
 | `primlib/study/` | the sizing studies run outside CI |
-| `templates/` | Jinja2 SPICE templates, one per primitive and block (the revision 2 blocks' bodies in `templates/blocks/`), revision 2's bench include, and the report and datasheet templates |
+| `templates/` | Jinja2 SPICE templates, one per primitive and block (the blocks' bodies in `templates/blocks/`), the benches' device include, and the report and datasheet templates |
 | `benches/` | ngspice decks of the CDS cell and their shared includes, and in `benches/primitives/` those of the primitives |
 | `cells/` | parameter sets of the cells that are built |
 | `signoff/` | sign-off configurations, the locked limits, the own rows of the CDS cell and `pending` |
-| `doc/` | the design review table, the CDS cell's results report with the figures it quotes from other runs (`cds_cell_results.toml`), the primitives' datasheet and the studies' tables in `doc/studies/` |
+| `doc/` | the design review table, the CDS cell's results report with the figures it quotes from other runs (`cds_cell_results.toml`), revision 1's report and kept couplings, the primitives' datasheet and the studies' tables in `doc/studies/` |
 | `tests/` | pytest tests, with the inputs written here in `tests/cases/` and the fault patches in `tests/faults/` |
 
 Built files go to `build/`. GDS, extracted netlists and waveforms are never
