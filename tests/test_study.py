@@ -86,13 +86,13 @@ def test_storage_size_is_set_in_the_cell_list():
     listing = (ROOT / "cells" / "cds_cell.toml").read_text()
     changed = study.with_storage(listing, 4, 5)
     lines = [line for line in changed.splitlines() if "rows =" in line]
-    assert 'params    = { w = 2, l = 2, rows = 4, columns = 5, plate = "vss" }' in lines
+    assert 'params    = { w = 8, l = 4, rows = 4, columns = 5, plate = "vss", ring = "none" }' in lines
     assert sum("rows = 4, columns = 5" in line for line in lines) == 1
 
 
 def test_storage_size_without_the_entry_fails():
-    with pytest.raises(StudyError, match="storage_array_cds"):
-        study.with_storage('name = "storage_array_comp"\nprimitive = "storage_array"\n'
+    with pytest.raises(StudyError, match="storage_array_pixel"):
+        study.with_storage('name = "storage_array_column"\nprimitive = "storage_array"\n'
                            'params = { w = 2, l = 2, rows = 2, columns = 3, plate = "vss" }\n', 1, 1)
 
 
@@ -125,8 +125,9 @@ def test_mirror_size_is_set_in_the_cell_list():
 
 
 def test_mirror_size_without_the_entry_fails():
-    with pytest.raises(StudyError, match="pair_inter_cds"):
-        study.with_mirror('name = "storage_array_cds"\n', 30, 3)
+    with pytest.raises(StudyError, match="pair_inter_column"):
+        study.with_mirror('name = "pair_inter_column_folded"\nprimitive = "pair_inter"\n'
+                          'params = { type = "p", w = 40, l = 4 }\n', 30, 3)
 
 
 @pytest.mark.parametrize("values", [(53.1, 52.9), (52.9, 53.1)])
@@ -141,3 +142,13 @@ def test_no_group_kept_quiets_every_transistor():
     quiet = study.quiet_except(NETLIST, [])
     devices = [line for line in quiet.splitlines() if "sky130_fd_pr__" in line]
     assert len(devices) == 3 and all(line.endswith(study.QUIET) for line in devices)
+
+
+def test_a_group_in_no_block_netlist_fails(tmp_path):
+    spice = tmp_path / "build" / "spice"
+    spice.mkdir(parents=True)
+    for name in study.NETLISTS:
+        (spice / f"{name}.spice").write_text(NETLIST)
+    with pytest.raises(StudyError, match="no subcircuit pair_inter_cds in the block netlists"):
+        study.run_variant(tmp_path, ["pair_inter_cds"])
+    assert all((spice / f"{name}.spice").read_text() == NETLIST for name in study.NETLISTS)

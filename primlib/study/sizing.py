@@ -20,10 +20,13 @@ QUIET = "mult=1e12"
 DEVICE = re.compile(r"^(x\S+ .* sky130_fd_pr__[np]fet_01v8 .*)$", re.M)
 
 GROUPS = {
-    "mirror":   ["pair_inter_cds"],
-    "memories": ["mirror_ncas_cds", "storage_array_cds"],
-    "switches": ["switch_dummy_cds"],
+    "mirror":   ["pair_inter_column"],
+    "memories": ["mirror_ncas_pixel", "storage_array_pixel"],
+    "switches": ["switch_dummy_pixel", "switch_dummy_column"],
 }
+
+# the block netlists whose transistors the study quiets, with the bias
+NETLISTS = ("cds_cell", "cds_column", "cds_bias")
 COPIED = ["benches", "cells", "primlib", "signoff", "templates", "pyproject.toml"]
 
 
@@ -77,12 +80,15 @@ def shares(sigmas):
 
 def run_variant(copy, keep):
     """Residual spread at tt, vout 1.2 V, with mismatch only in the subcircuits of keep."""
-    netlist = copy / "build" / "spice" / "cds_cell.spice"
-    bias = copy / "build" / "spice" / "cds_bias.spice"
-    originals = {path: path.read_text() for path in (netlist, bias)}
+    paths = [copy / "build" / "spice" / f"{name}.spice" for name in NETLISTS]
+    originals = {path: path.read_text() for path in paths}
     if keep is not None:
-        netlist.write_text(quiet_except(originals[netlist], keep))
-        bias.write_text(quiet_except(originals[bias], []))
+        found = {path: subcircuit_spans(text) for path, text in originals.items()}
+        missing = [name for name in keep if not any(name in spans for spans in found.values())]
+        if missing:
+            raise StudyError(f"no subcircuit {', '.join(missing)} in the block netlists")
+        for path, text in originals.items():
+            path.write_text(quiet_except(text, [name for name in keep if name in found[path]]))
     try:
         return spread(simulate(copy, "cds", "--corner", "tt", "--at", "vout=1.2", "--samples", "40"))
     finally:
@@ -142,14 +148,14 @@ def with_params(listing, name, primitive, old, new):
 
 
 def with_storage(listing, rows, columns):
-    """A cell list whose storage_array_cds has the given rows and columns."""
-    return with_params(listing, "storage_array_cds", "storage_array", r"rows = \d+, columns = \d+",
+    """A cell list whose storage_array_pixel has the given rows and columns."""
+    return with_params(listing, "storage_array_pixel", "storage_array", r"rows = \d+, columns = \d+",
                        f"rows = {rows}, columns = {columns}")
 
 
 def with_mirror(listing, width, length):
-    """A cell list whose pair_inter_cds has the given W and L per side."""
-    return with_params(listing, "pair_inter_cds", "pair_inter", r"w = [0-9.]+, l = [0-9.]+",
+    """A cell list whose pair_inter_column has the given W and L per side."""
+    return with_params(listing, "pair_inter_column", "pair_inter", r"w = [0-9.]+, l = [0-9.]+",
                        f"w = {width:g}, l = {length:g}")
 
 

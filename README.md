@@ -160,7 +160,16 @@ The cell's figures on the schematic and after extraction are in
 doc/cds_cell_results.rst, written by `make results` (a sign-off run, every
 bench once more on the schematic, then the report). The sizing studies
 behind the mismatch, storage and mirror sizes were run on revision 1 outside
-CI; their tables are kept in doc/studies/ and in revision 1's report.
+CI; their tables are kept in doc/studies/ and in revision 1's report. The
+study commands below now vary the release cell's instances (the storage in
+rows and columns of its 8 um x 4 um units, the column's mirror in W and L per
+side) and have not been run on it yet.
+
+| Study | Command |
+|---|---|
+| residual spread by device group | `python3 -m primlib.study mismatch --out FILE.csv` |
+| storage sizes | `python3 -m primlib.study storage --size 1x1 --size 1x2 --out FILE.csv` |
+| mirror sizes | `python3 -m primlib.study mirror --size 40x4 --out FILE.csv` |
 
 ### 4.1 Ports
 
