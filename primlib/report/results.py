@@ -191,10 +191,11 @@ def cell_entry(path, name):
 
 
 def storage_size(cells, storage):
-    """The cell's storage array, which must be the array whose figure is quoted."""
+    """The cell's storage array, which must be the array whose figure is quoted, its ring aside."""
     drawn = cell_entry(cells, storage["instance"]).get("params", {})
     measured = cell_entry(storage["cells"], storage["cell"]).get("params", {})
-    if drawn != measured:
+    ringless = [{key: value for key, value in params.items() if key != "ring"} for params in (drawn, measured)]
+    if ringless[0] != ringless[1]:
         raise ReportError(f"the storage figure is of {storage['cell']} ({measured}), which is not "
                           f"{storage['instance']} of {cells} ({drawn})")
     return drawn
