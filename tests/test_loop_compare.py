@@ -13,9 +13,9 @@ from primlib import build
 
 LIBRARY = "{root}/sky130A/libs.tech/combined/sky130.lib.spice"
 
-# The mirror loop is broken between the input node and the follower gate by
-# a series source (voltage injection); the gate is a few fF against the
-# node's 3.7 pF, so the ratio of the two sides is the loop gain.
+# The mirror loop is broken in the column block between col1 and the
+# follower gate by a series source (voltage injection); the gate is a few fF
+# against the line's 3.7 pF, so the ratio of the two sides is the loop gain.
 BROKEN = """loop broken at the follower gate
 .lib {library} tt
 .temp 27
@@ -36,13 +36,16 @@ vpark park 0 {park}
 vpark_b park_b 0 {park_b}
 vr1 r1 0 {read}
 vr1_b r1_b 0 {read_b}
+vrd rd 0 {read}
+vrd_b rd_b 0 {read_b}
 vlow w2 0 0
 vlow2 s2 0 0
 vlow3 r2 0 0
 vhigh w2_b 0 1.8
 vhigh2 s2_b 0 1.8
 vhigh3 r2_b 0 1.8
-xdut in out w1 w1_b s1 s1_b w2 w2_b s2 s2_b park park_b r1 r1_b r2 r2_b vcasc vbn vpb vdd 0 cds_cell
+xdut in col1 out w1 w1_b s1 s1_b w2 w2_b s2 s2_b park park_b r1 r1_b r2 r2_b vcasc vdd 0 cds_cell
+xcolumn col1 out rd rd_b vbn vpb vdd 0 cds_column
 .control
 {analysis}
 .endc
@@ -59,16 +62,15 @@ def run(work, name, text):
 
 
 def broken_netlist(files, gate_voltage):
-    """The cell with its follower gate on a new net and memory 1's gate held."""
-    cell = files["cds_cell"]
-    cell, count = re.subn(r"^xfollower follower_drain mirror_in ", "xfollower follower_drain loop_gate ",
-                          cell, flags=re.M)
+    """The column with its follower gate on a new net, and the cell with memory 1's gate held."""
+    column, count = re.subn(r"^xfollower follower_drain col1 ", "xfollower follower_drain loop_gate ",
+                            files["cds_column"], flags=re.M)
     assert count == 1
-    extra = "vinject loop_gate mirror_in dc 0 ac 1\n"
+    column = column.replace(".ends cds_column", "vinject loop_gate col1 dc 0 ac 1\n.ends cds_column")
+    cell = files["cds_cell"]
     if gate_voltage is not None:
-        extra += f"vhold gate1 vss {gate_voltage:.6f}\n"
-    cell = cell.replace(".ends cds_cell", extra + ".ends cds_cell")
-    return cell + "\n" + files["cds_bias"]
+        cell = cell.replace(".ends cds_cell", f"vhold gate1 vss {gate_voltage:.6f}\n.ends cds_cell")
+    return "\n".join([cell, column, files["cds_bias"]])
 
 
 def test_loop_margin_agrees_with_a_broken_loop(project, tmp_path):
@@ -82,14 +84,14 @@ def test_loop_margin_agrees_with_a_broken_loop(project, tmp_path):
     write = dict(pixel="20u", write="1.8", write_b="0", park="0", park_b="1.8", read="0", read_b="1.8")
     text = run(tmp_path, "write", BROKEN.format(library=library, netlist=broken_netlist(files, None),
                                                 analysis="op\nprint v(xdut.gate1)", **write).replace(
-        "vinject loop_gate mirror_in dc 0 ac 1", "vinject loop_gate mirror_in dc 0"))
+        "vinject loop_gate col1 dc 0 ac 1", "vinject loop_gate col1 dc 0"))
     gate = float(re.search(r"v\(xdut\.gate1\) = ([-+0-9.eE]+)", text).group(1))
 
     # memory 1 read alone, loop gain from the injection
     read = dict(pixel="20u", write="0", write_b="1.8", park="1.8", park_b="0", read="1.8", read_b="0")
     analysis = "\n".join([
         "ac dec 40 1k 1g",
-        "let gain = -v(xdut.mirror_in) / v(xdut.loop_gate)",
+        "let gain = -v(col1) / v(xcolumn.loop_gate)",
         "let magnitude = abs(gain)",
         "let phase = 180 / pi * cph(gain)",
         "meas ac crossing when magnitude = 1",
