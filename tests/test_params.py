@@ -249,8 +249,8 @@ def test_one_bad_cell_stops_the_whole_list(tmp_path):
 def test_build_writes_every_view(tmp_path):
     out = tmp_path / "out"
     assert build.main([str(ROOT / "cells" / "cds_cell.toml"), "--out", str(out)]) == 0
-    for name in ("mirror_ncas_cds", "switch_dummy_cds", "guard_ring_cds_n", "guard_ring_cds_p",
-                 "pair_inter_cds", "storage_array_cds", "storage_array_comp"):
+    for name in ("mirror_ncas_pixel", "switch_dummy_pixel", "storage_array_pixel", "pair_inter_column",
+                 "switch_dummy_column", "storage_array_column", "cds_cell", "cds_column"):
         assert (out / "gds" / f"{name}.gds").stat().st_size > 1000
         assert (out / "spice" / f"{name}.spice").read_text().startswith("* " + name)
 
