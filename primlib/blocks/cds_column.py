@@ -120,8 +120,7 @@ ARRANGEMENTS = [WIDE, NARROW]
 
 
 # col1, out and the read pair belong to one column, so their tracks stop
-# short of the sides; the biases and supplies cross to the next column,
-# vss last as the channel's shield net
+# short of the sides; the biases and supplies cross to the next column
 SPANNING = ["vbn", "vpb", "vdd", "vss"]
 
 # tiers of one side keep the n-well spacing, whichever wells face
@@ -338,7 +337,7 @@ def _route(pins, sizes, width):
             pin.avoid = pin.avoid + [(x - STUB_PITCH, x + STUB_PITCH) for x in holes]
 
         spanning = [net for net in SPANNING if net in nets[k]]
-        channel = route(found, 0, width, spanning, (), "vss")
+        channel = route(found, 0, width, spanning)
         for stub in channel.stubs:
             if stub.pin.owner == "riser":
                 risers.setdefault(stub.pin.net, stub.x)

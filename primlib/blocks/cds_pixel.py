@@ -260,7 +260,7 @@ def layout(cell, sizes, parts):
 
     right_inner = max(lower_end, x_store2 + widths["xstore2"])
     left, right = -(LINE_CLEAR + LINE + LINE_CLEAR), right_inner + LINE_CLEAR + LINE + LINE_CLEAR
-    channel = route(pins, 0, right_inner, SPANNING, (), "vss", {})
+    channel = route(pins, 0, right_inner, SPANNING)
     bottom = ROW_CLEAR
     top = bottom + channel.heights * TRACK_PITCH - rules.M2_SPACE
     base = top + ROW_CLEAR

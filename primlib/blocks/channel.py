@@ -12,17 +12,6 @@ TRACK = rules.VIA2
 TRACK_PITCH = TRACK + rules.M2_SPACE
 TRACK_END = rules.VIA2 // 2 + rules.VIA2_M2_END
 
-# a storage track keeps other nets this far off its ends on its own height,
-# and its shields reach this far past them
-GATE_MARGIN = 2 * TRACK_PITCH
-
-# A storage stub keeps every stub of another net three pitches off, which
-# leaves a pitch on each side for its vss shield and a pitch beyond that.
-# Two stubs of one storage net keep two pitches, so that they share the
-# shield between them.
-KEEP_OUT = 3 * STUB_PITCH
-SAME_STORAGE = 2 * STUB_PITCH
-
 rules.require(STUB >= rules.M3_WIDTH, "metal 3 stub width")
 
 
@@ -53,28 +42,9 @@ class Stub:
 class Track:
     net: str
     segment: str
-    role: str
     x0: int
     x1: int
     height: int = None
-
-
-@dataclass
-class Shield:
-    """A metal 3 column of the shield net beside a storage stub, with a via2 on its track only."""
-    net: str
-    segment: str
-    x: int
-    guards: Stub
-    side: str
-
-
-@dataclass
-class Unshielded:
-    """A side of a storage stub left with its keep-out alone."""
-    stub: Stub
-    side: str
-    reason: str
 
 
 @dataclass
@@ -82,8 +52,6 @@ class Channel:
     stubs: list
     tracks: list
     heights: int
-    shields: list = field(default_factory=list)
-    unshielded: list = field(default_factory=list)
 
 
 # ============================================================================
@@ -98,22 +66,10 @@ def _snap_down(x):
     return x // rules.GRID * rules.GRID
 
 
-def spacing(net, other, storage):
-    """Least distance between the centres of two stubs."""
-    if net == other:
-        return SAME_STORAGE if net in storage else STUB_PITCH
-    if net in storage or other in storage:
-        return KEEP_OUT
-    return STUB_PITCH
-
-
-def _allowed(pin, taken, storage):
-    """Closed intervals of stub centres open to a pin, off its holes and clear of taken (x, net) stubs."""
+def _allowed(pin, taken):
+    """Closed intervals of stub centres open to a pin, off its holes and a stub pitch clear of taken x."""
     pieces = [(_snap_up(pin.low), _snap_down(pin.high))]
-    holes = list(pin.avoid)
-    for x, net in taken:
-        clear = spacing(pin.net, net, storage)
-        holes.append((x - clear, x + clear))
+    holes = list(pin.avoid) + [(x - STUB_PITCH, x + STUB_PITCH) for x in taken]
     for c, d in holes:
         cut = []
         for a, b in pieces:
@@ -142,20 +98,20 @@ def _previous(pieces, x):
     return None
 
 
-def _one_by_one(stubs, taken, first, storage):
-    """Each stub at the free centre nearest its desired x; first segments, then narrow pins, go first."""
-    taken = list(taken)
-    for stub in sorted(stubs, key=lambda s: (s.segment not in first, s.pin.high - s.pin.low, s.desired)):
-        pieces = _allowed(stub.pin, taken, storage)
+def _one_by_one(stubs):
+    """Each stub at the free centre nearest its desired x; narrow pins go first."""
+    taken = []
+    for stub in sorted(stubs, key=lambda s: (s.pin.high - s.pin.low, s.desired)):
+        pieces = _allowed(stub.pin, taken)
         options = [x for x in (_next(pieces, stub.desired), _previous(pieces, stub.desired)) if x is not None]
         if not options:
             return False
         stub.x = min(options, key=lambda x: abs(x - stub.desired))
-        taken.append((stub.x, stub.pin.net))
+        taken.append(stub.x)
     return True
 
 
-def _earliest_deadline(stubs, spaces, storage):
+def _earliest_deadline(stubs, spaces):
     """Stubs packed from the left, at each place the one whose pin ends first."""
     remaining = list(stubs)
     order = []
@@ -163,7 +119,7 @@ def _earliest_deadline(stubs, spaces, storage):
     while remaining:
         starts = {}
         for stub in remaining:
-            low = max([start] + [s.x + spacing(s.pin.net, stub.pin.net, storage) for s in order])
+            low = max([start] + [s.x + STUB_PITCH for s in order])
             starts[id(stub)] = _next(spaces[id(stub)], low)
             if starts[id(stub)] is None:
                 raise RouteError(f"no room for a stub of {stub.segment} on {stub.pin.owner}"
@@ -176,16 +132,15 @@ def _earliest_deadline(stubs, spaces, storage):
     return order
 
 
-def _relax(order, spaces, storage):
+def _relax(order, spaces):
     """Each stub moved towards its desired x between its neighbours, until none moves."""
     moved = True
     while moved:
         moved = False
         for i in list(range(len(order) - 1, -1, -1)) + list(range(len(order))):
             stub = order[i]
-            net = stub.pin.net
-            low = max((s.x + spacing(s.pin.net, net, storage) for s in order[:i]), default=None)
-            high = min((s.x - spacing(net, s.pin.net, storage) for s in order[i + 1:]), default=None)
+            low = max((s.x + STUB_PITCH for s in order[:i]), default=None)
+            high = min((s.x - STUB_PITCH for s in order[i + 1:]), default=None)
             target = stub.desired
             if low is not None:
                 target = max(target, low)
@@ -199,32 +154,18 @@ def _relax(order, spaces, storage):
                 moved = True
 
 
-def _packed(stubs, taken, storage):
-    spaces = {id(s): _allowed(s.pin, taken, storage) for s in stubs}
-    _relax(_earliest_deadline(stubs, spaces, storage), spaces, storage)
-
-
-def place_stubs(stubs, taken=(), first=(), storage=()):
+def place_stubs(stubs):
     """Stub centres near their desired x, every two at least a stub pitch apart.
 
-    taken: (x, net) of stubs already placed; storage: nets whose stubs keep
-    the others KEEP_OUT off. Where pins of both rows crowd one place,
-    taking the nearest free centre one stub at a time can leave a later
-    stub no room. Then the first segments keep their centres, and the rest
-    are packed from the left by earliest pin end and drawn back towards
-    their desired x in that order. If that fails too, all are packed so.
+    Where pins of both rows crowd one place, taking the nearest free centre
+    one stub at a time can leave a later stub no room. Then all are packed
+    from the left by earliest pin end and drawn back towards their desired
+    x in that order.
     """
-    if _one_by_one(stubs, taken, first, storage):
+    if _one_by_one(stubs):
         return stubs
-    fixed = [s for s in stubs if s.segment in first]
-    rest = [s for s in stubs if s.segment not in first]
-    if fixed and rest and _one_by_one(fixed, taken, first, storage):
-        try:
-            _packed(rest, list(taken) + [(s.x, s.pin.net) for s in fixed], storage)
-            return stubs
-        except RouteError:
-            pass
-    _packed(stubs, taken, storage)
+    spaces = {id(s): _allowed(s.pin, ()) for s in stubs}
+    _relax(_earliest_deadline(stubs, spaces), spaces)
     return stubs
 
 
@@ -244,8 +185,9 @@ def _fits(used, x0, x1, space):
     return all(x1 + space <= a or x0 >= b + space for a, b in used)
 
 
-def _pack(tracks, heights, space):
+def _pack(tracks, space):
     """Left-edge packing: each track, by its left end, into the first height it fits."""
+    heights = []
     for track in sorted(tracks, key=lambda t: (t.x0, t.x1)):
         for height in heights:
             if _fits(height["used"], track.x0, track.x1, space):
@@ -253,7 +195,7 @@ def _pack(tracks, heights, space):
                 height["tracks"].append(track)
                 break
         else:
-            heights.append({"used": [(track.x0, track.x1)], "tracks": [track], "kind": "signal"})
+            heights.append({"used": [(track.x0, track.x1)], "tracks": [track]})
     return heights
 
 
@@ -262,113 +204,18 @@ def _span(stubs):
     return min(xs) - TRACK_END, max(xs) + TRACK_END
 
 
-def _merged(spans):
-    merged = []
-    for x0, x1 in sorted(spans):
-        if merged and x0 <= merged[-1][1] + rules.M2_SPACE:
-            merged[-1] = (merged[-1][0], max(merged[-1][1], x1))
-        else:
-            merged.append((x0, x1))
-    return merged
-
-
-def _shield_height(spans, shield, name, left, right):
-    """Shield tracks reaching a margin past each storage span given."""
-    merged = _merged((x0 - GATE_MARGIN, x1 + GATE_MARGIN) for x0, x1 in spans)
-    tracks = [Track(shield, f"{shield}_{name}_{k}", "shield", max(x0, left), min(x1, right))
-              for k, (x0, x1) in enumerate(merged)]
-    return {"used": [(t.x0, t.x1) for t in tracks], "tracks": tracks, "kind": "shield"}
-
-
-def _shield_stub(track, pins, taken, storage):
-    """A stub from the shield net's pin nearest the middle of a shield track.
-
-    Where the keep-out of the storage stubs covers the whole track, the
-    track runs on to the nearest centre free on a pin of its net.
-    """
-    middle = (track.x0 + track.x1) // 2
-    low, high = track.x0 + TRACK_END, track.x1 - TRACK_END
-    reach = [p for p in pins if p.low <= high and p.high >= low]
-    reach.sort(key=lambda p: abs(min(max(middle, p.low), p.high) - middle))
-    for pin in reach:
-        inside = Pin(pin.net, max(pin.low, low), min(pin.high, high), pin.avoid, pin.owner, pin.handle)
-        stub = Stub(inside, track.segment, min(max(middle, inside.low), inside.high))
-        if _one_by_one([stub], taken, (), storage):
-            stub.pin = pin
-            return stub
-
-    # nearest free centre off the track's ends
-    outside = []
-    for pin in pins:
-        for a, b in _allowed(pin, taken, storage):
-            if b < low:
-                outside.append((low - b, b, pin))
-            elif a > high:
-                outside.append((a - high, a, pin))
-    if not outside:
-        raise RouteError(f"no {track.net} pin has room for a stub on the shield at {low} to {high}")
-    _, x, pin = min(outside, key=lambda option: option[:2])
-    track.x0 = min(track.x0, x - TRACK_END)
-    track.x1 = max(track.x1, x + TRACK_END)
-    stub = Stub(pin, track.segment, x)
-    stub.x = x
-    return stub
-
-
-def _shield_columns(stubs, tracks, storage, shield, left, right):
-    """A shield column a pitch to each side of every storage stub, or the side recorded without one.
-
-    A column lands on the nearest track of the shield net below the storage
-    track that covers it; the full-width spanning track lies directly below.
-    Two stubs of one storage net less than KEEP_OUT apart share one column
-    half-way between them, as their own two would come closer than a pitch.
-    """
-    gates = {t.net: t for t in tracks if t.role == "gate"}
-    lines = [t for t in tracks if t.net == shield]
-    guarded = [s for s in stubs if s.segment in storage]
-    shields, unshielded = [], []
-    for stub in guarded:
-        height = gates[stub.segment].height
-        for side, sign in (("left", -1), ("right", 1)):
-            x = stub.x + sign * STUB_PITCH
-            pair = [s for s in guarded if s.segment == stub.segment and 0 < sign * (s.x - stub.x) < KEEP_OUT]
-            if pair:
-                x = _snap_down((stub.x + pair[0].x) // 2)
-            if x - STUB // 2 < left or x + STUB // 2 > right:
-                unshielded.append(Unshielded(stub, side, "cell edge"))
-                continue
-            near = [s for s in stubs if abs(s.x - x) < STUB_PITCH]
-            if near:
-                unshielded.append(Unshielded(stub, side, f"stub of {near[0].segment} on {near[0].pin.owner}"))
-                continue
-            under = [t for t in lines if t.height < height and t.x0 + TRACK_END <= x <= t.x1 - TRACK_END]
-            if not under:
-                unshielded.append(Unshielded(stub, side, f"no {shield} track below"))
-                continue
-            track = max(under, key=lambda t: t.height)
-            shields.append(Shield(shield, track.segment, x, stub, side))
-    return shields, unshielded
-
-
-def route(pins, left, right, spanning, storage, shield, edges=None):
+def route(pins, left, right, spanning):
     """Stubs and tracks for the pins of one channel.
 
-    spanning: nets whose track runs from left to right, bottom to top, the
-    shield net last, so that it shields the storage tracks from below;
-    storage: nets that get a shield track on both sides, and a shield
-    column beside each stub; edges: spans of storage buses in the rows that
-    face the channel's bottom and top edges, which get a shield track on
-    the edge's height.
+    spanning: nets whose track runs from left to right, bottom to top, over
+    the signal tracks.
     """
-    edges = edges or {}
     by_net = {}
     for pin in pins:
         by_net.setdefault(pin.net, []).append(pin)
     for net in spanning:
         if net not in by_net:
             raise RouteError(f"net {net} has no pin")
-    if not spanning or spanning[-1] != shield:
-        raise RouteError(f"the shield net {shield} must be the last spanning track")
 
     # one stub per pin, then columns
     stubs = []
@@ -378,53 +225,24 @@ def route(pins, left, right, spanning, storage, shield, edges=None):
         else:
             wanted = meeting_point(group)
         stubs += [Stub(p, net, x) for p, x in zip(group, wanted)]
-    place_stubs(stubs, first=storage, storage=storage)
+    place_stubs(stubs)
 
-    # storage tracks, a shield height over each storage height, and the
-    # edges' shields
-    gates = [Track(net, net, "gate", *_span([s for s in stubs if s.segment == net])) for net in storage]
-    rows = _pack(gates, [], 2 * GATE_MARGIN)
-    band = []
-    for index, row in enumerate(rows):
-        next_to = row["tracks"] + (rows[index + 1]["tracks"] if index + 1 < len(rows) else [])
-        spans = [(t.x0, t.x1) for t in next_to]
-        if index + 1 == len(rows):
-            spans += edges.get("top", [])
-        band.append({"used": [(t.x0, t.x1) for t in row["tracks"]], "tracks": row["tracks"], "kind": "gate"})
-        band.append(_shield_height(spans, shield, f"shield{index}", left, right))
-    if edges.get("top") and not rows:
-        band.append(_shield_height(edges["top"], shield, "top", left, right))
-    bottom = [_shield_height(edges["bottom"], shield, "bottom", left, right)] if edges.get("bottom") else []
-    taken = [(s.x, s.pin.net) for s in stubs]
-    for height in bottom + band:
-        for track in (t for t in height["tracks"] if t.role == "shield"):
-            stub = _shield_stub(track, by_net[shield], taken, storage)
-            stubs.append(stub)
-            taken.append((stub.x, stub.pin.net))
-        height["used"] = [(t.x0, t.x1) for t in height["tracks"]]
-
-    # signal tracks by left edge, on their own heights or beside a shield
+    # signal tracks by left edge
     signals = []
     for net in by_net:
-        if net in spanning or net in storage:
+        if net in spanning:
             continue
         mine = [s for s in stubs if s.segment == net]
         if len(mine) < 2:
             raise RouteError(f"net {net} has one pin only")
-        signals.append(Track(net, net, "signal", *_span(mine)))
-    heights = _pack(signals, bottom + [h for h in band if h["kind"] == "shield"], rules.M2_SPACE)
+        signals.append(Track(net, net, *_span(mine)))
+    heights = [h["tracks"] for h in _pack(signals, rules.M2_SPACE)]
 
-    # heights, bottom to top: the bottom edge, signals, spanning nets,
-    # storage and shields
-    lower = [h for h in heights if h["kind"] == "signal"]
-    spans = [{"tracks": [Track(net, net, "signal", left, right)]} for net in spanning]
-    ordered = bottom + lower + spans + band
+    # heights, bottom to top: signals, then spanning nets
+    heights += [[Track(net, net, left, right)] for net in spanning]
     tracks = []
-    for index, height in enumerate(ordered):
-        for track in height["tracks"]:
+    for index, height in enumerate(heights):
+        for track in height:
             track.height = index
             tracks.append(track)
-
-    # shield columns beside the storage stubs
-    shields, unshielded = _shield_columns(stubs, tracks, storage, shield, left, right)
-    return Channel(stubs, tracks, len(ordered), shields, unshielded)
+    return Channel(stubs, tracks, len(heights))

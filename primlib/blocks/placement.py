@@ -109,15 +109,13 @@ def ring_pin(net, inner, placed, side="top"):
                ("ring", placed, (y0 + y1) // 2))
 
 
-def pins_of(placed, inner=(), side="top"):
-    """Pins of an instance's metal 2 buses and rings; a bus on a net of inner has none.
+def pins_of(placed, side="top"):
+    """Pins of an instance's metal 2 buses and rings.
 
     side is the side of the layout that faces the channel, where the rings' pins are.
     """
     found = []
     for port, net in placed.ports.items():
-        if net in inner:
-            continue
         bus = [p for p in placed.layout.ports if p.name == port and p.layer == rules.LAYER["m2"]]
         for p in bus:
             found.append(bus_pin(net, (p.x0, p.y0, p.x1, p.y1), placed))
