@@ -260,6 +260,8 @@ The figures that the bench prints beside the row's own are listed below, in {{ r
 7 Rows not measured
 ===================
 
+{%- set unmeasured = rows | rejectattr("summaries") | list %}
+{%- if unmeasured %}
 The rows below have no figure in the run. Each is listed in signoff/pending.
 
 .. list-table:: Rows without a figure
@@ -267,7 +269,10 @@ The rows below have no figure in the run. Each is listed in signoff/pending.
 
    * - Row
      - State in the run
-{%- for row in rows if not row.summaries %}
+{%- for row in unmeasured %}
    * - ``{{ row.name }}``
      - {{ row.status }}
 {%- endfor %}
+{%- else %}
+Every row has a figure in the run.
+{%- endif %}

@@ -2,20 +2,36 @@
 # test_report.py    result tables from a signoff run's figures
 # ----------------------------------------------------------------------------
 
+import functools
 import json
 import shutil
 
-import jinja2
 import pytest
 from conftest import CASES, ROOT
 
+from primlib.measure import coupling
 from primlib.report import results as report
 from primlib.report.results import ReportError, Row
 
 RUN = CASES / "report"
 CONFIG = "tests/cases/report/config.toml"
+QUOTED = RUN / "quoted.toml"
+KEPT = RUN / "revision1.toml"
 CASE_FILES = ["--cells", "tests/cases/report/cells.toml", "--quoted", "tests/cases/report/quoted.toml",
               "--node", "tests/cases/report/node_cap.csv"]
+RAN = "``signoff run tests/cases/report/config.toml`` at ``abc1234``"
+MEASURE = coupling.measure
+
+
+def keep(monkeypatch, path):
+    # Hand coupling.measure the case's kept figures, because the report has
+    # no option for them and would read doc/revision1.toml.
+    monkeypatch.setattr(coupling, "measure", functools.partial(MEASURE, kept=path))
+
+
+@pytest.fixture(autouse=True)
+def case_kept_figures(monkeypatch):
+    keep(monkeypatch, KEPT)
 
 
 def loaded(netlist="schematic"):
@@ -40,6 +56,21 @@ def written(folder, out, *more):
                           "--commit", str(folder / "commit.txt"), "--pending", str(RUN / "pending"),
                           *CASE_FILES, *more, "--out", str(out)])
     return out.read_text() if status == 0 else None
+
+
+SECTIONS = ["4 Areas and capacitances", "5 Revision 1", "6 Compaction attempts", "7 Rows not measured"]
+
+
+def section(text, number):
+    """One of sections 4 to 6 of a written report."""
+    start = text.index(SECTIONS[number - 4])
+    return text[start:text.index(SECTIONS[number - 3], start)]
+
+
+def table_rows(text, title):
+    """The body rows of a list-table, each as its text."""
+    table = text.split(f".. list-table:: {title}\n")[1].split("\n\n")[1]
+    return table.split("   * - ")[2:]
 
 
 # ============================================================================
@@ -169,7 +200,6 @@ def test_missing_configuration_fails(tmp_path):
 
 def test_main_writes_the_tables(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    without_revision_2(monkeypatch)
     out = tmp_path / "report.rst"
     folder = copy_run(tmp_path)
     text = written(folder, out)
@@ -177,69 +207,6 @@ def test_main_writes_the_tables(tmp_path, monkeypatch):
     assert "``supply``" in text and "43.1 uA" in text and "ss_hot" in text
     assert "``step``" in text and "there is no [[bench]] named step yet" in text
     assert "1.9 uA" in text
-
-
-# ============================================================================
-# revision 2 section
-# ============================================================================
-
-def section(text):
-    start = text.index("7 Revision 2 pixel and column")
-    return text[start:]
-
-
-def test_main_writes_revision_2(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
-    text = section(written(copy_run(tmp_path), tmp_path / "report.rst"))
-    ran = "``signoff run tests/cases/report/config.toml`` at ``abc1234``"
-    assert "not run: drc" in text
-    for area in ("980.0 um2", "2400.0 um2", "150.0 um2", "1130.0 um2", "9.4 um2", "989.4 um2"):
-        assert f"     - {area}\n     - {ran}" in text
-    assert "``cds_column`` per pixel, 16 rows" in text and "``cds_pixel`` with that share, 256 rows" in text
-    table = text.split(".. list-table:: Capacitances against revision 1")[1].split("\n\n")[1]
-    rows = table.split("   * - ")[2:]
-    assert len(rows) == 3
-    assert rows[0].startswith("memory 1, ``casc1`` to ``gate1``")
-    assert "1.1 fF" in rows[0] and "1.219 fF" in rows[0] and "at most 1.219 fF" in rows[0] and "pass" in rows[0]
-    assert "1.2 fF" in rows[1] and "1.066 fF" in rows[1] and "missed, pending" in rows[1]
-    assert "(16.5 fF wiring,\n       14 fF capacitor at tt, ``in`` = 0.630 V)" in rows[2]
-    assert "at least 24.24 fF" in rows[2]
-    assert all(ran in row for row in rows)
-    charges = text.split(".. list-table:: Net charge of the controls on each storage gate")[1].split("\n\n")[1]
-    assert charges.count("   * - controls into ``gate") == 2 and "magnitude at most 0.1 fC" in charges
-    assert "``gate1``\n     - ``w1``" in text and "Node capacitor at each corner's low end" in text
-
-
-def test_revision_2_without_a_node_capacitor_says_so(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
-    folder = copy_run(tmp_path)
-    pixel = folder / "netlists" / "cds_pixel.spice"
-    pixel.write_text(pixel.read_text().replace("X2 vdd in vdd vdd", "X2 vss in vdd vdd"))
-    text = section(written(folder, tmp_path / "report.rst"))
-    assert "(16.5 fF wiring,\n       no node capacitor drawn)" in text
-    assert "FAIL, missed and not pending" in text
-
-
-@pytest.mark.parametrize("change", ["area", "pixel", "reference", "garbled", "net"])
-def test_main_fails_without_a_revision_2_figure(tmp_path, monkeypatch, change):
-    monkeypatch.chdir(ROOT)
-    folder = copy_run(tmp_path)
-    pixel = folder / "netlists" / "cds_pixel.spice"
-    if change == "area":
-        data = json.loads((folder / "report.json").read_text())
-        del data["figures"]["cds_column.area_um2"]
-        (folder / "report.json").write_text(json.dumps(data))
-    elif change == "pixel":
-        pixel.unlink()
-    elif change == "reference":
-        (folder / "netlists" / "cds_cell.spice").unlink()
-    elif change == "garbled":
-        pixel.write_text(pixel.read_text().replace("Cw0 casc1 gate1 0.7f", "Cw0 casc1 gate1 0.7 f"))
-    else:
-        pixel.write_text(pixel.read_text().replace("gate2", "gate_2"))
-    out = tmp_path / "report.rst"
-    assert written(folder, out) is None
-    assert not out.exists()
 
 
 def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):
@@ -264,40 +231,68 @@ def test_main_fails_without_one_commit(tmp_path, monkeypatch, text):
 
 
 # ============================================================================
-# studies
+# areas and capacitances of the cell
 # ============================================================================
 
-def test_study_is_read_with_its_note(tmp_path):
-    path = tmp_path / "study.csv"
-    path.write_text("# written by a test\ngroup,sigma_na\nmirror,108\nmemories,0.9\n")
-    study = report.read_study(path)
-    assert study == {"note": "written by a test", "header": ["group", "sigma_na"],
-                     "rows": [["mirror", "108"], ["memories", "0.9"]]}
+def test_main_writes_the_areas_and_capacitances(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = section(written(copy_run(tmp_path), tmp_path / "report.rst"), 4)
+    assert "not run: drc" in text and "(made-up revision 1 extraction of the report tests)" in text
+    for area in ("980.0 um2", "2400.0 um2", "150.0 um2", "1130.0 um2", "9.4 um2", "989.4 um2", "1600.0 um2",
+                 "100.0 um2", "6.2 um2"):
+        assert f"     - {area}\n     - {RAN}" in text
+    assert "``cds_column`` per cell, 16 rows" in text and "``cds_cell`` with that share, 256 rows" in text
+    assert "``cds_column_20`` with that share" not in text
+    assert "``cds_cell`` meets\n(pass)" in text and "stretch row at 400 um2\n(missed, pending)" in text
+    rows = table_rows(text, "Capacitances against revision 1")
+    assert len(rows) == 3
+    assert rows[0].startswith("memory 1, ``casc1`` to ``gate1``")
+    assert "1.1 fF" in rows[0] and "1.219 fF" in rows[0] and "at most 1.219 fF" in rows[0] and "pass" in rows[0]
+    assert "1.2 fF" in rows[1] and "1.066 fF" in rows[1] and "missed, pending" in rows[1]
+    assert "(16.5 fF wiring,\n       14 fF capacitor at tt, ``in`` = 0.630 V)" in rows[2]
+    assert "at least 24.24 fF" in rows[2]
+    assert all(RAN in row for row in rows)
+    charges = table_rows(text, "Net charge of the controls on each storage gate")
+    assert len(charges) == 2 and all("magnitude at most 0.1 fC" in row for row in charges)
+    assert "``gate1``\n     - ``w1``" in text and "Node capacitor at each corner's low end" in text
 
 
-@pytest.mark.parametrize("text,message", [
-    ("group,sigma_na\nmirror,108\n", "one note line"),
-    ("# note\ngroup,sigma_na\n", "one note line"),
-    ("# note\ngroup,sigma_na\nmirror,108,7\n", "unequal"),
-])
-def test_garbled_study_fails(tmp_path, text, message):
-    path = tmp_path / "study.csv"
-    path.write_text(text)
-    with pytest.raises(ReportError, match=message):
-        report.read_study(path)
+def test_a_cell_without_a_node_capacitor_says_so(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    folder = copy_run(tmp_path)
+    cell = folder / "netlists" / "cds_cell.spice"
+    cell.write_text(cell.read_text().replace("X2 vdd in vdd vdd", "X2 vss in vdd vdd"))
+    text = section(written(folder, tmp_path / "report.rst"), 4)
+    assert "(16.5 fF wiring,\n       no node capacitor drawn)" in text
+    assert "FAIL, missed and not pending" in text
+    assert "Node capacitor at each corner's low end" not in text
 
 
-def test_missing_study_fails(tmp_path):
-    with pytest.raises(ReportError, match="cannot read"):
-        report.read_study(tmp_path / "none.csv")
+@pytest.mark.parametrize("change", ["area", "cell", "kept", "garbled", "net"])
+def test_main_fails_without_a_figure_of_the_cell(tmp_path, monkeypatch, change):
+    monkeypatch.chdir(ROOT)
+    folder = copy_run(tmp_path)
+    cell = folder / "netlists" / "cds_cell.spice"
+    if change == "area":
+        data = json.loads((folder / "report.json").read_text())
+        del data["figures"]["cds_column.area_um2"]
+        (folder / "report.json").write_text(json.dumps(data))
+    elif change == "cell":
+        cell.unlink()
+    elif change == "kept":
+        keep(monkeypatch, tmp_path / "none.toml")
+    elif change == "garbled":
+        cell.write_text(cell.read_text().replace("Cw0 casc1 gate1 0.7f", "Cw0 casc1 gate1 0.7 f"))
+    else:
+        cell.write_text(cell.read_text().replace("gate2", "gate_2"))
+    out = tmp_path / "report.rst"
+    assert written(folder, out) is None
+    assert not out.exists()
 
 
 # ============================================================================
 # figures quoted from other runs
 # ============================================================================
-
-QUOTED = RUN / "quoted.toml"
-
 
 def quoted_text(tmp_path, old, new):
     path = tmp_path / "quoted.toml"
@@ -307,42 +302,104 @@ def quoted_text(tmp_path, old, new):
     return path
 
 
+def quoted_cut(tmp_path, start, end=None, more=""):
+    """The case's quoted figures with the text from start up to end left out and more added."""
+    path = tmp_path / "quoted.toml"
+    text = QUOTED.read_text()
+    rest = text[text.index(end):] if end else ""
+    path.write_text(text[:text.index(start)] + rest + more)
+    return path
+
+
+def quoted(path=QUOTED):
+    return report.read_quoted(path, report.rows_of(ROOT / CONFIG, ROOT))
+
+
 def test_quoted_figures_keep_their_runs():
-    quoted = report.read_quoted(QUOTED, report.rows_of(ROOT / CONFIG, ROOT))
-    assert (quoted["storage"]["low"], quoted["storage"]["high"], quoted["storage"]["commit"]) == (503.0, 524.9,
-                                                                                                  "def5678")
-    assert quoted["probes"][0]["commit"] == "fed9876"
-    assert [layout["commit"] for layout in quoted["layouts"]] == ["aaa1111", "bbb2222"]
-    assert quoted["layouts"][1]["figures"]["step"] == {"value": 0.25, "at": "tt step_ua=-1 vout=1.4", "unit": "%"}
+    found = quoted()
+    assert (found["storage"]["low"], found["storage"]["high"], found["storage"]["commit"]) == (503.0, 524.9,
+                                                                                               "def5678")
+    revision1 = found["revision1"]
+    assert (revision1["command"], revision1["commit"]) == ("signoff run signoff/cds_cell.toml", "fed9876")
+    assert list(revision1["rows"]) == ["supply", "residual", "step", "vin_min"]
+    assert revision1["rows"]["step"] == {"value": -0.9076, "at": "ss_hot step_ua=1 vout=1.0", "unit": "%"}
+    assert [attempt["commit"] for attempt in found["attempts"]] == ["aaa1111", "bbb2222"]
+    first = found["attempts"][0]
+    assert (first["name"], first["area_um2"], first["width_um"], first["height_um"]) == ("pitch_20", 620.4, 20.0,
+                                                                                          31.02)
+    assert (first["memory1_ff"], first["memory2_ff"], first["node_ff"]) == (1.31, 1.18, 25.3)
+    assert first["rows"]["residual"] == {"value": 200.4, "at": "ff_cold vout=1.4", "unit": "nA"}
+    assert [attempt["missed"] for attempt in found["attempts"]] == [["residual"], []]
 
 
 @pytest.mark.parametrize("old, new, message", [
     ('commit   = "def5678"\n', "", r"\[storage\]: no commit"),
     ("low_ff   = 503.0", "low_ff   = 525.0", "low_ff is above high_ff"),
     ("high_ff  = 524.9", 'high_ff  = "524.9"', "high_ff is not a number"),
-    ('commit  = "fed9876"\n', "", "probe 1: no commit"),
-    ("step = { value = -0.5", "stop = { value = -0.5", "stop is not a row"),
-    ("step = { value = 0.25", "supply = { value = 0.25", "different rows"),
-    ('value = 840, at = "ff_cold vout=1.4"', 'value = 840', "residual: no at"),
     ("[storage]", "[storage]\nbroken = ", "quoted.toml"),
+    ('commit  = "fed9876"\n', "", r"\[revision1\]: no commit"),
+    ('name  = "step"', 'name  = "stop"', r"\[revision1\] row 3: stop is not a row of the configuration"),
+    ('name  = "step"', 'name  = "supply"', r"\[revision1\] row 3: supply is quoted twice"),
+    ("value = 43.16", 'value = "43.16"', r"\[revision1\] row 1: value is not a number"),
+    ("value = 43.16", "value = nan", r"\[revision1\] row 1: value is not a number"),
+    ('at    = "ss_hot"\n', "", r"\[revision1\] row 1: no at"),
+    ('name  = "residual"\nvalue = 200.4', 'name  = "stop"\nvalue = 200.4',
+     "attempt 1 row 2: stop is not a row of the configuration"),
+    ('name  = "vin_min"\nvalue = 0.301', 'name  = "supply"\nvalue = 0.301', "attempt 1 row 3: supply is quoted twice"),
+    ("value = 200.4", 'value = "200.4 nA"', "attempt 1 row 2: value is not a number"),
 ])
 def test_garbled_quoted_figures_fail(tmp_path, old, new, message):
     with pytest.raises(ReportError, match=message):
-        report.read_quoted(quoted_text(tmp_path, old, new), report.rows_of(ROOT / CONFIG, ROOT))
+        quoted(quoted_text(tmp_path, old, new))
 
 
-@pytest.mark.parametrize("table, message", [("probe", r"no \[\[probe\]\]"), ("layout", r"no \[\[layout\]\]")])
-def test_quoted_figures_without_a_table_fail(tmp_path, table, message):
-    kept = [part for part in QUOTED.read_text().split("\n[[") if not part.startswith(table + "]]")]
+def test_quoted_figures_without_revision_1_fail(tmp_path):
+    with pytest.raises(ReportError, match=r"\[revision1\]: missing"):
+        quoted(quoted_cut(tmp_path, "[revision1]", "[[attempt]]"))
+
+
+def test_revision_1_without_a_row_fails(tmp_path):
+    with pytest.raises(ReportError, match=r"\[revision1\]: no row"):
+        quoted(quoted_cut(tmp_path, "[[revision1.row]]", "[[attempt]]"))
+
+
+ATTEMPT_KEYS = ["name", "command", "commit", "storage", "limit", "area_um2", "width_um", "height_um", "memory1_ff",
+                "memory2_ff", "node_ff"]
+
+
+@pytest.mark.parametrize("key", ATTEMPT_KEYS)
+def test_an_attempt_without_a_key_fails(tmp_path, key):
+    head, attempts = QUOTED.read_text().split("[[attempt]]\n", 1)
+    lines = attempts.splitlines(keepends=True)
+    lines.remove(next(line for line in lines if line.split("=")[0].strip() == key))
     path = tmp_path / "quoted.toml"
-    path.write_text("\n[[".join(kept))
-    with pytest.raises(ReportError, match=message):
-        report.read_quoted(path, report.rows_of(ROOT / CONFIG, ROOT))
+    path.write_text(head + "[[attempt]]\n" + "".join(lines))
+    with pytest.raises(ReportError, match=rf"attempt 1: (no {key}|{key} is not a number \(None\))"):
+        quoted(path)
+
+
+def test_an_attempt_without_a_row_fails(tmp_path):
+    with pytest.raises(ReportError, match="attempt 1: no row"):
+        quoted(quoted_cut(tmp_path, "[[attempt.row]]"))
+
+
+def test_quoted_figures_without_attempts_are_read(tmp_path):
+    assert quoted(quoted_cut(tmp_path, "[[attempt]]"))["attempts"] == []
+
+
+@pytest.mark.parametrize("name, value, missed", [
+    ("residual", 200.1, True), ("residual", -200.1, True), ("residual", 199.9, False), ("residual", -199.9, False),
+    ("supply", 45.1, True), ("supply", 44.9, False), ("vin_min", 0.299, True), ("vin_min", 0.301, False),
+])
+def test_an_attempt_misses_a_row_just_past_its_limit(tmp_path, name, value, missed):
+    row = f'[[attempt.row]]\nname  = "{name}"\nvalue = {value}\nat    = "tt"\n'
+    found = quoted(quoted_cut(tmp_path, "[[attempt.row]]", more=row))
+    assert found["attempts"][0]["missed"] == ([name] if missed else [])
 
 
 def test_missing_quoted_figures_fail(tmp_path):
     with pytest.raises(ReportError, match="none.toml"):
-        report.read_quoted(tmp_path / "none.toml", report.rows_of(ROOT / CONFIG, ROOT))
+        quoted(tmp_path / "none.toml")
 
 
 def storage(tmp_path, rows):
@@ -351,32 +408,30 @@ def storage(tmp_path, rows):
     return cells
 
 
-def test_storage_size_is_that_of_the_measured_array(tmp_path):
-    quoted = report.read_quoted(QUOTED, report.rows_of(ROOT / CONFIG, ROOT))
-    assert report.storage_size(RUN / "cells.toml", quoted["storage"])["rows"] == 4
+def test_storage_size_is_that_of_the_measured_array():
+    assert report.storage_size(RUN / "cells.toml", quoted()["storage"])["rows"] == 4
 
 
 @pytest.mark.parametrize("rows", [3, 5])
 def test_storage_of_other_sizes_fails(tmp_path, rows):
-    quoted = report.read_quoted(QUOTED, report.rows_of(ROOT / CONFIG, ROOT))
-    with pytest.raises(ReportError, match="is not storage_array_cds"):
-        report.storage_size(storage(tmp_path, rows), quoted["storage"])
+    with pytest.raises(ReportError, match="is not storage_array_pixel"):
+        report.storage_size(storage(tmp_path, rows), quoted()["storage"])
 
 
-def test_storage_without_its_instance_fails(tmp_path):
-    quoted = report.read_quoted(QUOTED, report.rows_of(ROOT / CONFIG, ROOT))
-    quoted["storage"]["instance"] = "storage_array_none"
+def test_storage_without_its_instance_fails():
+    found = quoted()
+    found["storage"]["instance"] = "storage_array_none"
     with pytest.raises(ReportError, match="has no cell storage_array_none"):
-        report.storage_size(RUN / "cells.toml", quoted["storage"])
+        report.storage_size(RUN / "cells.toml", found["storage"])
 
 
 # ============================================================================
 # figures the causes quote from the run
 # ============================================================================
 
-def test_couplings_come_from_the_reference_netlist(tmp_path):
+def test_couplings_come_from_the_cells_netlist(tmp_path):
     found = report.couplings(RUN)
-    assert found == {"memory1": pytest.approx(1.2193), "memory2": pytest.approx(1.0661)}
+    assert found == {"memory1": pytest.approx(1.1), "memory2": pytest.approx(1.2)}
     with pytest.raises(ReportError, match="cds_cell.spice"):
         report.couplings(tmp_path)
 
@@ -451,36 +506,6 @@ def test_a_garbled_spread_fails(points, samples, message):
         report.mean_shift(row, ["layout", "schematic"])
 
 
-def test_extraction_took_margin_at_the_worst_point():
-    row, = summarised(Row("residual", "cds.residual_na", low=-200, high=200,
-                          runs={"layout": {"ss_hot vout=1.0": [-160.2], "tt vout=1.4": [127.6]},
-                                "schematic": {"ss_hot vout=1.0": [-125.0], "tt vout=1.4": [101.5]}}))
-    assert report.extraction_took(row, ["layout", "schematic"]) == {"point": "ss_hot vout=1.0",
-                                                                    "margin": pytest.approx(35.2)}
-    assert report.extraction_took(row, ["layout"]) is None
-
-
-MIRROR = {"header": ["w_um", "l_um", "residual_na", "where", "loop_deg", "where"],
-          "rows": [["20", "2", "-249.4", "ss_hot vout=1.0", "75.4", "ff_hot"],
-                   ["30", "3", "-150.2", "ss_hot vout=1.0", "65", "ff_hot"]]}
-
-
-def test_study_margins_against_the_residual_row():
-    row = Row("residual", "cds.residual_na", low=-200, high=200)
-    margins = report.study_margins(MIRROR, row)
-    assert margins["30x3"] == {"margin": pytest.approx(49.8), "at": "ss_hot vout=1.0"}
-    assert margins["20x2"]["margin"] == pytest.approx(-49.4)
-
-
-@pytest.mark.parametrize("study, message", [
-    ({"header": ["w_um", "l_um", "where"], "rows": []}, "no 'residual_na'"),
-    ({"header": MIRROR["header"], "rows": [["30", "3", "-150,2", "ss_hot", "65", "ff_hot"]]}, "could not convert"),
-])
-def test_a_garbled_mirror_study_fails(study, message):
-    with pytest.raises(ReportError, match=message):
-        report.study_margins(study, Row("residual", "cds.residual_na", low=-200, high=200))
-
-
 # ============================================================================
 # figures printed beside the droop row
 # ============================================================================
@@ -546,66 +571,60 @@ def test_a_log_found_in_two_runs_fails(tmp_path):
 # the sections written from them
 # ============================================================================
 
-def without_revision_2(monkeypatch):
-    """Render with the revision 2 section left out, which has tests of its own."""
-    loader = jinja2.ChoiceLoader([jinja2.DictLoader({"results/revision2.rst.j2": ""}),
-                                  jinja2.FileSystemLoader(str(ROOT / "templates"))])
-    monkeypatch.setattr(report, "environment",
-                        lambda: jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined,
-                                                   keep_trailing_newline=True))
-    monkeypatch.setattr(report, "revision2", lambda *args: None)
-
-
 def test_main_writes_the_quoted_figures_with_their_runs(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    without_revision_2(monkeypatch)
     text = written(copy_run(tmp_path), tmp_path / "report.rst")
     assert "4 x 4 units of W = 2 um, L = 2 um,\n       503 fF to 525 fF" in text
-    assert "``signoff run signoff/primlib.toml`` at ``def5678``" in text
-    assert "``signoff sim tests/cases/report/config.toml write --schematic`` at ``fed9876``" in text
-    assert "   * - aaa1111\n     - 2 x 3 units\n     - +840 nA at ff_cold vout=1.4\n     - -0.5 % at" in text
-    assert "630" not in text and "590" not in text
+    assert "``storage_array_cell``" in text
+    assert "``signoff sim signoff/primlib.toml storage`` at ``def5678``" in text
+    assert "(``signoff run signoff/cds_cell.toml`` at ``fed9876``)" in text
 
 
 def test_main_fails_when_the_storage_is_not_the_measured_array(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    without_revision_2(monkeypatch)
     out = tmp_path / "report.rst"
     assert written(copy_run(tmp_path), out, "--cells", str(storage(tmp_path, 5))) is None
     assert not out.exists()
 
 
+def test_main_fails_on_garbled_quoted_figures(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "report.rst"
+    path = quoted_cut(tmp_path, "[revision1]", "[[attempt]]")
+    assert written(copy_run(tmp_path), out, "--quoted", str(path)) is None
+    assert not out.exists()
+
+
 def test_main_writes_the_causes_of_rows_that_moved(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    without_revision_2(monkeypatch)
     folder = copy_run(tmp_path)
-    text = written(folder, tmp_path / "report.rst", "--netlist", "layout", "--also", str(folder),
-                   "--study", "mirror=doc/studies/mirror.csv")
+    text = written(folder, tmp_path / "report.rst", "--netlist", "layout", "--also", str(folder))
     moved = text.split(".. list-table:: Rows that moved")[1].split("\n\n\n")[0]
     assert "   * - ``supply``\n     - The cause was not traced." in moved
     assert "``residual``" not in moved
     assert "between the\nschematic and the extracted netlist" in text
-    assert "leaves\n50 nA of residual margin on the schematic at ss_hot vout=1.0. W = 40 um" in text
 
 
-def rendered_droop(tmp_path, monkeypatch, sources):
-    without_revision_2(monkeypatch)
+def rendered_droop(tmp_path, sources):
     rows = report.rows_of(ROOT / CONFIG, ROOT) + [droop_row()]
     for row in rows:
         report.read_beside(row, sources)
     report.summarise(rows, ["layout", "schematic"])
-    quoted = report.read_quoted(QUOTED, rows)
-    quoted["storage"]["size"] = report.storage_size(RUN / "cells.toml", quoted["storage"])
+    figures = report.read_quoted(QUOTED, rows)
+    figures["storage"]["size"] = report.storage_size(RUN / "cells.toml", figures["storage"])
     run = {"command": "signoff run x", "commit": "abc1234", "version": "test", "verdict": "OPEN",
            "netlist": "layout", "others": []}
-    found = {"coupling": report.couplings(RUN), "moved": []}
-    text = report.render(rows, "cds_cell_results.rst.j2", run, ["layout", "schematic"], quoted=quoted, found=found)
-    return text.split("droop\n-----")[1].split("\n4 Studies")[0]
+    folder = copy_run(tmp_path / "cell")
+    pixel = report.cell_figures(folder, RUN / "pending", CONFIG, "abc1234", RUN / "node_cap.csv")
+    found = {"coupling": report.couplings(folder), "moved": []}
+    text = report.render(rows, "cds_cell_results.rst.j2", run, ["layout", "schematic"], pixel=pixel, quoted=figures,
+                         found=found)
+    return text.split("droop\n-----")[1].split("\n4 Areas and capacitances")[0]
 
 
 def test_the_droop_row_lists_the_hold_step_beside_it(tmp_path, monkeypatch):
-    section = rendered_droop(tmp_path, monkeypatch, {"layout": [droop_run(tmp_path)],
-                                                     "schematic": [droop_run(tmp_path, "_before")]})
+    monkeypatch.chdir(ROOT)
+    section = rendered_droop(tmp_path, {"layout": [droop_run(tmp_path)], "schematic": [droop_run(tmp_path, "_before")]})
     assert "taken against the current written into memory 2" in section
     assert "The bench of the schematic run printed neither\n``hold_step_pct`` nor ``after_step_pct``." in section
     assert "   * - ss_cold vout=1.0\n     - -0.2511\n     - -0.1071" in section
@@ -613,61 +632,63 @@ def test_the_droop_row_lists_the_hold_step_beside_it(tmp_path, monkeypatch):
 
 
 def test_an_older_droop_run_is_said_to_lack_the_hold_step(tmp_path, monkeypatch):
-    section = rendered_droop(tmp_path, monkeypatch, {"layout": [droop_run(tmp_path, "_before")],
-                                                     "schematic": [droop_run(tmp_path / "other", "_before")]})
+    monkeypatch.chdir(ROOT)
+    section = rendered_droop(tmp_path, {"layout": [droop_run(tmp_path, "_before")],
+                                        "schematic": [droop_run(tmp_path / "other", "_before")]})
     assert "The bench of the extracted run printed neither" in section
     assert "The bench of the schematic run printed neither" in section
     assert "printed beside" not in section
 
 
 # ============================================================================
-# revision 2's rows beside revision 1's
+# revision 1's rows beside the cell's
 # ============================================================================
 
-def test_revision_2_rows_stand_beside_revision_1s(tmp_path, monkeypatch):
+def test_revision_1s_rows_stand_beside_the_cells(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    folder = copy_run(tmp_path)
-    other = copy_run(tmp_path / "revision2")
-    values = other / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("supply,tt,47.0,uA,layout", "supply,tt,44.9,uA,layout"))
-    data = json.loads((other / "report.json").read_text())
-    data["checks"]["spec"]["figures"]["spec.supply"]["value"] = 44.9
-    (other / "report.json").write_text(json.dumps(data))
-    (other / "commit.txt").write_text("def5678\n")
-    text = written(folder, tmp_path / "report.rst", "--netlist", "layout", "--revision2", CONFIG,
-                   "--revision2-run", str(other), "--revision2-commit", str(other / "commit.txt"))
-    table = text.split(".. list-table:: Rows of both revisions after extraction")[1].split("\n\n")[1]
-    rows = table.split("   * - ")[2:]
-    supply = [row for row in rows if row.startswith("``supply``")][0]
-    assert "at ``def5678``" in text
-    assert "     - 47 uA at tt (-2 uA)\n     - 44.9 uA at tt (0.1 uA, met)" in supply
+    text = section(written(copy_run(tmp_path), tmp_path / "report.rst", "--netlist", "layout"), 5)
+    assert "single cell of 6,846 um2" in text
+    assert "(``signoff run signoff/cds_cell.toml`` at ``fed9876``)" in text
+    rows = {row.split("``")[1]: row for row in table_rows(text, "Rows of both revisions after extraction")}
+    assert list(rows) == ["supply", "residual", "step", "vin_min", "area"]
+    assert "     - 43.16 uA at ss_hot\n     - 47 uA at tt (-2 uA)" in rows["supply"]
+    assert "     - 0.6165 V at ff_hot\n     - 0.61 V at ff_hot (0.31 V)" in rows["vin_min"]
+    assert "     - -0.9076 % at ss_hot step_ua=1 vout=1.0\n     - not measured" in rows["step"]
+    assert "     - not measured\n     - not measured" in rows["area"]
 
 
-def test_revision_2_runs_need_their_commits(tmp_path, monkeypatch):
+def test_revision_1s_area_comes_from_the_kept_figures(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    assert written(copy_run(tmp_path), tmp_path / "report.rst", "--revision2", CONFIG) is None
+    kept = tmp_path / "revision1.toml"
+    kept.write_text(KEPT.read_text().replace("area_um2 = 6846.3", "area_um2 = 7123.4"))
+    keep(monkeypatch, kept)
+    text = section(written(copy_run(tmp_path), tmp_path / "report.rst"), 5)
+    assert "single cell of 7,123 um2" in text
 
 
-def test_revision_2_rows_not_run_say_so(tmp_path, monkeypatch):
+# ============================================================================
+# compaction attempts
+# ============================================================================
+
+def test_attempts_are_written_with_their_boxes_and_missed_rows(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    text = written(copy_run(tmp_path), tmp_path / "report.rst")
-    assert "No row has been run on revision 2 yet" in text
+    text = section(written(copy_run(tmp_path), tmp_path / "report.rst"), 6)
+    attempts = table_rows(text, "Compaction attempts")
+    assert len(attempts) == 2
+    assert attempts[0].rstrip() == ("pitch_20\n     - 20.00 um x 31.02 um = 620.4 um2\n     - 2 x 3 units\n"
+                                    "     - 1.31 fF, 1.18 fF\n     - 25.3 fF\n     - residual\n"
+                                    "     - the storage arrays' height\n"
+                                    "     - ``signoff run signoff/variant.toml -D variant=pitch_20`` at ``aaa1111``")
+    assert attempts[1].startswith("stacked\n     - 28.00 um x 29.00 um = 812.0 um2\n     - 4 x 4 units")
+    assert "     - none\n     - the metal 3 tracks over the switches" in attempts[1]
+    assert "   * - ``residual``\n     - 200.4 nA at ff_cold vout=1.4" in text.split(".. list-table:: pitch_20")[1]
+    assert "   * - ``step``\n     - 0.25 % at tt step_ua=-1 vout=1.4" in text.split(".. list-table:: stacked")[1]
+    assert "No compaction attempt" not in text
 
 
-def test_a_missing_revision_2_run_fails(tmp_path, monkeypatch):
+def test_without_attempts_the_section_says_so(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    assert written(copy_run(tmp_path), tmp_path / "report.rst", "--revision2", CONFIG, "--revision2-run",
-                   str(tmp_path / "none"), "--revision2-commit", str(tmp_path / "none.txt")) is None
-
-
-def test_a_revision_2_run_made_with_a_setting_names_it(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
-    config = tmp_path / "pair.toml"
-    config.write_text('name = "config-$build"\n' + (ROOT / CONFIG).read_text() + '\n[vars]\nbuild = "one"\n')
-    other = copy_run(tmp_path / "pair")
-    data = json.loads((other / "report.json").read_text())
-    for name, expected in (("config-two", " -D build=two"), ("config-one", "")):
-        data["name"] = name
-        (other / "report.json").write_text(json.dumps(data))
-        pair = report.revision2_rows(config, ROOT, other, other / "commit.txt")
-        assert pair["run"]["command"] == f"signoff run {config}{expected}"
+    path = quoted_cut(tmp_path, "[[attempt]]")
+    text = section(written(copy_run(tmp_path), tmp_path / "report.rst", "--quoted", str(path)), 6)
+    assert "No compaction attempt has been run yet." in text
+    assert "list-table" not in text

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import csv
 import math
 import re
 import sys
@@ -178,6 +177,8 @@ def read_quoted(path, rows):
         made.update({key: number_of(attempt, key, where)
                      for key in ("area_um2", "width_um", "height_um", "memory1_ff", "memory2_ff", "node_ff")})
         made["rows"] = quoted_rows(attempt.get("row", []), names, where)
+        if not made["rows"]:
+            raise ReportError(f"{where}: no row")
         made["missed"] = [name for name, figure in made["rows"].items() if names[name].margin(figure["value"]) < 0]
         quoted["attempts"].append(made)
     return quoted

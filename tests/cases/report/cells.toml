@@ -5,11 +5,11 @@
 kit = "sky130A"
 
 [[cell]]
-name      = "storage_array_cds"
+name      = "storage_array_pixel"
 primitive = "storage_array"
 params    = { w = 2, l = 2, rows = 4, columns = 4, plate = "vss" }
 
 [[cell]]
-name      = "storage_array_memory"
+name      = "storage_array_cell"
 primitive = "storage_array"
 params    = { w = 2, l = 2, rows = 4, columns = 4, plate = "vss" }
