@@ -260,8 +260,8 @@ The figures that the bench prints beside the row's own are listed below, in {{ r
 7 Rows not measured
 ===================
 
-{%- set unmeasured = rows | rejectattr("summaries") | list %}
-{%- if unmeasured %}
+{% set unmeasured = rows | rejectattr("summaries") | list -%}
+{% if unmeasured -%}
 The rows below have no figure in the run. Each is listed in signoff/pending.
 
 .. list-table:: Rows without a figure
