@@ -9,7 +9,7 @@ SWEEP     := signoff/primlib.toml
 BENCHES   := cds settle write step droop loop
 DEPENDS   := $(shell $(PYTHON) -c "import shlex, tomllib; print(' '.join(shlex.quote(d) for d in tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
-.PHONY: all setup cells cds-cells sweep-cells signoff sweep variant datasheet schematic report results test check clean
+.PHONY: all setup cells cds-cells sweep-cells signoff sweep variant array-step datasheet schematic report results test check clean
 
 all: setup cells signoff
 
@@ -58,6 +58,14 @@ variant:
 	$(PYTHON) -m primlib.testbench --cell build/$(VARIANT)/cds_cell_extracted.spice --variant build/$(VARIANT)/benches \
 	    --build build/$(VARIANT) --source "signoff/variant.toml -D build=$(VARIANT) at $$(cat build/signoff_$(VARIANT)_commit.txt)"
 	signoff run $(VARIANTS) -D build=$(VARIANT)
+
+# the array's cells against the single cell's step bench at tt, after
+# extraction; tests/cases/array_step keeps two such runs and their commit
+array-step: cds-cells
+	signoff sim $(CONFIG) pattern --corner tt
+	signoff sim $(CONFIG) step --corner tt --at vout=1.2
+	$(PYTHON) -m primlib.measure.array_step build/signoff/cds_cell.sim.pattern/spec/pattern/tt/run.log \
+	    build/signoff/cds_cell.sim.step/spec/values.csv
 
 # rewrites the primitives' datasheet from the last sweep
 datasheet:

@@ -389,7 +389,10 @@ Revision 1's figures beside them come from run 7bebb48.
      - The revision 2 pixel is ``cds_pixel`` beside ``cds_cell``, and the
        array is built from whichever is the release cell.
      - The pattern row on the release cell's array.
-     - Open: the array is not built (``cds_cell:spec:pattern``).
+     - Closed: ``cds_array`` (4 x 4 cells over their column blocks) passed
+       DRC, LVS and extraction, and the pattern row was met at the five
+       corners after extraction, no cell missing its step and the worst
+       cell 6.1 nA from it (run 49ae0f6).
    * - 5.4 The write into an empty memory passes only with revision 1's
        wiring
      - minor

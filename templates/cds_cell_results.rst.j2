@@ -257,7 +257,31 @@ The figures that the bench prints beside the row's own are listed below, in {{ r
 {% endfor %}
 {% include "results/cell.rst.j2" %}
 
-7 Rows not measured
+7 Probes outside CI
+===================
+{% if quoted.probes %}
+The probes below were each run once on a copy of the project with the bench
+changed as listed, to show that the bench resolves what it measures. They
+are not part of CI.
+
+.. list-table:: Probes of the benches
+   :header-rows: 1
+
+   * - Probe
+     - Change to the bench
+     - Figure
+     - Run
+{%- for probe in quoted.probes %}
+   * - {{ probe.shows }}
+     - {{ probe.change }}
+     - {{ probe.figure }}
+     - ``{{ probe.command }}`` at ``{{ probe.commit }}``
+{%- endfor %}
+{%- else %}
+No probe has been run on the release cell's benches.
+{%- endif %}
+
+8 Rows not measured
 ===================
 
 {% set unmeasured = rows | rejectattr("summaries") | list -%}

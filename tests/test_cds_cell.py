@@ -28,7 +28,7 @@ def rendered():
 
 def test_the_cell_is_the_pixel_and_the_column_sits_at_its_foot():
     files = rendered()
-    assert set(files) == {"cds_cell", "cds_column", "cds_bias", "cds_column_20"}
+    assert set(files) == {"cds_cell", "cds_column", "cds_bias", "cds_column_20", "cds_array"}
     assert subcircuits(files["cds_cell"])["cds_cell"][0] == PORTS
     assert subcircuits(files["cds_column"])["cds_column"][0] == COLUMN_PORTS
     assert entry_of("cds_cell")["block"] == "cds_pixel"

@@ -58,7 +58,8 @@ def written(folder, out, *more):
     return out.read_text() if status == 0 else None
 
 
-SECTIONS = ["4 Areas and capacitances", "5 Revision 1", "6 Compaction attempts", "7 Rows not measured"]
+SECTIONS = ["4 Areas and capacitances", "5 Revision 1", "6 Compaction attempts", "7 Probes outside CI",
+            "8 Rows not measured"]
 
 
 def section(text, number):
@@ -692,3 +693,22 @@ def test_without_attempts_the_section_says_so(tmp_path, monkeypatch):
     text = section(written(copy_run(tmp_path), tmp_path / "report.rst", "--quoted", str(path)), 6)
     assert "No compaction attempt has been run yet." in text
     assert "list-table" not in text
+
+
+def test_probes_are_written_with_their_runs(tmp_path):
+    rows = report.rows_of(ROOT / CONFIG, ROOT)
+    path = tmp_path / "quoted.toml"
+    path.write_text((RUN / "quoted.toml").read_text() + '\n[[probe]]\nshows = "a probe"\nchange = "a change"\n'
+                    'figure = "a figure"\ncommand = "signoff sim x"\ncommit = "abc1234"\n')
+    assert report.read_quoted(path, rows)["probes"] == [
+        {"shows": "a probe", "change": "a change", "figure": "a figure", "command": "signoff sim x",
+         "commit": "abc1234"}]
+
+
+def test_a_probe_without_its_run_fails(tmp_path):
+    rows = report.rows_of(ROOT / CONFIG, ROOT)
+    path = tmp_path / "quoted.toml"
+    path.write_text((RUN / "quoted.toml").read_text() + '\n[[probe]]\nshows = "a probe"\nchange = "a change"\n'
+                    'figure = "a figure"\ncommand = "signoff sim x"\n')
+    with pytest.raises(report.ReportError, match="probe 1"):
+        report.read_quoted(path, rows)

@@ -170,6 +170,12 @@ def read_quoted(path, rows):
     if not quoted["revision1"]["rows"]:
         raise ReportError(f"{where}: no row")
 
+    quoted["probes"] = []
+    for number, probe in enumerate(data.get("probe", []), start=1):
+        where = f"{path} probe {number}"
+        quoted["probes"].append({key: text_of(probe, key, where)
+                                 for key in ("shows", "change", "figure", "command", "commit")})
+
     quoted["attempts"] = []
     for number, attempt in enumerate(data.get("attempt", []), start=1):
         where = f"{path} attempt {number}"

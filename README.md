@@ -34,6 +34,7 @@ at a time.
 | `make results` | signs off, runs every bench once more on the schematic and writes doc/cds_cell_results.rst |
 | `make report` | rewrites doc/cds_cell_results.rst from the last runs |
 | `make variant VARIANT=NAME` | builds `cells/NAME.toml` into `build/NAME/` and runs every row on it, outside CI (section 4.3) |
+| `make array-step` | runs the pattern bench and the step bench at tt and compares each array cell with the single cell (section 5.4) |
 
 ## 2 Sign-off
 
@@ -251,6 +252,41 @@ every row of the specification and the own rows as `cds_cell-NAME`. The
 compaction attempts of the cell are run this way. signoff keys a pending row
 on the run's name and the lock admits no other name, so a variant's open
 pattern row stands in `signoff/pending` as a `tool:` row.
+### 4.4 The array cds_array
+
+`cds_array` is the trimmed pixel matrix of the pattern row: 4 rows by 4
+columns of `cds_cell`, abutted at the cell's pitch, with one `cds_column` at
+the foot of each column. It is a `[[block]]` of `cells/cds_cell.toml` that
+places the two earlier blocks as subcells (`primlib/blocks/cds_array.py`), and
+its schematic (`templates/cds_array.spice.j2`) instantiates the same two
+subcircuits, so LVS compares the flattened array with its flattened
+schematic. The pitch is read from the cell's drawn box and the column block
+must be exactly as wide, with its `col1` and `out` lines on the cell's, or the
+build stops. Row 0 is the row next to the column blocks, and column 0 the
+leftmost.
+
+The row controls of a row join where its cells abut, as do `col1` and `out`
+of a column and the column blocks' `vbn`, `vpb`, `vdd` and `vss`. Nothing
+else joins the rows to each other or to the blocks on metal, so every column
+carries a metal 4 strap for each of `vcasc`, `vdd` and `vss`, with a via stack
+on every bus it crosses, clear of the cells' vss shields. The ports are
+listed below in the order of the subcircuit.
+
+| Ports | Meaning |
+|---|---|
+| `in_R_C` | pixel current of the cell in row R, column C, row by row |
+| `col1_C`, `out_C` | column lines of column C, column by column |
+| `w1_R` ... `r2_b_R` | the cell's 14 row controls of row R, in the cell's order, row by row |
+| `rd_C`, `rd_b_C` | read enable of the column block of column C |
+| `vcasc`, `vbn`, `vpb`, `vdd`, `vss` | common to every cell and column block |
+
+In the sign-off run at 49ae0f6 (`make signoff`) the array passed DRC, LVS and
+extraction, with an area of 33,954 um2 (`cds_array.area_um2`), and the
+pattern row was met at the five corners. No cell missed its step, and the
+worst cell's error was 6.1 nA (ss_cold, frame 3, row 3, column 1). Each
+corner's four pattern runs took 74 s to 80 s of one core. On a clean clone of
+a4dc7f4 held to two cores (taskset), `make signoff` took 1247 s with the
+pattern row, `make sweep` 99 s and `make test` 93 s.
 
 ## 5 Benches
 
@@ -270,6 +306,7 @@ points set 1.0 V or 1.4 V.
 | `step` | `error_pct`, the output change for a step of `step_ua` between the samples, residual subtracted |
 | `droop` | `droop_pct`, the current memory 2 alone delivers after `t_hold` (10 us) against the written pedestal `ipedestal`; `hold_step_pct` and `after_step_pct`, its split at the hold step |
 | `loop` | `phase_margin_deg`, from the overshoot of a 0.5 uA step into `col1` during a read, computed by `python3 -m primlib.measure loop` |
+| `pattern` | `errors`, the cells of `cds_array` whose read difference lies more than 0.25 uA from their step, and each cell's `error_na_PATTERN_R_C`, computed by `python3 -m primlib.measure.pattern` (section 5.4) |
 
 The droop row judges `droop_pct`. It is taken against the written current,
 so the hold step (the change of memory 2's current when its sample switch
@@ -374,6 +411,53 @@ row judges is listed by `signoff sim` and gates nothing. Inner nets are
 probed as in the schematic (`v(xdut.drain1)`), and device currents
 (`@m...`) only with `--schematic`, because extraction renumbers the
 devices.
+
+### 5.4 The pattern bench
+
+`benches/pattern.sp` runs four frames of `cds_array`, each a run of its own
+from the same start: frame 0 writes no step, frame 1 a checkerboard of +1 uA
+and 0 (+1 uA where row + column is even), frame 2 its complement and frame 3
+-1 uA and +0.5 uA on the same squares. `benches/array.inc` places the array
+with one column bias for all four blocks, gives every cell its own pixel
+source (the 20 uA pedestal, stepped by the cell's `step_R_C` at `t_step`
+between the writes) and holds each column's `out` at `vout`. The writes are
+those of `timing.inc`, all rows together. The rows are then read one after
+another, memory 1 and memory 2 of one row with every column's `rd`, each
+read 1 us long and 1.2 us after the last.
+
+| Phase | Start | Length |
+|---|---|---|
+| previous writes | as in `timing.inc` | |
+| previous reads, rows 0 to 3 | 0.80 us, 1.30 us, 1.80 us, 2.30 us | 0.40 us each |
+| write 1, all rows | 2.90 us | 200 ns |
+| step of every pixel | 9.30 us | |
+| write 2, all rows | 15.70 us | 200 ns |
+| reads, rows 0 to 3 | 16.00 us, 17.20 us, 18.40 us, 19.60 us | 1 us each |
+
+For each cell and frame the deck prints the `out` current of its column
+over the last 100 ns of its row's read and the step its pixel source wrote.
+`python3 -m primlib.measure.pattern` takes frame 0's read as each cell's
+residual, so a cell's read difference in a later frame is the change of its
+read from frame 0's, and its error is that difference less the step. It
+prints `errors`, the count over frames 1 to 3 of cells whose error exceeds
+0.25 uA, each cell's error in nA as `error_na_PATTERN_R_C`, and the worst
+cell (`worst_error_na`, `worst_frame`, `worst_row`, `worst_column`). A cell
+line that is missing, repeated or out of shape, or a written step other than
+the pattern's, stops it with an error.
+
+The hold between the writes is quiet, so the deck limits ngspice's step to
+10 ns instead of 1 ns. At tt on the extracted array the four runs took 81 s
+on one core with that limit and 473 s with 1 ns, and no cell's error moved by
+more than 0.011 nA.
+
+`make array-step` runs the pattern bench and the step bench at tt, `vout` =
+1.2 V, and compares every array cell that carries a 1 uA or -1 uA step with
+the single cell's `error_pct` at that step (`python3 -m
+primlib.measure.array_step`). They must agree within 2 percentage points,
+where a read of the wrong row or column, or of one memory alone, misses by
+100 points or more. tests/cases/array_step keeps the two runs compared at
+7f0553a, where the 24 cells lay within 0.007 points of the single cell
+(-0.312 % at +1 uA and -0.303 % at -1 uA).
 
 ## 6 Repository
 
