@@ -2,7 +2,7 @@
 # __init__.py    argpixel-primlib layout primitives for sky130A
 # ----------------------------------------------------------------------------
 
-from .blocks import cds_array, cds_column, cds_pixel
+from .blocks import cds_array, cds_column, cds_pixel, compact_pixel
 from .primitives import guard_ring, mirror_ncas, pair_inter, storage_array, switch_dummy
 
 PRIMITIVES = {
@@ -17,4 +17,5 @@ BLOCKS = {
     "cds_array": cds_array,
     "cds_column": cds_column,
     "cds_pixel": cds_pixel,
+    "compact_pixel": compact_pixel,
 }

@@ -119,7 +119,7 @@ class Layout:
 # Contacts go down last: painting a wire layer over a contact in Magic
 # replaces the contact on that plane.
 ORDER = ["nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "li", "m1", "m2", "m3", "m4",
-         "ndc", "pdc", "psc", "nsc", "pc", "mcon", "via1", "via2", "via3"]
+         "m5", "ndc", "pdc", "psc", "nsc", "pc", "mcon", "via1", "via2", "via3", "via4"]
 
 
 def um(value):

@@ -34,6 +34,8 @@ LAYER = {
     "m3":      "m3",
     "via3":    "via3",
     "m4":      "m4",
+    "via4":    "via4",
+    "m5":      "m5",
     "nwell":   "nwell",
 }
 
@@ -80,6 +82,10 @@ VIA3 = 320                  # via3.1 with via3.4 round it, as Magic draws it
 VIA3_M3 = 30                # via3.5 beyond Magic's via3
 VIA3_M4 = 5                 # met4.3 beyond Magic's via3
 M4_WIDTH = 300              # met4.1
+M4_SPACE = 300              # met4.2
+VIA4 = 1180                 # via4.1 with via4.4 round it, as Magic draws it
+M5_WIDTH = 1600             # met5.1
+M5_SPACE = 1600             # met5.2
 TAP_CONTACT_END = 120       # licon.7
 DIFF_SPACE = 270            # diff/tap.3
 NWELL_PDIFF = 180           # diff/tap.8

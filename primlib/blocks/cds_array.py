@@ -2,6 +2,8 @@
 # cds_array.py    trimmed pixel matrix over its column blocks
 # ----------------------------------------------------------------------------
 
+import itertools
+
 from .. import params, rules
 from ..layout import Layout, Rect
 from . import roles
@@ -10,7 +12,7 @@ from .channel import RouteError
 
 # block each role is placed from
 ROLES = {
-    "cell":   "cds_pixel",
+    "cell":   ("compact_pixel", "cds_pixel"),
     "column": "cds_column",
 }
 
@@ -38,22 +40,33 @@ PORTS = ports()
 # The row controls and vcasc, vdd and vss of the cells meet where cells abut
 # along a row, and the column blocks' biases and supplies where the blocks
 # abut, but nothing joins the rows to each other or to the blocks on metal.
-# Each column therefore gets a metal 4 strap for each of these nets, from its
-# lowest bus to its highest, with a via stack on every bus it crosses.
+# Each column therefore gets a strap for each of these nets, from its lowest
+# bus to its highest. The cell's metal 4 vss sheet covers its storage tier,
+# so the straps run on metal 5 and land on each bus through a via stack whose
+# metal 4 pad sits clear of the sheet, moved along a metal 3 jog where the
+# bus lies too near it.
 STRAPPED = {"vcasc": ("cell",), "vdd": ("cell", "column"), "vss": ("cell", "column")}
 
-# strap width, and the metal 3 under each via stack, square for met3.6
-STRAP = 500
-PAD = 500
-rules.require(PAD * PAD >= rules.M3_AREA, "metal 3 area under a strap's via stack")
+STRAP = rules.M5_WIDTH
+M5_SPACE = rules.M5_SPACE
+# the cell's vss sheets on metal 2 and metal 4 are wide metal (over 3 um),
+# whose spacing the stacks keep to every other shape, to be safe
+M4_SPACE = 400              # met4.5b
+WIDE_M2_SPACE = 280         # met2.3b
+WIDE = 3000
 
-M4_SPACE = 300              # met4.2
+# the metal 3 jog and the metal 4 pad of a landing, square for met3.6
+JOG = 500
+rules.require(JOG * JOG >= rules.M3_AREA, "metal 3 area under a landing")
+PAD4 = rules.VIA4
+
+# how far a landing may move off its bus, and the step of the search
+REACH = 3000
+STEP = 50
 
 # a strap's via2 keeps this far off every via1 and via2 already on its bus
 VIA_CLEAR = 200
 
-# straps keep half the metal 3 and metal 4 spacing off a column's sides
-SIDE = max(rules.M3_SPACE, M4_SPACE) // 2
 
 
 def check(cell, values, instances):
@@ -140,78 +153,130 @@ def pitch(cell, column):
 # Supply straps
 # ============================================================================
 
-def _stack(x, y):
-    """Metal 3 pad and via2 footprint of a via stack on a bus at (x, y)."""
-    half = PAD // 2
-    reach = rules.VIA2 // 2 + rules.VIA2_M2_END
-    return (x - half, y - half, x + half, y + half), (x - reach, y - rules.VIA2 // 2, x + reach, y + rules.VIA2 // 2)
+def _landing(x, bus, found):
+    """y of the via2 on a bus at x and of the via stack to a strap, or None where none fits.
 
-
-def _fits(x, buses, metal3, vias):
-    for bus in buses:
-        pad, footprint = _stack(x, centre_y(bus))
-        if touches(pad, near(metal3, bus[1] - PAD, bus[3] + PAD), rules.M3_SPACE):
-            return False
-        if touches(footprint, near(vias, bus[1], bus[3]), VIA_CLEAR):
-            return False
-    return True
+    The via2 is wider than a bus, so it sits flush with the bus edge whose
+    side is clear. The stack sits on it where its metal 4 pad clears the
+    metal 4 there, or else on a metal 3 jog off the bus, the nearest that fits.
+    """
+    metal2, metal3, vias, metal4 = found
+    half = rules.VIA2 // 2
+    reach = half + rules.VIA2_M2_END
+    others = [r for r in near(metal2, bus[1] - 2 * WIDE_M2_SPACE, bus[3] + 2 * WIDE_M2_SPACE)
+              if not (r.y0 <= bus[1] and r.y1 >= bus[3] and r.x0 <= x - reach and r.x1 >= x + reach)]
+    for y in (centre_y(bus), bus[3] - half, bus[1] + half):
+        footprint = (x - reach, y - half, x + reach, y + half)
+        stray = [r for r in others if not (r.y0 >= bus[1] and r.y1 <= bus[3])]
+        wide = [r for r in stray if r.x1 - r.x0 > WIDE and r.y1 - r.y0 > WIDE]
+        if not touches(footprint, near(vias, bus[1], bus[3]), VIA_CLEAR) and \
+                not touches(footprint, stray, rules.M2_SPACE) and not touches(footprint, wide, WIDE_M2_SPACE):
+            break
+    else:
+        return None
+    for shift in sorted(range(-REACH, REACH + 1, STEP), key=abs):
+        land = y + shift
+        pad = (x - PAD4 // 2, land - PAD4 // 2, x + PAD4 // 2, land + PAD4 // 2)
+        jog = (x - JOG // 2, min(y, land) - JOG // 2, x + JOG // 2, max(y, land) + JOG // 2)
+        if touches(pad, near(metal4, pad[1] - M4_SPACE, pad[3] + M4_SPACE), M4_SPACE):
+            continue
+        if touches(jog, near(metal3, jog[1] - rules.M3_SPACE, jog[3] + rules.M3_SPACE), rules.M3_SPACE):
+            continue
+        return y, land
+    return None
 
 
 def strap_x(net, buses, found, low, high):
-    """x of a net's strap over one column, the first from the column's right side that fits.
+    """x of a net's strap over one column and its landing y on each bus, the first from the right that fits.
 
     buses are the net's bus rectangles in the column; found holds the metal 3,
-    vias and metal 4 already there; low and high bound the column.
+    vias, metal 4 and metal 5 already there; low and high bound the column.
     """
-    metal3, vias, metal4 = found
-    y0 = min(centre_y(bus) for bus in buses) - PAD // 2
-    y1 = max(centre_y(bus) for bus in buses) + PAD // 2
-    left = max(low, max(bus[0] for bus in buses)) + PAD // 2 + SIDE
-    right = min(high, min(bus[2] for bus in buses)) - PAD // 2 - SIDE
-    for x in range(right // rules.GRID * rules.GRID, left - 1, -rules.GRID):
-        strap = (x - STRAP // 2, y0, x + STRAP // 2, y1)
-        if not touches(strap, metal4, M4_SPACE) and _fits(x, buses, metal3, vias):
-            return x, strap
+    metal2, metal3, vias, metal4, metal5 = found
+    left = max(low, max(bus[0] for bus in buses)) + STRAP // 2
+    right = min(high, min(bus[2] for bus in buses)) - STRAP // 2
+    for x in range(right // STEP * STEP, left - 1, -STEP):
+        lands = []
+        for bus in buses:
+            land = _landing(x, bus, (metal2, metal3, vias, metal4))
+            if land is None:
+                break
+            lands.append(land)
+        if len(lands) < len(buses):
+            continue
+        strap = (x - STRAP // 2, min(land for _, land in lands) - STRAP // 2, x + STRAP // 2,
+                 max(land for _, land in lands) + STRAP // 2)
+        if touches(strap, metal5, M5_SPACE):
+            continue
+        return x, strap, lands
     raise RouteError(f"{net}: no room for a strap across the column's buses")
 
 
-def _draw_strap(out, x, strap, buses):
-    for bus in buses:
-        y = centre_y(bus)
-        pad, _ = _stack(x, y)
-        out.add("m3", *pad)
+def _draw_strap(out, x, strap, lands):
+    for y, land in lands:
         out.via2(x, y)
-        out.via3(x, y)
-    out.add("m4", *strap)
+        out.add("m3", x - JOG // 2, min(y, land) - JOG // 2, x + JOG // 2, max(y, land) + JOG // 2)
+        out.via3(x, land)
+        out.add("m4", x - PAD4 // 2, land - PAD4 // 2, x + PAD4 // 2, land + PAD4 // 2)
+        out.add("via4", x - PAD4 // 2, land - PAD4 // 2, x + PAD4 // 2, land + PAD4 // 2)
+        out.add("m5", x - STRAP // 2, land - STRAP // 2, x + STRAP // 2, land + STRAP // 2)
+    out.add("m5", *strap)
 
 
 def _obstacles(places):
-    """Metal 3, vias and metal 4 of placed layouts, each given as (layout, dx, dy)."""
+    """Metal 2, metal 3, vias, metal 4 and metal 5 of placed layouts, each given as (layout, dx, dy)."""
+    metal2 = [r for layout, dx, dy in places for r in flat(layout, "m2", dx, dy)]
     metal3 = [r for layout, dx, dy in places for r in flat(layout, "m3", dx, dy)]
     vias = [r for layout, dx, dy in places for layer in ("via1", "via2", "via3") for r in flat(layout, layer, dx, dy)]
     metal4 = [r for layout, dx, dy in places for r in flat(layout, "m4", dx, dy)]
-    return metal3, vias, metal4
+    metal5 = [r for layout, dx, dy in places for r in flat(layout, "m5", dx, dy)]
+    return metal2, metal3, vias, metal4, metal5
 
 
 def straps(cell, column, width, height, offset):
-    """Each strapped net's x and metal 4 in the first column, and the buses it lands on."""
+    """Each strapped net's x, metal 5 and landings in the first column, and the buses it lands on.
+
+    The column block leaves a net few places to land, so each order of the
+    nets is tried, each net taking the first place from the right that fits.
+    """
+    failed = None
+    for order in itertools.permutations(STRAPPED):
+        try:
+            return _straps_in_order(cell, column, width, height, offset, order)
+        except RouteError as error:
+            failed = failed or error
+    raise failed
+
+
+def _straps_in_order(cell, column, width, height, offset, order):
     dx, dy = offset
     # the first column with its neighbours on both sides, so that pads and
     # vias near the column's sides see the next column's shapes too
     places = [(cell, c * width, r * height) for c in (-1, 0, 1) for r in range(ROWS)]
     places += [(column, dx + c * width, dy) for c in (-1, 0, 1)]
-    metal3, vias, metal4 = _obstacles(places)
+    metal2, metal3, vias, metal4, metal5 = _obstacles(places)
     x0, _, x1, _ = cell.bbox()
     found = {}
-    for net, blocks in STRAPPED.items():
+    for net in order:
+        blocks = STRAPPED[net]
         buses = []
         if "cell" in blocks:
             buses += [port(cell, net, 0, r * height)[1] for r in range(ROWS)]
         if "column" in blocks:
             buses.append(port(column, net, dx, dy)[1])
-        x, strap = strap_x(net, buses, (metal3, vias, metal4), x0, x1)
-        metal4.append(Rect(rules.LAYER["m4"], *strap))
-        found[net] = (x, strap, buses)
+        x, strap, lands = strap_x(net, buses, (metal2, metal3, vias, metal4, metal5), x0, x1)
+
+        # The next net's stacks keep clear of this one's strap, jogs and pads,
+        # and of their copies in the columns either side, since every column
+        # gets the same straps.
+        for shift in (-width, 0, width):
+            metal5.append(Rect(rules.LAYER["m5"], *strap).moved(shift, 0))
+            for y, land in lands:
+                metal3.append(Rect(rules.LAYER["m3"], x - JOG // 2, min(y, land) - JOG // 2, x + JOG // 2,
+                                   max(y, land) + JOG // 2).moved(shift, 0))
+                metal4.append(Rect(rules.LAYER["m4"], x - PAD4 // 2, land - PAD4 // 2, x + PAD4 // 2,
+                                   land + PAD4 // 2).moved(shift, 0))
+        found[net] = (x, strap, buses, lands)
     return found
 
 
@@ -238,9 +303,8 @@ def layout(name, sizes, parts):
     drawn = straps(cell, column, width, height, (dx, dy))
     for c in range(COLUMNS):
         shift = c * width
-        for x, strap, buses in drawn.values():
-            moved = [(b[0] + shift, b[1], b[2] + shift, b[3]) for b in buses]
-            _draw_strap(out, x + shift, (strap[0] + shift, strap[1], strap[2] + shift, strap[3]), moved)
+        for x, strap, buses, lands in drawn.values():
+            _draw_strap(out, x + shift, (strap[0] + shift, strap[1], strap[2] + shift, strap[3]), lands)
 
     # The extraction reads only the top cell's labels, so each port is
     # labelled here on a copy of its block's metal: a cell's own pins on

@@ -13,8 +13,9 @@ def check(cell, values, instances, schema, roles, required):
     """Check a block's own sizes and the instances its roles name.
 
     instances maps each instance name of the cell list to (primitive, values);
-    roles maps each role to its primitive; required maps a role to the
-    settings its instance must have, for the template's pin lists to hold.
+    roles maps each role to its primitive, or to a tuple of the kinds it
+    may be; required maps a role to the settings its instance must have, for
+    the template's pin lists to hold.
     """
     p = params.check(cell, schema, values.get("params"))
     given_roles = values.get("cells")
@@ -24,13 +25,15 @@ def check(cell, values, instances, schema, roles, required):
         if role not in roles:
             params.fail(cell, f"cells.{role}", given_roles[role], "is not a role of this block", ", ".join(roles))
     for role, primitive in roles.items():
+        kinds = primitive if isinstance(primitive, tuple) else (primitive,)
+        wanted_kind = " or ".join(kinds)
         name = given_roles.get(role)
         if name not in instances:
             params.fail(cell, f"cells.{role}", name, "does not name a cell of the list",
-                        f"a {primitive} instance")
+                        f"a {wanted_kind} instance")
         kind, given = instances[name]
-        if kind != primitive:
-            params.fail(cell, f"cells.{role}", name, f"is a {kind}", f"a {primitive} instance")
+        if kind not in kinds:
+            params.fail(cell, f"cells.{role}", name, f"is a {kind}", f"a {wanted_kind} instance")
         for key, wanted in required.get(role, {}).items():
             if given.get(key, DEFAULTS.get(key)) != wanted:
                 params.fail(cell, f"cells.{role}", name, f"has {key} = {given.get(key, DEFAULTS.get(key))!r}",
