@@ -52,8 +52,8 @@ def tile(folder, pixel, column, gap=0):
     x0, y0, x1, y1 = pixel
     width, height = x1 - x0 + gap, y1 - y0 + gap
     column_dy = y0 - (column[3] - cds_column.IMPLANT) - gap
-    places = [("cds_cell", dx, dy) for dx in (0, width) for dy in (0, height)]
-    places += [("cds_column", x0 - column[0] + dx, column_dy) for dx in (0, width)]
+    places = [("cds_cell_first", dx, dy) for dx in (0, width) for dy in (0, height)]
+    places += [("cds_column_first", x0 - column[0] + dx, column_dy) for dx in (0, width)]
     return drc_count(folder, places)
 
 
@@ -70,21 +70,21 @@ def test_magic_and_kit_are_there():
 
 def test_pixels_abut_both_ways_over_their_columns(built):
     out, drawn = built
-    assert tile(out / "mag", drawn["cds_cell"], drawn["cds_column"]) == 0
+    assert tile(out / "mag", drawn["cds_cell_first"], drawn["cds_column_first"]) == 0
 
 
 def test_pixels_70_nm_apart_are_caught(built):
     out, drawn = built
-    assert tile(out / "mag", drawn["cds_cell"], drawn["cds_column"], gap=70) > 0
+    assert tile(out / "mag", drawn["cds_cell_first"], drawn["cds_column_first"], gap=70) > 0
 
 
 def test_columns_at_20_um_abut_side_by_side(built):
     out, drawn = built
-    x0, _, x1, _ = drawn["cds_column_20"]
+    x0, _, x1, _ = drawn["cds_column"]
     assert (x0, x1) == (0, 20000)
-    assert side_by_side(out / "mag", "cds_column_20", drawn["cds_column_20"]) == 0
+    assert side_by_side(out / "mag", "cds_column", drawn["cds_column"]) == 0
 
 
 def test_columns_at_20_um_70_nm_apart_are_caught(built):
     out, drawn = built
-    assert side_by_side(out / "mag", "cds_column_20", drawn["cds_column_20"], gap=70) > 0
+    assert side_by_side(out / "mag", "cds_column", drawn["cds_column"], gap=70) > 0

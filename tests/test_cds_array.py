@@ -99,7 +99,7 @@ def test_columns_sit_at_the_foot_under_their_lines(made, placed):
 def test_a_column_off_the_pitch_is_refused(made):
     _, layouts = made
     with pytest.raises(RouteError, match="pitch"):
-        cds_array.pitch(layouts["cds_cell"], layouts["cds_column_20"])
+        cds_array.pitch(layouts["cds_cell"], layouts["cds_column_first"])
 
 
 def test_the_array_places_its_blocks_as_subcells(placed):
@@ -112,11 +112,19 @@ def test_the_array_places_its_blocks_as_subcells(placed):
 def test_straps_land_on_every_bus_clear_of_the_shield(made, placed):
     _, layouts = made
     layout, info = placed
+    width = info["pitch"][0]
     shield = cds_array.flat(layouts["cds_cell"], "m4")
-    for net, (x, strap, buses) in info["straps"].items():
-        assert len(buses) == (4 if net == "vcasc" else 5)
-        assert strap[1] < min(b[1] for b in buses) and strap[3] > max(b[3] for b in buses)
-        assert not cds_array.touches(strap, shield, cds_array.M4_SPACE), net
-    xs = sorted(x for x, _, _ in info["straps"].values())
-    assert all(b - a >= cds_array.STRAP + cds_array.M4_SPACE for a, b in zip(xs, xs[1:]))
-    assert layout.count("via3") == 4 * (4 + 5 + 5)
+    for net, (x, strap, buses, lands) in info["straps"].items():
+        assert len(buses) == len(lands) == (4 if net == "vcasc" else 5)
+        assert strap[1] < min(land for _, land in lands) and strap[3] > max(land for _, land in lands)
+        for (y, land), bus in zip(lands, buses):
+            assert bus[1] <= y <= bus[3], net
+            pad = (x - cds_array.PAD4 // 2, land - cds_array.PAD4 // 2, x + cds_array.PAD4 // 2,
+                   land + cds_array.PAD4 // 2)
+            assert not cds_array.touches(pad, shield, cds_array.M4_SPACE), net
+
+    # straps keep the metal 5 spacing, also to the next column's
+    xs = sorted(x for x, _, _, _ in info["straps"].values())
+    xs += [xs[0] + width]
+    assert all(b - a >= cds_array.STRAP + cds_array.M5_SPACE for a, b in zip(xs, xs[1:]))
+    assert layout.count("via3") == layout.count("via4") == 4 * (4 + 5 + 5)

@@ -28,10 +28,10 @@ def rendered():
 
 def test_the_cell_is_the_pixel_and_the_column_sits_at_its_foot():
     files = rendered()
-    assert set(files) == {"cds_cell", "cds_column", "cds_bias", "cds_column_20", "cds_array"}
+    assert set(files) == {"cds_cell", "cds_column", "cds_bias", "cds_array", "cds_cell_first", "cds_column_first"}
     assert subcircuits(files["cds_cell"])["cds_cell"][0] == PORTS
     assert subcircuits(files["cds_column"])["cds_column"][0] == COLUMN_PORTS
-    assert entry_of("cds_cell")["block"] == "cds_pixel"
+    assert entry_of("cds_cell")["block"] == "compact_pixel"
 
 
 def test_every_subcircuit_used_is_in_its_file():
@@ -100,7 +100,7 @@ def test_build_writes_the_blocks_and_the_bias(tmp_path):
 
 
 @pytest.mark.parametrize("change", [{"block": "nokind"}, {"name": "switch_dummy_column"}, {"bias": "1bias"},
-                                    {"block": "cds_pixel", "cells": entry_of("cds_cell")["cells"]}])
+                                    {"block": "compact_pixel", "cells": entry_of("cds_cell")["cells"]}])
 def test_build_refuses_a_bad_column_block(tmp_path, change):
     listing_path = tmp_path / "cells.toml"
     write_listing(listing_path, [entry_of("cds_cell"), dict(entry_of("cds_column"), **change)])

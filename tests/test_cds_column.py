@@ -21,7 +21,7 @@ PORTS = "col1 out rd rd_b vbn vpb vdd vss".split()
 M3_SPACE = 300
 
 
-def block_entry(name="cds_column"):
+def block_entry(name="cds_column_first"):
     """A copy of the list's column block of this name; the list holds one for each pitch."""
     found = [entry for entry in listing()["block"] if entry["name"] == name]
     assert len(found) == 1

@@ -13,12 +13,12 @@ from conftest import CASES, ROOT, known, listing, parts_of
 from shapes import flat_devices, gates, m3_bars, subcircuits
 
 from primlib import PRIMITIVES, build, netlist
-from primlib.blocks import cds_column, cds_pixel
+from primlib.blocks import cds_column, cds_pixel, compact_pixel
 from primlib.blocks.channel import STUB, STUB_PITCH
 from primlib.params import ParameterError
 
-PRESENT = "cds_column"
-FOLDED = "cds_column_20"
+PRESENT = "cds_column_first"
+FOLDED = "cds_column"
 GOLDEN = CASES / "cds_column"
 M3_SPACE = 300
 
@@ -62,9 +62,9 @@ def columns():
 
 @pytest.fixture(scope="module")
 def pixel():
-    entry = [e for e in listing()["block"] if e["name"] == "cds_cell"][0]
-    sizes = cds_pixel.check("cds_cell", entry, known())
-    return cds_pixel.layout("cds_cell", sizes, parts_of(entry))
+    entry = [e for e in listing()["block"] if e["name"] == "cds_cell_first"][0]
+    sizes = cds_pixel.check("cds_cell_first", entry, known())
+    return cds_pixel.layout("cds_cell_first", sizes, parts_of(entry))
 
 
 # ============================================================================
@@ -135,14 +135,15 @@ def test_folded_mirror_and_compensation_face_their_channel(columns):
 # Lines at every pitch
 # ============================================================================
 
-def test_lines_keep_the_pixels_margins_at_every_pitch(columns, pixel):
-    layout, info = pixel
-    x0, _, x1, _ = layout.bbox()
-    left = centre(info["lines"]["col1"]) - x0
-    right = x1 - centre(info["lines"]["out"])
-    for name, (entry, block, drawn) in columns.items():
-        width = block.bbox()[2]
-        assert (centre(drawn["lines"]["col1"]), width - centre(drawn["lines"]["out"])) == (left, right), name
+def test_each_column_has_the_lines_of_the_cell_at_its_pitch(columns, pixel):
+    compact = [e for e in listing()["block"] if e["name"] == "cds_cell"][0]
+    cell, cell_info = compact_pixel.layout("cds_cell", compact_pixel.check("cds_cell", compact, known()),
+                                           parts_of(compact))
+    for name, (layout, info) in ((PRESENT, pixel), (FOLDED, (cell, cell_info))):
+        x0 = layout.bbox()[0]
+        _, _, drawn = columns[name]
+        assert [centre(drawn["lines"][net]) for net in ("col1", "out")] == \
+            [centre(info["lines"][net]) - x0 for net in ("col1", "out")], name
 
 
 def test_column_at_the_pixels_width_has_the_pixels_lines(columns, pixel):
@@ -234,7 +235,7 @@ def test_devices_equal_the_schematic(columns):
 
 def at_width(width):
     entry = entry_named(FOLDED)
-    entry["params"].update(width=width / 1000, out_x=(width - 985) / 1000)
+    entry["params"].update(width=width / 1000, col1_x=0.985, out_x=(width - 985) / 1000)
     return entry
 
 
@@ -260,7 +261,7 @@ def test_pitch_at_the_widest_tier_is_drawn(columns):
 
 def test_refused_pitch_writes_nothing(tmp_path):
     text = (ROOT / "cells" / "cds_cell.toml").read_text()
-    changed = re.sub(r"width = 20, col1_x = 0.985, out_x = 19.015", "width = 19, col1_x = 0.985, out_x = 18.015", text)
+    changed = re.sub(r"width = 20, col1_x = 8.8, out_x = 10.1", "width = 19, col1_x = 8.8, out_x = 10.1", text)
     assert changed != text
     listing_path = tmp_path / "cells.toml"
     listing_path.write_text(changed)
@@ -332,8 +333,8 @@ def test_folded_column_places_the_folded_instances():
     entry = entry_named(FOLDED)
     assert entry["cells"] == {"switch": "switch_dummy_column", "mirror": "pair_inter_column_folded",
                               "compensation": "storage_array_column_folded"}
-    assert {k: v for k, v in entry["params"].items() if k not in ("width", "out_x")} == \
-        {k: v for k, v in entry_named(PRESENT)["params"].items() if k not in ("width", "out_x")}
+    assert {k: v for k, v in entry["params"].items() if k not in ("width", "col1_x", "out_x")} == \
+        {k: v for k, v in entry_named(PRESENT)["params"].items() if k not in ("width", "col1_x", "out_x")}
 
 
 # ============================================================================
@@ -350,7 +351,7 @@ def layout_text(layout):
 
 
 def test_present_netlist_is_unchanged():
-    assert schematic(entry_named(PRESENT), PRESENT) == (GOLDEN / "cds_column.spice").read_text()
+    assert schematic(entry_named(PRESENT), "cds_column") == (GOLDEN / "cds_column.spice").read_text()
 
 
 def test_present_layout_is_unchanged(columns):

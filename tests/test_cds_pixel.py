@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_cds_pixel.py    cell block: ports, roles, matrix element, coupling
+# test_cds_pixel.py    first-pass cell: ports, roles, matrix element
 # ----------------------------------------------------------------------------
 
 import pytest
@@ -18,9 +18,9 @@ CONTROLS = PORTS[3:17]
 
 @pytest.fixture(scope="module")
 def pixel():
-    entry = entry_of("cds_cell")
-    sizes = cds_pixel.check("cds_cell", entry, known())
-    layout, info = cds_pixel.layout("cds_cell", sizes, parts_of(entry))
+    entry = entry_of("cds_cell_first")
+    sizes = cds_pixel.check("cds_cell_first", entry, known())
+    layout, info = cds_pixel.layout("cds_cell_first", sizes, parts_of(entry))
     return entry, layout, info
 
 
@@ -38,22 +38,22 @@ def overlaps(a, b):
 # ============================================================================
 
 def test_template_ports_in_order():
-    entry = entry_of("cds_cell")
+    entry = entry_of("cds_cell_first")
     found = known()
     checked = [(name, *found[name], None) for name in dict.fromkeys(entry["cells"].values())]
-    sizes = cds_pixel.check("cds_cell", entry, found)
-    made = dict(build.render_blocks(checked, [("cds_cell", "cds_pixel", entry["cells"], sizes, None)]))
-    ports, _ = subcircuits(made["cds_cell"])["cds_cell"]
+    sizes = cds_pixel.check("cds_cell_first", entry, found)
+    made = dict(build.render_blocks(checked, [("cds_cell_first", "cds_pixel", entry["cells"], sizes, None)]))
+    ports, _ = subcircuits(made["cds_cell_first"])["cds_cell_first"]
     assert ports == PORTS == cds_pixel.PORTS
 
 
 def test_read_switches_drive_the_column_lines():
-    entry = entry_of("cds_cell")
+    entry = entry_of("cds_cell_first")
     found = known()
     checked = [(name, *found[name], None) for name in dict.fromkeys(entry["cells"].values())]
-    sizes = cds_pixel.check("cds_cell", entry, found)
-    made = dict(build.render_blocks(checked, [("cds_cell", "cds_pixel", entry["cells"], sizes, None)]))
-    lines = {words[0]: words[1:] for words in subcircuits(made["cds_cell"])["cds_cell"][1]}
+    sizes = cds_pixel.check("cds_cell_first", entry, found)
+    made = dict(build.render_blocks(checked, [("cds_cell_first", "cds_pixel", entry["cells"], sizes, None)]))
+    lines = {words[0]: words[1:] for words in subcircuits(made["cds_cell_first"])["cds_cell_first"][1]}
     assert lines["xread1"][:4] == ["casc1", "col1", "r1", "r1_b"]
     assert lines["xread2"][:4] == ["casc2", "out", "r2", "r2_b"]
     assert lines["xnode"][:4] == ["vdd", "in", "vdd", "vdd"]
@@ -63,38 +63,38 @@ def test_read_switches_drive_the_column_lines():
                                             ("storage", "ring", "own"), ("switch", "type", "n"),
                                             ("core", "gates", "common")])
 def test_instance_with_wrong_setting_is_refused(role, key, value):
-    entry = entry_of("cds_cell")
+    entry = entry_of("cds_cell_first")
     found = known()
     name = entry["cells"][role]
     primitive, values = found[name]
     found[name] = (primitive, {**values, key: value})
     with pytest.raises(ParameterError, match=rf"cells.{role} .*{key} = {value!r}"):
-        cds_pixel.check("cds_cell", entry, found)
+        cds_pixel.check("cds_cell_first", entry, found)
 
 
 def test_ring_left_out_is_refused():
-    entry = entry_of("cds_cell")
+    entry = entry_of("cds_cell_first")
     found = known()
     name = entry["cells"]["core"]
     primitive, values = found[name]
     found[name] = (primitive, {k: v for k, v in values.items() if k != "ring"})
     with pytest.raises(ParameterError, match=r"ring = 'own'"):
-        cds_pixel.check("cds_cell", entry, found)
+        cds_pixel.check("cds_cell_first", entry, found)
 
 
 def test_missing_role_is_refused():
-    entry = entry_of("cds_cell")
+    entry = entry_of("cds_cell_first")
     del entry["cells"]["storage"]
     with pytest.raises(ParameterError, match=r"cells.storage"):
-        cds_pixel.check("cds_cell", entry, known())
+        cds_pixel.check("cds_cell_first", entry, known())
 
 
 @pytest.mark.parametrize("spec", cds_pixel.SCHEMA, ids=lambda spec: spec.name)
 def test_own_size_just_past_its_range_is_refused(spec):
-    entry = entry_of("cds_cell")
+    entry = entry_of("cds_cell_first")
     entry["params"][spec.name] = spec.high + 0.005
     with pytest.raises(ParameterError, match=spec.name):
-        cds_pixel.check("cds_cell", entry, known())
+        cds_pixel.check("cds_cell_first", entry, known())
 
 
 # ============================================================================
@@ -104,7 +104,7 @@ def test_own_size_just_past_its_range_is_refused(spec):
 def test_each_primitive_is_a_subcell(pixel):
     _, layout, _ = pixel
     names = sorted(other.name for other, *_ in layout.cells)
-    entry = entry_of("cds_cell")
+    entry = entry_of("cds_cell_first")
     expected = sorted([entry["cells"]["core"]] + [entry["cells"]["storage"]] * 2
                       + [entry["cells"]["switch"]] * 7)
     assert names == expected
@@ -140,7 +140,7 @@ def test_column_lines_run_the_whole_height(pixel):
 def test_column_block_has_the_pixel_width_and_lines(pixel):
     _, layout, info = pixel
     x0, _, x1, _ = layout.bbox()
-    column = entry_of("cds_column")["params"]
+    column = entry_of("cds_column_first")["params"]
     assert round(column["width"] * 1000) == x1 - x0
     for net in ("col1", "out"):
         line = info["lines"][net]
@@ -225,7 +225,7 @@ def test_well_tap_without_pad_has_no_metal_2():
 
 
 def test_node_capacitor_is_a_pfet_of_the_listed_size():
-    sizes = cds_pixel.check("cds_cell", entry_of("cds_cell"), known())
+    sizes = cds_pixel.check("cds_cell_first", entry_of("cds_cell_first"), known())
     node, row = cds_pixel.node_element(sizes)
     assert (row.kind, row.width, row.length) == ("p", sizes["w_node"], sizes["l_node"])
     assert row.gates == ["in"] and set(row.diffusions) == {"vdd"}

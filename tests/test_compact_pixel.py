@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_compact_pixel.py    dense pixel: ports, matrix element, box, abutment
+# test_compact_pixel.py    release cell: ports, matrix element, box, abutment
 # ----------------------------------------------------------------------------
 
 import copy
@@ -11,13 +11,13 @@ from shapes import subcircuits
 from test_abutment import drc_count
 
 from primlib import PRIMITIVES, build
-from primlib.blocks import cds_column, cds_pair, compact_pixel
+from primlib.blocks import cds_array, cds_column, compact_pixel
 from primlib.params import ParameterError
 
-LISTING = ROOT / "cells" / "compact.toml"
-PIXEL = "cds_pixel_compact"
-SMALLER = (ROOT / "cells" / "compact48.toml", "cds_pixel_compact48")
-COLUMN = "cds_column_20"
+LISTING = ROOT / "cells" / "cds_cell.toml"
+PIXEL = "cds_cell"
+SMALLER = (ROOT / "cells" / "compact48.toml", "cds_cell")
+COLUMN = "cds_column"
 
 PORTS = ("in col1 out w1 w1_b s1 s1_b w2 w2_b s2 s2_b park park_b r1 r1_b r2 r2_b "
          "vcasc vdd vss").split()
@@ -113,12 +113,12 @@ def test_own_size_just_past_its_range_is_refused(spec):
         compact_pixel.check(PIXEL, entry, known())
 
 
-def test_pair_takes_either_pixel():
+def test_array_takes_either_cell():
     found = {**known(), PIXEL: ("compact_pixel", {}), COLUMN: ("cds_column", {})}
-    assert cds_pair.check("cell_under_test", entry_of("cds_cell"), found) == {}
+    assert cds_array.check("array_under_test", entry_of("cds_array"), found) == {}
     found[PIXEL] = ("mirror_ncas", {})
-    with pytest.raises(ParameterError, match="cds_pixel or compact_pixel"):
-        cds_pair.check("cell_under_test", entry_of("cds_cell"), found)
+    with pytest.raises(ParameterError, match="compact_pixel or cds_pixel"):
+        cds_array.check("array_under_test", entry_of("cds_array"), found)
 
 
 # ============================================================================

@@ -243,12 +243,12 @@ def test_node_without_a_capacitor_counts_wiring_only(tmp_path):
 
 def test_areas_and_column_share(tmp_path):
     result = measured(tmp_path)
-    assert result.areas == {"cds_cell": 980.0, "cds_column": 2400.0, "cds_column_20": 1600.0, "revision 1": 6846.3}
-    assert result.shares == {"cds_column": {16: 150.0, 256: 9.375}, "cds_column_20": {16: 100.0, 256: 6.25}}
+    assert result.areas == {"cds_cell": 980.0, "cds_column": 2400.0, "cds_column_first": 1600.0, "revision 1": 6846.3}
+    assert result.shares == {"cds_column": {16: 150.0, 256: 9.375}, "cds_column_first": {16: 100.0, 256: 6.25}}
     assert result.area_aim.reference == 6846.3
     text = coupling.table(result)
     assert "cds_column per cell, 256 rows" in text and "989.4" in text and "1130.0" in text
-    assert "cds_column_20 per cell, 16 rows" in text and "100.0" in text
+    assert "cds_column_first per cell, 16 rows" in text and "100.0" in text
 
 
 def test_revision_1s_area_comes_from_the_kept_figures(tmp_path):
@@ -260,13 +260,13 @@ def test_revision_1s_area_comes_from_the_kept_figures(tmp_path):
 
 def test_a_run_without_the_narrow_column_fails(tmp_path):
     figures = areas(980.0)
-    del figures["cds_column_20.area_um2"]
-    with pytest.raises(CouplingError, match="no cds_column_20.area_um2"):
+    del figures["cds_column_first.area_um2"]
+    with pytest.raises(CouplingError, match="no cds_column_first.area_um2"):
         measured(tmp_path, figures=figures)
 
 
 def areas(cell):
-    return {"cds_cell.area_um2": cell, "cds_column.area_um2": 2400.0, "cds_column_20.area_um2": 1600.0}
+    return {"cds_cell.area_um2": cell, "cds_column.area_um2": 2400.0, "cds_column_first.area_um2": 1600.0}
 
 
 @pytest.mark.parametrize("pixel,pending,failed", [
@@ -331,7 +331,7 @@ def test_garbled_pixel_fails(tmp_path, case, message):
     ({"cds_cell.area_um2": 980.0}, "no cds_column.area_um2"),
     ({"cds_cell.area_um2": "980", "cds_column.area_um2": 2400.0}, "no cds_cell.area_um2"),
     ({"cds_cell.area_um2": 0, "cds_column.area_um2": 2400.0}, "no cds_cell.area_um2"),
-    ({"cds_pixel.area_um2": 980.0, "cds_column.area_um2": 2400.0, "cds_column_20.area_um2": 1600.0},
+    ({"cds_pixel.area_um2": 980.0, "cds_column.area_um2": 2400.0, "cds_column_first.area_um2": 1600.0},
      "no cds_cell.area_um2"),
 ])
 def test_missing_area_fails(tmp_path, figures, message):

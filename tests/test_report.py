@@ -243,7 +243,7 @@ def test_main_writes_the_areas_and_capacitances(tmp_path, monkeypatch):
                  "100.0 um2", "6.2 um2"):
         assert f"     - {area}\n     - {RAN}" in text
     assert "``cds_column`` per cell, 16 rows" in text and "``cds_cell`` with that share, 256 rows" in text
-    assert "``cds_column_20`` with that share" not in text
+    assert "``cds_column_first`` with that share" not in text
     assert "``cds_cell`` meets\n(pass)" in text and "stretch row at 400 um2\n(missed, pending)" in text
     rows = table_rows(text, "Capacitances against revision 1")
     assert len(rows) == 3

@@ -84,10 +84,10 @@ def test_shares_without_spread_fail():
 def test_storage_size_is_set_in_the_cell_list():
     from conftest import ROOT
     listing = (ROOT / "cells" / "cds_cell.toml").read_text()
-    changed = study.with_storage(listing, 4, 5)
+    changed = study.with_storage(listing, 1, 3)
     lines = [line for line in changed.splitlines() if "rows =" in line]
-    assert 'params    = { w = 8, l = 4, rows = 4, columns = 5, plate = "vss", ring = "none" }' in lines
-    assert sum("rows = 4, columns = 5" in line for line in lines) == 1
+    assert 'params    = { w = 5.25, l = 5.7, rows = 1, columns = 3, plate = "vss", ring = "none" }' in lines
+    assert sum("rows = 1, columns = 3" in line for line in lines) == 1
 
 
 def test_storage_size_without_the_entry_fails():

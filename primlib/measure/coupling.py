@@ -18,7 +18,7 @@ from . import geometry, hand, levels, node, parasitics, revision1
 
 PIXEL     = "cds_cell"
 COLUMN    = "cds_column"      # at the cell's pitch
-NARROW    = "cds_column_20"   # at the 20 um pitch
+FIRST_COLUMN = "cds_column_first"  # at the first pass's pitch
 REFERENCE = "revision 1"      # its extracted figures, kept in doc/revision1.toml
 
 # each memory's drain-to-gate coupling, at most revision 1's
@@ -314,9 +314,9 @@ def measure(run, pending, config, commit, table, timing=levels.TIMING, kept=revi
         judged.append(Figure(f"{gate}_charge", f"controls into {gate}", charge(found, gate, "pixel"),
                              charge(found, gate, "reference"), CHARGE_BOUND, "abs", "fC"))
     path = Path(run) / "report.json"
-    areas = {cell: area(figures, cell, path) for cell in (PIXEL, COLUMN, NARROW)}
+    areas = {cell: area(figures, cell, path) for cell in (PIXEL, COLUMN, FIRST_COLUMN)}
     areas[REFERENCE] = reference.area
-    shares = {column: {rows: areas[column] / rows for rows in COLUMN_ROWS} for column in (COLUMN, NARROW)}
+    shares = {column: {rows: areas[column] / rows for rows in COLUMN_ROWS} for column in (COLUMN, FIRST_COLUMN)}
     aim = Figure(AREA_KEY, f"{PIXEL} bounding box", areas[PIXEL], areas[REFERENCE], AREA_AIM, "max", "um2")
     mark_pending(judged + [aim], pending_rows(pending), pending)
     cell, bound = stretch_row(config)
@@ -442,7 +442,7 @@ def table(measured):
                      f"{value_text(item.reference, '', 11):>14} {swing:>9} {charges[0]:>14} {charges[1]:>14}")
 
     lines += ["", f"{'area':<40} {'um2':>10}"]
-    for cell in (PIXEL, COLUMN, NARROW):
+    for cell in (PIXEL, COLUMN, FIRST_COLUMN):
         lines.append(f"{cell:<40} {measured.areas[cell]:>10.1f}")
     for column, shares in measured.shares.items():
         for rows, share in shares.items():

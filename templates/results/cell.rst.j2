@@ -23,10 +23,11 @@ doc/revision1.toml ({{ pixel.run.reference }}).
 
 The areas are the bounding boxes that LVS reports, and the area row judges
 the cell's. Two column blocks are signed off: ``cds_column`` at the cell's
-pitch, with its difference mirror in one row, and ``cds_column_20`` at a
 20 um pitch, with the mirror folded into four rows and the compensation array
-into four rows of three units. A column block's area is printed and not
-judged, and its share per cell is its area divided by the rows of the column.
+into four rows of three units, and ``cds_column_first`` at the first pass's
+45.56 um pitch, with its difference mirror in one row. A column block's area
+is printed and not judged, and its share per cell is its area divided by the
+rows of the column.
 
 .. list-table:: Areas
    :header-rows: 1
