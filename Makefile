@@ -7,9 +7,14 @@ CONFIG    := signoff/cds_cell.toml
 VARIANTS  := signoff/variant.toml
 SWEEP     := signoff/primlib.toml
 BENCHES   := cds settle write step droop loop
+CROSSINGS := ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_1v62,ss_cold_1v98,ff_hot_1v62,ff_hot_1v98,tt_1v62,tt_1v98
+CROSSINGS_1V8 := ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,sf_cold,sf_hot,fs_cold,fs_hot
+OPERATING := tt,ss_cold,ff_hot,fs_hot,ss_cold_1v62,ss_cold_1v98,tt_1v62,ff_hot_1v62
+OUTPUTS   := vout=1.0,1.2,1.4
+JOBS      ?= 2
 DEPENDS   := $(shell $(PYTHON) -c "import shlex, tomllib; print(' '.join(shlex.quote(d) for d in tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
-.PHONY: all setup cells cds-cells sweep-cells signoff sweep variant array-step datasheet schematic report results test check clean
+.PHONY: all setup cells cds-cells sweep-cells signoff sweep variant array-step datasheet schematic report results crossings crossings-runs crossings-probes crossings-doc test check clean
 
 all: setup cells signoff
 
@@ -88,6 +93,37 @@ report:
 
 results: signoff schematic
 	$(MAKE) report
+
+# ============================================================================
+# Crossings study, outside CI
+# ============================================================================
+
+# One signoff sim per folder of build/crossings, its command line and commit
+# kept beside it for the study. A sim exits 1 when a row is missed, which is
+# a result; the writer then fails on any point that gave no value.
+define crossing
+	mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/$(1).commit 2>/dev/null || echo unknown > build/crossings/$(1).commit
+	echo '$(2) --out build/crossings/$(1)' > build/crossings/$(1).command
+	$(2) --out build/crossings/$(1) > build/crossings/$(1).log 2>&1; test $$? -le 1
+endef
+
+crossings-runs: cells
+	$(call crossing,cds_cell,signoff sim signoff/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS))
+	$(MAKE) crossings-probes
+
+# the operating points and the primitives, a few minutes in all
+crossings-probes:
+	$(call crossing,operating,signoff sim signoff/crossings.toml operating --corner $(OPERATING) --at $(OUTPUTS) -j $(JOBS))
+	$(call crossing,devices,signoff sim signoff/crossings.toml operating_devices --schematic --corner $(OPERATING) --at $(OUTPUTS) -j $(JOBS))
+	$(call crossing,primlib,signoff sim signoff/primlib_crossings.toml mirror switch switch_n switch_ron --corner $(CROSSINGS) --samples 0 -j $(JOBS))
+	$(call crossing,storage,signoff sim signoff/primlib_crossings.toml storage --corner $(CROSSINGS_1V8) --samples 0 -j $(JOBS))
+
+crossings-doc:
+	$(PYTHON) -m primlib.report.crossings --runs build/crossings --causes doc/crossings.toml --out doc/crossings.rst
+
+crossings: crossings-runs
+	$(MAKE) crossings-doc
 
 # ============================================================================
 # Tests

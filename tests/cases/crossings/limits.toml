@@ -1,0 +1,12 @@
+# ----------------------------------------------------------------------------
+# limits.toml    locked corner of the crossings tests
+# ----------------------------------------------------------------------------
+
+kind = "analog"
+kit  = "sky130"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.8
+temp    = 27

@@ -35,6 +35,7 @@ at a time.
 | `make report` | rewrites doc/cds_cell_results.rst from the last runs |
 | `make variant VARIANT=NAME` | builds `cells/NAME.toml` into `build/NAME/` and runs every row on it, outside CI (section 4.3) |
 | `make array-step` | runs the pattern bench and the step bench at tt and compares each array cell with the single cell (section 5.4) |
+| `make crossings` | runs the crossings study outside CI and rewrites doc/crossings.rst (section 4.5) |
 
 ## 2 Sign-off
 
@@ -287,6 +288,28 @@ worst cell's error was 6.1 nA (ss_cold, frame 3, row 3, column 1). Each
 corner's four pattern runs took 74 s to 80 s of one core. On a clean clone of
 a4dc7f4 held to two cores (taskset), `make signoff` took 1247 s with the
 pattern row, `make sweep` 99 s and `make test` 93 s.
+
+### 4.5 Crossings outside CI
+
+The crossings study runs the cell's six benches and the primitives'
+characterisation benches at 14 points where the specification's ranges
+cross: ss with low passives and ff with high passives, sf and fs, each at
+-20 C and 85 C, and 1.62 V and 1.98 V at ss_cold, ff_hot and tt.
+`signoff/crossings.toml` and `signoff/primlib_crossings.toml` include the
+CI configurations' rows and locked corners unchanged and add the 14 points
+as corners of their own, which `signoff sim --corner` selects. The Monte
+Carlo rows are left out (`--samples 0`). `make crossings-runs` writes the
+runs into `build/crossings/`, each with its command and commit, and
+`make crossings-doc` writes doc/crossings.rst from them and from the causes
+in doc/crossings.toml. The writer fails when a point gives no value, when
+a miss has no cause or no `tests:crossings:` row in `signoff/pending`, and
+when such a row names no miss. The cell's run takes about 24 minutes on two
+cores.
+
+The `operating` bench prints the node voltages of the frame at the end of
+each write and of the read, and `operating_devices` prints the cascodes'
+and the difference mirror's drain and saturation voltages. The second reads
+device parameters and so runs only with `--schematic`. Neither is judged.
 
 ## 5 Benches
 
