@@ -107,7 +107,7 @@ figures are in the primitives' datasheet, doc/primitives.rst, written by
 | `switch_dummy` | `type` (`n`, `p` or `cmos`), `w`, `l`, `ring` | `switch_dummy_pixel` (no ring) and `switch_dummy_column`: cmos, W = 1 um, L = 0.15 um |
 | `guard_ring` | `ring` (`ptap` or `ntap`), `inner_w`, `inner_h`, `width` | none; the cell has its own ring and the column's instances carry theirs |
 | `pair_inter` | `type` (`n` or `p`), `w`, `l`, `fingers`, `pattern` (`ABBA` or `ABAB`), `dummies`, `gates`, `rows` (1, 2 or 4, alternate rows with the sides swapped) | `pair_inter_column`: the PMOS difference mirror, W = 40 um, L = 4 um per side in 4 fingers, ABBA, common gate; `pair_inter_column_folded`: the same in four rows for the 20 um pitch |
-| `storage_array` | `w`, `l`, `rows`, `columns`, `plate` (`vss` or `pin`), `ring` | `storage_array_pixel`: 1 x 2 units of W = 8 um, L = 4 um on each memory gate, no ring; `storage_array_column`: 2 x 6 units of W = 10 um, L = 4 um on `col1`; `storage_array_column_folded`: 4 x 3 of the same |
+| `storage_array` | `w`, `l`, `rows`, `columns`, `plate` (`vss` or `pin`), `ring` | `storage_array_pixel`: 1 x 2 units of W = 5.25 um, L = 5.7 um on each memory gate (59.85 um2), no ring, drawn by the cell as one finger; `storage_array_column_folded`: 4 x 3 units of W = 10 um, L = 4 um on `col1`; `storage_array_column` and `storage_array_first`: the first pass's |
 
 The CDS cell is two blocks. `cds_cell` is the part repeated in every pixel:
 the memories and cascodes, both storage arrays, the input, sample, park and
@@ -115,9 +115,9 @@ read switches, the park load and a pixel node capacitor. `cds_column` sits
 once at the foot of each column and holds the difference mirror, its input
 and output switches, the gate hold, the level-shift follower with its sink
 and enables, and the compensation array on `col1`. Both are rendered from
-`cells/cds_cell.toml`: `cds_cell` by the block `cds_pixel`
-(`primlib/blocks/cds_pixel.py`, templates `templates/cds_pixel.spice.j2` and
-`templates/blocks/cds_pixel_body.spice.j2`) and `cds_column` by
+`cells/cds_cell.toml`: `cds_cell` by the block `compact_pixel`
+(`primlib/blocks/compact_pixel.py`, templates `templates/compact_pixel.spice.j2`
+and `templates/blocks/cds_pixel_body.spice.j2`) and `cds_column` by
 `primlib/blocks/cds_column.py`. The column's entry also renders `cds_bias`,
 the column bias that the benches use (replicas behind `vbn` and `vpb`).
 Revision 1, a single cell of 6,846 um2 that held the mirror and its
@@ -125,38 +125,42 @@ compensation in every pixel, was retired when this pair met every row that it
 met. Its figures are kept in doc/revision1_results.rst and its extracted
 couplings in doc/revision1.toml.
 
-The cell is a matrix element. Its primitives are drawn without their rings
-(`ring = "none"`) and placed as subcells under one p+ ring, with an n-tap in
-the well of each PMOS switch half and a p+ strip under the vss bus. The
-memories sit between the two storage arrays, each sample switch under its
-array, all under a metal 4 vss shield. The row controls, `vcasc`, `vdd` and
-`vss` cross the cell on metal 2, and `col1` and `out` run its full height on
-metal 3, so cells abut both ways and a column abuts on its block.
-`cds_column` takes the cell's width and the x of its two lines as
-parameters, and a test keeps them equal to the drawn cell's.
-`tests/test_abutment.py` runs Magic's DRC over two columns of two cells on
-their blocks.
+The cell is a matrix element of 20 um x 20 um, the stretch row's box. It is
+drawn flat from its instances' sizes, whose subcircuits the schematic keeps.
+The seven switches stand as columns in a row at the bottom, each n half under
+its p half, under the 21 metal 2 heights of the row controls, `vdd`, `vss`,
+`vcasc` and the local nets. Above them the storage tier holds the two arrays
+either side of the memory and cascode strip, under a metal 2 plate and a
+metal 4 sheet on `vss`. `col1` and `out` run the cell's full height on
+metal 3 at 8.8 um and 10.1 um from its left side, over the memories and never
+over an array. Contacted p+ strips along the bottom and the sides tap the
+NMOS devices, and n-taps in the switch row tap the PMOS halves. The cells
+abut both ways at their 20 um pitch and `cds_column` is drawn at that width
+with its lines at the same x; a test keeps them equal, and
+`tests/test_compact_pixel.py` runs Magic's DRC over two columns of two cells
+on their blocks. The first pass of the cell (`cds_cell_first`, block
+`cds_pixel`, 45.81 um x 32.80 um) and its column block with the mirror in one
+row (`cds_column_first`) stay in the list, signed off for DRC, LVS and
+extraction, and their rows run as the variant `first_pass` (section 4.3).
 
-The sizes of the blocks are listed below, the bounding boxes of the layouts
-of the sign-off run at 06244b8, read with KLayout from the run's layouts
-(`build/signoff/cds_cell/cells/CELL/flat.gds`); the cell was then named
-`cds_pixel`, with the same layout. The products are the areas that LVS
-reports (`CELL.area_um2`).
+The sizes of the blocks are listed below. The areas are those that LVS
+reported in the sign-off run at 8ea1597 (`CELL.area_um2`), and the widths
+and heights those of the drawn boxes.
 
 | Block | Width | Height | Area |
 |---|---|---|---|
-| `cds_cell` | 45.810 um | 32.800 um | 1502.6 um2 |
-| `cds_column` | 45.560 um | 55.860 um | 2545.0 um2 |
-| `cds_column_20` | 20.000 um | 117.510 um | 2350.2 um2 |
+| `cds_cell` | 20.000 um | 20.000 um | 400.0 um2 |
+| `cds_column` | 20.000 um | 117.93 um | 2358.6 um2 |
+| `cds_array` | 80.000 um | 197.80 um | 15824 um2 |
+| `cds_cell_first` | 45.810 um | 32.800 um | 1502.6 um2 |
+| `cds_column_first` | 45.560 um | 55.860 um | 2545.0 um2 |
 
-The cell's implant runs 0.125 um past its pitch on every side, so cells abut
-at a pitch of 45.56 um by 32.55 um, and `cds_column` is drawn at that width.
-`cds_column_20` is the column block at a 20 um pitch for a compact cell. Its
-mirror is folded into four rows of two fingers of W = 5 um a side, without
-end dummies so that its ring fits the pitch, and its compensation into four
-rows of three units. It is taller than the plan's estimate of about 67 um,
-because the folded mirror and compensation are taller than estimated and the
-switches need three tiers at that width.
+`cds_column` folds the mirror into four rows of two fingers of W = 5 um a
+side, without end dummies so that its ring fits the pitch, and its
+compensation into four rows of three units. It is taller than the plan's
+estimate of about 67 um, because the folded mirror and compensation are
+taller than estimated and the switches need three tiers at that width. Its
+share per cell is 147.4 um2 for a column of 16 rows and 9.2 um2 for 256 rows.
 
 The cell's figures on the schematic and after extraction are in
 doc/cds_cell_results.rst, written by `make results` (a sign-off run, every
@@ -164,13 +168,13 @@ bench once more on the schematic, then the report). The sizing studies
 behind the mismatch, storage and mirror sizes were run on revision 1 outside
 CI; their tables are kept in doc/studies/ and in revision 1's report. The
 study commands below now vary the release cell's instances (the storage in
-rows and columns of its 8 um x 4 um units, the column's mirror in W and L per
-side) and have not been run on it yet.
+number of its 5.25 um x 5.7 um units, in one row, the column's mirror in W and
+L per side) and have not been run on it yet.
 
 | Study | Command |
 |---|---|
 | residual spread by device group | `python3 -m primlib.study mismatch --out FILE.csv` |
-| storage sizes | `python3 -m primlib.study storage --size 1x1 --size 1x2 --out FILE.csv` |
+| storage sizes | `python3 -m primlib.study storage --size 1x2 --size 1x3 --out FILE.csv` |
 | mirror sizes | `python3 -m primlib.study mirror --size 40x4 --out FILE.csv` |
 
 ### 4.1 Ports
