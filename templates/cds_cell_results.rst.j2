@@ -67,16 +67,18 @@ cell of the column is read. Between reads the mirror gate is held at ``vpb``
 and the follower and its sink are switched off, so an idle column draws
 leakage only. The compensation array sits on ``col1``.
 
-The cell is laid out as a matrix element. The row controls, ``vcasc``,
-``vdd`` and ``vss`` cross it on metal 2 and ``col1`` and ``out`` run on
-metal 3 from its bottom edge to its top, so cells abut in both directions and
-the column block abuts under a column of cells. The switches stand in a row
-under the buses. The memories and cascodes stand between the two storage
-arrays in a tier over the buses, each sample switch under its array, and a
-metal 4 sheet on ``vss`` covers the arrays and the memory gates. A p+ ring
-and a p+ strip under the ``vss`` bus tap the NMOS devices, and an n-tap
-beside each PMOS half taps its well. A drawn pfet on ``in`` adds the node
-capacitance that the short wiring of the cell leaves off.
+The cell is laid out as a matrix element of 20 um x 20 um. The row
+controls, ``vcasc``, ``vdd`` and ``vss`` cross it on metal 2 and ``col1`` and
+``out`` run on metal 3 from its bottom edge to its top, so cells abut in both
+directions and the column block abuts under a column of cells. Its devices
+are drawn flat. The seven switches stand as columns in a row at the bottom,
+each n half under its p half, and the control buses are ordered so that each
+control and its complement cross the two storage gates' lanes alike. The
+memories and cascodes stand in one strip between the two storage arrays in a
+tier over the buses, under a metal 2 plate and a metal 4 sheet on ``vss``.
+Contacted p+ strips tap the NMOS devices and n-taps in the switch row tap
+the PMOS halves. A drawn pfet on ``in`` adds the node capacitance that the
+short wiring of the cell leaves off.
 
 The sizes below are those of the runs in section 2. The storage on each
 memory gate is given as the sweep's ``storage`` bench measured it on
