@@ -14,7 +14,7 @@ OUTPUTS   := vout=1.0,1.2,1.4
 JOBS      ?= 2
 DEPENDS   := $(shell $(PYTHON) -c "import shlex, tomllib; print(' '.join(shlex.quote(d) for d in tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
-.PHONY: all setup cells cds-cells sweep-cells signoff sweep variant array-step datasheet schematic report results crossings crossings-runs crossings-probes crossings-doc test check clean
+.PHONY: all setup cells cds-cells lef views model model-transistor sweep-cells signoff sweep variant array-step datasheet schematic report results crossings crossings-runs crossings-probes crossings-doc test check clean
 
 all: setup cells signoff
 
@@ -33,6 +33,35 @@ cells: cds-cells sweep-cells
 
 cds-cells:
 	$(PYTHON) -m primlib.build cells/cds_cell.toml
+	$(MAKE) lef
+
+# LEF of the cell and its column block from their built GDS
+lef:
+	$(PYTHON) -m primlib.views.lef --build build
+
+# ============================================================================
+# Hand-over views
+# ============================================================================
+
+# renews the committed LEF and the symbols after a layout or port change
+views: cds-cells
+	mkdir -p lef
+	cp build/lef/cds_cell.lef build/lef/cds_column.lef lef/
+	$(PYTHON) -m primlib.views.symbol
+
+# the transistor-level runs that the model is fitted to and compared with,
+# on the extracted cells at tt and the rows' worst corners; the short writes
+# miss the write_settle row by design, so only a run without values fails
+model-transistor: cds-cells
+	signoff sim $(CONFIG) cds step droop settle --corner tt,ss_hot,ss_cold --samples 0 -j 2 --out build/model/transistor
+	signoff sim $(CONFIG) settle --corner tt,ss_hot,ss_cold --samples 0 -j 2 --at write_length=20n,40n \
+	    --at previous_ua=0,40 --out build/model/transistor_short > build/model/transistor_short.txt; status=$$?; \
+	if grep -q "not measured" build/model/transistor_short.txt; then exit 1; fi; \
+	if [ $$status -ne 0 ] && ! grep -q "row write_settle, missed" build/model/transistor_short.txt; then exit 1; fi
+
+# the Verilog-A model against those runs; calibrate rewrites its parameters
+model:
+	$(PYTHON) -m primlib.views.model compare
 
 sweep-cells:
 	$(PYTHON) -m primlib.build cells/primlib.toml

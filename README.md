@@ -28,6 +28,10 @@ at a time.
 | `python3 -m primlib.measure.coupling build/signoff/cds_cell` | the coupling and crossing check alone, on the run and the node table that the last `make signoff` left |
 | `signoff sim signoff/cds_cell.toml BENCH` | one bench at the five corners, not a sign-off (section 5.2) |
 | `make cells` | builds the layouts and netlists alone |
+| `make lef` | writes `build/lef/` from the built GDS of `cds_cell` and `cds_column` (part of `make cds-cells`) |
+| `make views` | rebuilds the cells and renews the committed LEF in `lef/` and the symbols in `views/` |
+| `make model-transistor` | runs the cds, step, droop and settle benches on the extracted cells at tt, ss_hot and ss_cold into `build/model/transistor/` |
+| `make model` | compiles the Verilog-A model and compares it with those runs (section 4.6) |
 | `make test` | runs the tests alone |
 | `make sweep` | signs off the primitive sweep and compares its figures with their hand calculations |
 | `make datasheet` | rewrites doc/primitives.rst from the last sweep run |
@@ -315,6 +319,91 @@ each write and of the read, and `operating_devices` prints the cascodes'
 and the difference mirror's drain and saturation voltages. The second reads
 device parameters and so runs only with `--schematic`. Neither is judged.
 
+### 4.6 Hand-over views
+
+The views of `cds_cell` and `cds_column` are generated from the build, so a
+new layout or port list renews them with `make views` and `make model`. The
+direction and LEF use of every port are kept in `views/ports.toml`, in the
+order of the rendered subcircuits, and every generator fails when that table
+and a subcircuit disagree.
+
+| View | File | Written by | Checked by |
+|---|---|---|---|
+| symbol | `views/cds_cell.sym`, `views/cds_column.sym` | `python3 -m primlib.views.symbol` | tests/test_views.py: pins against the rendered subcircuit, xschem netlists `views/cds_cell_test.sch` into the instance lines of `benches/dut.inc` |
+| LEF | `lef/cds_cell.lef`, `lef/cds_column.lef` | Magic's `lef write` on `build/gds/CELL.gds` (`python3 -m primlib.views.lef`) | signoff's `lef` check and `[[rebuilt]]` against `build/lef/` |
+| Verilog-A model | `views/cds_cell.va`, parameters `views/cds_cell_model.toml` | `python3 -m primlib.views.model calibrate` | `make model`, record `views/cds_cell_model_comparison.json`, tests/test_model.py |
+
+xschem exits with status 10 whether or not it found every symbol, so the
+netlist test reads the netlist it writes. It runs xschem from `views/`,
+because xschem finds a symbol beside its schematic only from the
+schematic's folder. Magic's LEF pins carry every shape of the port's net,
+including li1 and the wells under `vdd` and `vss`, and all other metal is
+written as obstructions.
+
+The model is two modules, `cds_cell_model` and `cds_column_model`, with the
+ports of the two subcircuits, so that the benches place it exactly as they
+place the cells and a column block can serve several model pixels. Each
+memory is a square-law device with a held gate behind its switches. The
+hold step is a gate offset while the sample switch is open (`v_step`), the
+gate leaks to ground (`g_leak`), and the delivered
+current follows the drain voltage about 1.2 V (`g_relative`, `g_curvature`),
+so the hold step, the droop over the hold and the output conductance over
+the compliance are separate parameters. The column holds `col1` near
+`v_col1` while `rd` is high, mirrors the current it sources onto `out` with
+a gain error and a slope and curvature over the compliance, and draws
+`i_sink` from `vdd`. The write time constant is `c_gate` over the memory's
+gm. The supply current is the mirror's two branches and the sink while `rd`
+is high, and nothing otherwise.
+
+`make model` compiles the model with OpenVAF for a generic CPU (OpenVAF
+builds for the host's CPU unless told otherwise) into `build/model/`, and
+runs each deck that `make model-transistor` left, with the extracted cells
+replaced by the model, one ngspice thread a run. `make model-transistor`
+also runs the settle bench with writes of 20 ns and 40 ns, from which the
+write time constant of each memory is taken as 20 ns over the logarithm of
+the two errors' ratio. The parameters were fitted at each corner from the
+same runs. The time constant after 40 uA gives `c_gate`, starting from the
+cell list's gate area at 8.3 fF/um2. The droop bench's hold step at the
+three output voltages and its drift give `g_relative`, `g_curvature`,
+`v_step` and `g_leak`, solved together from the bench's response to a trial
+value of each. Memory 1's lone read at `out` (the cds bench's second run)
+gives the mirror's gain, slope and curvature, and the read phase's supply
+current at 1.2 V gives `i_sink`. The residual, the step, the other phases'
+supply current, the settle figures and the time constant from an empty
+memory are therefore predictions, while the droop, the read-phase supply
+current at 1.2 V and the time constant after 40 uA are matched by
+construction. A corner without parameters is refused.
+
+The tolerances are listed below. A value outside its tolerance fails
+`make model` and tests/test_model.py unless `signoff/pending` lists it as
+`tests:model:FIGURE:POINT`. The test also refuses a record older than the
+model source or its parameters.
+
+| Figure | Tolerance |
+|---|---|
+| `cds.residual_na` | 20 nA |
+| `cds.idd_ua`, each phase | 0.5 uA |
+| `step.error_pct` | 0.5 % of the step |
+| `droop.droop_pct` | 0.05 % |
+| `settle.error_pct` | 0.05 % |
+| `settle.tau_ns`, each memory, from 40 uA and from empty | 2 ns |
+
+The committed record, with the parameters fitted to the extracted cells of
+b633443, holds all 105 values within their tolerances. The residual lies
+within 4.5 nA of the transistor level at every corner and output voltage,
+the step error within 0.20 % of the step, the read-phase supply current
+within 0.1 uA and the other phases within 0.06 uA, the droop within
+0.0005 % (fitted), the 200 ns settle figures within 0.004 %, and the time
+constant from an empty memory within 1.2 ns. The model settles with the
+transistor level's time constant but from about twice its error, so after
+a 20 ns or 40 ns write it leaves about twice the transistor level's error
+from 40 uA (3.96 % against 1.90 % at tt after 20 ns). Those errors are
+printed by the runs and judged only through the time constant. On the cds
+bench at tt the model deck ran 6.8 times faster than the extracted one
+(1.8 s against 12.1 s, one thread each, one after the other). The model
+deck still loads the kit's models for the bench's transistor-level bias
+generator.
+
 ## 5 Benches
 
 The benches are plain ngspice decks in `benches/`, run by `signoff` at the five
@@ -496,6 +585,9 @@ where a read of the wrong row or column, or of one memory alone, misses by
 | `primlib/measure/` | figures computed from bench output, the hand calculations and their comparison with a run |
 | `primlib/report/` | the CDS cell's results report, the primitives' datasheet and the Monte Carlo timing |
 | `primlib/study/` | the sizing studies run outside CI |
+| `primlib/views/` | the generators of the symbols, the LEF and the Verilog-A model's parameters and comparison |
+| `views/` | the symbols, their test schematic, the port table, the Verilog-A model, its parameters and its comparison record |
+| `lef/` | the LEF of `cds_cell` and `cds_column`, as Magic writes it from the build |
 | `templates/` | Jinja2 SPICE templates, one per primitive and block (the blocks' bodies in `templates/blocks/`), the benches' device include, and the report and datasheet templates |
 | `benches/` | ngspice decks of the CDS cell and their shared includes, and in `benches/primitives/` those of the primitives |
 | `cells/` | parameter sets of the cells that are built |
