@@ -39,6 +39,12 @@ KEPT_NODE = "in = 24.2443"
 STRETCH_ROW = "tests:stretch:area   980 um2 against the stretch row's 400 um2\n"
 
 
+@pytest.fixture(autouse=True)
+def case_crossing(monkeypatch):
+    """The case layouts draw col1 over an r2 bus, so the crossing is judged on r2 here."""
+    monkeypatch.setattr(coupling, "CROSSING_NET", "r2")
+
+
 def run_folder(tmp_path, pixel=None, kept=None, pending="", figures=None, table=None, stretch=STRETCH_ROW):
     """A copy of the case run and kept figures with lines replaced, its pending file and node table."""
     folder = tmp_path / "run"
