@@ -125,25 +125,25 @@ written here.
      - Netlist
      - Command
    * - ``cds_cell``
-     - 1665771
+     - 3aa8e14-dirty
      - extracted
-     - ``signoff sim signoff/crossings.toml cds settle write step droop loop --corner ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_1v62,ss_cold_1v98,ff_hot_1v62,ff_hot_1v98,tt_1v62,tt_1v98 --samples 0 -j 2 --out build/crossings/cds_cell``
+     - ``signoff sim signoff/crossings.toml cds settle write step droop loop --corner ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_1v62,ss_cold_1v98,ff_hot_1v62,ff_hot_1v98,tt_1v62,tt_1v98 --samples 0 -j 4 --out build/crossings/cds_cell``
    * - ``operating``
-     - 967bda4
+     - 2270db6
      - extracted
-     - ``signoff sim signoff/crossings.toml operating --corner tt,ss_cold,ff_hot,fs_hot,ss_cold_1v62,ss_cold_1v98,tt_1v62,ff_hot_1v62 --at vout=1.0,1.2,1.4 -j 2 --out build/crossings/operating``
+     - ``signoff sim signoff/crossings.toml operating --corner tt,ss_cold,ff_hot,fs_hot,ss_cold_1v62,ss_cold_1v98,tt_1v62,ff_hot_1v62 --at vout=1.0,1.2,1.4 -j 4 --out build/crossings/operating``
    * - ``devices``
-     - 967bda4
+     - 2270db6
      - schematic
-     - ``signoff sim signoff/crossings.toml operating_devices --schematic --corner tt,ss_cold,ff_hot,fs_hot,ss_cold_1v62,ss_cold_1v98,tt_1v62,ff_hot_1v62 --at vout=1.0,1.2,1.4 -j 2 --out build/crossings/devices``
+     - ``signoff sim signoff/crossings.toml operating_devices --schematic --corner tt,ss_cold,ff_hot,fs_hot,ss_cold_1v62,ss_cold_1v98,tt_1v62,ff_hot_1v62 --at vout=1.0,1.2,1.4 -j 4 --out build/crossings/devices``
    * - ``primlib``
-     - 967bda4
+     - 2270db6
      - extracted
-     - ``signoff sim signoff/primlib_crossings.toml mirror switch switch_n switch_ron --corner ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_1v62,ss_cold_1v98,ff_hot_1v62,ff_hot_1v98,tt_1v62,tt_1v98 --samples 0 -j 2 --out build/crossings/primlib``
+     - ``signoff sim signoff/primlib_crossings.toml mirror switch switch_n switch_ron --corner ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_1v62,ss_cold_1v98,ff_hot_1v62,ff_hot_1v98,tt_1v62,tt_1v98 --samples 0 -j 4 --out build/crossings/primlib``
    * - ``storage``
-     - 967bda4
+     - 2270db6
      - extracted
-     - ``signoff sim signoff/primlib_crossings.toml storage --corner ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 2 --out build/crossings/storage``
+     - ``signoff sim signoff/primlib_crossings.toml storage --corner ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 4 --out build/crossings/storage``
 
 The rows below were not run at the crossings.
 
@@ -192,46 +192,46 @@ the crossings are listed below.
      - idd_ua (uA)
      - Holds
    * - ss_low_cold
-     - 42.978
+     - 42.963
      - yes
    * - ss_low_hot
-     - 43.154
+     - 43.139
      - yes
    * - ff_high_cold
-     - 43.041
+     - 43.022
      - yes
    * - ff_high_hot
-     - 43.02
+     - 43.013
      - yes
    * - sf_cold
-     - 42.928
+     - 42.899
      - yes
    * - sf_hot
-     - 43.059
+     - 43.034
      - yes
    * - fs_cold
-     - 43.09
+     - 43.078
      - yes
    * - fs_hot
-     - 43.189
+     - 43.203
      - yes
    * - ss_cold_1v62
-     - 42.541
+     - 42.514
      - yes
    * - ss_cold_1v98
-     - 43.215
+     - 43.195
      - yes
    * - ff_hot_1v62
-     - 42.739
+     - 42.735
      - yes
    * - ff_hot_1v98
-     - 43.207
+     - 43.201
      - yes
    * - tt_1v62
-     - 42.731
+     - 42.719
      - yes
    * - tt_1v98
-     - 43.264
+     - 43.25
      - yes
 
 The row holds at every crossing.
@@ -249,46 +249,46 @@ The row ``write_settle`` (settle.error_pct) must be at least -1, at most 1
      - error_pct (%)
      - Holds
    * - ss_low_cold previous_ua=40
-     - -0.002254
+     - -0.014559
      - yes
-   * - ss_low_hot previous_ua=0
-     - -0.0034013
+   * - ss_low_hot previous_ua=40
+     - -0.015836
      - yes
    * - ff_high_cold previous_ua=40
-     - -0.0024494
+     - -0.015127
      - yes
-   * - ff_high_hot previous_ua=40
-     - -0.0033914
+   * - ff_high_hot previous_ua=0
+     - -0.017079
      - yes
    * - sf_cold previous_ua=0
-     - -0.002649
+     - -0.014995
      - yes
-   * - sf_hot previous_ua=0
-     - -0.0034999
+   * - sf_hot previous_ua=40
+     - -0.01633
      - yes
    * - fs_cold previous_ua=40
-     - -0.0022505
+     - -0.013835
      - yes
    * - fs_hot previous_ua=40
-     - -0.0032779
+     - -0.016282
      - yes
    * - ss_cold_1v62 previous_ua=0
-     - -0.0023698
+     - -0.014852
      - yes
-   * - ss_cold_1v98 previous_ua=0
-     - -0.0022837
+   * - ss_cold_1v98 previous_ua=40
+     - -0.014747
      - yes
    * - ff_hot_1v62 previous_ua=0
-     - -0.0031999
+     - -0.017873
      - yes
    * - ff_hot_1v98 previous_ua=0
-     - -0.0033512
+     - -0.016333
      - yes
-   * - tt_1v62 previous_ua=40
-     - -0.0029499
+   * - tt_1v62 previous_ua=0
+     - -0.01553
      - yes
-   * - tt_1v98 previous_ua=0
-     - -0.0028776
+   * - tt_1v98 previous_ua=40
+     - -0.015532
      - yes
 
 The row holds at every crossing.
@@ -306,63 +306,75 @@ nA. Its values at the crossings are listed below.
      - residual_na (nA)
      - Holds
    * - ss_low_cold vout=1.4
-     - 148.29
+     - 153.05
      - yes
    * - ss_low_hot vout=1.0
-     - -162.05
+     - -162
      - yes
    * - ff_high_cold vout=1.4
-     - 132.97
+     - 138.13
      - yes
    * - ff_high_hot vout=1.4
-     - 132.93
+     - 134.85
      - yes
    * - sf_cold vout=1.4
-     - 189.55
-     - yes
+     - 203.8
+     - **no**
    * - sf_hot vout=1.4
-     - 185.82
+     - 194.01
      - yes
    * - fs_cold vout=1.0
-     - -144.46
+     - -146.21
      - yes
    * - fs_hot vout=1.0
-     - -230.65
+     - -242.81
      - **no**
    * - ss_cold_1v62 vout=1.4
-     - 1874.1
+     - 1916.9
      - **no**
    * - ss_cold_1v98 vout=1.0
-     - -150.68
+     - -150.13
      - yes
    * - ff_hot_1v62 vout=1.4
-     - 2188
+     - 2218.4
      - **no**
    * - ff_hot_1v98 vout=1.0
-     - -190.91
+     - -193.62
      - yes
    * - tt_1v62 vout=1.4
-     - 1959.1
+     - 1993.9
      - **no**
    * - tt_1v98 vout=1.0
-     - -176.12
+     - -176.6
      - yes
 
 The row misses at ss_cold_1v62 vout=1.4, tt_1v62 vout=1.4, ff_hot_1v62
-vout=1.4. At 1.62 V the output side of the column's difference mirror runs
-out of headroom. With ``out`` at 1.4 V it keeps 164 mV of source-drain
-voltage at ss_cold_1v62 against a saturation voltage of 196 mV, and 56 mV
-more are lost across its output switch. It is then in its linear region and
-delivers less than the memory 1 current that its input side carries, so the
-residual rises to 1874.1 nA. At 1.8 V the same side keeps 336 mV.
+vout=1.4, ss_cold_1v62 vout=1.2. At 1.62 V the output side of the column's
+difference mirror runs out of headroom. With ``out`` at 1.4 V it keeps 164
+mV of source-drain voltage at ss_cold_1v62 against a saturation voltage of
+197 mV, and 56 mV more are lost across its output switch. It is then in its
+linear region and delivers less than the memory 1 current that its input
+side carries, so the residual rises to 1916.9 nA. At 1.8 V the same side
+keeps 336 mV. With ``out`` at 1.2 V it keeps 319 mV against 197 mV, near the
+edge of saturation, and the residual there lies just past the limit, at
+206.03 nA.
+
+The row misses at sf_cold vout=1.4. The residual at sf_cold and ``out`` =
+1.4 V is 203.8 nA, just past the limit, in the sense of the low-supply
+misses (section 5.1), where the output side of the difference mirror loses
+headroom at the top of the compliance. At sf the PMOS mirror is fast and its
+saturation voltage low, but at -20 C the follower's NMOS is slow, so
+``col1`` sits higher and the input side keeps less source-drain voltage than
+the output side. This point was not run in the operating-point bench, so the
+split between the two causes is not measured.
 
 The row misses at fs_hot vout=1.0. The difference mirror's two sides sit at
 unequal source-drain voltages. Its input side is fed from ``col1``, which
-the level-shift follower holds at 1.389 V at fs_hot against 1.260 V at tt,
-so the input side keeps 364 mV while the output side, with ``out`` at 1.0 V,
-keeps 706 mV. Both are saturated (saturation voltage 234 mV), so the
-difference of 341 mV acts through the mirror's output conductance and it
-delivers more than memory 1's current. At tt the difference is 187 mV.
+the level-shift follower holds at 1.399 V at fs_hot against 1.271 V at tt,
+so the input side keeps 355 mV while the output side, with ``out`` at 1.0 V,
+keeps 706 mV. Both are saturated (saturation voltage 236 mV), so the
+difference of 351 mV acts through the mirror's output conductance and it
+delivers more than memory 1's current. At tt the difference is 196 mV.
 Memory 2's cascode stays saturated, with 313 mV across it, so memory 2 adds
 little.
 
@@ -379,46 +391,46 @@ values at the crossings are listed below.
      - error_pct (%)
      - Holds
    * - ss_low_cold step_ua=-1 vout=1.2
-     - -0.61039
+     - -0.56776
      - yes
    * - ss_low_hot step_ua=1 vout=1.0
-     - -0.69695
+     - -0.61792
      - yes
-   * - ff_high_cold step_ua=1 vout=1.0
-     - -0.39969
+   * - ff_high_cold step_ua=-1 vout=1.0
+     - -0.35217
      - yes
    * - ff_high_hot step_ua=1 vout=1.0
-     - -0.39745
+     - -0.28835
      - yes
    * - sf_cold step_ua=1 vout=1.0
-     - -0.38506
+     - -0.33982
      - yes
    * - sf_hot step_ua=1 vout=1.0
-     - -0.46874
+     - -0.41128
      - yes
-   * - fs_cold step_ua=1 vout=1.0
-     - -0.48914
+   * - fs_cold step_ua=-1 vout=1.0
+     - -0.429
      - yes
    * - fs_hot step_ua=1 vout=1.0
-     - -0.54555
+     - -0.47361
      - yes
    * - ss_cold_1v62 step_ua=1 vout=1.0
-     - -1.3677
+     - -1.3133
      - yes
    * - ss_cold_1v98 step_ua=1 vout=1.0
-     - -0.39145
+     - -0.35374
      - yes
    * - ff_hot_1v62 step_ua=1 vout=1.0
-     - -0.49025
+     - -0.39491
      - yes
-   * - ff_hot_1v98 step_ua=1 vout=1.0
-     - -0.35335
+   * - ff_hot_1v98 step_ua=-1 vout=1.0
+     - -0.2956
      - yes
    * - tt_1v62 step_ua=1 vout=1.0
-     - -0.90088
+     - -0.78355
      - yes
-   * - tt_1v98 step_ua=1 vout=1.0
-     - -0.36508
+   * - tt_1v98 step_ua=-1 vout=1.0
+     - -0.3338
      - yes
 
 The row holds at every crossing.
@@ -435,58 +447,58 @@ Its values at the crossings are listed below.
    * - Point
      - droop_pct (%)
      - Holds
-   * - ss_low_cold vout=1.0
-     - -0.31385
+   * - ss_low_cold vout=1.4
+     - 0.28555
      - yes
-   * - ss_low_hot vout=1.0
-     - -0.24865
+   * - ss_low_hot vout=1.4
+     - 0.2311
      - yes
    * - ff_high_cold vout=1.4
-     - 0.2229
+     - 0.34735
      - yes
-   * - ff_high_hot vout=1.0
-     - -0.2745
+   * - ff_high_hot vout=1.4
+     - 0.17215
      - yes
    * - sf_cold vout=1.4
-     - 0.23145
+     - 0.3534
      - yes
-   * - sf_hot vout=1.0
-     - -0.21005
+   * - sf_hot vout=1.4
+     - 0.20245
      - yes
-   * - fs_cold vout=1.0
-     - -0.31805
+   * - fs_cold vout=1.4
+     - 0.29135
      - yes
-   * - fs_hot vout=1.0
-     - -0.23065
+   * - fs_hot vout=1.4
+     - 0.2483
      - yes
    * - ss_cold_1v62 vout=1.0
-     - -0.65005
+     - -0.5524
      - **no**
-   * - ss_cold_1v98 vout=1.0
-     - -0.18985
+   * - ss_cold_1v98 vout=1.4
+     - 0.2828
      - yes
-   * - ff_hot_1v62 vout=1.0
-     - -0.2839
+   * - ff_hot_1v62 vout=1.4
+     - 0.19485
      - yes
    * - ff_hot_1v98 vout=1.0
-     - -0.2722
+     - -0.15895
      - yes
-   * - tt_1v62 vout=1.0
-     - -0.375
+   * - tt_1v62 vout=1.4
+     - 0.28505
      - yes
    * - tt_1v98 vout=1.4
-     - 0.15735
+     - 0.27845
      - yes
 
 The row misses at ss_cold_1v62 vout=1.0. Almost all of the figure is the
-hold step, -0.6413 %, against -0.0088065 % of droop after it, so the held
+hold step, -0.54305 %, against -0.009401 % of droop after it, so the held
 charge barely moves once the sample switch has opened. With ``out`` at 1.0
 V, memory 2's read switch drops 405 mV at ss_cold_1v62 (257 mV at ss_cold),
 because its halves have little gate drive near the middle of a 1.62 V
 supply. The cascode is left 76 mV, below its saturation voltage of 137 mV,
 so it no longer holds memory 2's drain, which falls by 30.4 mV from its
 write voltage, and memory 2 delivers less. At ss_cold_1v98 the row reads
--0.18985 % with the drain within 1.7 mV of its write voltage.
+-0.08185 % with the drain within 1.7 mV of its write voltage.
 
 3.6 read_settle
 ---------------
@@ -504,43 +516,43 @@ values at the crossings are listed below.
      - 199
      - yes
    * - ss_low_hot
-     - 233
+     - 235
      - yes
    * - ff_high_cold
-     - 194
+     - 195
      - yes
    * - ff_high_hot
-     - 227
-     - yes
-   * - sf_cold
-     - 195
-     - yes
-   * - sf_hot
-     - 231
-     - yes
-   * - fs_cold
-     - 195
-     - yes
-   * - fs_hot
-     - 230
-     - yes
-   * - ss_cold_1v62
-     - 248
-     - yes
-   * - ss_cold_1v98
-     - 196
-     - yes
-   * - ff_hot_1v62
      - 229
      - yes
+   * - sf_cold
+     - 196
+     - yes
+   * - sf_hot
+     - 233
+     - yes
+   * - fs_cold
+     - 196
+     - yes
+   * - fs_hot
+     - 232
+     - yes
+   * - ss_cold_1v62
+     - 250
+     - yes
+   * - ss_cold_1v98
+     - 197
+     - yes
+   * - ff_hot_1v62
+     - 231
+     - yes
    * - ff_hot_1v98
-     - 227
+     - 228
      - yes
    * - tt_1v62
-     - 214
+     - 215
      - yes
    * - tt_1v98
-     - 210
+     - 212
      - yes
 
 The row holds at every crossing.
@@ -558,55 +570,55 @@ The row ``drain_shift`` (cds.drain_shift_mv) must be at least -20, at most
      - drain_shift_mv (mV)
      - Holds
    * - ss_low_cold
-     - -1.5686
+     - -1.6008
      - yes
    * - ss_low_hot
-     - 1.4075
+     - 1.4671
      - yes
    * - ff_high_cold
-     - 1.3137
+     - 1.4645
      - yes
    * - ff_high_hot
-     - 2.4296
+     - 2.5046
      - yes
    * - sf_cold
-     - -1.4582
+     - -1.3318
      - yes
    * - sf_hot
-     - 1.3581
+     - 1.4704
      - yes
    * - fs_cold
-     - 1.4917
+     - 1.5818
      - yes
    * - fs_hot
-     - 2.1282
+     - 2.1596
      - yes
    * - ss_cold_1v62
-     - -28.698
+     - -27.325
      - **no**
    * - ss_cold_1v98
-     - 2.3375
+     - 2.3992
      - yes
    * - ff_hot_1v62
-     - 1.1468
+     - 1.0808
      - yes
    * - ff_hot_1v98
-     - 4.2571
+     - 4.3
      - yes
    * - tt_1v62
-     - -5.6959
+     - -4.5507
      - yes
    * - tt_1v98
-     - 3.1066
+     - 3.1583
      - yes
 
 The row misses at ss_cold_1v62. The miss is memory 1's. It is read onto
 ``col1``, which sits a fixed level shift above the mirror gate and so
-follows ``vdd`` down, to 1.016 V at ss_cold_1v62 from 1.230 V at ss_cold.
-There memory 1's read switch has little gate drive and drops 417 mV, so
-cascode 1 is left 78 mV against its saturation voltage of 136 mV and memory
-1's drain falls by 28.7 mV between its write and its read. Memory 1 then
-delivers less, in the sense that raises the residual, which reads 189.64 nA
+follows ``vdd`` down, to 1.028 V at ss_cold_1v62 from 1.242 V at ss_cold.
+There memory 1's read switch has little gate drive and drops 426 mV, so
+cascode 1 is left 80 mV against its saturation voltage of 135 mV and memory
+1's drain falls by 27.3 mV between its write and its read. Memory 1 then
+delivers less, in the sense that raises the residual, which reads 206.03 nA
 at the same point, inside its limit.
 
 3.8 vin_min
@@ -622,46 +634,46 @@ the crossings are listed below.
      - vin_min_v (V)
      - Holds
    * - ss_low_cold
-     - 0.68318
+     - 0.67402
      - yes
    * - ss_low_hot
-     - 0.6539
+     - 0.64282
      - yes
    * - ff_high_cold
-     - 0.64444
+     - 0.63701
      - yes
    * - ff_high_hot
-     - 0.61436
+     - 0.60474
      - yes
    * - sf_cold
-     - 0.63671
+     - 0.62877
      - yes
    * - sf_hot
-     - 0.6063
+     - 0.59708
      - yes
    * - fs_cold
-     - 0.69247
+     - 0.68346
      - yes
    * - fs_hot
-     - 0.6617
+     - 0.65048
      - yes
    * - ss_cold_1v62
-     - 0.74173
+     - 0.70092
      - yes
    * - ss_cold_1v98
-     - 0.68122
+     - 0.67542
      - yes
    * - ff_hot_1v62
-     - 0.61828
+     - 0.60585
      - yes
    * - ff_hot_1v98
-     - 0.61041
+     - 0.60386
      - yes
    * - tt_1v62
-     - 0.65435
+     - 0.64023
      - yes
    * - tt_1v98
-     - 0.64436
+     - 0.63841
      - yes
 
 The row holds at every crossing.
@@ -682,43 +694,43 @@ the crossings are listed below.
      - 1.2781
      - yes
    * - ss_low_hot
-     - 1.2559
+     - 1.2124
      - yes
    * - ff_high_cold
-     - 1.1859
+     - 1.1538
      - yes
    * - ff_high_hot
-     - 1.1826
+     - 1.1356
      - yes
    * - sf_cold
-     - 1.2728
+     - 1.2554
      - yes
    * - sf_hot
-     - 1.2197
+     - 1.1731
      - yes
    * - fs_cold
-     - 1.2099
+     - 1.1773
      - yes
    * - fs_hot
-     - 1.2279
+     - 1.1817
      - yes
    * - ss_cold_1v62
-     - 1.2809
+     - 1.2798
      - yes
    * - ss_cold_1v98
-     - 1.2845
+     - 1.2526
      - yes
    * - ff_hot_1v62
-     - 1.1796
+     - 1.1351
      - yes
    * - ff_hot_1v98
-     - 1.1629
+     - 1.1051
      - yes
    * - tt_1v62
-     - 1.2034
+     - 1.1718
      - yes
    * - tt_1v98
-     - 1.2135
+     - 1.1556
      - yes
 
 The row holds at every crossing.
@@ -736,46 +748,46 @@ Its values at the crossings are listed below.
      - vin_min_empty_v (V)
      - Holds
    * - ss_low_cold
-     - 0.45643
+     - 0.46447
      - yes
    * - ss_low_hot
-     - 0.36712
+     - 0.40735
      - yes
    * - ff_high_cold
-     - 0.41596
+     - 0.42455
      - yes
    * - ff_high_hot
-     - 0.31942
+     - 0.35139
      - yes
    * - sf_cold
-     - 0.41875
+     - 0.42527
      - yes
    * - sf_hot
-     - 0.32251
+     - 0.35006
      - yes
    * - fs_cold
-     - 0.45436
+     - 0.46416
      - yes
    * - fs_hot
-     - 0.36973
+     - 0.41092
      - yes
    * - ss_cold_1v62
-     - 0.47445
+     - 0.48195
      - yes
    * - ss_cold_1v98
-     - 0.45597
+     - 0.4657
      - yes
    * - ff_hot_1v62
-     - 0.32573
+     - 0.35605
      - yes
    * - ff_hot_1v98
-     - 0.31957
+     - 0.35353
      - yes
    * - tt_1v62
-     - 0.43461
+     - 0.44184
      - yes
    * - tt_1v98
-     - 0.42604
+     - 0.43526
      - yes
 
 The row holds at every crossing.
@@ -793,46 +805,46 @@ at the crossings are listed below.
      - phase_margin_deg (deg)
      - Holds
    * - ss_low_cold
-     - 54.203
+     - 53.849
      - yes
    * - ss_low_hot
-     - 54.625
+     - 54.784
      - yes
    * - ff_high_cold
-     - 53.66
+     - 53.633
      - yes
    * - ff_high_hot
-     - 54.724
+     - 54.825
      - yes
    * - sf_cold
-     - 53.154
+     - 53.218
      - yes
    * - sf_hot
-     - 54.647
+     - 54.741
      - yes
    * - fs_cold
-     - 53.564
+     - 53.62
      - yes
    * - fs_hot
-     - 54.844
+     - 55.032
      - yes
    * - ss_cold_1v62
-     - 52.472
+     - 52.583
      - yes
    * - ss_cold_1v98
-     - 53.619
+     - 53.699
      - yes
    * - ff_hot_1v62
-     - 54.326
+     - 54.406
      - yes
    * - ff_hot_1v98
-     - 54.901
+     - 55.01
      - yes
    * - tt_1v62
-     - 54.208
+     - 54.368
      - yes
    * - tt_1v98
-     - 54.354
+     - 54.447
      - yes
 
 The row holds at every crossing.
@@ -850,46 +862,46 @@ the crossings are listed below.
      - idle_vdd_ua (uA)
      - Holds
    * - ss_low_cold
-     - 5.0487e-05
+     - 5.0364e-05
      - yes
    * - ss_low_hot
-     - 0.00079276
+     - 0.000776
      - yes
    * - ff_high_cold
-     - 9.3691e-05
+     - 9.2135e-05
      - yes
    * - ff_high_hot
-     - 0.020145
+     - 0.019852
      - yes
    * - sf_cold
-     - 5.2835e-05
+     - 5.2712e-05
      - yes
    * - sf_hot
-     - 0.00084267
+     - 0.00082302
      - yes
    * - fs_cold
-     - 7.7342e-05
+     - 7.6466e-05
      - yes
    * - fs_hot
-     - 0.015267
+     - 0.015092
      - yes
    * - ss_cold_1v62
-     - 4.0777e-05
+     - 4.0655e-05
      - yes
    * - ss_cold_1v98
-     - 6.842e-05
+     - 6.8296e-05
      - yes
    * - ff_hot_1v62
-     - 0.018586
+     - 0.018284
      - yes
    * - ff_hot_1v98
-     - 0.022625
+     - 0.022339
      - yes
    * - tt_1v62
-     - 0.00015289
+     - 0.00015027
      - yes
    * - tt_1v98
-     - 0.000199
+     - 0.00019646
      - yes
 
 The row holds at every crossing.
@@ -907,46 +919,46 @@ uA. Its values at the crossings are listed below.
      - idle_vpb_ua (uA)
      - Holds
    * - ss_low_cold
-     - 2.234e-05
+     - 2.3966e-05
      - yes
    * - ss_low_hot
-     - -0.00040534
+     - -0.00039812
      - yes
    * - ff_high_cold
-     - -1.3998e-05
+     - -1.132e-05
      - yes
    * - ff_high_hot
-     - -0.011251
+     - -0.011058
      - yes
    * - sf_cold
-     - 1.7747e-05
+     - 2.0176e-05
      - yes
    * - sf_hot
-     - -0.00040462
+     - -0.0003956
      - yes
    * - fs_cold
-     - 8.804e-07
+     - 2.8903e-06
      - yes
    * - fs_hot
-     - -0.0086756
+     - -0.0085583
      - yes
    * - ss_cold_1v62
-     - -4.3169e-06
+     - -4.1744e-06
      - yes
    * - ss_cold_1v98
-     - 2.4424e-05
+     - 2.5699e-05
      - yes
    * - ff_hot_1v62
-     - -0.011282
+     - -0.01109
      - yes
    * - ff_hot_1v98
-     - -0.011248
+     - -0.011055
      - yes
    * - tt_1v62
-     - -9.3817e-05
+     - -9.1601e-05
      - yes
    * - tt_1v98
-     - -6.2226e-05
+     - -5.8695e-05
      - yes
 
 The row holds at every crossing.
@@ -974,53 +986,53 @@ depend on ``vout``, so its table gives the points at ``vout`` = 1.2 V.
      - Cascode 1 Vdsat
      - Drain 1 shift (mV)
    * - tt
-     - 1.260
-     - 84
-     - 0.592
+     - 1.271
+     - 81
+     - 0.605
      - 0.133
-     - 1.3
+     - 1.4
    * - ss_cold
-     - 1.230
-     - 206
-     - 0.475
+     - 1.242
+     - 177
+     - 0.514
      - 0.115
-     - -0.1
+     - 0.2
    * - ff_hot
-     - 1.306
-     - 55
-     - 0.630
+     - 1.316
+     - 54
+     - 0.641
      - 0.155
-     - 2.4
+     - 2.5
    * - fs_hot
-     - 1.389
-     - 50
-     - 0.761
+     - 1.399
+     - 49
+     - 0.772
      - 0.156
-     - 2.1
+     - 2.2
    * - ss_cold_1v62
-     - 1.016
-     - 417
-     - 0.078
-     - 0.136
-     - -28.7
+     - 1.028
+     - 426
+     - 0.080
+     - 0.135
+     - -27.3
    * - ss_cold_1v98
-     - 1.442
-     - 72
-     - 0.818
+     - 1.453
+     - 70
+     - 0.831
      - 0.114
-     - 2.3
+     - 2.4
    * - tt_1v62
-     - 1.047
-     - 283
-     - 0.187
-     - 0.138
-     - -5.7
+     - 1.058
+     - 269
+     - 0.210
+     - 0.137
+     - -4.6
    * - ff_hot_1v62
-     - 1.093
-     - 89
-     - 0.386
-     - 0.157
-     - -0.4
+     - 1.104
+     - 86
+     - 0.399
+     - 0.156
+     - -0.2
 
 Memory 2 is read onto ``out``, so its read path depends on ``vout``. The
 table below gives it with the difference mirror, whose input side is fed
@@ -1040,170 +1052,170 @@ from ``col1`` and whose output side delivers onto ``out``.
      - 171
      - 0.249
      - 0.136
-     - 0.471
+     - 0.462
      - 0.658
-     - 0.214
+     - 0.215
    * - tt vout=1.2
      - 106
      - 0.510
      - 0.133
-     - 0.471
+     - 0.462
      - 0.521
-     - 0.214
+     - 0.215
    * - tt vout=1.4
      - 59
      - 0.755
      - 0.132
-     - 0.471
+     - 0.462
      - 0.347
-     - 0.214
+     - 0.215
    * - ss_cold vout=1.0
      - 257
      - 0.198
      - 0.118
-     - 0.471
+     - 0.463
      - 0.575
-     - 0.196
+     - 0.197
    * - ss_cold vout=1.2
      - 312
      - 0.340
      - 0.116
-     - 0.471
+     - 0.463
      - 0.491
-     - 0.196
+     - 0.197
    * - ss_cold vout=1.4
      - 77
      - 0.772
      - 0.114
-     - 0.471
+     - 0.463
      - 0.336
-     - 0.196
+     - 0.197
    * - ff_hot vout=1.0
      - 84
      - 0.299
      - 0.158
-     - 0.443
+     - 0.434
      - 0.714
-     - 0.234
+     - 0.235
    * - ff_hot vout=1.2
      - 69
      - 0.511
      - 0.156
-     - 0.443
+     - 0.434
      - 0.540
-     - 0.234
+     - 0.235
    * - ff_hot vout=1.4
      - 48
      - 0.730
      - 0.154
-     - 0.443
+     - 0.434
      - 0.356
-     - 0.234
+     - 0.235
    * - fs_hot vout=1.0
      - 115
      - 0.313
      - 0.160
-     - 0.364
+     - 0.355
      - 0.706
-     - 0.234
+     - 0.236
    * - fs_hot vout=1.2
      - 71
      - 0.554
      - 0.158
-     - 0.364
+     - 0.355
      - 0.538
-     - 0.234
+     - 0.236
    * - fs_hot vout=1.4
      - 49
      - 0.773
      - 0.156
-     - 0.365
+     - 0.355
      - 0.354
-     - 0.234
+     - 0.236
    * - ss_cold_1v62 vout=1.0
      - 405
      - 0.076
      - 0.137
-     - 0.406
+     - 0.403
      - 0.410
-     - 0.196
+     - 0.197
    * - ss_cold_1v62 vout=1.2
      - 258
      - 0.393
      - 0.116
-     - 0.406
+     - 0.403
      - 0.319
-     - 0.196
+     - 0.197
    * - ss_cold_1v62 vout=1.4
-     - 71
+     - 72
      - 0.777
      - 0.114
-     - 0.406
+     - 0.403
      - 0.164
-     - 0.196
+     - 0.197
    * - ss_cold_1v98 vout=1.0
      - 119
      - 0.333
      - 0.116
-     - 0.476
+     - 0.466
      - 0.765
-     - 0.196
+     - 0.197
    * - ss_cold_1v98 vout=1.2
      - 219
      - 0.432
      - 0.115
-     - 0.476
+     - 0.466
      - 0.664
-     - 0.196
+     - 0.197
    * - ss_cold_1v98 vout=1.4
      - 82
      - 0.767
      - 0.114
-     - 0.476
+     - 0.466
      - 0.512
-     - 0.196
+     - 0.197
    * - tt_1v62 vout=1.0
      - 296
      - 0.132
      - 0.142
-     - 0.457
+     - 0.450
      - 0.484
-     - 0.214
+     - 0.215
    * - tt_1v62 vout=1.2
      - 98
      - 0.518
      - 0.133
-     - 0.457
+     - 0.450
      - 0.345
-     - 0.214
+     - 0.215
    * - tt_1v62 vout=1.4
      - 56
      - 0.758
      - 0.132
-     - 0.457
+     - 0.450
      - 0.174
-     - 0.214
+     - 0.215
    * - ff_hot_1v62 vout=1.0
      - 124
      - 0.261
      - 0.159
-     - 0.454
+     - 0.445
      - 0.530
-     - 0.234
+     - 0.235
    * - ff_hot_1v62 vout=1.2
      - 67
      - 0.513
      - 0.156
-     - 0.454
+     - 0.445
      - 0.362
-     - 0.234
+     - 0.235
    * - ff_hot_1v62 vout=1.4
      - 46
      - 0.732
      - 0.154
-     - 0.454
+     - 0.445
      - 0.181
-     - 0.234
+     - 0.235
 
 5 Misses
 ========
@@ -1221,32 +1233,42 @@ holds it open.
      - Pending row
    * - ``residual``
      - ss_cold_1v62 vout=1.4
-     - 1874.1 nA
+     - 1916.9 nA
      - at least -200, at most 200 nA
      - ``tests:crossings:residual_low_supply``
    * - ``residual``
      - tt_1v62 vout=1.4
-     - 1959.1 nA
+     - 1993.9 nA
      - at least -200, at most 200 nA
      - ``tests:crossings:residual_low_supply``
    * - ``residual``
      - ff_hot_1v62 vout=1.4
-     - 2188 nA
+     - 2218.4 nA
      - at least -200, at most 200 nA
      - ``tests:crossings:residual_low_supply``
    * - ``residual``
+     - ss_cold_1v62 vout=1.2
+     - 206.03 nA
+     - at least -200, at most 200 nA
+     - ``tests:crossings:residual_low_supply``
+   * - ``residual``
+     - sf_cold vout=1.4
+     - 203.8 nA
+     - at least -200, at most 200 nA
+     - ``tests:crossings:residual_sf_cold``
+   * - ``residual``
      - fs_hot vout=1.0
-     - -230.65 nA
+     - -242.81 nA
      - at least -200, at most 200 nA
      - ``tests:crossings:residual_fs_hot``
    * - ``droop``
      - ss_cold_1v62 vout=1.0
-     - -0.65005 %
+     - -0.5524 %
      - at least -0.5, at most 0.5 %
      - ``tests:crossings:droop_ss_cold_1v62``
    * - ``drain_shift``
      - ss_cold_1v62
-     - -28.698 mV
+     - -27.325 mV
      - at least -20, at most 20 mV
      - ``tests:crossings:drain_shift_ss_cold_1v62``
    * - ``mirror_rout``
@@ -1268,21 +1290,28 @@ holds it open.
 No miss is mended in this study. What a mend would cost is given for each
 below.
 
-5.1 residual at ss_cold_1v62 vout=1.4, tt_1v62 vout=1.4, ff_hot_1v62 vout=1.4
------------------------------------------------------------------------------
+5.1 residual at ss_cold_1v62 vout=1.4, tt_1v62 vout=1.4, ff_hot_1v62 vout=1.4, ss_cold_1v62 vout=1.2
+----------------------------------------------------------------------------------------------------
 
 The output side would need its saturation voltage below the 164 mV that it
-keeps at ss_cold_1v62, from 196 mV now, which in strong inversion asks for
+keeps at ss_cold_1v62, from 197 mV now, which in strong inversion asks for
 about 1.4 times the W of each side at the same L. The probe of section 6.2
 widened both sides 1.5 times on the schematic. The residual at 1.4 V fell by
 only about 40 %, still several times its limit, while the loop's phase
 margin fell below 45 degrees, the read settling doubled and the residual at
 fs_hot came to miss. Widening the mirror is therefore no mend. A mend has to
-give the output side of ``cds_column`` and ``cds_column_20`` headroom that a
-1.62 V supply does not leave, or the output compliance has to end below 1.4
-V at low supply, which the specification does not give.
+give the output side of ``cds_column`` and ``cds_column_first`` headroom
+that a 1.62 V supply does not leave, or the output compliance has to end
+below 1.4 V at low supply, which the specification does not give.
 
-5.2 residual at fs_hot vout=1.0
+5.2 residual at sf_cold vout=1.4
+--------------------------------
+
+The mends of section 5.1 and of the fs_hot miss apply: more headroom for the
+mirror's output side, or a higher output resistance. None was simulated at
+this point.
+
+5.3 residual at fs_hot vout=1.0
 -------------------------------
 
 The mirror's output resistance, or the place of ``col1`` in the output
@@ -1294,7 +1323,7 @@ one saturation voltage of headroom, which the 1.62 V points lack already
 towards the middle of the compliance, at the price of the 1.4 V end. Each
 changes sizes of ``cds_column``, and none of these three was simulated.
 
-5.3 droop at ss_cold_1v62 vout=1.0
+5.4 droop at ss_cold_1v62 vout=1.0
 ----------------------------------
 
 The read switch may drop no more than about 313 mV, ``vout`` less the write
@@ -1312,21 +1341,21 @@ mend enlarges ``cds_cell``, adds their capacitance on ``out`` and ``col1``
 for every idle cell of a column, and moves the loop's phase margin and the
 read settling. It touches the cell's sizes and layout and is left to them.
 
-5.4 drain_shift at ss_cold_1v62
+5.5 drain_shift at ss_cold_1v62
 -------------------------------
 
 The same mend as for the droop row, applied to ``r1``. With ``col1`` at
-1.016 V the switch may drop about 331 mV against 417 mV now. A larger level
+1.028 V the switch may drop about 344 mV against 426 mV now. A larger level
 shift in the column's follower would lift ``col1`` instead, and would widen
 the gap between the mirror's two sides that section 5.2 describes.
 
-5.5 mirror_rout at ss_low_hot, fs_hot
+5.6 mirror_rout at ss_low_hot, fs_hot
 -------------------------------------
 
 The limit and the bench stay as the primitives' datasheet gives them, and no
 mend was tried.
 
-5.6 switch_ron_mid at ss_cold_1v62 vcm=0.9
+5.7 switch_ron_mid at ss_cold_1v62 vcm=0.9
 ------------------------------------------
 
 The mend is the cell's (section 5.3). The primitive keeps its row.
@@ -1344,7 +1373,7 @@ their figures are compared with each other, not with the extracted runs.
 
 The change was r1 and r2 of cds_cell (xread1, xread2) drawn from a copy of
 switch_dummy_pixel with every W doubled, in build/spice/cds_cell.spice. Both
-copies were at commit 804d810 and ran ``signoff sim signoff/crossings.toml
+copies were at commit 0a5c77a and ran ``signoff sim signoff/crossings.toml
 cds droop --schematic --corner ss_cold_1v62,ss_cold --samples 0 -j 2 --out
 build/sim_cd``. The figures before and after the change are listed below.
 
@@ -1392,7 +1421,7 @@ build/sim_cd``. The figures before and after the change are listed below.
 
 The change was every device of pair_inter_column at W = 15 um in place of 10
 um, L = 4 um, in build/spice/cds_column.spice. Both copies were at commit
-804d810 and ran ``signoff sim signoff/crossings.toml cds loop --schematic
+0a5c77a and ran ``signoff sim signoff/crossings.toml cds loop --schematic
 --corner ss_cold_1v62,tt_1v62,ff_hot_1v62,fs_hot --samples 0 -j 2 --out
 build/sim_cl``. The figures before and after the change are listed below.
 
@@ -1497,12 +1526,12 @@ worst value over the crossings is listed below.
      - yes
    * - ``storage_cell_cap``
      - at least 430, at most 590 fF
-     - 489.23 fF
+     - 456.99 fF
      - fs_hot vgate=1.0
      - yes
    * - ``storage_cell_cap_threshold``
      - at least 85, at most 590 fF
-     - 436.3 fF
+     - 408.7 fF
      - sf_hot vgate=0.6
      - yes
    * - ``storage_cap_threshold``

@@ -389,10 +389,10 @@ Revision 1's figures beside them come from run 7bebb48.
      - The revision 2 pixel is ``cds_pixel`` beside ``cds_cell``, and the
        array is built from whichever is the release cell.
      - The pattern row on the release cell's array.
-     - Closed: ``cds_array`` (4 x 4 cells over their column blocks) passed
-       DRC, LVS and extraction, and the pattern row was met at the five
-       corners after extraction, no cell missing its step and the worst
-       cell 6.1 nA from it (run 49ae0f6).
+     - Closed: ``cds_array`` (4 x 4 compact cells over their column blocks)
+       passed DRC, LVS and extraction, and the pattern row was met at the
+       five corners after extraction, no cell missing its step and the worst
+       cell 5.73 nA from it at ss_cold (sign-off run at 3aa8e14).
    * - 5.4 The write into an empty memory passes only with revision 1's
        wiring
      - minor
@@ -416,9 +416,10 @@ Revision 1's figures beside them come from run 7bebb48.
        27.6 um long.
      - One finger per memory and no end dummies (``mirror_ncas_pixel``).
      - The pixel's bounding box against the area row.
-     - Open: 1502.6 um2 against the 400 um2 row and the first pass's aim of
-       1,000 um2 (``tests:revision2:pixel_area``, run 9450137). The column block's
-       mirror holds the shared width at 44.9 um or more.
+     - Closed. The compact cell draws each memory and its cascode as one
+       finger in a single strip and is 20 um x 20 um, 400.0 um2, which meets
+       the area row, with every row met after extraction at the five corners
+       (sign-off run at 3aa8e14). The first pass was 1502.6 um2.
    * - 5.6 Checked and found within budget
      - none
      - Leakage of 15 idle pixels, the column line's load against the
@@ -441,9 +442,9 @@ Revision 1's figures beside them come from run 7bebb48.
 
 The fourth review read the plan of the compact pixel and of the column block
 at the pixel's pitch (Design review of the CDS cell plan, section 7). Its
-findings are listed below. The compact pixel and the column block at the
-pixel's pitch are not built yet, so a finding whose covering run needs them
-stays open with the work that builds it.
+findings are listed below. The compact cell (20 um x 20 um) and the
+column block at its pitch are the release cell and column block since the
+sign-off run at 3aa8e14, whose figures close the findings.
 
 .. list-table:: Findings of the review of the compact pixel and the column block
    :header-rows: 1
@@ -464,9 +465,10 @@ stays open with the work that builds it.
        outer edge, counted in the floorplan.
      - The DRC of ``cds_pixel`` in CI and the abutment DRC of
        ``tests/test_abutment.py``.
-     - Open until the compact pixel is drawn. The first-pass pixel, with a
-       p+ strip under the vss bus and an n-tap beside each PMOS half, is
-       clean in both (run 7bebb48).
+     - Closed. The compact cell has contacted p+ strips along its bottom and
+       sides and n-taps in the switch row, and is clean in the full DRC of
+       the sign-off and in the abutment DRC of
+       ``tests/test_compact_pixel.py`` (sign-off run at 3aa8e14).
    * - 7.2 The area row judges the bounding box, not the pitch
      - serious
      - The estimate's 399.4 um2 was the pitch, and the box runs 0.125 um of
@@ -476,8 +478,9 @@ stays open with the work that builds it.
        pitch height.
      - The area row of the compact pixel's sign-off, which reads the
        bounding box.
-     - Open until the compact pixel is drawn. The first-pass pixel's box is
-       1502.6 um2 for a pitch of 45.56 um x 32.55 um (run 7bebb48).
+     - Closed. The compact cell's implants stay inside its 20 um x 20 um
+       pitch, so its bounding box is the pitch, 400.0 um2 (sign-off run at
+       3aa8e14).
    * - 7.3 Row controls and ``col1`` reach the storage gates
      - serious
      - One uncancelled 35 aF crossing of a control that swings 1.8 V
@@ -493,8 +496,16 @@ stays open with the work that builds it.
      - Met for the first-pass pixel: no control couples to either gate
        except its own sample switch's, which does not move between the
        sample and the read, so the net charge is 0 fC on each gate, and
-       ``col1`` puts 38 aF on ``gate1`` (run 7bebb48). Open for the compact
-       pixel.
+       ``col1`` puts 38 aF on ``gate1`` (run 7bebb48). In the compact cell the
+       sample switches stand in the switch row under the controls, not with
+       their gate side under ``vdd`` or ``vss`` as planned. The control
+       buses are ordered so that each control and its complement cross both
+       gate lanes alike, and the controls' net charge is -0.033 fC on
+       ``gate1`` and -0.014 fC on ``gate2``, within 0.1 fC; ``col1`` puts
+       22 aF on ``gate1``. ``in`` puts 297 aF on ``gate1`` and ``load``
+       188 aF on ``gate2``; neither is counted in the charge, and the droop
+       and residual rows are met after extraction (sign-off run at 3aa8e14).
+       Met with that departure.
    * - 7.4 The folded mirror's finger count doubled each side
      - serious
      - A side of W = 40 um drawn as 16 fingers of W = 5 um is 80 um wide,
@@ -523,5 +534,9 @@ stays open with the work that builds it.
      - Closed for the first-pass pixel: counted at 10.14 fF (0.74 of
        Cox W L) at ss_cold and 0.689 V, the node holds 25.84 fF against
        revision 1's 24.24 fF (run 7bebb48), and ``vin_min_empty`` on the
-       pair is 0.3195 V at ff_hot (run ffd29dd). Open for the compact pixel.
+       pair is 0.3195 V at ff_hot (run ffd29dd). The compact cell's
+       capacitor, W = 2.4 um, L = 1.2 um, counts 17.46 fF at ss_cold and
+       0.674 V, and the node holds 27.43 fF with 9.97 fF of wiring;
+       ``vin_min_empty`` is 0.3514 V at ff_hot (sign-off run at 3aa8e14).
+       Closed.
 

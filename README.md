@@ -289,13 +289,13 @@ listed below in the order of the subcircuit.
 | `rd_C`, `rd_b_C` | read enable of the column block of column C |
 | `vcasc`, `vbn`, `vpb`, `vdd`, `vss` | common to every cell and column block |
 
-In the sign-off run at 49ae0f6 (`make signoff`) the array passed DRC, LVS and
-extraction, with an area of 33,954 um2 (`cds_array.area_um2`), and the
-pattern row was met at the five corners. No cell missed its step, and the
-worst cell's error was 6.1 nA (ss_cold, frame 3, row 3, column 1). Each
-corner's four pattern runs took 74 s to 80 s of one core. On a clean clone of
-a4dc7f4 held to two cores (taskset), `make signoff` took 1247 s with the
-pattern row, `make sweep` 99 s and `make test` 93 s.
+In the sign-off run at 3aa8e14 (`make signoff`) the array of compact cells
+passed DRC, LVS and extraction, with an area of 15,824 um2
+(`cds_array.area_um2`), and the pattern row was met at the five corners. No
+cell missed its step, and the worst cell's error was 5.73 nA (ss_cold, the
+third pattern, row 2, column 0). The straps run on metal 5, because the
+cell's metal 4 sheet covers its storage tier, and land on each bus through a
+via stack whose metal 4 pad is moved along a metal 3 jog clear of the sheet.
 
 ### 4.5 Crossings outside CI
 
