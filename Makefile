@@ -14,7 +14,7 @@ OUTPUTS   := vout=1.0,1.2,1.4
 JOBS      ?= 2
 DEPENDS   := $(shell $(PYTHON) -c "import shlex, tomllib; print(' '.join(shlex.quote(d) for d in tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
-.PHONY: all setup cells cds-cells lef views model model-transistor sweep-cells signoff sweep variant array-step datasheet schematic report results crossings crossings-runs crossings-probes crossings-doc test check clean
+.PHONY: all setup cells cds-cells lef views model model-transistor sweep-cells signoff sweep variant array-step datasheet cell-datasheet schematic report results crossings crossings-runs crossings-probes crossings-doc test check clean
 
 all: setup cells signoff
 
@@ -104,6 +104,12 @@ array-step: cds-cells
 # rewrites the primitives' datasheet from the last sweep
 datasheet:
 	$(PYTHON) -m primlib.report.datasheet --out doc/primitives.rst
+
+# rewrites the release cell's datasheet and its layout picture from the last
+# sign-off run
+cell-datasheet:
+	$(PYTHON) -m primlib.report.cell_datasheet --run build/signoff/cds_cell --commit build/signoff_commit.txt \
+	    --out doc/cds_cell.rst
 
 # every bench once more on the schematic, for the side-by-side report; a
 # row missed there is a result, a run without a value is not

@@ -166,6 +166,10 @@ estimate of about 67 um, because the folded mirror and compensation are
 taller than estimated and the switches need three tiers at that width. Its
 share per cell is 147.4 um2 for a column of 16 rows and 9.2 um2 for 256 rows.
 
+The release cell's datasheet, doc/cds_cell.rst with the layout picture
+doc/cds_cell.png, is written by `make cell-datasheet` from the last sign-off
+run (`python3 -m primlib.report.cell_datasheet`, template
+`templates/cds_cell_datasheet.rst.j2`, ports in doc/cds_cell_ports.toml).
 The cell's figures on the schematic and after extraction are in
 doc/cds_cell_results.rst, written by `make results` (a sign-off run, every
 bench once more on the schematic, then the report). The sizing studies
