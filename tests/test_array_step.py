@@ -93,6 +93,6 @@ def test_a_cut_pattern_log_fails(tmp_path):
         array_step.array(log)
 
 
-# make array-step at 7f0553a, after extraction
+# make array-step at 684ccc9 on the compact cell, after extraction
 def test_the_recorded_runs_agree():
     assert array_step.main([str(RECORDED / "pattern_tt.txt"), str(RECORDED / "step_tt.csv")]) == 0

@@ -576,8 +576,8 @@ the single cell's `error_pct` at that step (`python3 -m
 primlib.measure.array_step`). They must agree within 2 percentage points,
 where a read of the wrong row or column, or of one memory alone, misses by
 100 points or more. tests/cases/array_step keeps the two runs compared at
-7f0553a, where the 24 cells lay within 0.007 points of the single cell
-(-0.312 % at +1 uA and -0.303 % at -1 uA).
+684ccc9 on the compact cell, where the 24 cells lay within 0.021 points of
+the single cell (-0.253 % at +1 uA and -0.227 % at -1 uA).
 
 ## 6 Repository
 
