@@ -392,21 +392,21 @@ model source or its parameters.
 | `settle.error_pct` | 0.05 % |
 | `settle.tau_ns`, each memory, from 40 uA and from empty | 2 ns |
 
-The committed record, with the parameters fitted to the extracted cells of
-b633443, holds all 105 values within their tolerances. The residual lies
-within 4.5 nA of the transistor level at every corner and output voltage,
-the step error within 0.20 % of the step, the read-phase supply current
-within 0.1 uA and the other phases within 0.06 uA, the droop within
-0.0005 % (fitted), the 200 ns settle figures within 0.004 %, and the time
-constant from an empty memory within 1.2 ns. The model settles with the
-transistor level's time constant but from about twice its error, so after
-a 20 ns or 40 ns write it leaves about twice the transistor level's error
-from 40 uA (3.96 % against 1.90 % at tt after 20 ns). Those errors are
-printed by the runs and judged only through the time constant. On the cds
-bench at tt the model deck ran 6.8 times faster than the extracted one
-(1.8 s against 12.1 s, one thread each, one after the other). The model
-deck still loads the kit's models for the bench's transistor-level bias
-generator.
+The committed record, with the parameters fitted by `python3 -m
+primlib.views.model calibrate` to the runs of `make model-transistor` on the
+extracted compact cell at a54695d, holds all 105 values within their
+tolerances. The residual lies within 0.53 nA of the transistor level at
+every corner and output voltage, the step error within 0.22 % of the step,
+the supply current of every phase within 0.11 uA, the droop within 0.0003 %
+(fitted), the 200 ns settle figures within 0.017 %, and the time constant
+within 0.47 ns from 40 uA and 1.71 ns from an empty memory. The model
+settles with the transistor level's time constant but, on the first-pass
+cell, left about twice the transistor level's error after a 20 ns write from
+40 uA (3.96 % against 1.90 % at tt); those short-write errors are printed by
+the runs and judged only through the time constant. On the cds bench at tt
+the model deck ran 5.1 times faster than the extracted one (2.6 s against
+13.3 s, one thread each, one after the other). The model deck still loads
+the kit's models for the bench's transistor-level bias generator.
 
 ## 5 Benches
 
