@@ -23,21 +23,23 @@ cell of the column is read. Between reads the mirror gate is held at ``vpb``
 and the follower and its sink are switched off, so an idle column draws
 leakage only. The compensation array sits on ``col1``.
 
-The cell is laid out as a matrix element. The row controls, ``vcasc``,
-``vdd`` and ``vss`` cross it on metal 2 and ``col1`` and ``out`` run on
-metal 3 from its bottom edge to its top, so cells abut in both directions and
-the column block abuts under a column of cells. The switches stand in a row
-under the buses. The memories and cascodes stand between the two storage
-arrays in a tier over the buses, each sample switch under its array, and a
-metal 4 sheet on ``vss`` covers the arrays and the memory gates. A p+ ring
-and a p+ strip under the ``vss`` bus tap the NMOS devices, and an n-tap
-beside each PMOS half taps its well. A drawn pfet on ``in`` adds the node
-capacitance that the short wiring of the cell leaves off.
+The cell is laid out as a matrix element of 20 um x 20 um. The row
+controls, ``vcasc``, ``vdd`` and ``vss`` cross it on metal 2 and ``col1`` and
+``out`` run on metal 3 from its bottom edge to its top, so cells abut in both
+directions and the column block abuts under a column of cells. Its devices
+are drawn flat. The seven switches stand as columns in a row at the bottom,
+each n half under its p half, and the control buses are ordered so that each
+control and its complement cross the two storage gates' lanes alike. The
+memories and cascodes stand in one strip between the two storage arrays in a
+tier over the buses, under a metal 2 plate and a metal 4 sheet on ``vss``.
+Contacted p+ strips tap the NMOS devices and n-taps in the switch row tap
+the PMOS halves. A drawn pfet on ``in`` adds the node capacitance that the
+short wiring of the cell leaves off.
 
 The sizes below are those of the runs in section 2. The storage on each
 memory gate is given as the sweep's ``storage`` bench measured it on
 ``storage_array_cell``, which has the sizes of the cell's array in a
-ring of its own, in ``signoff sim signoff/primlib.toml storage`` at ``c7e34e7``. The
+ring of its own, in ``signoff sim signoff/primlib.toml storage`` at ``8d08788``. The
 figure holds the gate capacitance of the units and their overlaps and the
 array's own extracted wiring, in inversion (gate at 1.0 V and 1.4 V), at every corner. The
 memory's own gate and the cell's wiring to the array are not included.
@@ -52,8 +54,8 @@ memory's own gate and the cell's wiring to the array are not included.
    * - cascodes
      - W = 4 um, L = 0.5 um, gate at ``vcasc`` = 1.45 V
    * - storage on each memory gate
-     - 1 x 2 units of W = 8 um, L = 4 um,
-       490 fF to 510 fF
+     - 1 x 2 units of W = 5.25 um, L = 5.7 um,
+       458 fF to 476 fF
    * - switches
      - CMOS, nfet W = 1 um, pfet W = 2 um, L = 0.15 um, half-size dummies on side b
    * - park load
@@ -71,11 +73,11 @@ memory's own gate and the cell's wiring to the array are not included.
 ======
 
 The extracted figures come from ``signoff run signoff/cds_cell.toml`` at commit
-``39a3091-dirty`` (signoff 1.6c, verdict OPEN),
+``3aa8e14`` (signoff 1.6c, verdict OPEN),
 at the five locked corners (tt at 27 C, ss and ff at -20 C and 85 C, all at
 1.8 V). After extraction the benches run on the netlist that Magic extracts
 from the cell's layout, with wiring capacitance. The schematic figures come from ``signoff sim
-signoff/cds_cell.toml BENCH --schematic`` on the same commit, one run per
+signoff/cds_cell.toml BENCH --schematic`` on the same cells and benches, one run per
 bench (cds_cell.sim.cds, cds_cell.sim.settle, cds_cell.sim.write, cds_cell.sim.step, cds_cell.sim.droop, cds_cell.sim.loop). Every bench places the cell
 on its column block, with the capacitance that 15 idle cells put on ``col1``
 and ``out`` (from the extracted cell, written in benches/dut.inc and checked
@@ -105,59 +107,59 @@ of the first column. A negative margin is a miss.
      - Margin
    * - ``supply_current``
      - at most 45 uA
-     - 43.15 uA at ss_hot
-     - 43.07 uA at ss_hot
-     - 1.846 uA
+     - 43.14 uA at ss_hot
+     - 43.08 uA at ss_hot
+     - 1.861 uA
    * - ``write_settle``
      - at least -1, at most 1 %
-     - -0.003401 % at ss_hot previous_ua=0
-     - 0.004898 % at ff_hot previous_ua=40
-     - 0.9966 %
+     - -0.01708 % at ff_hot previous_ua=0
+     - -0.003648 % at ff_hot previous_ua=0
+     - 0.9829 %
    * - ``residual``
      - at least -200, at most 200 nA
      - -162 nA at ss_hot vout=1.0
-     - -121.2 nA at ss_hot vout=1.0
-     - 37.95 nA
+     - -126.4 nA at ss_hot vout=1.0
+     - 38 nA
    * - ``residual_mc``
      - at least -1000, at most 1000 nA
-     - -352.9 nA at tt, 3sigma of 40 samples
-     - -334 nA at tt, 3sigma of 40 samples
-     - 647.1 nA
+     - -392.5 nA at tt, 3sigma of 40 samples
+     - -382.1 nA at tt, 3sigma of 40 samples
+     - 607.5 nA
    * - ``step``
      - at least -5, at most 5 %
-     - -0.6969 % at ss_hot step_ua=1 vout=1.0
-     - 0.3402 % at ff_hot step_ua=1 vout=1.4
-     - 4.303 %
+     - -0.6179 % at ss_hot step_ua=1 vout=1.0
+     - 0.4268 % at ff_hot step_ua=1 vout=1.4
+     - 4.382 %
    * - ``droop``
      - at least -0.5, at most 0.5 %
-     - -0.3139 % at ss_cold vout=1.0
-     - -0.0892 % at ff_hot vout=1.0
-     - 0.1861 %
+     - 0.3473 % at ff_cold vout=1.4
+     - -0.101 % at ff_hot vout=1.0
+     - 0.1527 %
    * - ``pattern``
      - at least 0, at most 0
+     - 0  at tt
      - not measured
-     - not measured
-     -
+     - 0 
    * - ``area`` (stretch)
      - at most 400 um2
-     - 1503 um2 at the bounding box of cds_cell
+     - 400 um2 at the bounding box of cds_cell
      - not measured
-     - -1103 um2
+     - 0 um2
    * - ``read_settle``
      - at most 700 ns
-     - 233 ns at ss_hot
-     - 224 ns at ss_hot
-     - 467 ns
+     - 235 ns at ss_hot
+     - 225 ns at ss_hot
+     - 465 ns
    * - ``drain_shift``
      - at least -20, at most 20 mV
-     - 2.43 mV at ff_hot
-     - 2.457 mV at ff_hot
-     - 17.57 mV
+     - 2.505 mV at ff_hot
+     - 2.575 mV at ff_hot
+     - 17.5 mV
    * - ``vin_min``
      - at least 0.3 V
-     - 0.6144 V at ff_hot
-     - 0.5692 V at ff_hot
-     - 0.3144 V
+     - 0.6047 V at ff_hot
+     - 0.5778 V at ff_hot
+     - 0.3047 V
    * - ``vin_max``
      - at most 1.6 V
      - 1.278 V at ss_cold
@@ -165,24 +167,24 @@ of the first column. A negative margin is a miss.
      - 0.3219 V
    * - ``vin_min_empty``
      - at least 0.3 V
-     - 0.3194 V at ff_hot
-     - 0.307 V at ff_hot
-     - 0.01942 V
+     - 0.3514 V at ff_hot
+     - 0.335 V at ff_hot
+     - 0.05139 V
    * - ``loop``
      - at least 45 deg
-     - 53.66 deg at ff_cold
-     - 53.53 deg at ff_cold
-     - 8.66 deg
+     - 53.63 deg at ff_cold
+     - 53.72 deg at ff_cold
+     - 8.633 deg
    * - ``idle_vdd``
      - at most 0.1 uA
-     - 0.02014 uA at ff_hot
-     - 0.0201 uA at ff_hot
-     - 0.07986 uA
+     - 0.01985 uA at ff_hot
+     - 0.01981 uA at ff_hot
+     - 0.08015 uA
    * - ``idle_vpb``
      - at least -0.1, at most 0.1 uA
-     - -0.01125 uA at ff_hot
-     - -0.01127 uA at ff_hot
-     - 0.08875 uA
+     - -0.01106 uA at ff_hot
+     - -0.01108 uA at ff_hot
+     - 0.08894 uA
 
 The rows below moved by more than a quarter of their margin between the
 schematic and the extracted netlist.
@@ -194,23 +196,23 @@ schematic and the extracted netlist.
      - Cause
    * - ``residual``
      - Charge from the cascode drains into the storage gates. The extracted
-       netlist of this run has 1 fF from casc2 to gate2 and
-       1.01 fF from casc1 to gate1, most of it inside the sample switch,
-       against the 490 fF to 510 fF of storage on each gate (section 1).
+       netlist of this run has 0.975 fF from casc2 to gate2 and
+       1.07 fF from casc1 to gate1, most of it inside the sample switch,
+       against the 458 fF to 476 fF of storage on each gate (section 1).
        Each drain moves from its write voltage to its read voltage (``col1`` or
        ``out``), so the stored currents move with vout, in the same sense as the
        mirror's own output conductance.
    * - ``droop``
      - The same coupling from casc2 into gate2. Memory 2's drain moves from its
        write voltage to vout at the read, which shows after extraction as
-       -0.31 % at vout = 1.0 V and +0.22 % at 1.4 V.
+       -0.21 % at vout = 1.0 V and +0.35 % at 1.4 V.
        The row's figure includes the hold step (section 3.6).
    * - ``vin_min_empty``
      - The extracted pixel node carries the node capacitor and its wiring, so the
        charge it shares with an empty storage node dips it less. On the schematic netlist
-       the dip reaches 0.307 V at ff_hot. The row is judged
-       after extraction, where it is 0.319 V at ff_hot, a margin
-       of 0.019 V.
+       the dip reaches 0.335 V at ff_hot. The row is judged
+       after extraction, where it is 0.351 V at ff_hot, a margin
+       of 0.051 V.
 
 
 3.1 supply_current
@@ -226,20 +228,20 @@ the least and greatest value printed there, in uA.
      - Extracted
      - Schematic
    * - tt
-     - -0.04659 to 43.07
-     - -0.06932 to 42.98
+     - -0.08887 to 43.06
+     - -0.1036 to 42.99
    * - ss_cold
-     - -0.03518 to 42.98
-     - -0.0585 to 42.92
+     - -0.07237 to 42.96
+     - -0.08652 to 42.93
    * - ss_hot
-     - -0.05634 to 43.15
-     - -0.07683 to 43.07
+     - -0.1026 to 43.14
+     - -0.1164 to 43.08
    * - ff_cold
-     - -0.03805 to 43.04
-     - -0.06173 to 42.94
+     - -0.07661 to 43.02
+     - -0.09113 to 42.95
    * - ff_hot
-     - -0.04066 to 43.02
-     - -0.05855 to 42.93
+     - -0.08822 to 43.01
+     - -0.09962 to 42.94
 
 
 3.2 write_settle
@@ -255,35 +257,35 @@ the least and greatest value printed there, in %.
      - Extracted
      - Schematic
    * - tt previous_ua=0
-     - -0.00265 to -0.002442
-     - -0.00015 to 0.0001997
+     - -0.01583 to -0.004788
+     - -0.0012 to 0
    * - tt previous_ua=40
-     - -0.00255 to -0.002348
-     - -0.0014 to 9.987e-05
+     - -0.01598 to -0.004888
+     - -0.002246 to -0.0008498
    * - ss_cold previous_ua=0
-     - -0.002245 to -0.002054
-     - -5.001e-05 to 9.997e-05
+     - -0.01406 to -0.004596
+     - -0.0002499 to 0.0006002
    * - ss_cold previous_ua=40
-     - -0.002254 to -0.002001
-     - -0.0003499 to -0.0002001
+     - -0.01456 to -0.004397
+     - -0.0006002 to -9.995e-05
    * - ss_hot previous_ua=0
-     - -0.003401 to -0.003233
-     - -0.0001993 to 0.001349
+     - -0.01529 to -0.005674
+     - -0.0005976 to 0.0003498
    * - ss_hot previous_ua=40
-     - -0.003351 to -0.003041
-     - -0.0001494 to 0.001499
+     - -0.01584 to -0.005177
+     - -0.000249 to 0.0001999
    * - ff_cold previous_ua=0
-     - -0.002399 to -0.001944
-     - -9.997e-05 to 0.00075
+     - -0.01453 to -0.004243
+     - -0.001 to 0
    * - ff_cold previous_ua=40
-     - -0.002449 to -0.0018
-     - -0.0001999 to 5e-05
+     - -0.01513 to -0.004443
+     - -0.00015 to -4.998e-05
    * - ff_hot previous_ua=0
-     - -0.003251 to -0.002288
-     - 0.0009467 to 0.001799
+     - -0.01708 to -0.003683
+     - -0.003648 to 0.001345
    * - ff_hot previous_ua=40
-     - -0.003391 to -0.003251
-     - 0.0001994 to 0.004898
+     - -0.01523 to -0.005676
+     - -0.0007497 to 4.983e-05
 
 
 3.3 residual
@@ -299,50 +301,50 @@ the least and greatest value printed there, in nA.
      - Extracted
      - Schematic
    * - tt vout=1.0
-     - -108
-     - -67.94
+     - -106.1
+     - -71.25
    * - tt vout=1.2
-     - -27.73
-     - -20.98
+     - -24.61
+     - -25.18
    * - tt vout=1.4
-     - 125.5
-     - 101
+     - 129.9
+     - 96.09
    * - ss_cold vout=1.0
-     - -79.09
-     - -42.07
+     - -78.18
+     - -45.13
    * - ss_cold vout=1.2
-     - -25.53
-     - -9.403
+     - -24.07
+     - -13.16
    * - ss_cold vout=1.4
-     - 148.3
-     - 102
+     - 153.1
+     - 97.42
    * - ss_hot vout=1.0
      - -162
-     - -121.2
+     - -126.4
    * - ss_hot vout=1.2
-     - -74.18
-     - -60.85
+     - -73.44
+     - -67.12
    * - ss_hot vout=1.4
-     - 111.9
-     - 99.87
+     - 114.8
+     - 94.02
    * - ff_cold vout=1.0
-     - -82.71
-     - -45
+     - -80.68
+     - -48.13
    * - ff_cold vout=1.2
-     - -5.055
-     - -4.705
+     - -1.303
+     - -8.503
    * - ff_cold vout=1.4
-     - 133
-     - 96.16
+     - 138.1
+     - 91.32
    * - ff_hot vout=1.0
-     - -113.3
-     - -79.17
+     - -112.7
+     - -82.51
    * - ff_hot vout=1.2
-     - -33.22
-     - -22.6
+     - -32.04
+     - -26.89
    * - ff_hot vout=1.4
-     - 132.9
-     - 119.4
+     - 134.8
+     - 114.1
 
 
 3.4 residual_mc
@@ -358,8 +360,8 @@ the least and greatest value printed there, in nA.
      - Extracted
      - Schematic
    * - tt, 3sigma of 40 samples
-     - -352.9 to 261.7
-     - -334 to 244.5
+     - -392.5 to 347.6
+     - -382.1 to 289
 
 
 3.5 step
@@ -375,95 +377,95 @@ the least and greatest value printed there, in %.
      - Extracted
      - Schematic
    * - tt step_ua=1 vout=1.0
-     - -0.4668
-     - 0.00724
+     - -0.4114
+     - 0.02877
    * - tt step_ua=1 vout=1.2
-     - -0.3119
-     - 0.1192
+     - -0.2535
+     - 0.1419
    * - tt step_ua=1 vout=1.4
-     - -0.1561
-     - 0.1759
+     - -0.0936
+     - 0.1992
    * - tt step_ua=-1 vout=1.0
-     - -0.4488
-     - 0.02439
+     - -0.3723
+     - 0.02051
    * - tt step_ua=-1 vout=1.2
-     - -0.3026
-     - 0.1186
+     - -0.2271
+     - 0.115
    * - tt step_ua=-1 vout=1.4
-     - -0.1581
-     - 0.1667
+     - -0.07203
+     - 0.1619
    * - ss_cold step_ua=1 vout=1.0
-     - -0.5129
-     - -0.1025
+     - -0.4544
+     - -0.1084
    * - ss_cold step_ua=1 vout=1.2
-     - -0.5805
-     - -0.05164
+     - -0.5291
+     - -0.06149
    * - ss_cold step_ua=1 vout=1.4
-     - -0.1942
-     - 0.053
+     - -0.1277
+     - 0.04848
    * - ss_cold step_ua=-1 vout=1.0
-     - -0.4963
-     - -0.09811
+     - -0.4402
+     - -0.1023
    * - ss_cold step_ua=-1 vout=1.2
-     - -0.6104
-     - -0.05831
+     - -0.5678
+     - -0.06161
    * - ss_cold step_ua=-1 vout=1.4
-     - -0.1848
-     - 0.03553
+     - -0.1235
+     - 0.03272
    * - ss_hot step_ua=1 vout=1.0
-     - -0.6969
-     - -0.2102
+     - -0.6179
+     - -0.2295
    * - ss_hot step_ua=1 vout=1.2
-     - -0.3391
-     - 0.1227
+     - -0.2564
+     - 0.1058
    * - ss_hot step_ua=1 vout=1.4
-     - -0.1426
-     - 0.2574
+     - -0.057
+     - 0.2415
    * - ss_hot step_ua=-1 vout=1.0
-     - -0.6131
-     - -0.1461
+     - -0.5338
+     - -0.1097
    * - ss_hot step_ua=-1 vout=1.2
-     - -0.3153
-     - 0.1164
+     - -0.2327
+     - 0.1544
    * - ss_hot step_ua=-1 vout=1.4
-     - -0.1449
-     - 0.229
+     - -0.05656
+     - 0.2626
    * - ff_cold step_ua=1 vout=1.0
-     - -0.3997
-     - -0.00123
+     - -0.3407
+     - -0.0092
    * - ff_cold step_ua=1 vout=1.2
-     - -0.3085
-     - 0.04624
+     - -0.249
+     - 0.03954
    * - ff_cold step_ua=1 vout=1.4
-     - -0.1428
-     - 0.08123
+     - -0.0767
+     - 0.07271
    * - ff_cold step_ua=-1 vout=1.0
-     - -0.3911
-     - -0.01415
+     - -0.3522
+     - -0.01311
    * - ff_cold step_ua=-1 vout=1.2
-     - -0.2964
-     - 0.02781
+     - -0.255
+     - 0.02947
    * - ff_cold step_ua=-1 vout=1.4
-     - -0.1378
-     - 0.05733
+     - -0.08926
+     - 0.05873
    * - ff_hot step_ua=1 vout=1.0
-     - -0.3975
-     - 0.1388
+     - -0.2883
+     - 0.226
    * - ff_hot step_ua=1 vout=1.2
-     - -0.2358
-     - 0.264
+     - -0.1248
+     - 0.3521
    * - ff_hot step_ua=1 vout=1.4
-     - -0.1098
-     - 0.3402
+     - 0.0053
+     - 0.4268
    * - ff_hot step_ua=-1 vout=1.0
-     - -0.3754
-     - 0.1124
+     - -0.2669
+     - 0.1259
    * - ff_hot step_ua=-1 vout=1.2
-     - -0.2326
-     - 0.2149
+     - -0.122
+     - 0.2286
    * - ff_hot step_ua=-1 vout=1.4
-     - -0.1172
-     - 0.277
+     - -0.00153
+     - 0.2925
 
 
 3.6 droop
@@ -479,50 +481,50 @@ the least and greatest value printed there, in %.
      - Extracted
      - Schematic
    * - tt vout=1.0
-     - -0.2195
-     - -0.0139
+     - -0.1129
+     - -0.0155
    * - tt vout=1.2
-     - -0.01535
-     - 0.01885
+     - 0.09785
+     - 0.0176
    * - tt vout=1.4
-     - 0.161
-     - 0.0357
+     - 0.2807
+     - 0.0346
    * - ss_cold vout=1.0
-     - -0.3139
-     - -0.0544
+     - -0.2132
+     - -0.0559
    * - ss_cold vout=1.2
-     - -0.1825
-     - -0.03055
+     - -0.0777
+     - -0.0318
    * - ss_cold vout=1.4
-     - 0.1678
-     - -0.0012
+     - 0.2856
+     - -0.0021
    * - ss_hot vout=1.0
-     - -0.2487
-     - -0.01815
+     - -0.145
+     - -0.0198
    * - ss_hot vout=1.2
-     - -0.04245
-     - 0.04655
+     - 0.06715
+     - 0.04535
    * - ss_hot vout=1.4
-     - 0.1163
-     - 0.07515
+     - 0.2311
+     - 0.0742
    * - ff_cold vout=1.0
-     - -0.194
-     - -0.0272
+     - -0.0847
+     - -0.0291
    * - ff_cold vout=1.2
-     - 0.01935
-     - -0.00605
+     - 0.1358
+     - -0.00775
    * - ff_cold vout=1.4
-     - 0.2229
-     - 0.0076
+     - 0.3473
+     - 0.0061
    * - ff_hot vout=1.0
-     - -0.2745
-     - -0.0892
+     - -0.1596
+     - -0.101
    * - ff_hot vout=1.2
-     - -0.1064
-     - -0.04205
+     - 0.0131
+     - -0.0536
    * - ff_hot vout=1.4
-     - 0.0474
-     - -0.0118
+     - 0.1721
+     - -0.0232
 
 The row's figure is taken against the current written into memory 2
 (``ipedestal``), so the step that this current takes when the sample switch
@@ -542,83 +544,112 @@ The figures that the bench prints beside the row's own are listed below, in %.
      - ``hold_step_pct``, schematic
      - ``after_step_pct``, schematic
    * - tt vout=1.0
-     - -0.2147
-     - -0.004911
-     - -0.0088
-     - -0.0051
+     - -0.1077
+     - -0.005206
+     - -0.0101
+     - -0.005401
    * - tt vout=1.2
-     - -0.01045
-     - -0.004901
-     - 0.02395
-     - -0.005099
+     - 0.1031
+     - -0.005195
+     - 0.02295
+     - -0.005349
    * - tt vout=1.4
-     - 0.1658
-     - -0.004892
-     - 0.04085
-     - -0.005148
+     - 0.2859
+     - -0.005185
+     - 0.04
+     - -0.005398
    * - ss_cold vout=1.0
-     - -0.3089
-     - -0.004965
-     - -0.0492
-     - -0.005203
+     - -0.2079
+     - -0.005311
+     - -0.05045
+     - -0.005453
    * - ss_cold vout=1.2
-     - -0.1776
-     - -0.004959
-     - -0.02535
-     - -0.005201
+     - -0.07245
+     - -0.005254
+     - -0.0263
+     - -0.005501
    * - ss_cold vout=1.4
-     - 0.1728
-     - -0.004991
-     - 0.004
-     - -0.0052
+     - 0.2908
+     - -0.005285
+     - 0.00335
+     - -0.00545
    * - ss_hot vout=1.0
-     - -0.2469
-     - -0.001804
-     - -0.01005
-     - -0.008101
+     - -0.1406
+     - -0.004406
+     - -0.0112
+     - -0.008601
    * - ss_hot vout=1.2
-     - -0.04065
-     - -0.001801
-     - 0.05465
-     - -0.008096
+     - 0.07155
+     - -0.004397
+     - 0.05395
+     - -0.008595
    * - ss_hot vout=1.4
-     - 0.118
-     - -0.001748
-     - 0.0833
-     - -0.008143
+     - 0.2354
+     - -0.00434
+     - 0.0828
+     - -0.008593
    * - ff_cold vout=1.0
-     - -0.1906
-     - -0.003406
-     - -0.0236
-     - -0.003601
+     - -0.0811
+     - -0.003603
+     - -0.02535
+     - -0.003751
    * - ff_cold vout=1.2
-     - 0.0228
-     - -0.003449
-     - -0.00245
-     - -0.0036
+     - 0.1394
+     - -0.003595
+     - -0.00395
+     - -0.0038
    * - ff_cold vout=1.4
-     - 0.2263
-     - -0.003392
-     - 0.0112
-     - -0.0036
+     - 0.351
+     - -0.003637
+     - 0.00985
+     - -0.00375
    * - ff_hot vout=1.0
-     - -0.1772
-     - -0.09742
-     - 0.0179
-     - -0.1071
+     - -0.0531
+     - -0.1066
+     - 0.01255
+     - -0.1135
    * - ff_hot vout=1.2
-     - -0.009
-     - -0.09736
-     - 0.0652
-     - -0.1072
+     - 0.1197
+     - -0.1065
+     - 0.06005
+     - -0.1136
    * - ff_hot vout=1.4
-     - 0.1449
-     - -0.09736
-     - 0.09555
-     - -0.1072
+     - 0.2789
+     - -0.1065
+     - 0.09055
+     - -0.1136
 
 
-3.7 area
+3.7 pattern
+-----------
+
+Cells of the 4 x 4 array whose read difference misses the written step. Each point is listed with
+the least and greatest value printed there, in counts.
+
+.. list-table:: pattern (pattern.errors)
+   :header-rows: 1
+
+   * - Point
+     - Extracted
+     - Schematic
+   * - tt
+     - 0
+     - none
+   * - ss_cold
+     - 0
+     - none
+   * - ss_hot
+     - 0
+     - none
+   * - ff_cold
+     - 0
+     - none
+   * - ff_hot
+     - 0
+     - none
+
+
+3.8 area
 --------
 
 Each point is listed with
@@ -631,11 +662,11 @@ the least and greatest value printed there, in um2.
      - Extracted
      - Schematic
    * - the bounding box of cds_cell
-     - 1503
+     - 400
      - none
 
 
-3.8 read_settle
+3.9 read_settle
 ---------------
 
 Time after r1 rises, memory 1 read alone, until out stays within 0.5 % of its final value. Each point is listed with
@@ -648,24 +679,24 @@ the least and greatest value printed there, in ns.
      - Extracted
      - Schematic
    * - tt
-     - 211
-     - 203
+     - 213
+     - 204
    * - ss_cold
      - 199
-     - 190
+     - 191
    * - ss_hot
-     - 233
-     - 224
+     - 235
+     - 225
    * - ff_cold
-     - 194
+     - 195
      - 187
    * - ff_hot
-     - 227
-     - 220
+     - 229
+     - 221
 
 
-3.9 drain_shift
----------------
+3.10 drain_shift
+----------------
 
 Change of each memory drain between the end of its write and the end of its read. Each point is listed with
 the least and greatest value printed there, in mV.
@@ -677,23 +708,23 @@ the least and greatest value printed there, in mV.
      - Extracted
      - Schematic
    * - tt
-     - 0.5849 to 1.334
-     - 0.6033 to 1.376
+     - 0.5437 to 1.436
+     - 0.604 to 1.495
    * - ss_cold
-     - -1.569 to -0.094
-     - -1.627 to -0.0998
+     - -1.601 to 0.2484
+     - -1.627 to 0.2587
    * - ss_hot
-     - 0.0755 to 1.407
-     - 0.043 to 1.427
+     - 0.0241 to 1.467
+     - 0.0436 to 1.511
    * - ff_cold
-     - 1.042 to 1.314
-     - 1.099 to 1.374
+     - 1.008 to 1.464
+     - 1.101 to 1.537
    * - ff_hot
-     - 1.13 to 2.43
-     - 1.117 to 2.457
+     - 1.07 to 2.505
+     - 1.121 to 2.575
 
 
-3.10 vin_min
+3.11 vin_min
 ------------
 
 Lowest pixel node voltage over the frame, writes into a memory that held current. Each point is listed with
@@ -706,23 +737,23 @@ the least and greatest value printed there, in V.
      - Extracted
      - Schematic
    * - tt
-     - 0.6473
-     - 0.5966
+     - 0.638
+     - 0.6064
    * - ss_cold
-     - 0.6832
-     - 0.6301
+     - 0.674
+     - 0.6396
    * - ss_hot
-     - 0.6539
-     - 0.6009
+     - 0.6428
+     - 0.6098
    * - ff_cold
-     - 0.6444
-     - 0.6001
+     - 0.637
+     - 0.6092
    * - ff_hot
-     - 0.6144
-     - 0.5692
+     - 0.6047
+     - 0.5778
 
 
-3.11 vin_max
+3.12 vin_max
 ------------
 
 Highest pixel node voltage over the frame. Each point is listed with
@@ -735,23 +766,23 @@ the least and greatest value printed there, in V.
      - Extracted
      - Schematic
    * - tt
-     - 1.211 to 1.22
-     - 1.17 to 1.17
+     - 1.176 to 1.181
+     - 1.169 to 1.169
    * - ss_cold
-     - 1.268 to 1.278
-     - 1.269 to 1.278
+     - 1.267 to 1.278
+     - 1.27 to 1.278
    * - ss_hot
-     - 1.245 to 1.256
-     - 1.204 to 1.205
+     - 1.206 to 1.212
+     - 1.203 to 1.203
    * - ff_cold
-     - 1.184 to 1.186
-     - 1.145 to 1.145
+     - 1.152 to 1.154
+     - 1.144 to 1.144
    * - ff_hot
-     - 1.179 to 1.183
-     - 1.129 to 1.13
+     - 1.131 to 1.136
+     - 1.128 to 1.128
 
 
-3.12 vin_min_empty
+3.13 vin_min_empty
 ------------------
 
 Lowest pixel node voltage for the write into an empty memory. Each point is listed with
@@ -764,23 +795,23 @@ the least and greatest value printed there, in V.
      - Extracted
      - Schematic
    * - tt
-     - 0.4261
-     - 0.3644
+     - 0.4342
+     - 0.3929
    * - ss_cold
-     - 0.4564
-     - 0.3834
+     - 0.4645
+     - 0.4154
    * - ss_hot
-     - 0.3671
-     - 0.3632
+     - 0.4073
+     - 0.3927
    * - ff_cold
-     - 0.416
-     - 0.3568
+     - 0.4245
+     - 0.3871
    * - ff_hot
-     - 0.3194
-     - 0.307
+     - 0.3514
+     - 0.335
 
 
-3.13 loop
+3.14 loop
 ---------
 
 Phase margin of the level-shifted mirror loop. Each point is listed with
@@ -793,23 +824,23 @@ the least and greatest value printed there, in deg.
      - Extracted
      - Schematic
    * - tt
-     - 54.23
-     - 54.13
+     - 54.3
+     - 54.4
    * - ss_cold
-     - 54.2
-     - 53.55
+     - 53.85
+     - 53.78
    * - ss_hot
-     - 54.62
-     - 54.58
+     - 54.78
+     - 54.93
    * - ff_cold
-     - 53.66
-     - 53.53
+     - 53.63
+     - 53.72
    * - ff_hot
-     - 54.72
-     - 54.68
+     - 54.83
+     - 54.96
 
 
-3.14 idle_vdd
+3.15 idle_vdd
 -------------
 
 Current into vdd while neither memory is written or read, leakage only. Each point is listed with
@@ -822,23 +853,23 @@ the least and greatest value printed there, in uA.
      - Extracted
      - Schematic
    * - tt
-     - 0.0001686
-     - 0.000169
+     - 0.000166
+     - 0.0001664
    * - ss_cold
-     - 5.049e-05
-     - 5.092e-05
+     - 5.036e-05
+     - 5.081e-05
    * - ss_hot
-     - 0.0007928
-     - 0.0007459
+     - 0.000776
+     - 0.0007384
    * - ff_cold
-     - 9.369e-05
-     - 9.413e-05
+     - 9.214e-05
+     - 9.257e-05
    * - ff_hot
-     - 0.02014
-     - 0.0201
+     - 0.01985
+     - 0.01981
 
 
-3.15 idle_vpb
+3.16 idle_vpb
 -------------
 
 Current into vpb while r1 is low, leakage only. Each point is listed with
@@ -851,26 +882,26 @@ the least and greatest value printed there, in uA.
      - Extracted
      - Schematic
    * - tt
-     - -6.391e-05
-     - -7.899e-05
+     - -6.022e-05
+     - -7.648e-05
    * - ss_cold
-     - 2.234e-05
-     - 8.54e-06
+     - 2.397e-05
+     - 9.271e-06
    * - ss_hot
-     - -0.0004053
-     - -0.0004306
+     - -0.0003981
+     - -0.0004246
    * - ff_cold
-     - -1.4e-05
-     - -2.598e-05
+     - -1.132e-05
+     - -2.44e-05
    * - ff_hot
-     - -0.01125
-     - -0.01127
+     - -0.01106
+     - -0.01108
 
 
 4 Areas and capacitances
 ========================
 
-Every figure in this section comes from ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty`` (signoff 1.6c, verdict
+Every figure in this section comes from ``signoff run signoff/cds_cell.toml`` at ``3aa8e14`` (signoff 1.6c, verdict
 OPEN).
 Revision 1's figures are those of its extracted cell, kept in
 doc/revision1.toml (signoff run signoff/cds_cell.toml --only lvs,pex at 39a3091, the last commit with revision 1's layout).
@@ -880,10 +911,11 @@ doc/revision1.toml (signoff run signoff/cds_cell.toml --only lvs,pex at 39a3091,
 
 The areas are the bounding boxes that LVS reports, and the area row judges
 the cell's. Two column blocks are signed off: ``cds_column`` at the cell's
-pitch, with its difference mirror in one row, and ``cds_column_20`` at a
 20 um pitch, with the mirror folded into four rows and the compensation array
-into four rows of three units. A column block's area is printed and not
-judged, and its share per cell is its area divided by the rows of the column.
+into four rows of three units, and ``cds_column_first`` at the first pass's
+45.56 um pitch, with its difference mirror in one row. A column block's area
+is printed and not judged, and its share per cell is its area divided by the
+rows of the column.
 
 .. list-table:: Areas
    :header-rows: 1
@@ -892,37 +924,37 @@ judged, and its share per cell is its area divided by the rows of the column.
      - Area
      - Run
    * - ``cds_cell``
-     - 1502.6 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
+     - 400.0 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
    * - ``cds_column``
-     - 2545.0 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
+     - 2358.6 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
    * - ``cds_column`` per cell, 16 rows
-     - 159.1 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
+     - 147.4 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
    * - ``cds_cell`` with that share, 16 rows
-     - 1661.6 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
+     - 547.4 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
    * - ``cds_column`` per cell, 256 rows
-     - 9.9 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
-   * - ``cds_cell`` with that share, 256 rows
-     - 1512.5 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
-   * - ``cds_column_20``
-     - 2350.2 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
-   * - ``cds_column_20`` per cell, 16 rows
-     - 146.9 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
-   * - ``cds_column_20`` per cell, 256 rows
      - 9.2 um2
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
+   * - ``cds_cell`` with that share, 256 rows
+     - 409.2 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
+   * - ``cds_column_first``
+     - 2545.0 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
+   * - ``cds_column_first`` per cell, 16 rows
+     - 159.1 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
+   * - ``cds_column_first`` per cell, 256 rows
+     - 9.9 um2
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
 
 The first pass of the cell aimed at 1,000 um2 or less, which
-``cds_cell`` misses
-(missed, pending), and the stretch row at 400 um2
-(missed, pending). Section 6 gives the attempts at a compact cell.
+``cds_cell`` meets
+(pass), and the stretch row at 400 um2
+(pass). Section 6 gives the attempts at a compact cell.
 
 4.2 Capacitances
 ----------------
@@ -949,27 +981,27 @@ outside its bound is listed in signoff/pending.
      - Verdict
      - Run
    * - memory 1, ``casc1`` to ``gate1``
-     - 1.009 fF
+     - 1.069 fF
      - 1.219 fF
      - at most 1.219 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
    * - memory 2, ``casc2`` to ``gate2``
-     - 1.001 fF
+     - 0.9749 fF
      - 1.066 fF
      - at most 1.066 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
    * - pixel node, ``in``
-     - 25.93 fF
-       (15.69 fF wiring,
-       10.24 fF capacitor at ss_cold, ``in`` = 0.683 V)
+     - 27.43 fF
+       (9.971 fF wiring,
+       17.46 fF capacitor at ss_cold, ``in`` = 0.674 V)
      - 24.24 fF
      - at least 24.24 fF
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
 
-The node capacitor's figure comes from ``signoff sim signoff/cds_cell.toml node --at vin=0.614,0.644,0.647,0.654,0.683, biases from the vin_min figures of build/signoff/cds_cell at commit 39a3091-dirty``. The
+The node capacitor's figure comes from ``signoff sim signoff/cds_cell.toml node --at vin=0.605,0.637,0.638,0.643,0.674, biases from the vin_min figures of build/signoff/cds_cell at commit 3aa8e14``. The
 table below gives it at each corner, with the hand value Cox W L at the oxide
 thickness of the kit's pfet_01v8 models (4.23 nm), which
 holds in strong inversion only.
@@ -983,30 +1015,30 @@ holds in strong inversion only.
      - Cox W L
      - Ratio
    * - tt
-     - 0.647 V
-     - 11.27 fF
-     - 13.71 fF
-     - 0.821
+     - 0.638 V
+     - 19.26 fF
+     - 23.51 fF
+     - 0.819
    * - ss_cold
-     - 0.683 V
-     - 10.24 fF
-     - 13.71 fF
-     - 0.747
+     - 0.674 V
+     - 17.46 fF
+     - 23.51 fF
+     - 0.743
    * - ss_hot
-     - 0.654 V
-     - 11.38 fF
-     - 13.71 fF
-     - 0.830
+     - 0.643 V
+     - 19.46 fF
+     - 23.51 fF
+     - 0.828
    * - ff_cold
-     - 0.644 V
-     - 11.12 fF
-     - 13.71 fF
-     - 0.811
+     - 0.637 V
+     - 18.97 fF
+     - 23.51 fF
+     - 0.807
    * - ff_hot
-     - 0.614 V
-     - 11.77 fF
-     - 13.71 fF
-     - 0.858
+     - 0.605 V
+     - 20.13 fF
+     - 23.51 fF
+     - 0.856
 
 4.3 Moving lines into the storage gates
 ---------------------------------------
@@ -1031,17 +1063,17 @@ capacitances are printed and not counted in the charge.
      - Verdict
      - Run
    * - controls into ``gate1``, net charge
-     - 0 fC
+     - -0.03256 fC
      - -0.01093 fC
      - magnitude at most 0.1 fC
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
    * - controls into ``gate2``, net charge
-     - 0 fC
+     - -0.01442 fC
      - -0.001476 fC
      - magnitude at most 0.1 fC
      - pass
-     - ``signoff run signoff/cds_cell.toml`` at ``39a3091-dirty``
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
 
 The table below gives each moving line's capacitance into each gate and,
 for a control, its swing from the sample to the read. A dash stands for a net
@@ -1057,152 +1089,152 @@ that the cell does not have.
      - Swing
    * - ``gate1``
      - ``w1``
-     - 0 aF
+     - 54.4 aF
      - 38.8 aF
      - -1.8 V
    * - ``gate1``
      - ``w1_b``
-     - 0 aF
+     - 45 aF
      - 32.8 aF
      - +1.8 V
    * - ``gate1``
      - ``s1``
-     - 93 aF
+     - 117 aF
      - 181 aF
      - +0 V
    * - ``gate1``
      - ``s1_b``
-     - 67 aF
+     - 120 aF
      - 126 aF
      - +0 V
    * - ``gate1``
      - ``w2``
-     - 0 aF
+     - 36.4 aF
      - 30.3 aF
      - +0 V
    * - ``gate1``
      - ``w2_b``
-     - 0 aF
+     - 30.3 aF
      - 32.1 aF
      - +0 V
    * - ``gate1``
      - ``s2``
-     - 0 aF
+     - 34 aF
      - 30.5 aF
      - +0 V
    * - ``gate1``
      - ``s2_b``
-     - 0 aF
+     - 28.8 aF
      - 30.5 aF
      - +0 V
    * - ``gate1``
      - ``park``
-     - 0 aF
+     - 30.5 aF
      - 30.6 aF
      - +1.8 V
    * - ``gate1``
      - ``park_b``
-     - 0 aF
+     - 40.2 aF
      - 30.6 aF
      - -1.8 V
    * - ``gate1``
      - ``r1``
-     - 0 aF
+     - 35 aF
      - 30.7 aF
      - +1.8 V
    * - ``gate1``
      - ``r1_b``
-     - 0 aF
+     - 34.7 aF
      - 30.4 aF
      - -1.8 V
    * - ``gate1``
      - ``r2``
-     - 0 aF
+     - 31.9 aF
      - 30.7 aF
      - +1.8 V
    * - ``gate1``
      - ``r2_b``
-     - 0 aF
+     - 31.1 aF
      - 31.1 aF
      - -1.8 V
    * - ``gate1``
      - ``col1``
-     - 38.4 aF
+     - 22.1 aF
      - -
      - 
    * - ``gate1``
      - ``out``
-     - 0 aF
+     - 13.7 aF
      - 0 aF
      - 
    * - ``gate2``
      - ``w1``
-     - 0 aF
+     - 36.4 aF
      - 31.1 aF
      - +0 V
    * - ``gate2``
      - ``w1_b``
-     - 0 aF
+     - 38.5 aF
      - 25.8 aF
      - +0 V
    * - ``gate2``
      - ``s1``
-     - 0 aF
+     - 36.8 aF
      - 25.5 aF
      - +0 V
    * - ``gate2``
      - ``s1_b``
-     - 0 aF
+     - 30.3 aF
      - 25.4 aF
      - +0 V
    * - ``gate2``
      - ``w2``
-     - 0 aF
+     - 41.7 aF
      - 25.8 aF
      - -1.8 V
    * - ``gate2``
      - ``w2_b``
-     - 0 aF
+     - 41 aF
      - 25.6 aF
      - +1.8 V
    * - ``gate2``
      - ``s2``
-     - 93.4 aF
+     - 115 aF
      - 166 aF
      - +0 V
    * - ``gate2``
      - ``s2_b``
-     - 68.3 aF
+     - 121 aF
      - 115 aF
      - +0 V
    * - ``gate2``
      - ``park``
-     - 0 aF
+     - 31.7 aF
      - 25.7 aF
      - +1.8 V
    * - ``gate2``
      - ``park_b``
-     - 0 aF
+     - 36.3 aF
      - 25.8 aF
      - -1.8 V
    * - ``gate2``
      - ``r1``
-     - 0 aF
+     - 32.7 aF
      - 25.4 aF
      - +1.8 V
    * - ``gate2``
      - ``r1_b``
-     - 0 aF
+     - 32.7 aF
      - 25.6 aF
      - -1.8 V
    * - ``gate2``
      - ``r2``
-     - 0 aF
+     - 30.2 aF
      - 25.9 aF
      - +1.8 V
    * - ``gate2``
      - ``r2_b``
-     - 0 aF
+     - 32.9 aF
      - 26.3 aF
      - -1.8 V
    * - ``gate2``
@@ -1212,7 +1244,7 @@ that the cell does not have.
      - 
    * - ``gate2``
      - ``out``
-     - 37.3 aF
+     - 33.9 aF
      - 0 aF
      - 
 
@@ -1236,47 +1268,47 @@ figure after extraction, revision 1's as its last results report printed it
    * - ``supply_current``
      - at most 45 uA
      - 43.16 uA at ss_hot
-     - 43.15 uA at ss_hot (1.846 uA)
+     - 43.14 uA at ss_hot (1.861 uA)
    * - ``write_settle``
      - at least -1, at most 1 %
      - -0.004303 % at ss_hot previous_ua=40
-     - -0.003401 % at ss_hot previous_ua=0 (0.9966 %)
+     - -0.01708 % at ff_hot previous_ua=0 (0.9829 %)
    * - ``residual``
      - at least -200, at most 200 nA
      - -160.2 nA at ss_hot vout=1.0
-     - -162 nA at ss_hot vout=1.0 (37.95 nA)
+     - -162 nA at ss_hot vout=1.0 (38 nA)
    * - ``residual_mc``
      - at least -1000, at most 1000 nA
      - 308.8 nA at tt, 3sigma of 40 samples
-     - -352.9 nA at tt, 3sigma of 40 samples (647.1 nA)
+     - -392.5 nA at tt, 3sigma of 40 samples (607.5 nA)
    * - ``step``
      - at least -5, at most 5 %
      - -0.9076 % at ss_hot step_ua=1 vout=1.0
-     - -0.6969 % at ss_hot step_ua=1 vout=1.0 (4.303 %)
+     - -0.6179 % at ss_hot step_ua=1 vout=1.0 (4.382 %)
    * - ``droop``
      - at least -0.5, at most 0.5 %
      - -0.3578 % at ss_cold vout=1.0
-     - -0.3139 % at ss_cold vout=1.0 (0.1861 %)
+     - 0.3473 % at ff_cold vout=1.4 (0.1527 %)
    * - ``pattern``
      - at least 0, at most 0
      - not measured
-     - not measured
+     - 0  at tt (0 )
    * - ``area`` (stretch)
      - at most 400 um2
      - 6846 um2 at the bounding box of cds_cell
-     - 1503 um2 at the bounding box of cds_cell (-1103 um2)
+     - 400 um2 at the bounding box of cds_cell (0 um2)
    * - ``read_settle``
      - at most 700 ns
      - 231 ns at ss_hot
-     - 233 ns at ss_hot (467 ns)
+     - 235 ns at ss_hot (465 ns)
    * - ``drain_shift``
      - at least -20, at most 20 mV
      - 2.242 mV at ff_hot
-     - 2.43 mV at ff_hot (17.57 mV)
+     - 2.505 mV at ff_hot (17.5 mV)
    * - ``vin_min``
      - at least 0.3 V
      - 0.6165 V at ff_hot
-     - 0.6144 V at ff_hot (0.3144 V)
+     - 0.6047 V at ff_hot (0.3047 V)
    * - ``vin_max``
      - at most 1.6 V
      - 1.324 V at ss_hot
@@ -1284,35 +1316,200 @@ figure after extraction, revision 1's as its last results report printed it
    * - ``vin_min_empty``
      - at least 0.3 V
      - 0.3138 V at ff_hot
-     - 0.3194 V at ff_hot (0.01942 V)
+     - 0.3514 V at ff_hot (0.05139 V)
    * - ``loop``
      - at least 45 deg
      - 53 deg at ff_cold
-     - 53.66 deg at ff_cold (8.66 deg)
+     - 53.63 deg at ff_cold (8.633 deg)
    * - ``idle_vdd``
      - at most 0.1 uA
      - 0.02016 uA at ff_hot
-     - 0.02014 uA at ff_hot (0.07986 uA)
+     - 0.01985 uA at ff_hot (0.08015 uA)
    * - ``idle_vpb``
      - at least -0.1, at most 0.1 uA
      - -0.01125 uA at ff_hot
-     - -0.01125 uA at ff_hot (0.08875 uA)
+     - -0.01106 uA at ff_hot (0.08894 uA)
 
 6 Compaction attempts
 =====================
 
-No compaction attempt has been run yet.
+Each attempt below draws the same circuit, with the column block at its
+pitch, and has every row run after extraction at the five locked corners.
+The release cell's run is the sign-off run of section 2, and the others
+were run outside CI. The couplings and the node capacitance are read from
+each attempt's extracted cell as in section 4.
 
+.. list-table:: Compaction attempts
+   :header-rows: 1
 
-7 Rows not measured
-===================
+   * - Attempt
+     - Box
+     - Storage per gate
+     - ``casc1`` to ``gate1``, ``casc2`` to ``gate2``
+     - Node
+     - Rows missed
+     - What limited it
+     - Run
+   * - first pass, adopted first
+     - 45.81 um x 32.80 um = 1502.6 um2
+     - 64 um2, 1 x 2 units of 8 um x 4 um
+     - 1.01 fF, 1 fF
+     - 25.93 fF
+     - area
+     - primitives placed whole under one ring with a bus band between two rows and gaps between instances, at the width of the one-row column block
+     - ``signoff run signoff/cds_cell.toml`` at ``8e2fbc5, on the tree before it was committed``
+   * - release cell, 59.9 um2 of storage per gate
+     - 20.00 um x 20.00 um = 400.0 um2
+     - 59.85 um2, 1 x 2 units of 5.25 um x 5.7 um drawn as one finger
+     - 1.07 fF, 0.975 fF
+     - 27.43 fF
+     - none
+     - fills 20 um in both directions: seven switch columns at a 1.72 um pitch with the node capacitor and load, and the arrays either side of the 4.6 um memory strip, set the width; 21 metal 2 heights and the 10.5 um storage finger set the height
+     - ``signoff run signoff/cds_cell.toml`` at ``3aa8e14``
+   * - storage of 47.9 um2 per gate
+     - 20.00 um x 19.52 um = 390.3 um2
+     - 47.88 um2, 1 x 2 units of 4.2 um x 5.7 um drawn as one finger
+     - 1.07 fF, 0.975 fF
+     - 27.43 fF
+     - none
+     - node as its 9.97 fF of wiring plus the release cell's capacitor of the same size (17.46 fF); the memory and cascode strip, 10.5 um tall with both L = 4 um memories, sets the tier once the arrays are shorter than it, so the smaller storage saves 9.7 um2 of box and costs 0.07 % of droop margin
+     - ``make variant VARIANT=compact48, with the loop row from signoff sim signoff/variant.toml loop -D build=compact48`` at ``8d08788``
 
-The rows below have no figure in the run. Each is listed in signoff/pending.
+The rows of each attempt are listed below with their worst figure.
 
-.. list-table:: Rows without a figure
+.. list-table:: first pass, adopted first
    :header-rows: 1
 
    * - Row
-     - State in the run
+     - Worst
+   * - ``supply_current``
+     - 43.15 uA at ss_hot
+   * - ``write_settle``
+     - -0.003401 % at ss_hot previous_ua=0
+   * - ``residual``
+     - -162.1 nA at ss_hot vout=1.0
+   * - ``residual_mc``
+     - -352.9 nA at tt, 3sigma of 40 samples
+   * - ``step``
+     - -0.6969 % at ss_hot step_ua=1 vout=1.0
+   * - ``droop``
+     - -0.3139 % at ss_cold vout=1.0
+   * - ``area``
+     - 1503 um2 at the bounding box of cds_cell
+   * - ``read_settle``
+     - 233 ns at ss_hot
+   * - ``drain_shift``
+     - 2.43 mV at ff_hot
+   * - ``vin_min``
+     - 0.6144 V at ff_hot
+   * - ``vin_max``
+     - 1.278 V at ss_cold
+   * - ``vin_min_empty``
+     - 0.3194 V at ff_hot
+   * - ``loop``
+     - 53.66 deg at ff_cold
+   * - ``idle_vdd``
+     - 0.02014 uA at ff_hot
+   * - ``idle_vpb``
+     - -0.01125 uA at ff_hot
+
+.. list-table:: release cell, 59.9 um2 of storage per gate
+   :header-rows: 1
+
+   * - Row
+     - Worst
+   * - ``supply_current``
+     - 43.14 uA at ss_hot
+   * - ``write_settle``
+     - -0.01708 % at ff_hot previous_ua=0
+   * - ``residual``
+     - -162 nA at ss_hot vout=1.0
+   * - ``residual_mc``
+     - -392.5 nA at tt, 3sigma of 40 samples
+   * - ``step``
+     - -0.6179 % at ss_hot step_ua=1 vout=1.0
+   * - ``droop``
+     - 0.3473 % at ff_cold vout=1.4
+   * - ``read_settle``
+     - 235 ns at ss_hot
+   * - ``drain_shift``
+     - 2.505 mV at ff_hot
+   * - ``vin_min``
+     - 0.6047 V at ff_hot
+   * - ``vin_max``
+     - 1.278 V at ss_cold
+   * - ``vin_min_empty``
+     - 0.3514 V at ff_hot
+   * - ``loop``
+     - 53.63 deg at ff_cold
+   * - ``idle_vdd``
+     - 0.01985 uA at ff_hot
+   * - ``idle_vpb``
+     - -0.01106 uA at ff_hot
    * - ``pattern``
-     - there is no [[bench]] named pattern yet
+     - 0  at tt, and 0 at the four other corners
+   * - ``area``
+     - 400 um2 at the bounding box of cds_cell
+
+.. list-table:: storage of 47.9 um2 per gate
+   :header-rows: 1
+
+   * - Row
+     - Worst
+   * - ``supply_current``
+     - 43.15 uA at ss_hot
+   * - ``write_settle``
+     - -0.01957 % at ff_hot previous_ua=40
+   * - ``residual``
+     - -169.4 nA at ss_hot vout=1.0
+   * - ``residual_mc``
+     - -392.7 nA at tt, 3sigma of 40 samples
+   * - ``step``
+     - -0.6702 % at ss_cold step_ua=-1 vout=1.2
+   * - ``droop``
+     - 0.4156 % at ff_cold vout=1.4
+   * - ``read_settle``
+     - 235 ns at ss_hot
+   * - ``drain_shift``
+     - 2.499 mV at ff_hot
+   * - ``vin_min``
+     - 0.6054 V at ff_hot
+   * - ``vin_max``
+     - 1.279 V at ss_cold
+   * - ``vin_min_empty``
+     - 0.3825 V at ff_hot
+   * - ``idle_vdd``
+     - 0.01985 uA at ff_hot
+   * - ``idle_vpb``
+     - -0.01106 uA at ff_hot
+   * - ``loop``
+     - 53.64 deg at ff_cold
+   * - ``area``
+     - 390.3 um2 at the bounding box of cds_cell
+
+
+
+7 Probes outside CI
+===================
+
+The probes below were each run once on a copy of the project with the bench
+changed as listed, to show that the bench resolves what it measures. They
+are not part of CI.
+
+.. list-table:: Probes of the benches
+   :header-rows: 1
+
+   * - Probe
+     - Change to the bench
+     - Figure
+     - Run
+   * - the pattern bench's 10 ns step limit over the hold resolves the reads
+     - ``pattern`` with a 1 ns maximum step, at tt, on the extracted array of the first-pass cell (ngspice on the run's own deck with the step limit taken out), in a working copy whose array and bench are those of 86c0681
+     - every cell's error within 0.011 nA of the bench's own (worst -3.185 nA against -3.188 nA), in 473 s of one core against 81 s
+     - ``signoff sim signoff/cds_cell.toml pattern --corner tt`` at ``86c0681``
+
+8 Rows not measured
+===================
+
+
+Every row has a figure in the run.

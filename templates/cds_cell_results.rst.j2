@@ -122,7 +122,7 @@ at the five locked corners (tt at 27 C, ss and ff at -20 C and 85 C, all at
 1.8 V). After extraction the benches run on the netlist that Magic extracts
 from the cell's layout, with wiring capacitance.
 {%- if run.others %} The schematic figures come from ``signoff sim
-signoff/cds_cell.toml BENCH --schematic`` on the same commit, one run per
+signoff/cds_cell.toml BENCH --schematic`` on the same cells and benches, one run per
 bench ({{ run.others | join(", ") }}).{% endif %} Every bench places the cell
 on its column block, with the capacitance that 15 idle cells put on ``col1``
 and ``out`` (from the extracted cell, written in benches/dut.inc and checked

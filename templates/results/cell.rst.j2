@@ -200,10 +200,11 @@ figure after extraction, revision 1's as its last results report printed it
 =====================
 {%- if quoted.attempts %}
 
-Each attempt below draws the same circuit at a smaller box, with the
-column block at its pitch, and was run outside CI with every row after
-extraction at the five locked corners. The couplings and the node
-capacitance are read from the attempt's extracted cell as in section 4.
+Each attempt below draws the same circuit, with the column block at its
+pitch, and has every row run after extraction at the five locked corners.
+The release cell's run is the sign-off run of section 2, and the others
+were run outside CI. The couplings and the node capacitance are read from
+each attempt's extracted cell as in section 4.
 
 .. list-table:: Compaction attempts
    :header-rows: 1
