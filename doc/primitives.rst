@@ -44,7 +44,7 @@ outside the generator's range stops the build with an error that names the
 cell, the parameter and the allowed range, and no file is written.
 
 Every figure in this datasheet comes from one run of ``signoff run signoff/primlib.toml``
-at commit 63567b2 (signoff 1.6c, verdict
+at commit ce1504e-dirty (signoff 1.6c, verdict
 OPEN), which signs off every sweep variant for DRC, LVS and
 extraction and runs each characterisation bench on the extracted
 netlist at the corners below. Each mismatch row draws its fixed-seed samples
@@ -291,7 +291,8 @@ Met at every point. The worst figure: 0.0113452 % (at least 0, at most 0.05) at 
      - 0.02069
 
 Row ``mirror_rout`` on ``mirror_ncas_common``: output resistance as the chord from 0.8 V to 1.6 V, 20 uA in, vcasc 1.40 V. Limit: at least 20 Mohm.
-Missed, and listed in ``signoff/pending``. The worst figure: 19.9795 Mohm (at least 20) at ss_hot; 5 values from 19.98 to 78.884, 1 outside.
+Missed, and listed in ``signoff/pending``. The worst figure: 19.9795 Mohm (at least 20) at ss_hot; 5 values from 19.98 to 78.884, 1 outside. At the crossings of the specification's ranges, outside CI
+(doc/crossings.rst), it misses: 19.70 Mohm at fs_hot and 19.98 Mohm at ss_low_hot against at least 20 Mohm (crossings run of the primitives at 2270db6); ss_low_hot repeats ss_hot of primlib:spec:mirror_rout, fs_hot was not probed (doc/crossings.rst section 7).
 
 .. list-table::
    :header-rows: 1
@@ -941,7 +942,8 @@ Met at every point. The worst figure: 1474.14 ohm (at most 1800) at ss_hot vcm=0
      - 1073
 
 Row ``switch_ron_mid`` on ``switch_dummy_cmos``: CDS switch on-resistance, both sides at 0.9 V, 10 mV across. Limit: at most 49000 ohm.
-Met at every point. The worst figure: 39887 ohm (at most 49000) at ss_cold vcm=0.9; 5 values from 3887.2 to 39887.
+Met at every point. The worst figure: 39887 ohm (at most 49000) at ss_cold vcm=0.9; 5 values from 3887.2 to 39887. At the crossings of the specification's ranges, outside CI
+(doc/crossings.rst), it misses: 310.9 kohm at ss_cold_1v62 vcm = 0.9 V against at most 49 kohm (crossings run of the primitives at 2270db6); both halves have little gate drive at mid-supply on 1.62 V (doc/crossings.rst section 7).
 
 .. list-table::
    :header-rows: 1
@@ -1154,6 +1156,13 @@ the area is the one the run reports.
      - pass
      - pass
      - pass
+   * - ``storage_array_cell``
+     - w = 5.25, l = 5.7, rows = 1, columns = 2, plate = vss
+     - 15.03 x 9.24
+     - 138.9
+     - pass
+     - pass
+     - pass
    * - ``storage_array_odd``
      - w = 1, l = 1, rows = 5, columns = 7, plate = pin
      - 12.03 x 16.99
@@ -1217,6 +1226,50 @@ Met at every point. The worst figure: 524.894 fF (at least 430, at most 590) at 
      - 518.5
      - 524.9
      - 520.5
+
+Row ``storage_cell_cap`` on ``storage_array_cell``: gate capacitance of the release cell's storage array in inversion, plate on vss, 1 MHz. Limit: at least 430, at most 590 fF.
+Met at every point. The worst figure: 457.559 fF (at least 430, at most 590) at ss_hot vgate=1.0; 10 values from 457.56 to 476.12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - vgate=1.0
+     - 461.9
+     - 463.9
+     - 457.6
+     - 465.8
+     - 459.7
+   * - vgate=1.4
+     - 473.8
+     - 475.2
+     - 471.0
+     - 476.1
+     - 472.1
+
+Row ``storage_cell_cap_threshold`` on ``storage_array_cell``: gate capacitance of the release cell's storage array near threshold, plate on vss, 1 MHz. Limit: at least 85, at most 590 fF.
+Met at every point. The worst figure: 405.401 fF (at least 85, at most 590) at ff_hot vgate=0.6; 5 values from 384.02 to 405.4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - vgate=0.6
+     - 396.9
+     - 384.0
+     - 395.5
+     - 399.6
+     - 405.4
 
 Row ``storage_cap_threshold`` on ``storage_array_memory``: gate capacitance of the CDS storage array near threshold, plate on vss, 1 MHz. Limit: at least 85, at most 590 fF.
 Met at every point. The worst figure: 441.905 fF (at least 85, at most 590) at ff_hot vgate=0.6; 5 values from 409.67 to 441.9.

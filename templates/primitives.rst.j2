@@ -160,6 +160,9 @@ the area is the one the run reports.
 Row ``{{ row.name }}`` on ``{{ row.cell }}``: {{ row.about }}. Limit: {{ row.limit }}.
 {% if row.met %}Met at every point. {% else %}Missed, and listed in ``signoff/pending``. {% endif -%}
 The worst figure: {{ row.verdict }}.
+{%- if row.crossings %} At the crossings of the specification's ranges, outside CI
+(doc/crossings.rst), it misses: {{ row.crossings }}.
+{%- endif %}
 
 .. list-table::
    :header-rows: 1

@@ -333,3 +333,26 @@ def test_a_missing_or_garbled_layout_fails(tmp_path, change, message):
     garble(folder / "cells" / "guard_ring_p" / "flat.gds", change)
     with pytest.raises(DatasheetError, match=message):
         datasheet.gather(CASE / "config.toml", CASE / "cells.toml", folder, "abc1234", [STORAGE], root=ROOT)
+
+
+# ============================================================================
+# misses at the crossings
+# ============================================================================
+
+def test_crossing_misses_are_read_by_row(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("tests:*   own\ntests:crossings:mirror_rout   19.70 Mohm at fs_hot\n"
+                    "tests:crossings:switch_ron_mid   310.9 kohm\nviews:lef   not yet\n")
+    assert datasheet.crossing_misses(path) == {"mirror_rout": "19.70 Mohm at fs_hot", "switch_ron_mid": "310.9 kohm"}
+
+
+def test_a_crossing_row_without_a_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("tests:crossings:mirror_rout\n")
+    with pytest.raises(datasheet.DatasheetError, match="gives no reason"):
+        datasheet.crossing_misses(path)
+
+
+def test_a_missing_pending_list_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.crossing_misses(tmp_path / "pending")

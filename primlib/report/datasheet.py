@@ -24,6 +24,11 @@ class DatasheetError(RuntimeError):
     pass
 
 
+# the crossings study's misses, one pending row each
+PENDING   = "signoff/pending"
+CROSSINGS = "tests:crossings:"
+
+
 def load_toml(path):
     return runs.load_toml(path, DatasheetError)
 
@@ -237,7 +242,7 @@ def figure_rows(config, kinds, values, verdicts, corners):
     return made
 
 
-def gather(config, cells, run, commit_name, comparisons=None, root=None):
+def gather(config, cells, run, commit_name, comparisons=None, root=None, pending=PENDING):
     listing = load_toml(cells).get("cell", [])
     report, checks, figures = read_report(Path(run) / "report.json")
     corners = run_corners(checks)
@@ -266,8 +271,11 @@ def gather(config, cells, run, commit_name, comparisons=None, root=None):
             "row": comparison.row, "point": comparison.where, "hand": number(expected),
             "simulated": number(value), "ratio": f"{ratio:.3f}", "band": f"{comparison.low:g} to {comparison.high:g}",
             "passed": passed})
+    crossings = crossing_misses(pending)
     for kind in primitives:
         primitives[kind]["rows"] = rows.get(kind, [])
+        for row in primitives[kind]["rows"]:
+            row["crossings"] = crossings.get(row["name"])
         primitives[kind]["comparisons"] = by_kind.get(kind, [])
 
     run_text = {"command": f"signoff run {config}", "commit": commit_name, "version": report.get("version"),
@@ -275,6 +283,22 @@ def gather(config, cells, run, commit_name, comparisons=None, root=None):
     return {"primitives": primitives, "run": run_text, "corners": corners,
             "corner_rows": corner_rows(config, corners, Path.cwd() if root is None else root),
             "grid": rules.GRID, "hand": hand, "switch": switch_hand}
+
+
+def crossing_misses(path):
+    """Reason of each row's miss at the crossings, from the pending list's tests:crossings rows."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+    found = {}
+    for line in text.splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith(CROSSINGS):
+            if len(words) < 2:
+                raise DatasheetError(f"{path}: {words[0]} gives no reason")
+            found[words[0][len(CROSSINGS):]] = words[1].strip()
+    return found
 
 
 def render(context, template="primitives.rst.j2"):
