@@ -315,8 +315,8 @@ runs into `build/crossings/`, each with its command and commit, and
 `make crossings-doc` writes doc/crossings.rst from them and from the causes
 in doc/crossings.toml. The writer fails when a point gives no value, when
 a miss has no cause or no `tests:crossings:` row in `signoff/pending`, and
-when such a row names no miss. The cell's run takes about 24 minutes on two
-cores.
+when such a row names no miss. The compact cell's runs at 3aa8e14 took
+17.5 minutes on four cores (`make crossings-runs JOBS=4`).
 
 The `operating` bench prints the node voltages of the frame at the end of
 each write and of the read, and `operating_devices` prints the cascodes'
