@@ -377,11 +377,12 @@ Revision 1's figures beside them come from run 7bebb48.
      - One block configuration runs in CI. ``cds_pixel`` and ``cds_column``
        are signed off there for DRC, LVS and extraction only.
      - The duration that CI prints on two cores.
-     - Closed for this landing. .ci/run on a clean clone of ef4ecfa with an
-       empty HOME, held to two cores (taskset), took 1671 s and exited 0,
-       within the 45-minute budget, with ``cds_column_20`` and its folded
-       instances signed off for DRC, LVS and extraction beside the other
-       blocks. Revision 2's rows run outside CI (``make revision2``).
+     - Closed for this landing. The compact cell on its column block is
+       the one block configuration of CI, with its array and pattern row,
+       and the first pass is signed off there for DRC, LVS and extraction
+       only. .ci/run on a clean clone of 684ccc9 with an empty HOME, held to
+       two cores (taskset), took 1663 s and exited 0, within the 45-minute
+       budget; its spec check took 1057 s and its faults 320 s.
    * - 5.3 The fallback release cell had no array
      - serious
      - If revision 2 missed a row, revision 1 would have no array for the
