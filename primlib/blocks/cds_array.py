@@ -6,7 +6,7 @@ import itertools
 
 from .. import params, rules
 from ..layout import Layout, Rect
-from . import roles
+from . import cds_pixel, roles
 from .cds_column import IMPLANT
 from .channel import RouteError
 
@@ -20,8 +20,7 @@ ROWS = 4
 COLUMNS = 4
 
 # the cell's row controls, in its port order; each row has its own set
-CONTROLS = ["w1", "w1_b", "s1", "s1_b", "w2", "w2_b", "s2", "s2_b", "park", "park_b",
-            "r1", "r1_b", "r2", "r2_b"]
+CONTROLS = cds_pixel.PORTS[3:17]
 COMMON = ["vcasc", "vbn", "vpb", "vdd", "vss"]
 LINES = ("col1", "out")
 

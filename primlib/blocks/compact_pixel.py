@@ -4,7 +4,7 @@
 
 from .. import params, rules
 from ..layout import Layout
-from . import roles
+from . import cds_pixel, roles
 from .channel import RouteError
 
 ROLES = {
@@ -28,8 +28,8 @@ SCHEMA = [
     params.Length("l_node", 0.15, 2, kit_low=0.15),
 ]
 
-PORTS = ["in", "col1", "out", "w1", "w1_b", "s1", "s1_b", "w2", "w2_b", "s2", "s2_b", "park", "park_b",
-         "r1", "r1_b", "r2", "r2_b", "vcasc", "vdd", "vss"]
+# the first pass's ports, in the same order
+PORTS = cds_pixel.PORTS
 CONTROLS = PORTS[3:17]
 
 # ============================================================================
