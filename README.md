@@ -344,20 +344,24 @@ schematic's folder. Magic's LEF pins carry every shape of the port's net,
 including li1 and the wells under `vdd` and `vss`, and all other metal is
 written as obstructions.
 
-The model is two modules, `cds_cell_model` and `cds_column_model`, with the
-ports of the two subcircuits, so that the benches place it exactly as they
-place the cells and a column block can serve several model pixels. Each
-memory is a square-law device with a held gate behind its switches. The
-hold step is a gate offset while the sample switch is open (`v_step`), the
-gate leaks to ground (`g_leak`), and the delivered
-current follows the drain voltage about 1.2 V (`g_relative`, `g_curvature`),
-so the hold step, the droop over the hold and the output conductance over
-the compliance are separate parameters. The column holds `col1` near
-`v_col1` while `rd` is high, mirrors the current it sources onto `out` with
-a gain error and a slope and curvature over the compliance, and draws
-`i_sink` from `vdd`. The write time constant is `c_gate` over the memory's
-gm. The supply current is the mirror's two branches and the sink while `rd`
-is high, and nothing otherwise.
+The model is two modules. `cds_column_model` has the ports of `cds_column`,
+in the same order. `cds_cell_model` has the 20 ports of `cds_cell` in the
+same order, followed by four probe ports (`gate1`, `gate2`, `drain1`,
+`drain2`) on the memories' gates and drains. `make model` places it inside a
+subcircuit `cds_cell` with the cell's 20 ports, which keeps the four probe
+nodes internal where the benches read them (`v(xdut.drain1)`), so that the
+benches place the model exactly as they place the cells and a column block
+can serve several model pixels. Each memory is a square-law device with a
+held gate behind its switches. The hold step is a gate offset while the
+sample switch is open (`v_step`), the gate leaks to ground (`g_leak`), and
+the delivered current follows the drain voltage about 1.2 V (`g_relative`,
+`g_curvature`), so the hold step, the droop over the hold and the output
+conductance over the compliance are separate parameters. The column holds
+`col1` near `v_col1` while `rd` is high, mirrors the current it sources onto
+`out` with a gain error and a slope and curvature over the compliance, and
+draws `i_sink` from `vdd`. The write time constant is `c_gate` over the
+memory's gm. The supply current is the mirror's two branches and the sink
+while `rd` is high, and nothing otherwise.
 
 `make model` compiles the model with OpenVAF for a generic CPU (OpenVAF
 builds for the host's CPU unless told otherwise) into `build/model/`, and
